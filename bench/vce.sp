@@ -1,0 +1,18 @@
+* vce: the largest collector-emitter voltage of every HBT of the whole macro (core, replicas, sense
+* replica, buffers), LO 0 dBm and RF -3 dBm available, after start-up: a 60 ns run judged over its
+* last two IF periods. The locked row runs it at 3.6 V, 85 C; the project's own rows add TRIM codes
+* 0 and 15 and IREF absent (iref = 0).
+* Figures (kaumix.post vce): vce_max_v, and vce_min/max of each HBT class.
+.include networks.inc
+.include macro.inc
+.include ../spice/kaumix.spice
+.param prf=-3 plo=0
+.param arf={sqrt(1e-3*pow(10, prf/10)*400)/2} alo={sqrt(1e-3*pow(10, plo/10)*400)/2}
+vrfp rfe_p 0 dc 0 sin(0 {arf} 900e6)
+vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6)
+vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
+vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
+.control
+tran 5p 60n 0 5p
+write vce.raw
+.endc

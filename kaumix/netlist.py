@@ -1,0 +1,127 @@
+"""Flattening of a SPICE hierarchy: every kit transistor with its terminals' node names as ngspice
+names them in a simulation (top-level node n; node n inside instance xa inside xb is xb.xa.n)."""
+
+import dataclasses
+import re
+
+HBT = re.compile(r"npn13g2\w*$", re.I)
+MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
+GROUND = {"0", "gnd", "vss!"}
+# The kit's passive subcircuits: not transistors, not the project's.
+KIT_PASSIVES = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim", "cparasitic", "bondpad", "dantenna", "dpantenna"}
+
+
+class NetlistError(ValueError):
+    """A subcircuit is missing, defined twice differently, or a line cannot be read."""
+
+
+@dataclasses.dataclass
+class Device:
+    path: str        # e.g. xdut.xcore.xgm.xq1
+    model: str       # npn13g2, sg13_lv_nmos, ...
+    cell: str        # the subcircuit that holds it directly ('' at top level)
+    nodes: dict      # terminal -> node name as ngspice saves it (c b e s, or d g s b)
+
+    @property
+    def kind(self):
+        if HBT.match(self.model):
+            return "hbt"
+        match = MOS.match(self.model)
+        return f"{match[1]}_mos" if match else "other"
+
+
+def lines(text):
+    """Logical lines: comments dropped, '+' continuations joined, inline '$' and ';' comments cut."""
+    out = []
+    for raw in text.split("\n"):
+        line = re.sub(r"\s+[$;].*", "", raw.rstrip())
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise NetlistError(f"continuation with nothing before it: {raw!r}")
+            out[-1] += " " + line.lstrip()[1:]
+        else:
+            out.append(line.strip())
+    return out
+
+
+def parse(texts):
+    """({subcircuit name: (ports, [element words])}, [top-level element words]) of SPICE texts."""
+    subcircuits, top, inside = {}, [], None
+    for text in texts:
+        control = False
+        for line in lines(text):
+            words = line.split()
+            first = words[0].lower()
+            if first == ".control":
+                control = True
+            elif first == ".endc":
+                control = False
+            if control or first in (".control", ".endc"):
+                continue
+            if first == ".subckt":
+                if inside is not None:
+                    raise NetlistError(f"nested .subckt {words[1]} inside {inside[0]}")
+                if len(words) < 2:
+                    raise NetlistError(f"unnamed .subckt: {line!r}")
+                ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+                inside = (words[1].lower(), ports, [])
+            elif first == ".ends":
+                if inside is None:
+                    raise NetlistError(".ends without .subckt")
+                name, ports, body = inside
+                if name not in subcircuits:  # ngspice keeps the first definition
+                    subcircuits[name] = (ports, body)
+                inside = None
+            elif first.startswith("."):
+                continue
+            else:
+                (inside[2] if inside is not None else top).append(words)
+    if inside is not None:
+        raise NetlistError(f".subckt {inside[0]} has no .ends")
+    return subcircuits, top
+
+
+def devices(texts, known_models=KIT_PASSIVES):
+    """Every kit transistor (npn13G2*, sg13_*_nmos/pmos) under the top level of the texts."""
+    subcircuits, top = parse(texts)
+    found = []
+
+    def walk(elements, prefix, mapping, cell, depth):
+        if depth > 30:
+            raise NetlistError("hierarchy deeper than 30 levels: a subcircuit holds itself")
+        for words in elements:
+            name = words[0].lower()
+            if name[0] != "x":
+                continue
+            plain = [word for word in words[1:] if "=" not in word]
+            if not plain:
+                raise NetlistError(f"instance {words[0]} names no subcircuit")
+            model, nets = plain[-1].lower(), [mapping(net) for net in plain[:-1]]
+            path = prefix + name
+            if HBT.match(model) or MOS.match(model):
+                if len(nets) != 4:
+                    raise NetlistError(f"{path}: {model} takes 4 nodes, has {len(nets)}")
+                terminals = ("c", "b", "e", "s") if HBT.match(model) else ("d", "g", "s", "b")
+                found.append(Device(path, model, cell, dict(zip(terminals, nets))))
+            elif model in subcircuits:
+                ports, body = subcircuits[model]
+                if len(ports) != len(nets):
+                    raise NetlistError(f"{path}: {model} has {len(ports)} ports, the instance gives {len(nets)}")
+                table = {port.lower(): net for port, net in zip(ports, nets)}
+                walk(body, path + ".", lambda net, table=table, path=path: table.get(net.lower()) or _inner(net, path), model, depth + 1)
+            elif model not in known_models:
+                raise NetlistError(f"{path}: no .subckt {model}")
+
+    walk(top, "", lambda net: "0" if net.lower() in GROUND else net.lower(), "", 0)
+    return found
+
+
+def _inner(net, path):
+    return "0" if net.lower() in GROUND else f"{path}.{net.lower()}"
+
+
+def vector(node):
+    """The name of a node's voltage vector in an ngspice raw file ('' for ground)."""
+    return "" if node == "0" else f"v({node})"

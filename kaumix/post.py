@@ -1,0 +1,212 @@
+"""Figures of the benches from the runs they leave, printed as 'name = number' for signoff.
+
+usage: python3 -m kaumix.post BENCH [options]   (in the run's folder $SIGNOFF_DIR, or --dir)
+Each bench's deck writes BENCH.raw; the netlists are signoff's run.sp and cells.spice there."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import figures, netlist, noise as noisemath, raw as rawfile, stability, trim
+
+IF, RF, LO, SUM = 100e6, 900e6, 1e9, 1.9e9
+
+
+def load(folder, bench):
+    folder = Path(folder)
+    texts = []
+    for name in ("cells.spice", "run.sp"):
+        path = folder / name
+        if not path.exists():
+            raise figures.FigureError(f"{path} is missing: the deck did not run here")
+        texts.append(path.read_text(errors="replace"))
+    return rawfile.read(folder / f"{bench}.raw"), netlist.devices(texts)
+
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise figures.FigureError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def vce_lines(raw, devices, start, stop):
+    for cls, (low, high) in sorted(figures.vce_by_class(raw, devices, start, stop).items()):
+        show(f"vce_min_{cls}", low)
+        show(f"vce_max_{cls}", high)
+
+
+def convert(raw, devices, args, vdd):
+    stop = raw["time"][-1]
+    start = stop - args.periods / IF
+    p_if = figures.tone_power_dbm(raw, args.plus, args.minus, IF, start, stop, args.load)
+    p_rf = figures.tone_power_dbm(raw, args.plus, args.minus, RF, start, stop, args.load)
+    p_lo = figures.tone_power_dbm(raw, args.plus, args.minus, LO, start, stop, args.load)
+    show("gain_db", p_if - args.prf)
+    show("if_over_feedthrough_db", p_if - max(p_rf, p_lo))
+    show("pif_dbm", p_if)
+    show("prf_load_dbm", p_rf)
+    show("plo_load_dbm", p_lo)
+    show("pdc_mw", figures.supply_mw(raw, args.supply, vdd, start, stop))
+    core = [d for d in devices if d.kind == "hbt" and d.cell == "quad"]
+    if len(core) != 4:
+        raise figures.FigureError(f"found {len(core)} quad HBTs, not 4")
+    total = sum(figures.spectrum.mean(raw["time"], figures.window(raw, f"i(@q.{d.path}.qnpn13g2[ic])"), start, stop) for d in core)
+    show("icore_ma", total * 1e3)
+    vce_lines(raw, devices, start, stop)
+    show("vce_max_v", max(high for _, high in figures.vce_by_class(raw, devices, start, stop).values()))
+    show("lvmos_max_v", figures.mos_largest(raw, devices, "lv_mos", start, stop)[0])
+    show("hvmos_max_v", figures.mos_largest(raw, devices, "hv_mos", start, stop)[0])
+
+
+def vce(raw, devices, args, vdd):
+    stop = raw["time"][-1]
+    start = stop - args.periods / IF
+    vce_lines(raw, devices, start, stop)
+    show("vce_max_v", max(high for _, high in figures.vce_by_class(raw, devices, start, stop).values()))
+
+
+def steps(args):
+    return [args.start_dbm + k * args.step_db for k in range(args.steps)]
+
+
+def sweep(raw, args, plus, minus):
+    """Output powers and settling (dB between the last two IF periods) of each power step."""
+    outs, settles = [], []
+    for k in range(args.steps):
+        end = (k + 1) * args.step_ns * 1e-9
+        last = figures.tone_power_dbm(raw, plus, minus, IF, end - 1 / IF, end, args.load)
+        before = figures.tone_power_dbm(raw, plus, minus, IF, end - 2 / IF, end - 1 / IF, args.load)
+        outs.append(last)
+        settles.append(last - before)
+    return outs, settles
+
+
+def p1db(raw, devices, args, vdd):
+    pins = steps(args)
+    outs, settles = sweep(raw, args, args.plus, args.minus)
+    quads = [d for d in devices if d.kind == "hbt" and d.cell == "quad"]
+    for k, (pin, out, settle) in enumerate(zip(pins, outs, settles)):
+        end = (k + 1) * args.step_ns * 1e-9
+        low = min(float(figures.terminal_voltage(raw, d, "c", "e")[figures.mask(raw, end - 2 / IF, end)].min()) for d in quads)
+        print(f"step{k}_pin_dbm = {pin:.6g}")
+        show(f"step{k}_pout_dbm", out)
+        show(f"step{k}_settle_db", settle)
+        show(f"step{k}_quad_vce_min_v", low)
+    ip, op, gain = figures.p1db(pins, outs)
+    show("gain_db", gain)
+    show("ip1db_dbm", ip)
+    show("op1db_dbm", op)
+    show("settle_worst_db", max(abs(s) for s in settles[: max(2, len(settles))]))
+
+
+def compare(raw, devices, args, vdd):
+    pins = steps(args)
+    results = {}
+    for side in ("act", "res"):
+        outs, _ = sweep(raw, args, f"ifp_{side}", f"ifn_{side}")
+        ip, op, gain = figures.p1db(pins, outs)
+        quads = [d for d in devices if d.kind == "hbt" and d.cell == "quad" and d.path.startswith(f"x{side}")]
+        if len(quads) != 4:
+            raise figures.FigureError(f"found {len(quads)} quad HBTs on side {side}, not 4")
+        end = args.step_ns * 1e-9
+        iq = sum(figures.spectrum.mean(raw["time"], figures.window(raw, f"i(@q.{d.path}.qnpn13g2[ic])"), end - 2 / IF, end) for d in quads)
+        results[side] = (op, gain, iq)
+        show(f"op1db_{side}_dbm", op)
+        show(f"gain_{side}_db", gain)
+        show(f"iq_{side}_ma", iq * 1e3)
+    show("op1db_gain_db", results["act"][0] - results["res"][0])
+    show("gain_delta_db", results["act"][1] - results["res"][1])
+    show("iq_delta_pct", (results["act"][2] / results["res"][2] - 1) * 100)
+
+
+def lo_iso(raw, devices, args, vdd):
+    stop = raw["time"][-1]
+    start = stop - args.periods / IF
+    p_lo = figures.tone_power_dbm(raw, args.plus, args.minus, LO, start, stop, args.load)
+    show("plo_load_dbm", p_lo)
+    show("isolation_db", args.plo - p_lo)
+
+
+def iip3(raw, devices, args, vdd):
+    stop = raw["time"][-1]
+    start = stop - 1 / 10e6  # tones on a 10 MHz grid: one whole period of 10 MHz
+    fund = [figures.tone_power_dbm(raw, args.plus, args.minus, f, start, stop, args.load, 10e6) for f in (100e6, 90e6)]
+    im3 = [figures.tone_power_dbm(raw, args.plus, args.minus, f, start, stop, args.load, 10e6) for f in (110e6, 80e6)]
+    for name, value in zip(("p100_dbm", "p90_dbm", "p110_dbm", "p80_dbm"), fund + im3):
+        show(name, value)
+    pout, pim = sum(fund) / 2, max(im3)
+    show("gain_db", pout - args.prf)
+    show("iip3_dbm", args.prf + (pout - pim) / 2)
+
+
+def kicks(raw, devices, args, vdd):
+    worst = math.inf
+    for spec in args.kick:
+        name, node_plus, node_minus, at_ns = spec.split(":")
+        volts = figures.window(raw, netlist.vector(node_plus)) - (figures.window(raw, netlist.vector(node_minus)) if node_minus else 0)
+        decay = stability.decay_db(raw["time"], volts, float(at_ns) * 1e-9, args.within_ns * 1e-9)
+        show(f"decay_{name}_db", decay)
+        worst = min(worst, decay)
+    show("decay_db", worst)
+
+
+def noise(folder, args, temp):
+    """nf_ssb_est_db from the values that the noise deck printed in its log."""
+    path = Path(folder) / "run.log"
+    if not path.exists():
+        raise figures.FigureError(f"{path} is missing: the deck did not run here")
+    names = ["rppd_r", "rppd_onoise", "onoise_bal", "onoise_sw", "gain_bal", "gain_sw"]
+    try:
+        values = trim.read_values(path.read_text(errors="replace"), names)
+    except trim.TrimError as error:
+        raise figures.FigureError(str(error)) from None
+    ratio = noisemath.resistor_noise_ratio(values["rppd_onoise"], values["rppd_r"], temp)
+    show("rppd_noise_ratio", ratio)
+    if not 0.8 < ratio < 1.25:
+        raise figures.FigureError(f"a lone rppd makes {ratio:.3g} of 4kTR in .noise: the noise estimate cannot be trusted")
+    show("gain_sw", values["gain_sw"])
+    show("gain_bal", values["gain_bal"])
+    show("nf_ssb_est_db", noisemath.nf_ssb_est_db(values["onoise_sw"], values["onoise_bal"], values["gain_sw"], temp))
+
+
+BENCHES = {"convert": convert, "vce": vce, "p1db": p1db, "compare": compare, "lo_iso": lo_iso, "iip3": iip3,
+           "stability": kicks}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kaumix.post", description=__doc__)
+    parser.add_argument("bench", choices=sorted([*BENCHES, "noise"]))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--raw", help="the raw file's name without .raw (default: the bench's)")
+    parser.add_argument("--plus", default="ifp")
+    parser.add_argument("--minus", default="ifn")
+    parser.add_argument("--load", type=float, default=400.0, help="differential load, ohm")
+    parser.add_argument("--prf", type=float, default=-30.0, help="RF available power, dBm (a tone)")
+    parser.add_argument("--plo", type=float, default=0.0, help="LO available power, dBm")
+    parser.add_argument("--supply", default="vcc")
+    parser.add_argument("--periods", type=int, default=2, help="IF periods at the run's end that are measured")
+    parser.add_argument("--start-dbm", type=float, default=-24.0)
+    parser.add_argument("--step-db", type=float, default=2.0)
+    parser.add_argument("--steps", type=int, default=13)
+    parser.add_argument("--step-ns", type=float, default=60.0)
+    parser.add_argument("--kick", action="append", default=[], help="NAME:NODE+:NODE-:TIME_NS")
+    parser.add_argument("--within-ns", type=float, default=20.0)
+    args = parser.parse_args(argv)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    try:
+        if args.bench == "noise":
+            noise(args.dir, args, float(os.environ.get("SIGNOFF_TEMP", "nan")))
+            return 0
+        raw, devices = load(args.dir, args.raw or args.bench)
+        BENCHES[args.bench](raw, devices, args, vdd)
+    except (figures.FigureError, rawfile.RawError, figures.spectrum.WindowError, netlist.NetlistError,
+            stability.DecayError, noisemath.NoiseError) as error:
+        print(f"Error: {args.bench}: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

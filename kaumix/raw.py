@@ -1,0 +1,71 @@
+"""Reader of ngspice raw files (ASCII or binary, real data, one plot)."""
+
+import numpy as np
+
+
+class RawError(ValueError):
+    """The file is missing, cut short or not an ngspice raw file."""
+
+
+def read(path):
+    """{lower-case vector name: numpy array} of the first plot in an ngspice raw file."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise RawError(f"cannot read {path}: {error}") from None
+    names, points, body, binary = _header(data, path)
+    if binary:
+        need = points * len(names) * 8
+        if len(body) < need:
+            raise RawError(f"{path}: binary data cut short ({len(body)} of {need} bytes)")
+        table = np.frombuffer(body[:need], dtype="<f8").reshape(points, len(names))
+    else:
+        words = body.split()
+        rows = []
+        position = 0
+        try:
+            for point in range(points):
+                if int(words[position]) != point:
+                    raise RawError(f"{path}: point {point} is numbered {words[position]!r}")
+                rows.append([float(word) for word in words[position + 1:position + 1 + len(names)]])
+                position += 1 + len(names)
+        except (IndexError, ValueError) as error:
+            raise RawError(f"{path}: ASCII data unreadable at point {len(rows)}: {error}") from None
+        if any(len(row) != len(names) for row in rows):
+            raise RawError(f"{path}: ASCII data cut short")
+        table = np.array(rows, dtype=float).reshape(points, len(names))
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def _header(data, path):
+    for marker, binary in ((b"Binary:\n", True), (b"Values:\n", False)):
+        at = data.find(marker)
+        if at >= 0:
+            break
+    else:
+        raise RawError(f"{path}: no 'Values:' or 'Binary:' section: not an ngspice raw file")
+    head = data[:at].decode("latin-1").split("\n")
+    fields = {}
+    variables = None
+    names = []
+    for number, line in enumerate(head):
+        if variables is not None:
+            if line.startswith(("\t", " ")) and line.strip():
+                parts = line.split()
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            variables = number
+    if "complex" in fields.get("flags", ""):
+        raise RawError(f"{path}: complex data is not read here")
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise RawError(f"{path}: header lacks 'No. Variables' or 'No. Points'") from None
+    if count != len(names) or count == 0:
+        raise RawError(f"{path}: header lists {len(names)} variables, says {count}")
+    if points < 1:
+        raise RawError(f"{path}: no points")
+    return names, points, data[at + len(b"Binary:\n" if binary else b"Values:\n"):], binary

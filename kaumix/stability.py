@@ -1,0 +1,63 @@
+"""Decay of the response to a current kick.
+
+The response less its level before the kick is fitted, from 1 ns after the kick to the end of the
+record, by a constant plus at most two real exponentials (non-oscillating bias tails, which are
+settling and not rings); what the fit leaves is judged at every frequency. The figure is the fast
+peak of the response over the largest remainder in the window that starts `within` after the kick
+and lasts 10 ns (a whole period of 100 MHz), in dB."""
+
+import itertools
+import math
+
+import numpy as np
+
+TAUS = np.geomspace(0.3e-9, 10e-6, 28)
+STEP = 20e-12
+JUDGED = 10e-9
+
+
+class DecayError(ValueError):
+    """The record is too short, or the kick moved nothing."""
+
+
+def _tail_fit(t, r):
+    """Least-squares fit of r(t) by c + a1 exp(-t/tau1) (+ a2 exp(-t/tau2)), the best taus from TAUS."""
+    best, fit = math.inf, np.zeros_like(r)
+    columns = {tau: np.exp(-t / tau) for tau in TAUS}
+    for count in (1, 2):
+        for taus in itertools.combinations(TAUS, count):
+            basis = np.column_stack([np.ones_like(t), *(columns[tau] for tau in taus)])
+            coefficients, *_ = np.linalg.lstsq(basis, r, rcond=None)
+            model = basis @ coefficients
+            error = float(np.sum((r - model) ** 2))
+            if error < best:
+                best, fit = error, model
+    return fit
+
+
+def decay_db(time, volts, kick, within=20e-9):
+    """dB by which the response to a kick at time kick falls within `within` (see the module)."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.size < 10 or time.size != volts.size:
+        raise DecayError("the record needs ten points at least, a value for each time")
+    if time[0] > kick - 2e-9:
+        raise DecayError("the record must start 2 ns before the kick at least")
+    end = kick + within + JUDGED + 20e-9
+    if time[-1] < end - 1e-15:
+        raise DecayError(f"the record ends at {time[-1]:g} s; it must reach {end:g} s (20 ns past the judged window)")
+    before = (time >= kick - 2e-9) & (time < kick)
+    if not before.any():
+        raise DecayError("no point in the 2 ns before the kick")
+    base = float(np.mean(volts[before]))
+    grid = np.arange(kick, time[-1], STEP)
+    r = np.interp(grid, time, volts) - base
+    t = grid - kick
+    peak = float(np.max(np.abs(r[t <= within / 2])))
+    if peak < 1e-9:
+        raise DecayError(f"the kick moved the node by {peak:g} V only")
+    fitted = t >= 1e-9
+    remainder = r[fitted] - _tail_fit(t[fitted], r[fitted])
+    tf = t[fitted]
+    judged = np.abs(remainder[(tf >= within) & (tf <= within + JUDGED)])
+    level = float(judged.max())
+    return 200.0 if level == 0 else float(min(200.0, 20 * np.log10(peak / level)))

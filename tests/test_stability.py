@@ -1,0 +1,35 @@
+import numpy as np
+import pytest
+
+from kaumix import stability
+
+T = np.arange(-5e-9, 60e-9, 5e-12)
+ON = T >= 0
+TP = np.clip(T, 0, None)
+FAST = ON * np.exp(-TP / 0.3e-9) * np.cos(2 * np.pi * 5e9 * T)
+
+
+def test_slow_ring_that_a_high_pass_would_hide_fails():
+    # Fast peak 1 and a 100 MHz ring of 0.08 still there at 20 ns: about 22 dB, not 40.
+    ring = ON * 0.08 * np.exp(-TP / 200e-9) * np.sin(2 * np.pi * 100e6 * T)
+    assert stability.decay_db(T, FAST + ring, 0) < 25
+
+
+def test_first_order_tail_is_settling():
+    tail = ON * 0.3 * np.exp(-TP / 30e-9)
+    assert stability.decay_db(T, FAST + tail, 0) > 60
+
+
+def test_ring_dying_by_40_db_passes_and_at_30_db_fails():
+    def ring(db_at_20ns):
+        tau = 20e-9 / (db_at_20ns / 20 * np.log(10))
+        return ON * np.exp(-TP / tau) * np.sin(2 * np.pi * 1.5e9 * T)
+    assert stability.decay_db(T, ring(46), 0) > 40
+    assert stability.decay_db(T, ring(34), 0) < 40
+
+
+def test_short_record_and_no_response_fail():
+    with pytest.raises(stability.DecayError):
+        stability.decay_db(T[T < 30e-9], FAST[T < 30e-9], 0)
+    with pytest.raises(stability.DecayError):
+        stability.decay_db(T, np.zeros_like(T), 0)

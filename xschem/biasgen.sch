@@ -1,0 +1,461 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {biasgen: Kaumix bias generator. Written by xschem/gen_biasgen_dac.py from its device table; edit the script, not this file.} -400 -700 0 0 0.4 0.4 {}
+T {MOS junction areas: the kit's sg13 MOS subcircuits compute as/ad/ps/pd from w and ng when they are left 0 (pre_layout=1).} -400 -650 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -500 0 0 {name=p1 lab=IREF}
+C {iopin.sym} -400 -460 0 0 {name=p2 lab=TRIM3}
+C {iopin.sym} -400 -420 0 0 {name=p3 lab=TRIM2}
+C {iopin.sym} -400 -380 0 0 {name=p4 lab=TRIM1}
+C {iopin.sym} -400 -340 0 0 {name=p5 lab=TRIM0}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=TEST}
+C {iopin.sym} -400 -260 0 0 {name=p7 lab=SENSE}
+C {iopin.sym} -400 -220 0 0 {name=p8 lab=RC}
+C {iopin.sym} -400 -180 0 0 {name=p9 lab=VA}
+C {iopin.sym} -400 -140 0 0 {name=p10 lab=VSNK}
+C {iopin.sym} -400 -100 0 0 {name=p11 lab=VCQ}
+C {iopin.sym} -400 -60 0 0 {name=p12 lab=VBQ}
+C {iopin.sym} -400 -20 0 0 {name=p13 lab=VBUF}
+C {iopin.sym} -400 20 0 0 {name=p14 lab=VCC}
+C {iopin.sym} -400 60 0 0 {name=p15 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MREF l=4.0u w=5.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l1 lab=IREF}
+C {lab_pin.sym} 180 200 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 220 230 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VSS}
+T {MREF: IREF diode: 10 units, 2 uA a finger; pin ~0.56 V at 20 uA} 260 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MD42 l=4.0u w=21.0u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 170 0 0 {name=l5 lab=NSUM}
+C {lab_pin.sym} 1080 200 0 0 {name=l6 lab=IREF}
+C {lab_pin.sym} 1120 230 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 1120 200 0 0 {name=l8 lab=VSS}
+T {MD42: DAC fixed part: 42 units = 84 uA (0.84 I_nom, code 0)} 1160 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=MD1 l=4.0u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 0 {name=l9 lab=NL0}
+C {lab_pin.sym} 1980 200 0 0 {name=l10 lab=IREF}
+C {lab_pin.sym} 2020 230 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 2020 200 0 0 {name=l12 lab=VSS}
+T {MD1: DAC leg bit 0: 1 unit(s) = 2 uA, +2% of I_nom} 2060 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 200 0 0 {name=MS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 170 0 0 {name=l13 lab=NSUM}
+C {lab_pin.sym} 2880 200 0 0 {name=l14 lab=TRIM0}
+C {lab_pin.sym} 2920 230 0 0 {name=l15 lab=NL0}
+C {lab_pin.sym} 2920 200 0 0 {name=l16 lab=VSS}
+T {MS0: TRIM0 switch: drop < 5 mV at 2 uA; gate <= 1.32 V from vlogic} 2960 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MD2 l=4.0u w=1.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 0 {name=l17 lab=NL1}
+C {lab_pin.sym} 180 500 0 0 {name=l18 lab=IREF}
+C {lab_pin.sym} 220 530 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 220 500 0 0 {name=l20 lab=VSS}
+T {MD2: DAC leg bit 1: 2 unit(s) = 4 uA, +4% of I_nom} 260 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 470 0 0 {name=l21 lab=NSUM}
+C {lab_pin.sym} 1080 500 0 0 {name=l22 lab=TRIM1}
+C {lab_pin.sym} 1120 530 0 0 {name=l23 lab=NL1}
+C {lab_pin.sym} 1120 500 0 0 {name=l24 lab=VSS}
+T {MS1: TRIM1 switch: drop < 5 mV at 4 uA; gate <= 1.32 V from vlogic} 1160 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 500 0 0 {name=MD4 l=4.0u w=2.0u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 0 {name=l25 lab=NL2}
+C {lab_pin.sym} 1980 500 0 0 {name=l26 lab=IREF}
+C {lab_pin.sym} 2020 530 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 2020 500 0 0 {name=l28 lab=VSS}
+T {MD4: DAC leg bit 2: 4 unit(s) = 8 uA, +8% of I_nom} 2060 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 500 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 470 0 0 {name=l29 lab=NSUM}
+C {lab_pin.sym} 2880 500 0 0 {name=l30 lab=TRIM2}
+C {lab_pin.sym} 2920 530 0 0 {name=l31 lab=NL2}
+C {lab_pin.sym} 2920 500 0 0 {name=l32 lab=VSS}
+T {MS2: TRIM2 switch: drop < 5 mV at 8 uA; gate <= 1.32 V from vlogic} 2960 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MD8 l=4.0u w=4.0u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=l33 lab=NL3}
+C {lab_pin.sym} 180 800 0 0 {name=l34 lab=IREF}
+C {lab_pin.sym} 220 830 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 220 800 0 0 {name=l36 lab=VSS}
+T {MD8: DAC leg bit 3: 8 unit(s) = 16 uA, +16% of I_nom} 260 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 770 0 0 {name=l37 lab=NSUM}
+C {lab_pin.sym} 1080 800 0 0 {name=l38 lab=TRIM3}
+C {lab_pin.sym} 1120 830 0 0 {name=l39 lab=NL3}
+C {lab_pin.sym} 1120 800 0 0 {name=l40 lab=VSS}
+T {MS3: TRIM3 switch: drop < 5 mV at 16 uA; gate <= 1.32 V from vlogic} 1160 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=MCT l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 770 0 0 {name=l41 lab=PT}
+C {lab_pin.sym} 1980 800 0 0 {name=l42 lab=VCASN}
+C {lab_pin.sym} 2020 830 0 0 {name=l43 lab=NSUM}
+C {lab_pin.sym} 2020 800 0 0 {name=l44 lab=VSS}
+T {MCT: hv cascode of the DAC: holds NSUM ~0.6 V so no lv pair sees VCC} 2060 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2900 800 0 0 {name=RCAS w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 770 0 0 {name=l45 lab=VCC}
+C {lab_pin.sym} 2900 830 0 0 {name=l46 lab=VCASN}
+T {RCAS: ~180 kohm rhigh: ~10 uA into the cascode bias stack} 2960 720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MCB1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 0 {name=l47 lab=VCASN}
+C {lab_pin.sym} 180 1100 0 0 {name=l48 lab=VCASN}
+C {lab_pin.sym} 220 1130 0 0 {name=l49 lab=NCB}
+C {lab_pin.sym} 220 1100 0 0 {name=l50 lab=VSS}
+T {MCB1: cascode bias: Vgs of an hv NMOS at the cascodes' density} 260 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1100 0 0 {name=MCB2 l=4.0u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1070 0 0 {name=l51 lab=NCB}
+C {lab_pin.sym} 1080 1100 0 0 {name=l52 lab=NCB}
+C {lab_pin.sym} 1120 1130 0 0 {name=l53 lab=VSS}
+C {lab_pin.sym} 1120 1100 0 0 {name=l54 lab=VSS}
+T {MCB2: lv diode: 5 units at 2 uA, sets NSUM/NU near one lv Vgs (~0.56 V)} 1160 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1100 0 0 {name=MPT l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1130 0 0 {name=l55 lab=PT}
+C {lab_pin.sym} 1980 1100 0 0 {name=l56 lab=PT}
+C {lab_pin.sym} 2020 1070 0 0 {name=l57 lab=VCC}
+C {lab_pin.sym} 2020 1100 0 0 {name=l58 lab=VCC}
+T {MPT: trimmed master: 4 fingers of 10u/2u at 25 uA (100 uA at code 8)} 2060 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 1100 0 0 {name=MPA l=2u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 1130 0 0 {name=l59 lab=VA}
+C {lab_pin.sym} 2880 1100 0 0 {name=l60 lab=PT}
+C {lab_pin.sym} 2920 1070 0 0 {name=l61 lab=VCC}
+C {lab_pin.sym} 2920 1100 0 0 {name=l62 lab=VCC}
+T {MPA: replica stack feed: 20 fingers = 5 x master = 500 uA at code 8} 2960 1020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1400 0 0 {name=MPS l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1430 0 0 {name=l63 lab=VSNK}
+C {lab_pin.sym} 180 1400 0 0 {name=l64 lab=PT}
+C {lab_pin.sym} 220 1370 0 0 {name=l65 lab=VCC}
+C {lab_pin.sym} 220 1400 0 0 {name=l66 lab=VCC}
+T {MPS: VSNK reference feed: 4 fingers = 100 uA at code 8} 260 1320 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1100 1400 0 0 {name=QCR model=npn13G2 spiceprefix=X Nx=5}
+C {lab_pin.sym} 1120 1370 0 0 {name=l67 lab=VA}
+C {lab_pin.sym} 1080 1400 0 0 {name=l68 lab=VA}
+C {lab_pin.sym} 1120 1430 0 0 {name=l69 lab=NQ1}
+C {lab_pin.sym} 1120 1400 0 0 {name=l70 lab=VSS}
+T {QCR: Qc replica: Nx=5 at 500 uA = 100 uA an emitter, as Qc} 1160 1320 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 2000 1400 0 0 {name=QGR model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 1370 0 0 {name=l71 lab=NQ1}
+C {lab_pin.sym} 1980 1400 0 0 {name=l72 lab=NQ1}
+C {lab_pin.sym} 2020 1430 0 0 {name=l73 lab=NQ2}
+C {lab_pin.sym} 2020 1400 0 0 {name=l74 lab=VSS}
+T {QGR: Qgm replica: Nx=1 at 500 uA = Qgm's 0.5 mA an emitter} 2060 1320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 1400 0 0 {name=RE1 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 1370 0 0 {name=l75 lab=NQ2}
+C {lab_pin.sym} 2900 1430 0 0 {name=l76 lab=NQ3}
+T {RE1: Re replica 1/4: 40 ohm, the gm_stage Re device} 2960 1320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 1700 0 0 {name=RE2 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1670 0 0 {name=l77 lab=NQ3}
+C {lab_pin.sym} 200 1730 0 0 {name=l78 lab=NQ4}
+T {RE2: Re replica 2/4: 4 x 40 = 160 ohm} 260 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 1700 0 0 {name=RE3 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 1670 0 0 {name=l79 lab=NQ4}
+C {lab_pin.sym} 1100 1730 0 0 {name=l80 lab=NQ5}
+T {RE3: Re replica 3/4: 80 mV at 0.5 mA, as Re at 2 mA} 1160 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 1700 0 0 {name=RE4 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1670 0 0 {name=l81 lab=NQ5}
+C {lab_pin.sym} 2000 1730 0 0 {name=l82 lab=VSS}
+T {RE4: Re replica 4/4} 2060 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 1700 0 0 {name=CVA model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 1670 0 0 {name=l83 lab=VA}
+C {lab_pin.sym} 2900 1730 0 0 {name=l84 lab=VSS}
+T {CVA: 2 pF: VA kickback filter (source ~260 ohm)} 2960 1620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2000 0 0 {name=MNS l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1970 0 0 {name=l85 lab=VSNK}
+C {lab_pin.sym} 180 2000 0 0 {name=l86 lab=VSNK}
+C {lab_pin.sym} 220 2030 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 220 2000 0 0 {name=l88 lab=VSS}
+T {MNS: VSNK reference: the linearizer's sink device, 100 uA at code 8} 260 1920 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 2000 0 0 {name=CVS model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1970 0 0 {name=l89 lab=VSNK}
+C {lab_pin.sym} 1100 2030 0 0 {name=l90 lab=VSS}
+T {CVS: 2 pF: keeps RF off the sink gate line} 1160 1920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MDU l=4.0u w=25.0u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1970 0 0 {name=l91 lab=NU}
+C {lab_pin.sym} 1980 2000 0 0 {name=l92 lab=IREF}
+C {lab_pin.sym} 2020 2030 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 2020 2000 0 0 {name=l94 lab=VSS}
+T {MDU: untrimmed leg: 50 units = 100 uA} 2060 1920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 2000 0 0 {name=MCU l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 1970 0 0 {name=l95 lab=PU}
+C {lab_pin.sym} 2880 2000 0 0 {name=l96 lab=VCASN}
+C {lab_pin.sym} 2920 2030 0 0 {name=l97 lab=NU}
+C {lab_pin.sym} 2920 2000 0 0 {name=l98 lab=VSS}
+T {MCU: hv cascode of the untrimmed leg: lv drain ~0.6 V} 2960 1920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2300 0 0 {name=MPU l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2330 0 0 {name=l99 lab=PU}
+C {lab_pin.sym} 180 2300 0 0 {name=l100 lab=PU}
+C {lab_pin.sym} 220 2270 0 0 {name=l101 lab=VCC}
+C {lab_pin.sym} 220 2300 0 0 {name=l102 lab=VCC}
+T {MPU: untrimmed master: 4 fingers of 10u/2u, 100 uA} 260 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 2300 0 0 {name=MPB l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 2330 0 0 {name=l103 lab=VBUF}
+C {lab_pin.sym} 1080 2300 0 0 {name=l104 lab=PU}
+C {lab_pin.sym} 1120 2270 0 0 {name=l105 lab=VCC}
+C {lab_pin.sym} 1120 2300 0 0 {name=l106 lab=VCC}
+T {MPB: VBUF feed: 100 uA (1:1)} 1160 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2300 0 0 {name=MNB l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2270 0 0 {name=l107 lab=VBUF}
+C {lab_pin.sym} 1980 2300 0 0 {name=l108 lab=VBUF}
+C {lab_pin.sym} 2020 2330 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 2020 2300 0 0 {name=l110 lab=VSS}
+T {MNB: VBUF reference: 1/35 of an ifbuf sink (350u/1u ng=35)} 2060 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 2300 0 0 {name=CVB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 2270 0 0 {name=l111 lab=VBUF}
+C {lab_pin.sym} 2900 2330 0 0 {name=l112 lab=VSS}
+T {CVB: 2 pF: VBUF line filter} 2960 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2600 0 0 {name=MPQ l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2630 0 0 {name=l113 lab=VG}
+C {lab_pin.sym} 180 2600 0 0 {name=l114 lab=PU}
+C {lab_pin.sym} 220 2570 0 0 {name=l115 lab=VCC}
+C {lab_pin.sym} 220 2600 0 0 {name=l116 lab=VCC}
+T {MPQ: VCQ reference feed: 2 fingers = 50 uA} 260 2520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2600 0 0 {name=MNQR l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2570 0 0 {name=l117 lab=VG}
+C {lab_pin.sym} 1080 2600 0 0 {name=l118 lab=VG}
+C {lab_pin.sym} 1120 2630 0 0 {name=l119 lab=VRQ}
+C {lab_pin.sym} 1120 2600 0 0 {name=l120 lab=VSS}
+T {MNQR: follower replica: 1/10 of MNQ; low density keeps Vgs (with body) small} 1160 2520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 2600 0 0 {name=RQ w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2570 0 0 {name=l121 lab=VRQ}
+C {lab_pin.sym} 2000 2630 0 0 {name=l122 lab=VSS}
+T {RQ: ~39 kohm: 50 uA -> 1.95 V; VCQ ~1.85 V} 2060 2520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 2600 0 0 {name=CVG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 2570 0 0 {name=l123 lab=VG}
+C {lab_pin.sym} 2900 2630 0 0 {name=l124 lab=VSS}
+T {CVG: 1 pF: follower gate filter} 2960 2520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2900 0 0 {name=MNQ l=0.5u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2870 0 0 {name=l125 lab=VCC}
+C {lab_pin.sym} 180 2900 0 0 {name=l126 lab=VG}
+C {lab_pin.sym} 220 2930 0 0 {name=l127 lab=VCQ}
+C {lab_pin.sym} 220 2900 0 0 {name=l128 lab=VSS}
+T {MNQ: VCQ follower: 10 x MNQR; sources 0.2 to 0.6 mA, Vds ~1.5 V, sinks none} 260 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2900 0 0 {name=MNQS l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2870 0 0 {name=l129 lab=VCQ}
+C {lab_pin.sym} 1080 2900 0 0 {name=l130 lab=VBUF}
+C {lab_pin.sym} 1120 2930 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 1120 2900 0 0 {name=l132 lab=VSS}
+T {MNQS: follower keep-alive sink: 50 uA so VCQ holds with no load} 1160 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2900 0 0 {name=CVCQ model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2870 0 0 {name=l133 lab=VCQ}
+C {lab_pin.sym} 2000 2930 0 0 {name=l134 lab=VSS}
+T {CVCQ: 10 pF: VCQ decoupling (Qc collectors)} 2060 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 2900 0 0 {name=RB1 w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 2870 0 0 {name=l135 lab=RC}
+C {lab_pin.sym} 2900 2930 0 0 {name=l136 lab=VBQ}
+T {RB1: ~3.2 kohm: 0.58 V below RC at ~180 uA} 2960 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 3200 0 0 {name=RB2 w=1e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 3170 0 0 {name=l137 lab=VBQ}
+C {lab_pin.sym} 200 3230 0 0 {name=l138 lab=VSS}
+T {RB2: ~11 kohm: VBQ = 0.77 RC; IREF absent: splits the stack} 260 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 3200 0 0 {name=CVBQ model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 3170 0 0 {name=l139 lab=VBQ}
+C {lab_pin.sym} 1100 3230 0 0 {name=l140 lab=VSS}
+T {CVBQ: 5 pF: VBQ decoupling (LO common mode)} 1160 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 3200 0 0 {name=RBL1 w=1e-6 l=66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 3170 0 0 {name=l141 lab=VCC}
+C {lab_pin.sym} 2000 3230 0 0 {name=l142 lab=NX}
+T {RBL1: ~17 kohm: sets the bleed slope, 5 mA/V} 2060 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 3200 0 0 {name=MI0 l=1u w=13.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 3170 0 0 {name=l143 lab=NX}
+C {lab_pin.sym} 2880 3200 0 0 {name=l144 lab=VBUF}
+C {lab_pin.sym} 2920 3230 0 0 {name=l145 lab=VSS}
+C {lab_pin.sym} 2920 3200 0 0 {name=l146 lab=VSS}
+T {MI0: offset sink I0 ~135 uA (VBUF x 1.35): bleed starts at VCC ~3.0 V} 2960 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3500 0 0 {name=MBD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3470 0 0 {name=l147 lab=NX}
+C {lab_pin.sym} 180 3500 0 0 {name=l148 lab=NX}
+C {lab_pin.sym} 220 3530 0 0 {name=l149 lab=NXS}
+C {lab_pin.sym} 220 3500 0 0 {name=l150 lab=VSS}
+T {MBD: bleed mirror input: 1 unit} 260 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 3500 0 0 {name=RBD w=0.5e-6 l=7.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 3470 0 0 {name=l151 lab=NXS}
+C {lab_pin.sym} 1100 3530 0 0 {name=l152 lab=VSS}
+T {RBD: ~4 kohm: 200 x RBS, degenerated mirror} 1160 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3500 0 0 {name=MBL l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3470 0 0 {name=l153 lab=RC}
+C {lab_pin.sym} 1980 3500 0 0 {name=l154 lab=NX}
+C {lab_pin.sym} 2020 3530 0 0 {name=l155 lab=NBS}
+C {lab_pin.sym} 2020 3500 0 0 {name=l156 lab=VSS}
+T {MBL: bleed: 200 units, 0 to 3 mA, Vds >= 1.8 V} 2060 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 3500 0 0 {name=RBS w=20e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 3470 0 0 {name=l157 lab=NBS}
+C {lab_pin.sym} 2900 3530 0 0 {name=l158 lab=VSS}
+T {RBS: ~20 ohm: 60 mV at 3 mA} 2960 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 200 3800 0 0 {name=RGD w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 3770 0 0 {name=l159 lab=VCC}
+C {lab_pin.sym} 200 3830 0 0 {name=l160 lab=GD}
+T {RGD: ~300 kohm pull-up: GD = VCC when IREF absent} 260 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3800 0 0 {name=MGR l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 3770 0 0 {name=l161 lab=GD}
+C {lab_pin.sym} 1080 3800 0 0 {name=l162 lab=VBUF}
+C {lab_pin.sym} 1120 3830 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 1120 3800 0 0 {name=l164 lab=VSS}
+T {MGR: release: sinks up to 50 uA > 12 uA pull-up, GD ~0 V with IREF} 1160 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3800 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3770 0 0 {name=l165 lab=NX}
+C {lab_pin.sym} 1980 3800 0 0 {name=l166 lab=GD}
+C {lab_pin.sym} 2020 3830 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 2020 3800 0 0 {name=l168 lab=VSS}
+T {MXG: bleed off when IREF absent (NX to VSS)} 2060 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 3800 0 0 {name=MG l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 3770 0 0 {name=l169 lab=RC}
+C {lab_pin.sym} 2880 3800 0 0 {name=l170 lab=GD}
+C {lab_pin.sym} 2920 3830 0 0 {name=l171 lab=NGS}
+C {lab_pin.sym} 2920 3800 0 0 {name=l172 lab=VSS}
+T {MG: guard: ~6 mA with IREF absent, RC held ~2.5 V at 3.6 V} 2960 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 4100 0 0 {name=RG w=10e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 4070 0 0 {name=l173 lab=NGS}
+C {lab_pin.sym} 200 4130 0 0 {name=l174 lab=VSS}
+T {RG: ~300 ohm: bounds the guard current} 260 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4100 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4070 0 0 {name=l175 lab=VA}
+C {lab_pin.sym} 1080 4100 0 0 {name=l176 lab=GD}
+C {lab_pin.sym} 1120 4130 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 1120 4100 0 0 {name=l178 lab=VSS}
+T {MXA: IREF absent: VA to VSS (PMOS leakage would float it to ~1 V)} 1160 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4100 0 0 {name=MXS l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4070 0 0 {name=l179 lab=VCC}
+C {lab_pin.sym} 1980 4100 0 0 {name=l180 lab=GD}
+C {lab_pin.sym} 2020 4130 0 0 {name=l181 lab=NVS}
+C {lab_pin.sym} 2020 4100 0 0 {name=l182 lab=VSS}
+T {MXS: IREF absent: turns the Qc sinks on, so the Qgm bases sit at VSS} 2060 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2900 4100 0 0 {name=RXS w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4070 0 0 {name=l183 lab=NVS}
+C {lab_pin.sym} 2900 4130 0 0 {name=l184 lab=VSNK}
+T {RXS: ~100 kohm: ~15 uA into the VSNK diode} 2960 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 4400 0 0 {name=RBX w=1e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 4370 0 0 {name=l185 lab=VBQ}
+C {lab_pin.sym} 200 4430 0 0 {name=l186 lab=NQX}
+T {RBX: ~13 kohm: VBQ = 0.65 RC when IREF absent} 260 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4400 0 0 {name=MXQ l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4370 0 0 {name=l187 lab=NQX}
+C {lab_pin.sym} 1080 4400 0 0 {name=l188 lab=GD}
+C {lab_pin.sym} 1120 4430 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 1120 4400 0 0 {name=l190 lab=VSS}
+T {MXQ: IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)} 1160 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2000 4400 0 0 {name=RAS w=1e-6 l=0.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4370 0 0 {name=l191 lab=VA}
+C {lab_pin.sym} 2000 4430 0 0 {name=l192 lab=NAS}
+T {RAS: ~1.2 kohm rhigh: the linearizer's VA feed} 2060 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 4400 0 0 {name=CAS model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 4370 0 0 {name=l193 lab=NAS}
+C {lab_pin.sym} 2900 4430 0 0 {name=l194 lab=VSS}
+T {CAS: 2 pF: node A of the replica (no RF here)} 2960 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 200 4700 0 0 {name=QCS model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 4670 0 0 {name=l195 lab=VCQ}
+C {lab_pin.sym} 180 4700 0 0 {name=l196 lab=NAS}
+C {lab_pin.sym} 220 4730 0 0 {name=l197 lab=NES}
+C {lab_pin.sym} 220 4700 0 0 {name=l198 lab=VSS}
+T {QCS: Qc-like follower: Nx=1 at 100 uA, collector on VCQ as Qc} 260 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4700 0 0 {name=MSS l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4670 0 0 {name=l199 lab=NES}
+C {lab_pin.sym} 1080 4700 0 0 {name=l200 lab=VSNK}
+C {lab_pin.sym} 1120 4730 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 1120 4700 0 0 {name=l202 lab=VSS}
+T {MSS: its sink: the linearizer's sink device on VSNK, 100 uA} 1160 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 4700 0 0 {name=RBS1 w=4e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4670 0 0 {name=l203 lab=NES}
+C {lab_pin.sym} 2000 4730 0 0 {name=l204 lab=NBSS}
+T {RBS1: ~100 ohm ballast, as the linearizer's} 2060 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 2900 4700 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2920 4670 0 0 {name=l205 lab=NCS}
+C {lab_pin.sym} 2880 4700 0 0 {name=l206 lab=NBSS}
+C {lab_pin.sym} 2920 4730 0 0 {name=l207 lab=NSE}
+C {lab_pin.sym} 2920 4700 0 0 {name=l208 lab=VSS}
+T {QS: sense replica: Nx=1 at 0.5 mA = one Qgm emitter (I_core/8)} 2960 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 5000 0 0 {name=RS1 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 4970 0 0 {name=l209 lab=NSE}
+C {lab_pin.sym} 200 5030 0 0 {name=l210 lab=NS2}
+T {RS1: sense Re 1/4: 4 x 40 ohm = 160 ohm} 260 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 5000 0 0 {name=RS2 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 4970 0 0 {name=l211 lab=NS2}
+C {lab_pin.sym} 1100 5030 0 0 {name=l212 lab=NS3}
+T {RS2: sense Re 2/4} 1160 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 5000 0 0 {name=RS3 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4970 0 0 {name=l213 lab=NS3}
+C {lab_pin.sym} 2000 5030 0 0 {name=l214 lab=NS4}
+T {RS3: sense Re 3/4} 2060 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 5000 0 0 {name=RS4 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4970 0 0 {name=l215 lab=NS4}
+C {lab_pin.sym} 2900 5030 0 0 {name=l216 lab=VSS}
+T {RS4: sense Re 4/4} 2960 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 5300 0 0 {name=MCS l=0.5u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 5270 0 0 {name=l217 lab=NPS}
+C {lab_pin.sym} 180 5300 0 0 {name=l218 lab=VBQ}
+C {lab_pin.sym} 220 5330 0 0 {name=l219 lab=NCS}
+C {lab_pin.sym} 220 5300 0 0 {name=l220 lab=VSS}
+T {MCS: cascode: QS collector ~1.0 V = VBQ - Vgs, like the Qgm collector} 260 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 5300 0 0 {name=MPSD l=2u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 5330 0 0 {name=l221 lab=NPS}
+C {lab_pin.sym} 1080 5300 0 0 {name=l222 lab=NPS}
+C {lab_pin.sym} 1120 5270 0 0 {name=l223 lab=VCC}
+C {lab_pin.sym} 1120 5300 0 0 {name=l224 lab=VCC}
+T {MPSD: sense mirror input: 25 fingers of 10u/2u, 20 uA each} 1160 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5300 0 0 {name=MPSO l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 5330 0 0 {name=l225 lab=NSM}
+C {lab_pin.sym} 1980 5300 0 0 {name=l226 lab=NPS}
+C {lab_pin.sym} 2020 5270 0 0 {name=l227 lab=VCC}
+C {lab_pin.sym} 2020 5300 0 0 {name=l228 lab=VCC}
+T {MPSO: sense mirror output: 1 finger = I_core/200, 20 uA} 2060 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5300 0 0 {name=MPW1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5330 0 0 {name=l229 lab=SENSE}
+C {lab_pin.sym} 2880 5300 0 0 {name=l230 lab=TN}
+C {lab_pin.sym} 2920 5270 0 0 {name=l231 lab=NSM}
+C {lab_pin.sym} 2920 5300 0 0 {name=l232 lab=VCC}
+T {MPW1: TEST=1: routes the 20 uA to SENSE} 2960 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5600 0 0 {name=MPW2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5630 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 180 5600 0 0 {name=l234 lab=TP}
+C {lab_pin.sym} 220 5570 0 0 {name=l235 lab=NSM}
+C {lab_pin.sym} 220 5600 0 0 {name=l236 lab=VCC}
+T {MPW2: TEST=0: dumps the 20 uA to VSS; SENSE off} 260 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5600 0 0 {name=MT1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5570 0 0 {name=l237 lab=TN}
+C {lab_pin.sym} 1080 5600 0 0 {name=l238 lab=TEST}
+C {lab_pin.sym} 1120 5630 0 0 {name=l239 lab=VSS}
+C {lab_pin.sym} 1120 5600 0 0 {name=l240 lab=VSS}
+T {MT1: TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C} 1160 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2000 5600 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 5570 0 0 {name=l241 lab=VCC}
+C {lab_pin.sym} 2000 5630 0 0 {name=l242 lab=TN}
+T {RT1: ~300 kohm pull-up} 2060 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5600 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 5570 0 0 {name=l243 lab=TP}
+C {lab_pin.sym} 2880 5600 0 0 {name=l244 lab=TN}
+C {lab_pin.sym} 2920 5630 0 0 {name=l245 lab=VSS}
+C {lab_pin.sym} 2920 5600 0 0 {name=l246 lab=VSS}
+T {MT2: second inverter: TP = not TN} 2960 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 200 5900 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 5870 0 0 {name=l247 lab=VCC}
+C {lab_pin.sym} 200 5930 0 0 {name=l248 lab=TP}
+T {RT2: ~300 kohm pull-up} 260 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5900 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 5870 0 0 {name=l249 lab=VA}
+C {lab_pin.sym} 1100 5930 0 0 {name=l250 lab=VSS}
+T {CW1: estimated wire load} 1160 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 5900 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2000 5870 0 0 {name=l251 lab=VSNK}
+C {lab_pin.sym} 2000 5930 0 0 {name=l252 lab=VSS}
+T {CW2: estimated wire load} 2060 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 5900 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 5870 0 0 {name=l253 lab=VCQ}
+C {lab_pin.sym} 2900 5930 0 0 {name=l254 lab=VSS}
+T {CW3: estimated wire load} 2960 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6200 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 6170 0 0 {name=l255 lab=VBQ}
+C {lab_pin.sym} 200 6230 0 0 {name=l256 lab=VSS}
+T {CW4: estimated wire load} 260 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6200 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1100 6170 0 0 {name=l257 lab=VBUF}
+C {lab_pin.sym} 1100 6230 0 0 {name=l258 lab=VSS}
+T {CW5: estimated wire load} 1160 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6200 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 6170 0 0 {name=l259 lab=RC}
+C {lab_pin.sym} 2000 6230 0 0 {name=l260 lab=VSS}
+T {CW6: estimated wire load} 2060 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6200 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2900 6170 0 0 {name=l261 lab=SENSE}
+C {lab_pin.sym} 2900 6230 0 0 {name=l262 lab=VSS}
+T {CW7: estimated wire load} 2960 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 6470 0 0 {name=l263 lab=PT}
+C {lab_pin.sym} 200 6530 0 0 {name=l264 lab=VSS}
+T {CW8: estimated wire load} 260 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 6470 0 0 {name=l265 lab=NSUM}
+C {lab_pin.sym} 1100 6530 0 0 {name=l266 lab=VSS}
+T {CW9: estimated wire load} 1160 6420 0 0 0.15 0.15 {}

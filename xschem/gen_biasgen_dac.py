@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Writes xschem/biasgen.sch: the Kaumix bias generator.
+
+The schematic is a regular array of devices (the 4-bit unit-leg DAC and the blocks around it), so
+it is typed out here from one device table: each device is placed on a grid, a net label sits on
+each of its pins, and the reason for its size is a text object beside it.
+Edit the table below, run `python3 xschem/gen_biasgen_dac.py`, then `make build/netlist/biasgen.spice`.
+"""
+from pathlib import Path
+
+PORTS = ["IREF", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST", "SENSE", "RC", "VA", "VSNK",
+         "VCQ", "VBQ", "VBUF", "VCC", "VSS"]
+
+# pin offsets of the kit symbols (rotation 0, no flip)
+PINS = {
+    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "npn": {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)},
+    "two": {"P": (0, -30), "M": (0, 30)},
+}
+SYM = {
+    "lvn": ("sg13g2_pr/sg13_lv_nmos.sym", "nmos", "sg13_lv_nmos"),
+    "hvn": ("sg13g2_pr/sg13_hv_nmos.sym", "nmos", "sg13_hv_nmos"),
+    "hvp": ("sg13g2_pr/sg13_hv_pmos.sym", "pmos", "sg13_hv_pmos"),
+    "npn": ("sg13g2_pr/npn13G2.sym", "npn", "npn13G2"),
+    "rppd": ("sg13g2_pr/rppd.sym", "two", "rppd"),
+    "rhigh": ("sg13g2_pr/rhigh.sym", "two", "rhigh"),
+    "cmim": ("sg13g2_pr/cap_cmim.sym", "two", "cap_cmim"),
+    "cpara": ("sg13g2_pr/cap_cpara.sym", "two", "cparasitic"),
+}
+
+
+def mos(kind, name, d, g, s, b, w, l, ng, why):
+    return (kind, name, dict(w=w, l=l, ng=ng), {"D": d, "G": g, "S": s, "B": b}, why)
+
+
+def npn(name, c, b, e, nx, why):
+    return ("npn", name, dict(Nx=nx), {"C": c, "B": b, "E": e, "S": "VSS"}, why)
+
+
+def res(kind, name, p, m, w, l, why):
+    return (kind, name, dict(w=w, l=l), {"P": p, "M": m}, why)
+
+
+def cap(name, p, m, w, l, why):
+    return ("cmim", name, dict(w=w, l=l), {"P": p, "M": m}, why)
+
+
+def wire(name, net, c, why="estimated wire load"):
+    return ("cpara", name, dict(C=c), {"P": net, "M": "VSS"}, why)
+
+
+# ---- the DAC: unit leg = one finger of sg13_lv_nmos 0.5u x 4u at 2 uA (IREF diode = 10 units)
+UNIT_W, UNIT_L = 0.5, 4.0
+DEV = [
+    mos("lvn", "MREF", "IREF", "IREF", "VSS", "VSS", f"{10*UNIT_W}u", f"{UNIT_L}u", 10,
+        "IREF diode: 10 units, 2 uA a finger; pin ~0.56 V at 20 uA"),
+    mos("lvn", "MD42", "NSUM", "IREF", "VSS", "VSS", f"{42*UNIT_W}u", f"{UNIT_L}u", 42,
+        "DAC fixed part: 42 units = 84 uA (0.84 I_nom, code 0)"),
+]
+for bit in range(4):
+    n = 1 << bit
+    DEV.append(mos("lvn", f"MD{n}", f"NL{bit}", "IREF", "VSS", "VSS", f"{n*UNIT_W}u", f"{UNIT_L}u",
+                   n, f"DAC leg bit {bit}: {n} unit(s) = {2*n} uA, +{2*n}% of I_nom"))
+    DEV.append(mos("lvn", f"MS{bit}", "NSUM", f"TRIM{bit}", f"NL{bit}", "VSS",
+                   f"{max(1, n // 2)}u", "0.13u", 1,
+                   f"TRIM{bit} switch: drop < 5 mV at {2*n} uA; gate <= 1.32 V from vlogic"))
+DEV += [
+    mos("hvn", "MCT", "PT", "VCASN", "NSUM", "VSS", "10u", "0.5u", 2,
+        "hv cascode of the DAC: holds NSUM ~0.6 V so no lv pair sees VCC"),
+    # cascode gate bias: Vgs(hv) + Vgs(lv), from a VCC string (no start-up loop)
+    res("rhigh", "RCAS", "VCC", "VCASN", "0.5u", "60u", "~180 kohm rhigh: ~10 uA into the cascode bias stack"),
+    mos("hvn", "MCB1", "VCASN", "VCASN", "NCB", "VSS", "1u", "1u", 1,
+        "cascode bias: Vgs of an hv NMOS at the cascodes' density"),
+    mos("lvn", "MCB2", "NCB", "NCB", "VSS", "VSS", f"{5*UNIT_W}u", f"{UNIT_L}u", 5,
+        "lv diode: 5 units at 2 uA, sets NSUM/NU near one lv Vgs (~0.56 V)"),
+    # trimmed PMOS master and its outputs
+    mos("hvp", "MPT", "PT", "PT", "VCC", "VCC", "40u", "2u", 4,
+        "trimmed master: 4 fingers of 10u/2u at 25 uA (100 uA at code 8)"),
+    mos("hvp", "MPA", "VA", "PT", "VCC", "VCC", "200u", "2u", 20,
+        "replica stack feed: 20 fingers = 5 x master = 500 uA at code 8"),
+    mos("hvp", "MPS", "VSNK", "PT", "VCC", "VCC", "40u", "2u", 4,
+        "VSNK reference feed: 4 fingers = 100 uA at code 8"),
+    # replica stack: VA = Vbe(Qc @100u/emitter) + Vbe(Qgm @0.5m/emitter) + 80 mV
+    npn("QCR", "VA", "VA", "NQ1", 5, "Qc replica: Nx=5 at 500 uA = 100 uA an emitter, as Qc"),
+    npn("QGR", "NQ1", "NQ1", "NQ2", 1, "Qgm replica: Nx=1 at 500 uA = Qgm's 0.5 mA an emitter"),
+    res("rppd", "RE1", "NQ2", "NQ3", "10u", "1.27u", "Re replica 1/4: 40 ohm, the gm_stage Re device"),
+    res("rppd", "RE2", "NQ3", "NQ4", "10u", "1.27u", "Re replica 2/4: 4 x 40 = 160 ohm"),
+    res("rppd", "RE3", "NQ4", "NQ5", "10u", "1.27u", "Re replica 3/4: 80 mV at 0.5 mA, as Re at 2 mA"),
+    res("rppd", "RE4", "NQ5", "VSS", "10u", "1.27u", "Re replica 4/4"),
+    cap("CVA", "VA", "VSS", "36u", "36u", "2 pF: VA kickback filter (source ~260 ohm)"),
+    # VSNK reference
+    mos("hvn", "MNS", "VSNK", "VSNK", "VSS", "VSS", "10u", "2u", 2,
+        "VSNK reference: the linearizer's sink device, 100 uA at code 8"),
+    cap("CVS", "VSNK", "VSS", "36u", "36u", "2 pF: keeps RF off the sink gate line"),
+    # untrimmed master from IREF: VBUF, VCQ reference, bleed offset
+    mos("lvn", "MDU", "NU", "IREF", "VSS", "VSS", f"{50*UNIT_W}u", f"{UNIT_L}u", 50,
+        "untrimmed leg: 50 units = 100 uA"),
+    mos("hvn", "MCU", "PU", "VCASN", "NU", "VSS", "10u", "0.5u", 2,
+        "hv cascode of the untrimmed leg: lv drain ~0.6 V"),
+    mos("hvp", "MPU", "PU", "PU", "VCC", "VCC", "40u", "2u", 4,
+        "untrimmed master: 4 fingers of 10u/2u, 100 uA"),
+    mos("hvp", "MPB", "VBUF", "PU", "VCC", "VCC", "40u", "2u", 4,
+        "VBUF feed: 100 uA (1:1)"),
+    mos("hvn", "MNB", "VBUF", "VBUF", "VSS", "VSS", "10u", "1u", 1,
+        "VBUF reference: 1/35 of an ifbuf sink (350u/1u ng=35)"),
+    cap("CVB", "VBUF", "VSS", "36u", "36u", "2 pF: VBUF line filter"),
+    # VCQ: hv NMOS follower, its gate from a replica of itself over an rppd (VCQ ~ I x R)
+    mos("hvp", "MPQ", "VG", "PU", "VCC", "VCC", "20u", "2u", 2,
+        "VCQ reference feed: 2 fingers = 50 uA"),
+    mos("hvn", "MNQR", "VG", "VG", "VRQ", "VSS", "8u", "0.5u", 2,
+        "follower replica: 1/10 of MNQ; low density keeps Vgs (with body) small"),
+    res("rppd", "RQ", "VRQ", "VSS", "0.5u", "77u", "~39 kohm: 50 uA -> 1.95 V; VCQ ~1.85 V"),
+    cap("CVG", "VG", "VSS", "26u", "26u", "1 pF: follower gate filter"),
+    mos("hvn", "MNQ", "VCC", "VG", "VCQ", "VSS", "80u", "0.5u", 8,
+        "VCQ follower: 10 x MNQR; sources 0.2 to 0.6 mA, Vds ~1.5 V, sinks none"),
+    mos("hvn", "MNQS", "VCQ", "VBUF", "VSS", "VSS", "5u", "1u", 1,
+        "follower keep-alive sink: 50 uA so VCQ holds with no load"),
+    cap("CVCQ", "VCQ", "VSS", "82u", "82u", "10 pF: VCQ decoupling (Qc collectors)"),
+    # VBQ: rppd divider hung from RC (follows the load drop and the rppd corner)
+    res("rppd", "RB1", "RC", "VBQ", "1u", "12u", "~3.2 kohm: 0.58 V below RC at ~180 uA"),
+    res("rppd", "RB2", "VBQ", "VSS", "1u", "42u", "~11 kohm: VBQ = 0.77 RC; IREF absent: splits the stack"),
+    cap("CVBQ", "VBQ", "VSS", "58u", "58u", "5 pF: VBQ decoupling (LO common mode)"),
+    # supply-tracking bleed: I = 200 x ((VCC - VX)/R1 - I0), 0 at 3.0 V, ~3 mA at 3.6 V
+    res("rppd", "RBL1", "VCC", "NX", "1u", "66u", "~17 kohm: sets the bleed slope, 5 mA/V"),
+    mos("hvn", "MI0", "NX", "VBUF", "VSS", "VSS", "13.5u", "1u", 1,
+        "offset sink I0 ~135 uA (VBUF x 1.35): bleed starts at VCC ~3.0 V"),
+    mos("hvn", "MBD", "NX", "NX", "NXS", "VSS", "1u", "0.5u", 1,
+        "bleed mirror input: 1 unit"),
+    res("rppd", "RBD", "NXS", "VSS", "0.5u", "7.7u", "~4 kohm: 200 x RBS, degenerated mirror"),
+    mos("hvn", "MBL", "RC", "NX", "NBS", "VSS", "200u", "0.5u", 20,
+        "bleed: 200 units, 0 to 3 mA, Vds >= 1.8 V"),
+    res("rppd", "RBS", "NBS", "VSS", "20u", "1.4u", "~20 ohm: 60 mV at 3 mA"),
+    # IREF-absent guard: GD high when IREF is absent, low when the VBUF line is alive
+    res("rhigh", "RGD", "VCC", "GD", "0.5u", "100u", "~300 kohm pull-up: GD = VCC when IREF absent"),
+    mos("hvn", "MGR", "GD", "VBUF", "VSS", "VSS", "5u", "1u", 1,
+        "release: sinks up to 50 uA > 12 uA pull-up, GD ~0 V with IREF"),
+    mos("hvn", "MXG", "NX", "GD", "VSS", "VSS", "2u", "0.5u", 1,
+        "bleed off when IREF absent (NX to VSS)"),
+    mos("hvn", "MG", "RC", "GD", "NGS", "VSS", "100u", "0.5u", 10,
+        "guard: ~6 mA with IREF absent, RC held ~2.5 V at 3.6 V"),
+    res("rppd", "RG", "NGS", "VSS", "10u", "11u", "~300 ohm: bounds the guard current"),
+    mos("hvn", "MXA", "VA", "GD", "VSS", "VSS", "2u", "0.5u", 1,
+        "IREF absent: VA to VSS (PMOS leakage would float it to ~1 V)"),
+    mos("hvn", "MXS", "VCC", "GD", "NVS", "VSS", "2u", "0.5u", 1,
+        "IREF absent: turns the Qc sinks on, so the Qgm bases sit at VSS"),
+    res("rhigh", "RXS", "NVS", "VSNK", "0.5u", "31u", "~100 kohm: ~15 uA into the VSNK diode"),
+    res("rppd", "RBX", "VBQ", "NQX", "1u", "50u", "~13 kohm: VBQ = 0.65 RC when IREF absent"),
+    mos("hvn", "MXQ", "NQX", "GD", "VSS", "VSS", "2u", "0.5u", 1,
+        "IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)"),
+    # sense replica: one Qgm emitter at its density and Vce, driven like Qgm
+    res("rhigh", "RAS", "VA", "NAS", "1u", "0.7u", "~1.2 kohm rhigh: the linearizer's VA feed"),
+    cap("CAS", "NAS", "VSS", "36u", "36u", "2 pF: node A of the replica (no RF here)"),
+    npn("QCS", "VCQ", "NAS", "NES", 1, "Qc-like follower: Nx=1 at 100 uA, collector on VCQ as Qc"),
+    mos("hvn", "MSS", "NES", "VSNK", "VSS", "VSS", "10u", "2u", 2,
+        "its sink: the linearizer's sink device on VSNK, 100 uA"),
+    res("rppd", "RBS1", "NES", "NBSS", "4u", "1.28u", "~100 ohm ballast, as the linearizer's"),
+    npn("QS", "NCS", "NBSS", "NSE", 1, "sense replica: Nx=1 at 0.5 mA = one Qgm emitter (I_core/8)"),
+    res("rppd", "RS1", "NSE", "NS2", "10u", "1.27u", "sense Re 1/4: 4 x 40 ohm = 160 ohm"),
+    res("rppd", "RS2", "NS2", "NS3", "10u", "1.27u", "sense Re 2/4"),
+    res("rppd", "RS3", "NS3", "NS4", "10u", "1.27u", "sense Re 3/4"),
+    res("rppd", "RS4", "NS4", "VSS", "10u", "1.27u", "sense Re 4/4"),
+    mos("hvn", "MCS", "NPS", "VBQ", "NCS", "VSS", "50u", "0.5u", 5,
+        "cascode: QS collector ~1.0 V = VBQ - Vgs, like the Qgm collector"),
+    mos("hvp", "MPSD", "NPS", "NPS", "VCC", "VCC", "250u", "2u", 25,
+        "sense mirror input: 25 fingers of 10u/2u, 20 uA each"),
+    mos("hvp", "MPSO", "NSM", "NPS", "VCC", "VCC", "10u", "2u", 1,
+        "sense mirror output: 1 finger = I_core/200, 20 uA"),
+    mos("hvp", "MPW1", "SENSE", "TN", "NSM", "VCC", "5u", "0.5u", 1,
+        "TEST=1: routes the 20 uA to SENSE"),
+    mos("hvp", "MPW2", "VSS", "TP", "NSM", "VCC", "5u", "0.5u", 1,
+        "TEST=0: dumps the 20 uA to VSS; SENSE off"),
+    # TEST level shift (1.2 V CMOS to VCC): two hv NMOS inverters with rhigh pull-ups
+    mos("hvn", "MT1", "TN", "TEST", "VSS", "VSS", "4u", "0.5u", 1,
+        "TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C"),
+    res("rhigh", "RT1", "VCC", "TN", "0.5u", "100u", "~300 kohm pull-up"),
+    mos("hvn", "MT2", "TP", "TN", "VSS", "VSS", "2u", "0.5u", 1,
+        "second inverter: TP = not TN"),
+    res("rhigh", "RT2", "VCC", "TP", "0.5u", "100u", "~300 kohm pull-up"),
+    # estimated wire loads on the long or heavily loaded nets
+    wire("CW1", "VA", "20f"), wire("CW2", "VSNK", "50f"), wire("CW3", "VCQ", "30f"),
+    wire("CW4", "VBQ", "30f"), wire("CW5", "VBUF", "50f"), wire("CW6", "RC", "30f"),
+    wire("CW7", "SENSE", "20f"), wire("CW8", "PT", "20f"), wire("CW9", "NSUM", "10f"),
+]
+
+HEADER = """v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+"""
+
+
+def main():
+    out = [HEADER.rstrip("\n")]
+    out.append("T {biasgen: Kaumix bias generator. Written by xschem/gen_biasgen_dac.py from its device "
+               "table; edit the script, not this file.} -400 -700 0 0 0.4 0.4 {}")
+    out.append("T {MOS junction areas: the kit's sg13 MOS subcircuits compute as/ad/ps/pd from w and ng "
+               "when they are left 0 (pre_layout=1).} -400 -650 0 0 0.3 0.3 {}")
+    for i, p in enumerate(PORTS):
+        out.append(f"C {{iopin.sym}} -400 {-500 + 40 * i} 0 0 {{name=p{i + 1} lab={p}}}")
+    nlab = 0
+    cols = 4
+    for i, (kind, name, par, pins, why) in enumerate(DEV):
+        x = 200 + (i % cols) * 900
+        y = 200 + (i // cols) * 300
+        sym, pinset, model = SYM[kind]
+        if kind in ("lvn", "hvn", "hvp"):
+            attrs = f"name={name} l={par['l']} w={par['w']} ng={par['ng']} m=1 model={model} spiceprefix=X"
+        elif kind == "npn":
+            attrs = f"name={name} model={model} spiceprefix=X Nx={par['Nx']}"
+        elif kind in ("rppd", "rhigh"):
+            attrs = (f"name={name} w={par['w'][:-1]}e-6 l={par['l'][:-1]}e-6 model={model} "
+                     f"body=VSS spiceprefix=X b=0 m=1")
+        elif kind == "cmim":
+            attrs = f"name={name} model={model} w={par['w'][:-1]}e-6 l={par['l'][:-1]}e-6 m=1 spiceprefix=X"
+        else:
+            attrs = f"name={name} model={model} C={par['C']} spiceprefix=X"
+        out.append(f"C {{{sym}}} {x} {y} 0 0 {{{attrs}}}")
+        for pin, net in pins.items():
+            dx, dy = PINS[pinset][pin]
+            nlab += 1
+            out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{nlab} lab={net}}}")
+        out.append(f"T {{{name}: {why}}} {x + 60} {y - 80} 0 0 0.15 0.15 {{}}")
+    Path(__file__).with_name("biasgen.sch").write_text("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    main()

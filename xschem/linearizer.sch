@@ -1,0 +1,88 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {linearizer: RF-coupled active bias of the Gm pair, one compensator a side.
+Qc's base node A is fed from VA through rhigh and held at RF by Cb; its emitter feeds the Qgm base
+through an rppd ballast and carries a standing current from an hv NMOS sink on VSNK. Under large drive
+Qc's emitter rectifies upward (fixed average current, exponential device), lifting the Qgm base DC and
+injecting current as the pair's effective Vbe is pulled down.
+MOS junction areas: the kit's sg13 MOS subcircuits compute as/ad/ps/pd from w and ng when left 0 (pre_layout=1).} -600 -800 0 0 0.3 0.3 {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=VA}
+C {iopin.sym} -600 -360 0 0 {name=p2 lab=VSNK}
+C {iopin.sym} -600 -320 0 0 {name=p3 lab=VCQ}
+C {iopin.sym} -600 -280 0 0 {name=p4 lab=BP}
+C {iopin.sym} -600 -240 0 0 {name=p5 lab=BN}
+C {iopin.sym} -600 -200 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1e-6 l=0.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VA}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=AP}
+T {R1: rhigh 1.2 kohm feed; x Cb = 6 ns at tt,
+< 10 ns at slow_cold (rhigh +30%, cmim +10%)} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=AP}
+C {lab_pin.sym} 400 30 0 0 {name=l4 lab=VSS}
+T {C1 (Cb): 58x58 um, 5.0 pF: 35 ohm at
+900 MHz, holds node A against the RF} 440 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 -30 0 0 {name=l5 lab=VCQ}
+C {lab_pin.sym} 780 0 0 0 {name=l6 lab=AP}
+C {lab_pin.sym} 820 30 0 0 {name=l7 lab=EQP}
+C {lab_pin.sym} 820 0 0 0 {name=l8 lab=VSS}
+T {Q1 (Qc): Nx=1 at 100 uA standing (the replica's
+density); re 260 ohm; Vce = VCQ - ~0.93 V < 1.1 V} 860 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=4e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=EQP}
+C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=BP}
+T {R3: ballast 100 ohm: keeps Qc from clamping
+the negative half-wave; re + ballast ~360 ohm shunt} 1240 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l11 lab=EQP}
+C {lab_pin.sym} 1580 0 0 0 {name=l12 lab=VSNK}
+C {lab_pin.sym} 1620 30 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 1620 0 0 0 {name=l14 lab=VSS}
+T {M1: sink, identical to the VSNK reference
+(w=10u l=2u ng=2): 100 uA; Vds ~0.93 V} 1660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=R2 w=1e-6 l=0.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 370 0 0 {name=l15 lab=VA}
+C {lab_pin.sym} 0 430 0 0 {name=l16 lab=AN}
+T {R2: as R1} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C2 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 370 0 0 {name=l17 lab=AN}
+C {lab_pin.sym} 400 430 0 0 {name=l18 lab=VSS}
+T {C2: as C1} 440 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 370 0 0 {name=l19 lab=VCQ}
+C {lab_pin.sym} 780 400 0 0 {name=l20 lab=AN}
+C {lab_pin.sym} 820 430 0 0 {name=l21 lab=EQN}
+C {lab_pin.sym} 820 400 0 0 {name=l22 lab=VSS}
+T {Q2: as Q1} 860 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R4 w=4e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 370 0 0 {name=l23 lab=EQN}
+C {lab_pin.sym} 1200 430 0 0 {name=l24 lab=BN}
+T {R4: as R3} 1240 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=M2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 0 {name=l25 lab=EQN}
+C {lab_pin.sym} 1580 400 0 0 {name=l26 lab=VSNK}
+C {lab_pin.sym} 1620 430 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 1620 400 0 0 {name=l28 lab=VSS}
+T {M2: as M1} 1660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C3 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l29 lab=VCQ}
+C {lab_pin.sym} 0 830 0 0 {name=l30 lab=VSS}
+T {C3: VCQ decoupling, 80x80 um, 9.6 pF: 18 ohm at 900 MHz
+for the compensators' RF collector current} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 800 770 0 0 {name=l31 lab=VCQ}
+C {lab_pin.sym} 800 830 0 0 {name=l32 lab=VSS}
+T {C4: estimated wire load, VCQ (~100 um run)} 840 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 770 0 0 {name=l33 lab=EQP}
+C {lab_pin.sym} 1200 830 0 0 {name=l34 lab=VSS}
+T {C5: estimated wire load, EQP (sink drain)} 1240 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 770 0 0 {name=l35 lab=EQN}
+C {lab_pin.sym} 1600 830 0 0 {name=l36 lab=VSS}
+T {C6: estimated wire load, EQN} 1640 780 0 0 0.2 0.2 {}
