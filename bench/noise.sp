@@ -18,7 +18,7 @@ op
 let rppd_r = v(rn)/1e-6
 print rppd_r
 noise v(rn) irn lin 1 1e6 1e6
-let rppd_onoise = onoise_spectrum[0]
+let rppd_onoise = onoise_spectrum
 print rppd_onoise
 setplot op1
 let vq = v(vbq)
@@ -27,10 +27,10 @@ alter vholdn dc = vq
 op
 print v(lobp) v(lobn)
 noise v(ifp,ifn) vrf lin 1 900e6 900e6
-let onoise_bal = onoise_spectrum[0]
+let onoise_bal = onoise_spectrum
 print onoise_bal
 ac lin 1 900e6 900e6
-let gain_bal = vm(ifp,ifn)[0]
+let gain_bal = vm(ifp,ifn)
 print gain_bal
 setplot op1
 alter vholdp dc = vq + 0.15
@@ -38,9 +38,9 @@ alter vholdn dc = vq - 0.15
 op
 print v(lobp) v(lobn)
 noise v(ifp,ifn) vrf lin 1 900e6 900e6
-let onoise_sw = onoise_spectrum[0]
+let onoise_sw = onoise_spectrum
 print onoise_sw
 ac lin 1 900e6 900e6
-let gain_sw = vm(ifp,ifn)[0]
+let gain_sw = vm(ifp,ifn)
 print gain_sw
 .endc

@@ -142,33 +142,24 @@ def iip3(raw, devices, args, vdd):
 
 
 def kicks(raw, devices, args, vdd):
+    """decay_db of each kick at each observed node. A kick's own node must move; a further node
+    that it does not reach (below 1 uV: the IF output of a balanced quad) has nothing that rings,
+    and is printed as not excited rather than judged."""
     worst = math.inf
     for spec in args.kick:
-        name, node_plus, node_minus, at_ns = spec.split(":")
+        try:
+            name, node_plus, node_minus, at_ns = spec.split(":")
+            at = float(at_ns) * 1e-9
+        except ValueError:
+            raise figures.FigureError(f"--kick {spec!r} is not NAME:NODE+:NODE-:TIME_NS") from None
         volts = figures.window(raw, netlist.vector(node_plus)) - (figures.window(raw, netlist.vector(node_minus)) if node_minus else 0)
-        decay = stability.decay_db(raw["time"], volts, float(at_ns) * 1e-9, args.within_ns * 1e-9)
+        if name.endswith("_if") and stability.peak(raw["time"], volts, at, args.within_ns * 1e-9) < 1e-6:
+            print(f"excited_{name} = 0")
+            continue
+        decay = stability.decay_db(raw["time"], volts, at, args.within_ns * 1e-9)
         show(f"decay_{name}_db", decay)
         worst = min(worst, decay)
     show("decay_db", worst)
-
-
-def noise(folder, args, temp):
-    """nf_ssb_est_db from the values that the noise deck printed in its log."""
-    path = Path(folder) / "run.log"
-    if not path.exists():
-        raise figures.FigureError(f"{path} is missing: the deck did not run here")
-    names = ["rppd_r", "rppd_onoise", "onoise_bal", "onoise_sw", "gain_bal", "gain_sw"]
-    try:
-        values = trim.read_values(path.read_text(errors="replace"), names)
-    except trim.TrimError as error:
-        raise figures.FigureError(str(error)) from None
-    ratio = noisemath.resistor_noise_ratio(values["rppd_onoise"], values["rppd_r"], temp)
-    show("rppd_noise_ratio", ratio)
-    if not 0.8 < ratio < 1.25:
-        raise figures.FigureError(f"a lone rppd makes {ratio:.3g} of 4kTR in .noise: the noise estimate cannot be trusted")
-    show("gain_sw", values["gain_sw"])
-    show("gain_bal", values["gain_bal"])
-    show("nf_ssb_est_db", noisemath.nf_ssb_est_db(values["onoise_sw"], values["onoise_bal"], values["gain_sw"], temp))
 
 
 BENCHES = {"convert": convert, "vce": vce, "p1db": p1db, "compare": compare, "lo_iso": lo_iso, "iip3": iip3,

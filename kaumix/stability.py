@@ -1,7 +1,7 @@
 """Decay of the response to a current kick.
 
-The response less its level before the kick is fitted, from 1 ns after the kick to the end of the
-record, by a constant plus at most two real exponentials (non-oscillating bias tails, which are
+The response less its level before the kick is fitted, from 1 ns after the kick to 20 ns past the
+judged window (later kicks in the same record stay out of it), by a constant plus at most two real exponentials (non-oscillating bias tails, which are
 settling and not rings); what the fit leaves is judged at every frequency. The figure is the fast
 peak of the response over the largest remainder in the window that starts `within` after the kick
 and lasts 10 ns (a whole period of 100 MHz), in dB."""
@@ -35,6 +35,16 @@ def _tail_fit(t, r):
     return fit
 
 
+def peak(time, volts, kick, within=20e-9):
+    """The largest move of the response from its level before the kick, in the first within/2."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    before = (time >= kick - 2e-9) & (time < kick)
+    after = (time >= kick) & (time <= kick + within / 2)
+    if not before.any() or not after.any():
+        raise DecayError("the record does not cover the kick")
+    return float(np.max(np.abs(volts[after] - np.mean(volts[before]))))
+
+
 def decay_db(time, volts, kick, within=20e-9):
     """dB by which the response to a kick at time kick falls within `within` (see the module)."""
     time, volts = np.asarray(time, float), np.asarray(volts, float)
@@ -49,7 +59,7 @@ def decay_db(time, volts, kick, within=20e-9):
     if not before.any():
         raise DecayError("no point in the 2 ns before the kick")
     base = float(np.mean(volts[before]))
-    grid = np.arange(kick, time[-1], STEP)
+    grid = np.arange(kick, end, STEP)
     r = np.interp(grid, time, volts) - base
     t = grid - kick
     peak = float(np.max(np.abs(r[t <= within / 2])))

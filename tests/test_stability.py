@@ -33,3 +33,16 @@ def test_short_record_and_no_response_fail():
         stability.decay_db(T[T < 30e-9], FAST[T < 30e-9], 0)
     with pytest.raises(stability.DecayError):
         stability.decay_db(T, np.zeros_like(T), 0)
+
+
+def test_peak_of_a_kick():
+    assert stability.peak(T, 0.5 + FAST * 0.2, 0) == pytest.approx(0.2, rel=0.05)
+    with pytest.raises(stability.DecayError):
+        stability.peak(T[T > 0], FAST[T > 0], 0)
+
+
+def test_a_later_kick_stays_out_of_the_fit():
+    t = np.arange(-5e-9, 120e-9, 5e-12)
+    tail = (t >= 0) * 0.3 * np.exp(-np.clip(t, 0, None) / 6e-9)
+    second = (t >= 60e-9) * 0.5 * np.exp(-np.clip(t - 60e-9, 0, None) / 2e-9)
+    assert stability.decay_db(t, tail + second, 0) > 50

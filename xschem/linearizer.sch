@@ -8,7 +8,8 @@ T {linearizer: RF-coupled active bias of the Gm pair, one compensator a side.
 Qc's base node A is fed from VA through rhigh and held at RF by Cb; its emitter feeds the Qgm base
 through an rppd ballast and carries a standing current from an hv NMOS sink on VSNK. Under large drive
 Qc's emitter rectifies upward (fixed average current, exponential device), lifting the Qgm base DC and
-injecting current as the pair's effective Vbe is pulled down.
+injecting current as the pair's effective Vbe is pulled down. Sizes from the large-signal sweep in gm_compress_tb:
+the standing Qc current times the ballast sets the drive where injection starts.
 MOS junction areas: the kit's sg13 MOS subcircuits compute as/ad/ps/pd from w and ng when left 0 (pre_layout=1).} -600 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VA}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=VSNK}
@@ -19,32 +20,33 @@ C {iopin.sym} -600 -200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1e-6 l=0.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VA}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=AP}
-T {R1: rhigh 1.2 kohm feed; x Cb = 6 ns at tt,
-< 10 ns at slow_cold (rhigh +30%, cmim +10%)} 40 -20 0 0 0.2 0.2 {}
+T {R1: rhigh 1.2 kohm feed (0.8 mV at Qc's base current);
+x Cb = 6 ns at tt, < 10 ns at slow_cold (rhigh +30%, cmim +10%)} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=AP}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=VSS}
 T {C1 (Cb): 58x58 um, 5.0 pF: 35 ohm at
 900 MHz, holds node A against the RF} 440 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 820 -30 0 0 {name=l5 lab=VCQ}
 C {lab_pin.sym} 780 0 0 0 {name=l6 lab=AP}
 C {lab_pin.sym} 820 30 0 0 {name=l7 lab=EQP}
 C {lab_pin.sym} 820 0 0 0 {name=l8 lab=VSS}
-T {Q1 (Qc): Nx=1 at 100 uA standing (the replica's
-density); re 260 ohm; Vce = VCQ - ~0.93 V < 1.1 V} 860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=4e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Q1 (Qc): Nx=5 at 500 uA standing = 100 uA an emitter,
+the VA replica's density; re 52 ohm; Vce = VCQ - 0.93 V < 1.1 V} 860 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=4e-6 l=4.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=EQP}
 C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=BP}
-T {R3: ballast 100 ohm: keeps Qc from clamping
-the negative half-wave; re + ballast ~360 ohm shunt} 1240 -20 0 0 0.2 0.2 {}
+T {R3: ballast 330 ohm: Qc starts lifting the base when the
+base swing passes 500 uA x 330 ohm = 165 mV a side, near the
+pair's own compression; re + ballast = 380 ohm base shunt} 1240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l11 lab=EQP}
 C {lab_pin.sym} 1580 0 0 0 {name=l12 lab=VSNK}
 C {lab_pin.sym} 1620 30 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l14 lab=VSS}
-T {M1: sink, identical to the VSNK reference
-(w=10u l=2u ng=2): 100 uA; Vds ~0.93 V} 1660 -20 0 0 0.2 0.2 {}
+T {M1, M3..M6: five sinks, each identical to the VSNK reference
+(w=10u l=2u ng=2, 100 uA): 500 uA standing; Vds ~0.93 V} 1660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=R2 w=1e-6 l=0.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l15 lab=VA}
 C {lab_pin.sym} 0 430 0 0 {name=l16 lab=AN}
@@ -53,13 +55,13 @@ C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C2 model=cap_cmim w=58e-6 l=58e-6 m
 C {lab_pin.sym} 400 370 0 0 {name=l17 lab=AN}
 C {lab_pin.sym} 400 430 0 0 {name=l18 lab=VSS}
 T {C2: as C1} 440 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 820 370 0 0 {name=l19 lab=VCQ}
 C {lab_pin.sym} 780 400 0 0 {name=l20 lab=AN}
 C {lab_pin.sym} 820 430 0 0 {name=l21 lab=EQN}
 C {lab_pin.sym} 820 400 0 0 {name=l22 lab=VSS}
 T {Q2: as Q1} 860 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R4 w=4e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R4 w=4e-6 l=4.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l23 lab=EQN}
 C {lab_pin.sym} 1200 430 0 0 {name=l24 lab=BN}
 T {R4: as R3} 1240 380 0 0 0.2 0.2 {}
@@ -68,12 +70,12 @@ C {lab_pin.sym} 1620 370 0 0 {name=l25 lab=EQN}
 C {lab_pin.sym} 1580 400 0 0 {name=l26 lab=VSNK}
 C {lab_pin.sym} 1620 430 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1620 400 0 0 {name=l28 lab=VSS}
-T {M2: as M1} 1660 380 0 0 0.2 0.2 {}
+T {M2, M7..M10: as M1, M3..M6} 1660 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C3 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l29 lab=VCQ}
 C {lab_pin.sym} 0 830 0 0 {name=l30 lab=VSS}
 T {C3: VCQ decoupling, 80x80 um, 9.6 pF: 18 ohm at 900 MHz
-for the compensators' RF collector current} 40 780 0 0 0.2 0.2 {}
+for the compensators' RF collector current (VCQ carries 1 mA DC)} 40 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 770 0 0 {name=l31 lab=VCQ}
 C {lab_pin.sym} 800 830 0 0 {name=l32 lab=VSS}
@@ -86,3 +88,43 @@ C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=C6 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 1600 770 0 0 {name=l35 lab=EQN}
 C {lab_pin.sym} 1600 830 0 0 {name=l36 lab=VSS}
 T {C6: estimated wire load, EQN} 1640 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M3 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l112 lab=EQP}
+C {lab_pin.sym} 1980 0 0 0 {name=l113 lab=VSNK}
+C {lab_pin.sym} 2020 30 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 2020 0 0 0 {name=l115 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=M4 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l116 lab=EQP}
+C {lab_pin.sym} 2380 0 0 0 {name=l117 lab=VSNK}
+C {lab_pin.sym} 2420 30 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 2420 0 0 0 {name=l119 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=M5 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l120 lab=EQP}
+C {lab_pin.sym} 2780 0 0 0 {name=l121 lab=VSNK}
+C {lab_pin.sym} 2820 30 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 2820 0 0 0 {name=l123 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 0 0 0 {name=M6 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l124 lab=EQP}
+C {lab_pin.sym} 3180 0 0 0 {name=l125 lab=VSNK}
+C {lab_pin.sym} 3220 30 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 3220 0 0 0 {name=l127 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 400 0 0 {name=M7 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 0 {name=l128 lab=EQN}
+C {lab_pin.sym} 1980 400 0 0 {name=l129 lab=VSNK}
+C {lab_pin.sym} 2020 430 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 2020 400 0 0 {name=l131 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 400 0 0 {name=M8 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 0 {name=l132 lab=EQN}
+C {lab_pin.sym} 2380 400 0 0 {name=l133 lab=VSNK}
+C {lab_pin.sym} 2420 430 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 2420 400 0 0 {name=l135 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 400 0 0 {name=M9 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 370 0 0 {name=l136 lab=EQN}
+C {lab_pin.sym} 2780 400 0 0 {name=l137 lab=VSNK}
+C {lab_pin.sym} 2820 430 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 2820 400 0 0 {name=l139 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 400 0 0 {name=M10 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 370 0 0 {name=l140 lab=EQN}
+C {lab_pin.sym} 3180 400 0 0 {name=l141 lab=VSNK}
+C {lab_pin.sym} 3220 430 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 3220 400 0 0 {name=l143 lab=VSS}

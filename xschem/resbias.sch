@@ -33,8 +33,8 @@ C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=VSNK}
 C {lab_pin.sym} 1220 30 0 0 {name=l11 lab=SD}
 C {lab_pin.sym} 1220 0 0 0 {name=l12 lab=VSS}
 T {M1: sink, the VSNK reference device (w=10u l=2u ng=2);
-with R7 it carries ~91 uA, so the follower (plus 6 uA of
-Qgm base current) runs at Qc's ~103 uA} 1260 -20 0 0 0.2 0.2 {}
+with R7 it carries ~92 uA, so the follower (plus 6 uA of
+Qgm base current) runs at Qc's density (~100 uA an emitter)} 1260 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C1 model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l13 lab=VR}
 C {lab_pin.sym} 1600 30 0 0 {name=l14 lab=VSS}
@@ -45,10 +45,10 @@ C {lab_pin.sym} 0 370 0 0 {name=l15 lab=VR}
 C {lab_pin.sym} 0 430 0 0 {name=l16 lab=BP}
 T {R3: rhigh feed 600 ohm (half the linearizer's 1.2k):
 stiff DC bias, 1.8 mV drop at 3 uA of base current} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R5 w=2e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R5 w=2e-6 l=9.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l17 lab=BP}
 C {lab_pin.sym} 400 430 0 0 {name=l18 lab=SP}
-T {R5: rppd 1.33 kohm AC shunt: with the 600 ohm feed
+T {R5: rppd 1.25 kohm AC shunt: with the 600 ohm feed
 matches the linearizer's input impedance at 900 MHz} 440 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l19 lab=SP}
@@ -59,7 +59,7 @@ C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R4 w=2e-6 l=0.69e-6 model=rhigh body=VSS
 C {lab_pin.sym} 0 770 0 0 {name=l21 lab=VR}
 C {lab_pin.sym} 0 830 0 0 {name=l22 lab=BN}
 T {R4: as R3} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R6 w=2e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R6 w=2e-6 l=9.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l23 lab=BN}
 C {lab_pin.sym} 400 830 0 0 {name=l24 lab=SN}
 T {R6: as R5} 440 780 0 0 0.2 0.2 {}
@@ -75,9 +75,9 @@ C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=C5 model=cparasitic C=20f spicepr
 C {lab_pin.sym} 1600 770 0 0 {name=l29 lab=VR}
 C {lab_pin.sym} 1600 830 0 0 {name=l30 lab=VSS}
 T {C5: estimated wire load, VR (runs to both sides)} 1640 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R7 w=4e-6 l=2.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R7 w=4e-6 l=2.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l31 lab=SD}
 C {lab_pin.sym} 1200 430 0 0 {name=l32 lab=VSS}
-T {R7: 186 ohm source degeneration of M1: the follower also
+T {R7: 147 ohm source degeneration of M1: the follower also
 carries both Qgm base currents; this sets it back to Qc's
 current density so the core current matches within 1%} 1240 380 0 0 0.2 0.2 {}
