@@ -12,6 +12,10 @@ all: netlists
 
 netlists: $(NETLISTS)
 
+# biasgen.sch is typed out from the device table in its generator (committed beside it).
+xschem/biasgen.sch: xschem/gen_biasgen_dac.py
+	python3 xschem/gen_biasgen_dac.py
+
 build/netlist/core.spice: xschem/gm_stage.sch xschem/linearizer.sch xschem/quad.sch
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)

@@ -233,14 +233,14 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2900 0 0 {name=CVCQ model=cap_cmim w=82e-6 l=82e
 C {lab_pin.sym} 2000 2870 0 0 {name=l133 lab=VCQ}
 C {lab_pin.sym} 2000 2930 0 0 {name=l134 lab=VSS}
 T {CVCQ: 10 pF: VCQ decoupling (Qc collectors)} 2060 2820 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2900 2900 0 0 {name=RB1 w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2900 2900 0 0 {name=RB1 w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2900 2870 0 0 {name=l135 lab=RC}
 C {lab_pin.sym} 2900 2930 0 0 {name=l136 lab=VBQ}
-T {RB1: ~3.2 kohm: 0.58 V below RC at ~180 uA} 2960 2820 0 0 0.15 0.15 {}
+T {RB1: ~2.4 kohm: 0.46 V below RC at ~190 uA; keeps quad Vce <= 1.5 V at 3.6 V, 85 C, ss, RF -3 dBm} 2960 2820 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 200 3200 0 0 {name=RB2 w=1e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 3170 0 0 {name=l137 lab=VBQ}
 C {lab_pin.sym} 200 3230 0 0 {name=l138 lab=VSS}
-T {RB2: ~11 kohm: VBQ = 0.77 RC; IREF absent: splits the stack} 260 3120 0 0 0.15 0.15 {}
+T {RB2: ~11 kohm: VBQ = 0.82 RC; IREF absent: splits the stack} 260 3120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 3200 0 0 {name=CVBQ model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 3170 0 0 {name=l139 lab=VBQ}
 C {lab_pin.sym} 1100 3230 0 0 {name=l140 lab=VSS}
@@ -317,145 +317,151 @@ C {sg13g2_pr/rhigh.sym} 2900 4100 0 0 {name=RXS w=0.5e-6 l=31e-6 model=rhigh bod
 C {lab_pin.sym} 2900 4070 0 0 {name=l183 lab=NVS}
 C {lab_pin.sym} 2900 4130 0 0 {name=l184 lab=VSNK}
 T {RXS: ~100 kohm: ~15 uA into the VSNK diode} 2960 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 4400 0 0 {name=RBX w=1e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 4400 0 0 {name=RBX w=1e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 4370 0 0 {name=l185 lab=VBQ}
 C {lab_pin.sym} 200 4430 0 0 {name=l186 lab=NQX}
-T {RBX: ~13 kohm: VBQ = 0.65 RC when IREF absent} 260 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4400 0 0 {name=MXQ l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4370 0 0 {name=l187 lab=NQX}
+T {RBX: ~8 kohm: VBQ = 0.66 RC when IREF absent} 260 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4400 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4370 0 0 {name=l187 lab=NCS}
 C {lab_pin.sym} 1080 4400 0 0 {name=l188 lab=GD}
 C {lab_pin.sym} 1120 4430 0 0 {name=l189 lab=VSS}
 C {lab_pin.sym} 1120 4400 0 0 {name=l190 lab=VSS}
-T {MXQ: IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)} 1160 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2000 4400 0 0 {name=RAS w=1e-6 l=0.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 4370 0 0 {name=l191 lab=VA}
-C {lab_pin.sym} 2000 4430 0 0 {name=l192 lab=NAS}
-T {RAS: ~1.2 kohm rhigh: the linearizer's VA feed} 2060 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 4400 0 0 {name=CAS model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 4370 0 0 {name=l193 lab=NAS}
-C {lab_pin.sym} 2900 4430 0 0 {name=l194 lab=VSS}
-T {CAS: 2 pF: node A of the replica (no RF here)} 2960 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 200 4700 0 0 {name=QCS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 4670 0 0 {name=l195 lab=VCQ}
-C {lab_pin.sym} 180 4700 0 0 {name=l196 lab=NAS}
-C {lab_pin.sym} 220 4730 0 0 {name=l197 lab=NES}
-C {lab_pin.sym} 220 4700 0 0 {name=l198 lab=VSS}
-T {QCS: Qc-like follower: Nx=1 at 100 uA, collector on VCQ as Qc} 260 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4700 0 0 {name=MSS l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4670 0 0 {name=l199 lab=NES}
-C {lab_pin.sym} 1080 4700 0 0 {name=l200 lab=VSNK}
-C {lab_pin.sym} 1120 4730 0 0 {name=l201 lab=VSS}
+T {MXC: IREF absent: sense collector to VSS (it floated to VBQ - Vth: QS Vce 1.51 V at ff, 85 C)} 1160 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4400 0 0 {name=MXQ l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4370 0 0 {name=l191 lab=NQX}
+C {lab_pin.sym} 1980 4400 0 0 {name=l192 lab=GD}
+C {lab_pin.sym} 2020 4430 0 0 {name=l193 lab=VSS}
+C {lab_pin.sym} 2020 4400 0 0 {name=l194 lab=VSS}
+T {MXQ: IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)} 2060 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2900 4400 0 0 {name=RAS w=1e-6 l=0.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4370 0 0 {name=l195 lab=VA}
+C {lab_pin.sym} 2900 4430 0 0 {name=l196 lab=NAS}
+T {RAS: ~1.2 kohm rhigh: the linearizer's VA feed} 2960 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 4700 0 0 {name=CAS model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 4670 0 0 {name=l197 lab=NAS}
+C {lab_pin.sym} 200 4730 0 0 {name=l198 lab=VSS}
+T {CAS: 2 pF: node A of the replica (no RF here)} 260 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1100 4700 0 0 {name=QCS model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1120 4670 0 0 {name=l199 lab=VCQ}
+C {lab_pin.sym} 1080 4700 0 0 {name=l200 lab=NAS}
+C {lab_pin.sym} 1120 4730 0 0 {name=l201 lab=NES}
 C {lab_pin.sym} 1120 4700 0 0 {name=l202 lab=VSS}
-T {MSS: its sink: the linearizer's sink device on VSNK, 100 uA} 1160 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 4700 0 0 {name=RBS1 w=4e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 4670 0 0 {name=l203 lab=NES}
-C {lab_pin.sym} 2000 4730 0 0 {name=l204 lab=NBSS}
-T {RBS1: ~100 ohm ballast, as the linearizer's} 2060 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2900 4700 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2920 4670 0 0 {name=l205 lab=NCS}
-C {lab_pin.sym} 2880 4700 0 0 {name=l206 lab=NBSS}
-C {lab_pin.sym} 2920 4730 0 0 {name=l207 lab=NSE}
-C {lab_pin.sym} 2920 4700 0 0 {name=l208 lab=VSS}
-T {QS: sense replica: Nx=1 at 0.5 mA = one Qgm emitter (I_core/8)} 2960 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 5000 0 0 {name=RS1 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 4970 0 0 {name=l209 lab=NSE}
-C {lab_pin.sym} 200 5030 0 0 {name=l210 lab=NS2}
-T {RS1: sense Re 1/4: 4 x 40 ohm = 160 ohm} 260 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 5000 0 0 {name=RS2 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 4970 0 0 {name=l211 lab=NS2}
-C {lab_pin.sym} 1100 5030 0 0 {name=l212 lab=NS3}
-T {RS2: sense Re 2/4} 1160 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 5000 0 0 {name=RS3 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 4970 0 0 {name=l213 lab=NS3}
-C {lab_pin.sym} 2000 5030 0 0 {name=l214 lab=NS4}
-T {RS3: sense Re 3/4} 2060 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2900 5000 0 0 {name=RS4 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 4970 0 0 {name=l215 lab=NS4}
-C {lab_pin.sym} 2900 5030 0 0 {name=l216 lab=VSS}
-T {RS4: sense Re 4/4} 2960 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 5300 0 0 {name=MCS l=0.5u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 5270 0 0 {name=l217 lab=NPS}
-C {lab_pin.sym} 180 5300 0 0 {name=l218 lab=VBQ}
-C {lab_pin.sym} 220 5330 0 0 {name=l219 lab=NCS}
-C {lab_pin.sym} 220 5300 0 0 {name=l220 lab=VSS}
-T {MCS: cascode: QS collector ~1.0 V = VBQ - Vgs, like the Qgm collector} 260 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 5300 0 0 {name=MPSD l=2u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 5330 0 0 {name=l221 lab=NPS}
-C {lab_pin.sym} 1080 5300 0 0 {name=l222 lab=NPS}
-C {lab_pin.sym} 1120 5270 0 0 {name=l223 lab=VCC}
-C {lab_pin.sym} 1120 5300 0 0 {name=l224 lab=VCC}
-T {MPSD: sense mirror input: 25 fingers of 10u/2u, 20 uA each} 1160 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5300 0 0 {name=MPSO l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 5330 0 0 {name=l225 lab=NSM}
+T {QCS: Qc-like follower: Nx=1 at 100 uA, collector on VCQ as Qc} 1160 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4700 0 0 {name=MSS l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4670 0 0 {name=l203 lab=NES}
+C {lab_pin.sym} 1980 4700 0 0 {name=l204 lab=VSNK}
+C {lab_pin.sym} 2020 4730 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 2020 4700 0 0 {name=l206 lab=VSS}
+T {MSS: its sink: the linearizer's sink device on VSNK, 100 uA} 2060 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 4700 0 0 {name=RBS1 w=4e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4670 0 0 {name=l207 lab=NES}
+C {lab_pin.sym} 2900 4730 0 0 {name=l208 lab=NBSS}
+T {RBS1: ~100 ohm ballast, as the linearizer's} 2960 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 200 5000 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 4970 0 0 {name=l209 lab=NCS}
+C {lab_pin.sym} 180 5000 0 0 {name=l210 lab=NBSS}
+C {lab_pin.sym} 220 5030 0 0 {name=l211 lab=NSE}
+C {lab_pin.sym} 220 5000 0 0 {name=l212 lab=VSS}
+T {QS: sense replica: Nx=1 at 0.5 mA = one Qgm emitter (I_core/8)} 260 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 5000 0 0 {name=RS1 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 4970 0 0 {name=l213 lab=NSE}
+C {lab_pin.sym} 1100 5030 0 0 {name=l214 lab=NS2}
+T {RS1: sense Re 1/4: 4 x 40 ohm = 160 ohm} 1160 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 5000 0 0 {name=RS2 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4970 0 0 {name=l215 lab=NS2}
+C {lab_pin.sym} 2000 5030 0 0 {name=l216 lab=NS3}
+T {RS2: sense Re 2/4} 2060 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 5000 0 0 {name=RS3 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4970 0 0 {name=l217 lab=NS3}
+C {lab_pin.sym} 2900 5030 0 0 {name=l218 lab=NS4}
+T {RS3: sense Re 3/4} 2960 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 5300 0 0 {name=RS4 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 5270 0 0 {name=l219 lab=NS4}
+C {lab_pin.sym} 200 5330 0 0 {name=l220 lab=VSS}
+T {RS4: sense Re 4/4} 260 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5300 0 0 {name=MCS l=0.5u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5270 0 0 {name=l221 lab=NPS}
+C {lab_pin.sym} 1080 5300 0 0 {name=l222 lab=VBQ}
+C {lab_pin.sym} 1120 5330 0 0 {name=l223 lab=NCS}
+C {lab_pin.sym} 1120 5300 0 0 {name=l224 lab=VSS}
+T {MCS: cascode: QS collector ~1.0 V = VBQ - Vgs, like the Qgm collector} 1160 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5300 0 0 {name=MPSD l=2u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 5330 0 0 {name=l225 lab=NPS}
 C {lab_pin.sym} 1980 5300 0 0 {name=l226 lab=NPS}
 C {lab_pin.sym} 2020 5270 0 0 {name=l227 lab=VCC}
 C {lab_pin.sym} 2020 5300 0 0 {name=l228 lab=VCC}
-T {MPSO: sense mirror output: 1 finger = I_core/200, 20 uA} 2060 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5300 0 0 {name=MPW1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 5330 0 0 {name=l229 lab=SENSE}
-C {lab_pin.sym} 2880 5300 0 0 {name=l230 lab=TN}
-C {lab_pin.sym} 2920 5270 0 0 {name=l231 lab=NSM}
+T {MPSD: sense mirror input: 25 fingers of 10u/2u, 20 uA each} 2060 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5300 0 0 {name=MPSO l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5330 0 0 {name=l229 lab=NSM}
+C {lab_pin.sym} 2880 5300 0 0 {name=l230 lab=NPS}
+C {lab_pin.sym} 2920 5270 0 0 {name=l231 lab=VCC}
 C {lab_pin.sym} 2920 5300 0 0 {name=l232 lab=VCC}
-T {MPW1: TEST=1: routes the 20 uA to SENSE} 2960 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 5600 0 0 {name=MPW2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5630 0 0 {name=l233 lab=VSS}
-C {lab_pin.sym} 180 5600 0 0 {name=l234 lab=TP}
+T {MPSO: sense mirror output: 1 finger = I_core/200, 20 uA} 2960 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5600 0 0 {name=MPW1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5630 0 0 {name=l233 lab=SENSE}
+C {lab_pin.sym} 180 5600 0 0 {name=l234 lab=TN}
 C {lab_pin.sym} 220 5570 0 0 {name=l235 lab=NSM}
 C {lab_pin.sym} 220 5600 0 0 {name=l236 lab=VCC}
-T {MPW2: TEST=0: dumps the 20 uA to VSS; SENSE off} 260 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5600 0 0 {name=MT1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 5570 0 0 {name=l237 lab=TN}
-C {lab_pin.sym} 1080 5600 0 0 {name=l238 lab=TEST}
-C {lab_pin.sym} 1120 5630 0 0 {name=l239 lab=VSS}
-C {lab_pin.sym} 1120 5600 0 0 {name=l240 lab=VSS}
-T {MT1: TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C} 1160 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2000 5600 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 5570 0 0 {name=l241 lab=VCC}
-C {lab_pin.sym} 2000 5630 0 0 {name=l242 lab=TN}
-T {RT1: ~300 kohm pull-up} 2060 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5600 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 5570 0 0 {name=l243 lab=TP}
-C {lab_pin.sym} 2880 5600 0 0 {name=l244 lab=TN}
-C {lab_pin.sym} 2920 5630 0 0 {name=l245 lab=VSS}
-C {lab_pin.sym} 2920 5600 0 0 {name=l246 lab=VSS}
-T {MT2: second inverter: TP = not TN} 2960 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 200 5900 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 5870 0 0 {name=l247 lab=VCC}
-C {lab_pin.sym} 200 5930 0 0 {name=l248 lab=TP}
-T {RT2: ~300 kohm pull-up} 260 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 5900 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 5870 0 0 {name=l249 lab=VA}
-C {lab_pin.sym} 1100 5930 0 0 {name=l250 lab=VSS}
-T {CW1: estimated wire load} 1160 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 5900 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2000 5870 0 0 {name=l251 lab=VSNK}
-C {lab_pin.sym} 2000 5930 0 0 {name=l252 lab=VSS}
-T {CW2: estimated wire load} 2060 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 5900 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 5870 0 0 {name=l253 lab=VCQ}
-C {lab_pin.sym} 2900 5930 0 0 {name=l254 lab=VSS}
-T {CW3: estimated wire load} 2960 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6200 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 6170 0 0 {name=l255 lab=VBQ}
-C {lab_pin.sym} 200 6230 0 0 {name=l256 lab=VSS}
-T {CW4: estimated wire load} 260 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6200 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 6170 0 0 {name=l257 lab=VBUF}
-C {lab_pin.sym} 1100 6230 0 0 {name=l258 lab=VSS}
-T {CW5: estimated wire load} 1160 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6200 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 6170 0 0 {name=l259 lab=RC}
-C {lab_pin.sym} 2000 6230 0 0 {name=l260 lab=VSS}
-T {CW6: estimated wire load} 2060 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6200 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2900 6170 0 0 {name=l261 lab=SENSE}
-C {lab_pin.sym} 2900 6230 0 0 {name=l262 lab=VSS}
-T {CW7: estimated wire load} 2960 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 6470 0 0 {name=l263 lab=PT}
-C {lab_pin.sym} 200 6530 0 0 {name=l264 lab=VSS}
-T {CW8: estimated wire load} 260 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 6470 0 0 {name=l265 lab=NSUM}
-C {lab_pin.sym} 1100 6530 0 0 {name=l266 lab=VSS}
-T {CW9: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
+T {MPW1: TEST=1: routes the 20 uA to SENSE} 260 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 5600 0 0 {name=MPW2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 5630 0 0 {name=l237 lab=VSS}
+C {lab_pin.sym} 1080 5600 0 0 {name=l238 lab=TP}
+C {lab_pin.sym} 1120 5570 0 0 {name=l239 lab=NSM}
+C {lab_pin.sym} 1120 5600 0 0 {name=l240 lab=VCC}
+T {MPW2: TEST=0: dumps the 20 uA to VSS; SENSE off} 1160 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5600 0 0 {name=MT1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5570 0 0 {name=l241 lab=TN}
+C {lab_pin.sym} 1980 5600 0 0 {name=l242 lab=TEST}
+C {lab_pin.sym} 2020 5630 0 0 {name=l243 lab=VSS}
+C {lab_pin.sym} 2020 5600 0 0 {name=l244 lab=VSS}
+T {MT1: TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C} 2060 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2900 5600 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 5570 0 0 {name=l245 lab=VCC}
+C {lab_pin.sym} 2900 5630 0 0 {name=l246 lab=TN}
+T {RT1: ~300 kohm pull-up} 2960 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 5900 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 5870 0 0 {name=l247 lab=TP}
+C {lab_pin.sym} 180 5900 0 0 {name=l248 lab=TN}
+C {lab_pin.sym} 220 5930 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 220 5900 0 0 {name=l250 lab=VSS}
+T {MT2: second inverter: TP = not TN} 260 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1100 5900 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 5870 0 0 {name=l251 lab=VCC}
+C {lab_pin.sym} 1100 5930 0 0 {name=l252 lab=TP}
+T {RT2: ~300 kohm pull-up} 1160 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 5900 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 5870 0 0 {name=l253 lab=VA}
+C {lab_pin.sym} 2000 5930 0 0 {name=l254 lab=VSS}
+T {CW1: estimated wire load} 2060 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 5900 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2900 5870 0 0 {name=l255 lab=VSNK}
+C {lab_pin.sym} 2900 5930 0 0 {name=l256 lab=VSS}
+T {CW2: estimated wire load} 2960 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6200 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 6170 0 0 {name=l257 lab=VCQ}
+C {lab_pin.sym} 200 6230 0 0 {name=l258 lab=VSS}
+T {CW3: estimated wire load} 260 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6200 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1100 6170 0 0 {name=l259 lab=VBQ}
+C {lab_pin.sym} 1100 6230 0 0 {name=l260 lab=VSS}
+T {CW4: estimated wire load} 1160 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6200 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2000 6170 0 0 {name=l261 lab=VBUF}
+C {lab_pin.sym} 2000 6230 0 0 {name=l262 lab=VSS}
+T {CW5: estimated wire load} 2060 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6200 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 6170 0 0 {name=l263 lab=RC}
+C {lab_pin.sym} 2900 6230 0 0 {name=l264 lab=VSS}
+T {CW6: estimated wire load} 2960 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 6470 0 0 {name=l265 lab=SENSE}
+C {lab_pin.sym} 200 6530 0 0 {name=l266 lab=VSS}
+T {CW7: estimated wire load} 260 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 6470 0 0 {name=l267 lab=PT}
+C {lab_pin.sym} 1100 6530 0 0 {name=l268 lab=VSS}
+T {CW8: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 6470 0 0 {name=l269 lab=NSUM}
+C {lab_pin.sym} 2000 6530 0 0 {name=l270 lab=VSS}
+T {CW9: estimated wire load} 2060 6420 0 0 0.15 0.15 {}

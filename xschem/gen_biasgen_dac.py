@@ -118,8 +118,8 @@ DEV += [
         "follower keep-alive sink: 50 uA so VCQ holds with no load"),
     cap("CVCQ", "VCQ", "VSS", "82u", "82u", "10 pF: VCQ decoupling (Qc collectors)"),
     # VBQ: rppd divider hung from RC (follows the load drop and the rppd corner)
-    res("rppd", "RB1", "RC", "VBQ", "1u", "12u", "~3.2 kohm: 0.58 V below RC at ~180 uA"),
-    res("rppd", "RB2", "VBQ", "VSS", "1u", "42u", "~11 kohm: VBQ = 0.77 RC; IREF absent: splits the stack"),
+    res("rppd", "RB1", "RC", "VBQ", "1u", "9u", "~2.4 kohm: 0.46 V below RC at ~190 uA; keeps quad Vce <= 1.5 V at 3.6 V, 85 C, ss, RF -3 dBm"),
+    res("rppd", "RB2", "VBQ", "VSS", "1u", "42u", "~11 kohm: VBQ = 0.82 RC; IREF absent: splits the stack"),
     cap("CVBQ", "VBQ", "VSS", "58u", "58u", "5 pF: VBQ decoupling (LO common mode)"),
     # supply-tracking bleed: I = 200 x ((VCC - VX)/R1 - I0), 0 at 3.0 V, ~3 mA at 3.6 V
     res("rppd", "RBL1", "VCC", "NX", "1u", "66u", "~17 kohm: sets the bleed slope, 5 mA/V"),
@@ -145,7 +145,9 @@ DEV += [
     mos("hvn", "MXS", "VCC", "GD", "NVS", "VSS", "2u", "0.5u", 1,
         "IREF absent: turns the Qc sinks on, so the Qgm bases sit at VSS"),
     res("rhigh", "RXS", "NVS", "VSNK", "0.5u", "31u", "~100 kohm: ~15 uA into the VSNK diode"),
-    res("rppd", "RBX", "VBQ", "NQX", "1u", "50u", "~13 kohm: VBQ = 0.65 RC when IREF absent"),
+    res("rppd", "RBX", "VBQ", "NQX", "1u", "30u", "~8 kohm: VBQ = 0.66 RC when IREF absent"),
+    mos("hvn", "MXC", "NCS", "GD", "VSS", "VSS", "2u", "0.5u", 1,
+        "IREF absent: sense collector to VSS (it floated to VBQ - Vth: QS Vce 1.51 V at ff, 85 C)"),
     mos("hvn", "MXQ", "NQX", "GD", "VSS", "VSS", "2u", "0.5u", 1,
         "IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)"),
     # sense replica: one Qgm emitter at its density and Vce, driven like Qgm
