@@ -1,0 +1,71 @@
+# Design failures met, with cause and fix
+
+Each entry names the run that showed it. "Block bench" runs are `tools/blocksim bench/blocks/NAME.sp`;
+the others are `signoff sim signoff/kaumix.toml BENCH --corner C`. All figures are from schematics.
+
+## linearizer: the plan's compensator was a peak detector
+- Seen: gm_compress_tb at tt, Qc Nx=1 at 100 uA with a 100 ohm ballast (the plan's start values): gain
+  expanded by 1.2 dB at -20 dBm and 3.9 dB at -12 dBm, core current 2.5 x its standing value.
+- Cause: Qc cuts off once the base swing passes 100 uA x 100 ohm = 10 mV, so its emitter rectifies the
+  RF like a peak detector and injects far too early.
+- Fix: Qc Nx=5 at 500 uA a side (five repeated sink devices on VSNK; the replica's 100 uA an emitter is
+  kept, so VA is unchanged) with a 330 ohm ballast: injection starts near 165 mV a side, where the pair
+  compresses on its own, and re_Qc + ballast stays near 380 ohm. Gain then stays within -0.5/+0.3 dB up
+  to the Gm stage's compression point (gm_compress_tb, tt).
+
+## resbias: reference core current 8% low
+- Seen: gm_tb at tt, first resbias.
+- Cause: an emitter resistor on the replica follower, the drop across a long feed, and the follower
+  carrying both Qgm base currents lowered the Qgm base bias.
+- Fix: no emitter resistor, the feed cut to 600 ohm (no more than the linearizer's 1.2 kohm rhigh), and
+  147 ohm of rppd under the reference sink so the follower runs at Qc's density: +0.05% at tt.
+
+## ifbuf: follower Vce 2.6 V at 3.6 V, 85 C with RF -3 dBm
+- Seen: vce at fast_hot (3.6 V, 85 C), cascode gates tied to VCC: buffer Vce 2.61 V; the quad saturated
+  (Vce 0.007 V) and the follower emitters sat on their sinks at 0.1 V.
+- Cause: under heavy drive the average core current rises and the quad collectors fall by ~0.6 V in
+  common mode plus the swing, while the follower collector stayed one hv Vgs below VCC.
+- Fix: each cascode gate follows its own follower's base: an hv PMOS source follower from QP and an hv
+  PMOS diode lift it ~1.4 V above QP under an rhigh pull-up (clamped near VCC at 3.0 to 3.3 V), a
+  2.4 pF bootstrap cap_cmim from QP carries fast moves, and a 0.2 mA keep-alive sink keeps the cascode
+  conducting when the follower cuts off. Buffer Vce 2.61 -> 2.03 (shift) -> 1.62 (0.6 pF bootstrap)
+  -> 1.54 (2.4 pF) -> 1.45 V (keep-alive). The same change moved output P1dB at tt from -2.5 to -1.4 dBm
+  (p1db, tt, code 8): the followers had been saturating.
+
+## ifbuf: buffer gain 0.92
+- Seen: quad_tb at tt, follower Nx=4.
+- Cause: emitter and internal resistance (~16 ohm) driving 200 ohm || 2 pF.
+- Fix: Nx=8 followers: 0.94.
+
+## quad Vce 1.52 V at ss, 3.6 V, 85 C, RF -3 dBm
+- Seen: vce at slow_cold process, 3.6 V, 85 C (row hbt_vce): quad 1.518 V; at code 0, 1.528 V.
+- Cause: VBQ = 0.77 x V(RC) left the quad emitters low while an overdriven collector rises to RC.
+- Fix: VBQ = 0.82 x V(RC) (RB1 2.9 -> 2.4 kohm): 1.475 V. It costs output P1dB: fast_hot went from
+  -1.88 to -2.50 dBm (p1db at code 8).
+
+## biasgen with IREF absent
+- VA floated to ~1.0 V through the 5x PMOS output's leakage into the replica diodes (biasgen_tb, 3.6 V):
+  a GD-switched pull-down on VA.
+- VBQ at 0.77 x RC would have left the Gm Vce near 1.6 V (biasgen_tb): a GD-switched shunt under VBQ.
+  After VBQ moved to 0.82 x RC, vce with iref = 0 at slow_cold gave Gm 1.545 V: the shunt was
+  strengthened (13 -> 8 kohm), 1.41 V.
+- The sense replica's collector floated to VBQ - Vth: QS Vce 1.511 V at fast_hot, 3.6 V, 85 C, iref = 0
+  (vce): a GD-switched pull-down on the sense collector, 1.41 V (all HBTs).
+- A bleed whose offset came only from IREF would have sunk over 13 mA with IREF absent: the bleed is
+  switched off by GD and a separate bounded guard (300 ohm source) holds RC down.
+
+## biasgen: VCQ too low
+- Seen: biasgen_tb at tt: VCQ 1.68 V.
+- Cause: the follower's gate reference ran out of headroom (hv Vgs ~1.3 V with body effect).
+- Fix: follower and replica 4x wider, reference resistor 39 kohm: 1.85 V at tt (0.2 mA load).
+
+## quad bench stand-ins that did not track
+- Seen: quad_tb at slow_cold with a fixed 1.87 V VBQ and 1.5 mA bleed: quad Vce 0.06 V.
+- Cause: the bench's VBQ did not follow RC, as biasgen's does.
+- Fix: the bench's VBQ follows V(RC) - 0.60 V and its bleed rises 5 mA/V above 3.0 V.
+
+## stability measure: later kicks inside the fit
+- Seen: stability at tt: decay 23.4 dB at the IF kick, 32 dB at VBQ, where both responses were plain
+  first-order tails.
+- Cause: the tail fit ran to the end of the record and took in the kicks that followed.
+- Fix: the fit stops 20 ns past the judged window (kaumix/stability.py), with a unit test: 62.9 dB.
