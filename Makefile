@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 
-.PHONY: all netlists sim iip3 check test clean
+.PHONY: all deps netlists sim iip3 check test clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -27,15 +27,19 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 clean:
 	rm -rf build
 
+# The Python packages that the measurement code imports.
+deps:
+	python3 -m pip install -q --disable-pip-version-check numpy pytest
+
 # The main job: the whole macro converting at typical (the convert bench).
-sim: netlists
+sim: deps netlists
 	signoff sim signoff/kaumix.toml convert --corner tt
 
 # Stretch row: two-tone IIP3 at typical.
-iip3: netlists
+iip3: deps netlists
 	signoff sim signoff/kaumix.toml iip3 --corner tt
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
 # What CI runs: the unit tests, then signoff on every configuration, then the open items.
