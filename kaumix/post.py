@@ -162,6 +162,25 @@ def kicks(raw, devices, args, vdd):
     show("decay_db", worst)
 
 
+def noise(folder, args, temp):
+    """nf_ssb_est_db from the values that the noise deck printed in its log."""
+    path = Path(folder) / "run.log"
+    if not path.exists():
+        raise figures.FigureError(f"{path} is missing: the deck did not run here")
+    names = ["rppd_r", "rppd_onoise", "onoise_bal", "onoise_sw", "gain_bal", "gain_sw"]
+    try:
+        values = trim.read_values(path.read_text(errors="replace"), names)
+    except trim.TrimError as error:
+        raise figures.FigureError(str(error)) from None
+    ratio = noisemath.resistor_noise_ratio(values["rppd_onoise"], values["rppd_r"], temp)
+    show("rppd_noise_ratio", ratio)
+    if not 0.8 < ratio < 1.25:
+        raise figures.FigureError(f"a lone rppd makes {ratio:.3g} of 4kTR in .noise: the noise estimate cannot be trusted")
+    show("gain_sw", values["gain_sw"])
+    show("gain_bal", values["gain_bal"])
+    show("nf_ssb_est_db", noisemath.nf_ssb_est_db(values["onoise_sw"], values["onoise_bal"], values["gain_sw"], temp))
+
+
 BENCHES = {"convert": convert, "vce": vce, "p1db": p1db, "compare": compare, "lo_iso": lo_iso, "iip3": iip3,
            "stability": kicks}
 
