@@ -1,10 +1,10 @@
 """Decay of the response to a current kick.
 
 The response less its level before the kick is fitted, from 1 ns after the kick to 20 ns past the
-judged window (later kicks in the same record stay out of it), by a constant plus at most two real exponentials (non-oscillating bias tails, which are
-settling and not rings); what the fit leaves is judged at every frequency. The figure is the fast
-peak of the response over the largest remainder in the window that starts `within` after the kick
-and lasts 10 ns (a whole period of 100 MHz), in dB."""
+judged window (later kicks in the same record stay out of it), by a constant plus at most two real
+exponentials (non-oscillating bias tails, which are settling and not rings); what the fit leaves is
+judged at every frequency. The figure is the fast peak of the response over the largest remainder in
+the window that starts `within` after the kick and lasts 10 ns (a whole period of 100 MHz), in dB."""
 
 import itertools
 import math

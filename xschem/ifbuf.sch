@@ -9,7 +9,7 @@ whose collectors sit under sg13_hv NMOS cascodes. Each cascode gate (GP, GN) fol
 two hv PMOS (a source follower from QP and a diode) lift it ~1.4 V above QP, under an rhigh pull-up that
 clamps it near VCC at 3.0 to 3.3 V. So the follower collector sits one hv Vgs (~1.3 V) below the gate and
 follows the base when the quad collectors fall under heavy drive (the average core current rises): the
-follower Vce stays near 1 V instead of rising to 2.6 V at 3.6 V, 85 C with RF -3 dBm (the vce bench). sg13_hv NMOS sinks of 3.5 mA on each output, gate VBUF (35 x the biasgen reference
+follower Vce sits near 0.8 V DC and peaks at 1.45 V instead of 2.6 V at 3.6 V, 85 C, RF -3 dBm (vce bench, ff). sg13_hv NMOS sinks of 3.5 mA on each output, gate VBUF (35 x the biasgen reference
 w=10u l=1u ng=1 at 100 uA). Load: 400 ohm differential plus 2 pF a side.
 MOS junction areas: left 0 here; the kit's sg13 MOS subcircuits compute as/ad/ps/pd from w and ng (pre_layout=1).} -600 -900 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -500 0 0 {name=p1 lab=QP}
@@ -126,9 +126,10 @@ T {R2: as R1} 2240 -1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 -1200 0 0 {name=C6 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -1230 0 0 {name=l55 lab=QP}
 C {lab_pin.sym} 1600 -1170 0 0 {name=l56 lab=GP}
-T {C6 (bootstrap, cap_cmim 20x20 um, ~0.6 pF): carries the fast part of QP's
+T {C6 (bootstrap, cap_cmim 40x40 um, ~2.4 pF): carries the fast part of QP's
 swing onto GP, which the rhigh pull-up alone lifts only with ~10 ns; with
-M1's gate capacitance (~0.7 pF) GP follows ~45% of a fast step at once} 1640 -1230 0 0 0.2 0.2 {}
+M1's gate capacitance (~0.7 pF) GP follows ~75% of a fast step at once
+(0.6 pF left the follower at 1.62 V, 2.4 pF at 1.54 V before M9)} 1640 -1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 -1200 0 0 {name=C7 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -1230 0 0 {name=l57 lab=QN}
 C {lab_pin.sym} 2200 -1170 0 0 {name=l58 lab=GN}
@@ -148,3 +149,11 @@ C {lab_pin.sym} 3380 -600 0 0 {name=l64 lab=VBUF}
 C {lab_pin.sym} 3420 -570 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 3420 -600 0 0 {name=l66 lab=VSS}
 T {M10: as M9, on CFN} 3450 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 670 0 0 {name=l67 lab=GP}
+C {lab_pin.sym} 2000 730 0 0 {name=l68 lab=VSS}
+T {C8: estimated wire load, GP (cascode gate run)} 2040 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 700 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2400 670 0 0 {name=l69 lab=GN}
+C {lab_pin.sym} 2400 730 0 0 {name=l70 lab=VSS}
+T {C9: estimated wire load, GN} 2440 680 0 0 0.2 0.2 {}
