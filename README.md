@@ -47,31 +47,31 @@ the *_code8 rows are the same benches at code 8. Own rows (not locked) are the l
 
 | row | figure | bar | tt | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|---|
-| function_tt | convert.gain_db [dB] | >= 3 | 7.94 | - | - | met |
-| function | convert.if_over_feedthrough_db [dB] | >= 20 | 88.7 | 78.1 | 107 | met |
-| conversion_gain | convert.gain_db [dB] | >= 3 | 7.94 | 8.24 | 7.49 | met |
-| output_p1db | p1db.op1db_dbm [dBm] | >= -3 | -1.81 | -1.63 | -2.45 | met |
-| p1db_over_resistive | compare.op1db_gain_db [dB] | >= 2 | 0.413 | - | - | missed (pending) |
-| compare_gain_match | compare.gain_delta_db [dB] | >= -0.5, <= 0.5 | -0.0278 | - | - | met |
+| function_tt | convert.gain_db [dB] | >= 3 | 7.93 | - | - | met |
+| function | convert.if_over_feedthrough_db [dB] | >= 20 | 88.6 | 78.2 | 107 | met |
+| conversion_gain | convert.gain_db [dB] | >= 3 | 7.93 | 8.23 | 7.49 | met |
+| output_p1db | p1db.op1db_dbm [dBm] | >= -3 | -1.8 | -1.63 | -2.44 | met |
+| p1db_over_resistive | compare.op1db_gain_db [dB] | >= 2 | 0.417 | - | - | missed (pending) |
+| compare_gain_match | compare.gain_delta_db [dB] | >= -0.5, <= 0.5 | -0.0279 | - | - | met |
 | compare_current_match | compare.iq_delta_pct [%] | >= -1, <= 1 | -0.297 | - | - | met |
 | trimmed_current | trim.icore_error_pct [%] | >= -5, <= 5 | 0.558 to 0.728 | -1.72 to 0.00217 | 0.172 to 1.02 | met |
 | untrimmed_spread | trim.icore_untrimmed_error_pct [%] | reported | 0.558 to 0.728 | -5.25 to -3.61 | 4.15 to 5.03 | stretch, met |
-| lo_if_isolation | lo_iso.isolation_db [dB] | >= 30 | 33.2 to 74 | - | - | met |
+| lo_if_isolation | lo_iso.isolation_db [dB] | >= 30 | 33.3 to 74 | - | - | met |
 | noise_figure | noise.nf_ssb_est_db [dB] | <= 15 | 10.7 | - | - | met |
 | supply_power | convert.pdc_mw [mW] | <= 66 | 52.7 | - | - | met |
-| iip3 | iip3.iip3_dbm [dBm] | >= -5 | 2.39 | - | - | stretch, met |
-| hbt_vce | vce.vce_max_v [V] | <= 1.5 | 1.38 | 1.48 | 1.46 | met |
-| stability | stability.decay_db [dB] | >= 40 | 54.3 to 54.3 | 55.1 to 55.1 | 60.1 to 60.1 | met |
+| iip3 | iip3.iip3_dbm [dBm] | >= -5 | 2.4 | - | - | stretch, met |
+| hbt_vce | vce.vce_max_v [V] | <= 1.5 | 1.38 | 1.47 | 1.46 | met |
+| stability | stability.decay_db [dB] | >= 40 | 54.3 | 55.1 | 60.1 | met |
 | model_p1db_agreement | model.op1db_error_db [dB] | >= -1, <= 1 | - | - | - | not measured (pending) |
-| gain_code8 | convert_code8.gain_db [dB] | >= 3 | 7.94 | 8.21 | 7.55 | stretch, met |
-| output_p1db_code8 | p1db_code8.op1db_dbm [dBm] | >= -3 | -1.81 | -1.65 | -2.5 | stretch, met |
+| gain_code8 | convert_code8.gain_db [dB] | >= 3 | 7.93 | 8.2 | 7.55 | stretch, met |
+| output_p1db_code8 | p1db_code8.op1db_dbm [dBm] | >= -3 | -1.8 | -1.65 | -2.49 | stretch, met |
 | hbt_vce_code0 | vce.vce_max_v [V] | <= 1.5 | 1.38 | 1.48 | 1.46 | met |
 | hbt_vce_code15 | vce.vce_max_v [V] | <= 1.5 | 1.38 | 1.46 | 1.46 | met |
 | hbt_vce_iref_absent | vce.vce_max_v [V] | <= 1.5 | 1.4 | 1.41 | 1.41 | met |
 | lv_mos_voltage | convert.lvmos_max_v [V] | <= 1.32 | 1.2 | 1.08 | 1.32 | met |
 | hv_mos_voltage | convert.hvmos_max_v [V] | <= 3.6 | 3.3 | 3.04 | 3.6 | met |
 
-Not met: p1db_over_resistive (+0.41 dB against +2 dB; doc/attempts.md) and model_p1db_agreement (no
+Not met: p1db_over_resistive (+0.42 dB against +2 dB; doc/attempts.md) and model_p1db_agreement (no
 model yet). Supply power at fast_hot (not a row) is 69.6 mW against the plan's 55 mW target at 3.6 V.
 
 ## Commands
@@ -87,7 +87,7 @@ signoff are on the machine image; the Python packages are installed by the comma
 Other targets: `make netlists`, `make iip3` (the stretch two-tone row at typical), `make test` (pytest
 only). One block's own bench: `tools/blocksim bench/blocks/NAME_tb.sp [tt|slow_cold|fast_hot]`.
 
-CI's time: `make check` took 298 s (5 min wall for `.ci/run`) on this machine's 8 cores on
+CI's time: `make check` took 274 s (about 5 min wall for `.ci/run`) on this machine's 8 cores on
 2026-12-24, against an aim of 30 minutes; signoff's spec check alone took 295 s.
 
 ## Tools the project needs
