@@ -32,11 +32,11 @@ xrf_act rfe_p rfe_n rfp_act rfn_act rfnet
 xlo_act loe_p loe_n lop_act lon_act lonet
 xif_act ifp_act ifn_act ifload
 xact_gm rfp_act rfn_act bp_act bn_act cp_act cn_act 0 gm_stage
-xact_lin va_act vsnk_act vcq_act bp_act bn_act 0 linearizer
+xact_lin va_act vsnk_act vcq_act bp_act bn_act sc_act 0 linearizer
 xact_quad cp_act cn_act lobp_act lobn_act vbq_act qp_act qn_act rc_act vcc 0 quad
 xact_lo lop_act lon_act lobp_act lobn_act 0 lo_in
 xact_bias iref_act trim3_act trim2_act trim1_act trim0_act test_act sense_act rc_act va_act vsnk_act vcq_act
-+ vbq_act vbuf_act vcc 0 biasgen
++ vbq_act vbuf_act sc_act vcc 0 biasgen
 xact_buf qp_act qn_act ifp_act ifn_act vbuf_act vcc 0 ifbuf
 
 * resistive bias side: the same but for resbias in place of the linearizer
@@ -55,7 +55,7 @@ xres_rb va_res vsnk_res vcq_res bp_res bn_res 0 resbias
 xres_quad cp_res cn_res lobp_res lobn_res vbq_res qp_res qn_res rc_res vcc 0 quad
 xres_lo lop_res lon_res lobp_res lobn_res 0 lo_in
 xres_bias iref_res trim3_res trim2_res trim1_res trim0_res test_res sense_res rc_res va_res vsnk_res vcq_res
-+ vbq_res vbuf_res vcc 0 biasgen
++ vbq_res vbuf_res sc_res vcc 0 biasgen
 xres_buf qp_res qn_res ifp_res ifn_res vbuf_res vcc 0 ifbuf
 
 .save v(ifp_act) v(ifn_act) v(ifp_res) v(ifn_res)

@@ -4,8 +4,10 @@
 * rfnet: 50 ohm differential RF source (two antiphase EMF halves, given by the bench, each behind
 *   25 ohm) through the off-chip lumped L-match (series L with Q = 30 a side, shunt C at the pins)
 *   and the kit's bondpad with an estimated pad capacitance (the kit's bondpad model is empty).
-*   Ports: EMF+ EMF- pin+ pin-. L-match values: lm (each half's series L), cm (each pin's shunt C).
-.param frf=900e6 lm=16n cm=0.9p cpad=80f
+*   Ports: EMF+ EMF- pin+ pin-. L-match values: lm (each half's series L), cm (each pin's shunt C),
+*   designed for the macro's input at 900 MHz, 485 - j157 ohm differential with its pads (536 ohm || 107 fF;
+*   .ac of the schematic at tt): Q = sqrt(536/50 - 1) = 3.1, 27.5 nH in all, 0.92 pF across the pins.
+.param frf=900e6 lm=13.8n cm=1.84p cpad=80f
 .subckt rfnet ep en pp pn
 rsp ep a_p 25
 rsn en a_n 25

@@ -2,7 +2,8 @@
 * replica, buffers), LO 0 dBm and RF -3 dBm available, after start-up: a 60 ns run judged over its
 * last two IF periods. The locked row runs it at 3.6 V, 85 C; the project's own rows add TRIM codes
 * 0 and 15 and IREF absent (iref = 0).
-* Figures (kaumix.post vce): vce_max_v, and vce_min/max of each HBT class.
+* Figures (kaumix.post vce): vce_max_v, vce_min/max of each HBT class, and vce_min_qc_on, the
+* compensators' smallest Vce while they conduct (a saturating compensator stops injecting).
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice
@@ -12,6 +13,7 @@ vrfp rfe_p 0 dc 0 sin(0 {arf} 900e6)
 vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6)
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
+.save all @q.xdut.xcore.xlin.xq1.qnpn13g2[ic] @q.xdut.xcore.xlin.xq2.qnpn13g2[ic]
 .control
 tran 5p 60n 0 5p
 write vce.raw

@@ -2,6 +2,7 @@
 and the largest and smallest voltages across each class of transistor."""
 
 import math
+import re
 
 import numpy as np
 
@@ -15,6 +16,10 @@ HBT_CLASSES = {"gm_stage": "gm", "linearizer": "qc", "quad": "quad", "ifbuf": "b
 
 class FigureError(ValueError):
     """A figure cannot be worked out from what the run gave."""
+
+
+class NotConducting(FigureError):
+    """The devices asked about carry no current in the window (the macro is off)."""
 
 
 def available_dbm_to_half_amplitude(dbm, ohms=50.0):
@@ -45,6 +50,18 @@ def mask(raw, start, stop):
     return inside
 
 
+# The trim's sense devices sit in the linearizer's schematic but copy the Gm devices: their own class.
+SENSE_DEVICE = re.compile(r"(^|[._])xqs\d+$")
+
+
+def hbt_class(device, classes=HBT_CLASSES):
+    """The class of an HBT: 'sense' for the trim's sense devices, else by the leaf cell that holds it
+    (None for a cell with no class)."""
+    if SENSE_DEVICE.search(device.path):
+        return "sense"
+    return classes.get(device.cell)
+
+
 def vce_by_class(raw, devices, start, stop, classes=HBT_CLASSES):
     """{class: (smallest Vce, largest Vce)} of the HBTs over [start, stop]; every HBT must have a class."""
     inside = mask(raw, start, stop)
@@ -52,14 +69,36 @@ def vce_by_class(raw, devices, start, stop, classes=HBT_CLASSES):
     for device in devices:
         if device.kind != "hbt":
             continue
-        if device.cell not in classes:
+        cls = hbt_class(device, classes)
+        if cls is None:
             raise FigureError(f"{device.path} is in {device.cell or 'the top level'}, which has no HBT class")
         vce = terminal_voltage(raw, device, "c", "e")[inside]
-        low, high = found.get(classes[device.cell], (math.inf, -math.inf))
-        found[classes[device.cell]] = (min(low, float(vce.min())), max(high, float(vce.max())))
+        low, high = found.get(cls, (math.inf, -math.inf))
+        found[cls] = (min(low, float(vce.min())), max(high, float(vce.max())))
     if not found:
         raise FigureError("the circuit holds no HBT")
     return found
+
+
+def vce_min_conducting(raw, devices, cls, start, stop, share=0.25, floor=1e-6, classes=HBT_CLASSES):
+    """The smallest Vce of the HBTs of one class over [start, stop] at the instants when each carries at
+    least share of its own average collector current there: a device pulled into cut-off may sit at a
+    low Vce harmlessly, one that saturates while it conducts may not."""
+    inside = mask(raw, start, stop)
+    low = math.inf
+    found = [d for d in devices if d.kind == "hbt" and hbt_class(d, classes) == cls]
+    if not found:
+        raise FigureError(f"the circuit holds no HBT of class {cls}")
+    for device in found:
+        full = window(raw, f"i(@q.{device.path}.qnpn13g2[ic])")
+        average = spectrum.mean(raw["time"], full, start, stop)
+        current = full[inside]
+        if not average > floor:
+            raise NotConducting(f"{device.path} carries {average:g} A on average, under {floor:g} A: it is off")
+        on = current >= share * average
+        vce = terminal_voltage(raw, device, "c", "e")[inside][on]
+        low = min(low, float(vce.min()))
+    return low
 
 
 def mos_largest(raw, devices, kind, start, stop):

@@ -9,6 +9,9 @@ MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
 GROUND = {"0", "gnd", "vss!"}
 # The kit's passive subcircuits: not transistors, not the project's.
 KIT_PASSIVES = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim", "cparasitic", "bondpad", "dantenna", "dpantenna"}
+# A drawn cell is extracted flat: a device of leaf instance xgm keeps it as a prefix (xgm/xq1 becomes xgm_xq1).
+# The leaf cell of each such prefix, by drawn cell, from its hierarchical schematic (xschem/core.sch).
+EXTRACTED_LEAVES = {"core": {"xgm": "gm_stage", "xlin": "linearizer", "xquad": "quad"}}
 
 
 class NetlistError(ValueError):
@@ -103,8 +106,10 @@ def devices(texts, known_models=KIT_PASSIVES):
             if HBT.match(model) or MOS.match(model):
                 if len(nets) != 4:
                     raise NetlistError(f"{path}: {model} takes 4 nodes, has {len(nets)}")
+                if len(set(nets)) == 1:
+                    continue  # a dummy with every terminal on one net carries nothing
                 terminals = ("c", "b", "e", "s") if HBT.match(model) else ("d", "g", "s", "b")
-                found.append(Device(path, model, cell, dict(zip(terminals, nets))))
+                found.append(Device(path, model, leaf_of(cell, name), dict(zip(terminals, nets))))
             elif model in subcircuits:
                 ports, body = subcircuits[model]
                 if len(ports) != len(nets):
@@ -116,6 +121,14 @@ def devices(texts, known_models=KIT_PASSIVES):
 
     walk(top, "", lambda net: "0" if net.lower() in GROUND else net.lower(), "", 0)
     return found
+
+
+def leaf_of(cell, name):
+    """The leaf cell that holds a device: its own subcircuit, or in a flat extracted cell the leaf that its
+    name's prefix names (xquad_xq1 in core: quad). A device of an extracted cell with no known prefix keeps
+    the extracted cell's name."""
+    prefix = name.split("_", 1)[0]
+    return EXTRACTED_LEAVES.get(cell, {}).get(prefix, cell) if "_" in name else cell
 
 
 def _inner(net, path):

@@ -65,6 +65,13 @@ def vce(raw, devices, args, vdd):
     start = stop - args.periods / IF
     vce_lines(raw, devices, start, stop)
     show("vce_max_v", max(high for _, high in figures.vce_by_class(raw, devices, start, stop).values()))
+    if args.conducting:
+        # with IREF absent nothing conducts: the figure is then not printed, and a row that needs it fails
+        try:
+            show(f"vce_min_{args.conducting}_on", figures.vce_min_conducting(raw, devices, args.conducting, start, stop))
+        except figures.NotConducting as off:
+            print(f"{args.conducting}_conducting = 0")
+            print(f"* {off}")
 
 
 def steps(args):
@@ -203,6 +210,7 @@ def main(argv=None):
     parser.add_argument("--step-ns", type=float, default=60.0)
     parser.add_argument("--kick", action="append", default=[], help="NAME:NODE+:NODE-:TIME_NS")
     parser.add_argument("--within-ns", type=float, default=20.0)
+    parser.add_argument("--conducting", help="vce: also the smallest Vce of this HBT class while it conducts")
     args = parser.parse_args(argv)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:

@@ -1,4 +1,4 @@
-"""Reader of ngspice raw files (ASCII or binary, real data, one plot)."""
+"""Reader of ngspice raw files (ASCII or binary, one plot): real data by read, complex (.ac) by read_complex."""
 
 import numpy as np
 
@@ -13,7 +13,7 @@ def read(path):
         data = open(path, "rb").read()
     except OSError as error:
         raise RawError(f"cannot read {path}: {error}") from None
-    names, points, body, binary = _header(data, path)
+    names, points, body, binary = _header(data, path)[:4]
     if binary:
         need = points * len(names) * 8
         if len(body) < need:
@@ -37,7 +37,44 @@ def read(path):
     return {name: table[:, index].copy() for index, name in enumerate(names)}
 
 
-def _header(data, path):
+def read_complex(path):
+    """{lower-case vector name: complex numpy array} of the first plot of a complex (.ac) raw file."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise RawError(f"cannot read {path}: {error}") from None
+    names, points, body, binary, complex_data = _header(data, path, allow_complex=True)
+    if not complex_data:
+        raise RawError(f"{path}: real data: read it with read")
+    if binary:
+        need = points * len(names) * 16
+        if len(body) < need:
+            raise RawError(f"{path}: binary data cut short ({len(body)} of {need} bytes)")
+        pairs = np.frombuffer(body[:need], dtype="<f8").reshape(points, len(names), 2)
+        table = pairs[:, :, 0] + 1j * pairs[:, :, 1]
+    else:
+        words = body.split()
+        rows = []
+        position = 0
+        try:
+            for point in range(points):
+                if int(words[position]) != point:
+                    raise RawError(f"{path}: point {point} is numbered {words[position]!r}")
+                row = []
+                for word in words[position + 1:position + 1 + len(names)]:
+                    real, imag = word.split(b",")
+                    row.append(complex(float(real), float(imag)))
+                if len(row) != len(names):
+                    raise RawError(f"{path}: ASCII data cut short")
+                rows.append(row)
+                position += 1 + len(names)
+        except (IndexError, ValueError) as error:
+            raise RawError(f"{path}: ASCII data unreadable at point {len(rows)}: {error}") from None
+        table = np.array(rows, dtype=complex).reshape(points, len(names))
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def _header(data, path, allow_complex=False):
     for marker, binary in ((b"Binary:\n", True), (b"Values:\n", False)):
         at = data.find(marker)
         if at >= 0:
@@ -58,7 +95,8 @@ def _header(data, path):
         fields[key.strip().lower()] = value.strip()
         if key.strip().lower() == "variables":
             variables = number
-    if "complex" in fields.get("flags", ""):
+    complex_data = "complex" in fields.get("flags", "")
+    if complex_data and not allow_complex:
         raise RawError(f"{path}: complex data is not read here")
     try:
         count, points = int(fields["no. variables"]), int(fields["no. points"])
@@ -68,4 +106,4 @@ def _header(data, path):
         raise RawError(f"{path}: header lists {len(names)} variables, says {count}")
     if points < 1:
         raise RawError(f"{path}: no points")
-    return names, points, data[at + len(b"Binary:\n" if binary else b"Values:\n"):], binary
+    return names, points, data[at + len(b"Binary:\n" if binary else b"Values:\n"):], binary, complex_data

@@ -11,9 +11,9 @@
 .include ../build/netlist/ifbuf.spice
 
 .subckt kaumix VCC VSS RFP RFN LOP LON IFP IFN IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE
-xcore RFP RFN LOBP LOBN VA VSNK VCQ VBQ QP QN RC VCC VSS core
+xcore RFP RFN LOBP LOBN VA VSNK VCQ VBQ QP QN RC SC VCC VSS core
 xlo LOP LON LOBP LOBN VSS lo_in
-xbias IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE RC VA VSNK VCQ VBQ VBUF VCC VSS biasgen
+xbias IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE RC VA VSNK VCQ VBQ VBUF SC VCC VSS biasgen
 xbuf QP QN IFP IFN VBUF VCC VSS ifbuf
 * Estimated wire loads of the nets between blocks (routing ~100 to 300 um of Metal2/3 at ~0.1 fF/um).
 xw1 QP VSS cparasitic C=20f
@@ -26,4 +26,5 @@ xw7 VBQ VSS cparasitic C=20f
 xw8 VCQ VSS cparasitic C=20f
 xw9 VSNK VSS cparasitic C=20f
 xw10 VBUF VSS cparasitic C=30f
+xw11 SC VSS cparasitic C=20f
 .ends kaumix

@@ -92,3 +92,47 @@ def test_available_power_amplitude():
 def test_supply_power_sign():
     raw = {"time": np.array([0.0, 1.0]), "i(vcc)": np.array([-0.01, -0.01])}
     assert figures.supply_mw(raw, "vcc", 3.3, 0, 1) == pytest.approx(33.0)
+
+
+def test_vce_min_conducting_skips_cut_off_instants():
+    devices = netlist.devices([TEXT])
+    time = [0, 1, 2, 3]
+    # quad Vce 1.0, 0.2, 0.6, 0.9; its current 2, 0.1, 2, 2 mA: the 0.2 V instant is cut off
+    raw = run(time, c1=[2.0, 2.0, 2.0, 2.0], e1=[1.0, 1.8, 1.4, 1.1], **{"xa.b": [0] * 4, "xb.b": [0] * 4, "xb.e": [0] * 4})
+    raw["i(@q.xa.xq1.qnpn13g2[ic])"] = np.array([2e-3, 1e-4, 2e-3, 2e-3])
+    assert figures.vce_min_conducting(raw, devices, "quad", 0, 3) == pytest.approx(0.6)
+    # the same low Vce while conducting is found
+    raw["i(@q.xa.xq1.qnpn13g2[ic])"] = np.array([2e-3, 2e-3, 2e-3, 1e-4])
+    assert figures.vce_min_conducting(raw, devices, "quad", 0, 3) == pytest.approx(0.2)
+
+
+def test_vce_min_conducting_needs_current_and_class():
+    devices = netlist.devices([TEXT])
+    raw = run([0, 1], c1=[2, 2], e1=[1, 1], **{"xa.b": [0, 0], "xb.b": [0, 0], "xb.e": [0, 0]})
+    with pytest.raises(figures.FigureError):
+        figures.vce_min_conducting(raw, devices, "quad", 0, 1)
+    raw["i(@q.xa.xq1.qnpn13g2[ic])"] = np.array([0.0, 0.0])
+    with pytest.raises(figures.NotConducting):
+        figures.vce_min_conducting(raw, devices, "quad", 0, 1)
+    # leakage alone (nA) is off, not conducting
+    raw["i(@q.xa.xq1.qnpn13g2[ic])"] = np.array([2e-9, 3e-9])
+    with pytest.raises(figures.NotConducting):
+        figures.vce_min_conducting(raw, devices, "quad", 0, 1)
+    with pytest.raises(figures.FigureError):
+        figures.vce_min_conducting(raw, devices, "qc", 0, 1)
+
+
+def test_sense_devices_have_their_own_class():
+    text = """
+.subckt linearizer c b e sc vss
+xq1 c b e vss npn13G2 Nx=5
+xqs1 sc e se vss npn13G2 Nx=1
+.ends
+xl c1 b1 e1 s1 0 linearizer
+"""
+    devices = netlist.devices([text])
+    classes = {d.path: figures.hbt_class(d) for d in devices}
+    assert classes == {"xl.xq1": "qc", "xl.xqs1": "sense"}
+    # the extracted names keep the leaf prefix
+    assert figures.SENSE_DEVICE.search("xdut.xcore.xlin_xqs3")
+    assert not figures.SENSE_DEVICE.search("xdut.xcore.xlin_xq1")

@@ -40,3 +40,35 @@ def test_port_count_mismatch_fails():
 def test_unclosed_subcircuit_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.devices([".subckt a x\nxq x x x x npn13G2\n"])
+
+
+EXTRACTED = """
+.subckt core qp cp bp vss
+Xquad_XQ1 qp lobp cp vss npn13g2 nx=2
+Xgm_XQ1 cp bp xgm_ep vss npn13g2 nx=1
+Xlin_XQ1 vcq ap xlin_eqp vss npn13g2 nx=5
+X44 vss vss vss vss npn13g2 nx=2
+X7 xlin_eqp vsnk vss vss sg13_hv_nmos w=5u l=2u ng=1
+X9 qp bp cp vss npn13g2 nx=1
+.ends
+xcore a b c 0 core
+"""
+
+
+def test_extracted_core_devices_take_their_leaf_from_the_prefix():
+    found = {d.path: d for d in netlist.devices([EXTRACTED])}
+    assert found["xcore.xquad_xq1"].cell == "quad"
+    assert found["xcore.xgm_xq1"].cell == "gm_stage"
+    assert found["xcore.xlin_xq1"].cell == "linearizer"
+    assert found["xcore.xgm_xq1"].nodes["e"] == "xcore.xgm_ep"
+    # a renumbered device keeps the extracted cell; a dummy on one net is left out
+    assert found["xcore.x9"].cell == "core"
+    assert "xcore.x44" not in found
+    assert found["xcore.x7"].kind == "hv_mos"
+
+
+def test_leaf_of_needs_a_known_prefix_and_cell():
+    assert netlist.leaf_of("core", "xquad_xq3") == "quad"
+    assert netlist.leaf_of("core", "xfoo_xq3") == "core"
+    assert netlist.leaf_of("gm_stage", "xgm_xq1") == "gm_stage"
+    assert netlist.leaf_of("quad", "xq1") == "quad"

@@ -56,3 +56,38 @@ def test_not_a_raw_file_fails(tmp_path):
     path.write_text("Error: no such vector\n")
     with pytest.raises(raw.RawError):
         raw.read(path)
+
+
+def complex_head(points=1, count=2):
+    return (f"Title: t\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: {count}\nNo. Points: {points}\n"
+            "Variables:\n\t0\tfrequency\tfrequency\n\t1\tv(b)\tvoltage\n")
+
+
+def test_complex_binary_known_values(tmp_path):
+    path = tmp_path / "f.raw"
+    path.write_bytes((complex_head(2) + "Binary:\n").encode() + struct.pack("<8d", 1e8, 0, 0.5, -0.25, 2e8, 0, -1.0, 2.0))
+    data = raw.read_complex(path)
+    assert np.allclose(data["frequency"], [1e8, 2e8])
+    assert np.allclose(data["v(b)"], [0.5 - 0.25j, -1.0 + 2.0j])
+
+
+def test_complex_ascii_known_values(tmp_path):
+    path = tmp_path / "g.raw"
+    path.write_text(complex_head() + "Values:\n 0\t1.0e+08,0.0e+00\n\t7.0e-01,-4.5e-01\n\n")
+    assert raw.read_complex(path)["v(b)"][0] == pytest.approx(0.7 - 0.45j)
+
+
+def test_complex_cut_or_real_fails(tmp_path):
+    path = tmp_path / "h.raw"
+    path.write_bytes((complex_head() + "Binary:\n").encode() + struct.pack("<3d", 1e8, 0, 0.5))
+    with pytest.raises(raw.RawError):
+        raw.read_complex(path)
+    path.write_text(complex_head() + "Values:\n 0\t1.0e+08,0.0e+00\n\t7.0e-01\n\n")
+    with pytest.raises(raw.RawError):
+        raw.read_complex(path)
+    path.write_text(ascii_raw())
+    with pytest.raises(raw.RawError):
+        raw.read_complex(path)
+    path.write_bytes((complex_head() + "Binary:\n").encode() + struct.pack("<4d", 1e8, 0, 0.5, 0))
+    with pytest.raises(raw.RawError):
+        raw.read(path)

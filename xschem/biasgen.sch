@@ -19,8 +19,9 @@ C {iopin.sym} -400 -140 0 0 {name=p10 lab=VSNK}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=VCQ}
 C {iopin.sym} -400 -60 0 0 {name=p12 lab=VBQ}
 C {iopin.sym} -400 -20 0 0 {name=p13 lab=VBUF}
-C {iopin.sym} -400 20 0 0 {name=p14 lab=VCC}
-C {iopin.sym} -400 60 0 0 {name=p15 lab=VSS}
+C {iopin.sym} -400 20 0 0 {name=p14 lab=SC}
+C {iopin.sym} -400 60 0 0 {name=p15 lab=VCC}
+C {iopin.sym} -400 100 0 0 {name=p16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MREF l=4.0u w=5.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=IREF}
@@ -197,271 +198,228 @@ C {sg13g2_pr/cap_cmim.sym} 2900 2300 0 0 {name=CVB model=cap_cmim w=36e-6 l=36e-
 C {lab_pin.sym} 2900 2270 0 0 {name=l111 lab=VBUF}
 C {lab_pin.sym} 2900 2330 0 0 {name=l112 lab=VSS}
 T {CVB: 2 pF: VBUF line filter} 2960 2220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 2600 0 0 {name=MPQ l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2630 0 0 {name=l113 lab=VG}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 2600 0 0 {name=MPQ l=2u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2630 0 0 {name=l113 lab=VCQ}
 C {lab_pin.sym} 180 2600 0 0 {name=l114 lab=PU}
 C {lab_pin.sym} 220 2570 0 0 {name=l115 lab=VCC}
 C {lab_pin.sym} 220 2600 0 0 {name=l116 lab=VCC}
-T {MPQ: VCQ reference feed: 2 fingers = 50 uA} 260 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2600 0 0 {name=MNQR l=0.5u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 2570 0 0 {name=l117 lab=VG}
-C {lab_pin.sym} 1080 2600 0 0 {name=l118 lab=VG}
-C {lab_pin.sym} 1120 2630 0 0 {name=l119 lab=VRQ}
+T {MPQ: VCQ source: 60 fingers = 1.5 mA, above both Qc at code 15 (1.14 mA); Vsd >= 0.9 V at 3.0 V} 260 2520 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1100 2600 0 0 {name=QZ model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1120 2570 0 0 {name=l117 lab=VCQ}
+C {lab_pin.sym} 1080 2600 0 0 {name=l118 lab=NZB}
+C {lab_pin.sym} 1120 2630 0 0 {name=l119 lab=NZE}
 C {lab_pin.sym} 1120 2600 0 0 {name=l120 lab=VSS}
-T {MNQR: follower replica: 1/10 of MNQ; low density keeps Vgs (with body) small} 1160 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 2600 0 0 {name=RQ w=0.5e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 2570 0 0 {name=l121 lab=VRQ}
-C {lab_pin.sym} 2000 2630 0 0 {name=l122 lab=VSS}
-T {RQ: ~39 kohm: 50 uA -> 1.95 V; VCQ ~1.85 V} 2060 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 2600 0 0 {name=CVG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 2570 0 0 {name=l123 lab=VG}
-C {lab_pin.sym} 2900 2630 0 0 {name=l124 lab=VSS}
-T {CVG: 1 pF: follower gate filter} 2960 2520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2900 0 0 {name=MNQ l=0.5u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2870 0 0 {name=l125 lab=VCC}
-C {lab_pin.sym} 180 2900 0 0 {name=l126 lab=VG}
-C {lab_pin.sym} 220 2930 0 0 {name=l127 lab=VCQ}
+T {QZ: shunt: sinks the rest, 0.1 to 0.5 mA; Vce = VCQ - Vbe ~1.0 V} 1160 2520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 2600 0 0 {name=RZA w=1e-6 l=11.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2570 0 0 {name=l121 lab=VCQ}
+C {lab_pin.sym} 2000 2630 0 0 {name=l122 lab=NZB}
+T {RZA: ~3 kohm: VCQ - NZE = Vbe (1 + RZA/RZB) = 1.18 Vbe} 2060 2520 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 2600 0 0 {name=RZB w=1e-6 l=65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 2570 0 0 {name=l123 lab=NZB}
+C {lab_pin.sym} 2900 2630 0 0 {name=l124 lab=NZE}
+T {RZB: ~17 kohm: 50 uA divider at Vbe ~0.85 V} 2960 2520 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 200 2900 0 0 {name=QZD model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 2870 0 0 {name=l125 lab=NZE}
+C {lab_pin.sym} 180 2900 0 0 {name=l126 lab=NZE}
+C {lab_pin.sym} 220 2930 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 220 2900 0 0 {name=l128 lab=VSS}
-T {MNQ: VCQ follower: 10 x MNQR; sources 0.2 to 0.6 mA, Vds ~1.5 V, sinks none} 260 2820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2900 0 0 {name=MNQS l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 2870 0 0 {name=l129 lab=VCQ}
-C {lab_pin.sym} 1080 2900 0 0 {name=l130 lab=VBUF}
-C {lab_pin.sym} 1120 2930 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 1120 2900 0 0 {name=l132 lab=VSS}
-T {MNQS: follower keep-alive sink: 50 uA so VCQ holds with no load} 1160 2820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2900 0 0 {name=CVCQ model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 2870 0 0 {name=l133 lab=VCQ}
-C {lab_pin.sym} 2000 2930 0 0 {name=l134 lab=VSS}
-T {CVCQ: 10 pF: VCQ decoupling (Qc collectors)} 2060 2820 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2900 2900 0 0 {name=RB1 w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 2870 0 0 {name=l135 lab=RC}
-C {lab_pin.sym} 2900 2930 0 0 {name=l136 lab=VBQ}
-T {RB1: ~2.4 kohm: 0.46 V below RC at ~190 uA; keeps quad Vce <= 1.5 V at 3.6 V, 85 C, ss, RF -3 dBm} 2960 2820 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 3200 0 0 {name=RB2 w=1e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 3170 0 0 {name=l137 lab=VBQ}
-C {lab_pin.sym} 200 3230 0 0 {name=l138 lab=VSS}
-T {RB2: ~11 kohm: VBQ = 0.82 RC; IREF absent: splits the stack} 260 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 3200 0 0 {name=CVBQ model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 3170 0 0 {name=l139 lab=VBQ}
-C {lab_pin.sym} 1100 3230 0 0 {name=l140 lab=VSS}
-T {CVBQ: 5 pF: VBQ decoupling (LO common mode)} 1160 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 3200 0 0 {name=RBL1 w=1e-6 l=66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 3170 0 0 {name=l141 lab=VCC}
-C {lab_pin.sym} 2000 3230 0 0 {name=l142 lab=NX}
-T {RBL1: ~17 kohm: sets the bleed slope, 5 mA/V} 2060 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 3200 0 0 {name=MI0 l=1u w=13.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {QZD: diode under QZ: lifts its emitter one Vbe, so QZ Vce < 1.2 V} 260 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 2900 0 0 {name=CVCQ model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 2870 0 0 {name=l129 lab=VCQ}
+C {lab_pin.sym} 1100 2930 0 0 {name=l130 lab=VSS}
+T {CVCQ: 10 pF: VCQ decoupling (Qc collectors), the shunt loop's only pole} 1160 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 2900 0 0 {name=RB1 w=1e-6 l=13.66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 2870 0 0 {name=l131 lab=RC}
+C {lab_pin.sym} 2000 2930 0 0 {name=l132 lab=VBQ}
+T {RB1: ~3.6 kohm: 0.62 V below RC at ~170 uA; quad Vce <= 1.45 V at 3.6 V, 85 C, ss, code 0, RF -3 dBm} 2060 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 2900 0 0 {name=RB2 w=1e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 2870 0 0 {name=l133 lab=VBQ}
+C {lab_pin.sym} 2900 2930 0 0 {name=l134 lab=VSS}
+T {RB2: ~11 kohm: VBQ = 0.75 RC} 2960 2820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=CVBQ model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 3170 0 0 {name=l135 lab=VBQ}
+C {lab_pin.sym} 200 3230 0 0 {name=l136 lab=VSS}
+T {CVBQ: 5 pF: VBQ decoupling (LO common mode)} 260 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 3200 0 0 {name=RBL1 w=1e-6 l=66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 3170 0 0 {name=l137 lab=VCC}
+C {lab_pin.sym} 1100 3230 0 0 {name=l138 lab=NX}
+T {RBL1: ~17 kohm: sets the bleed slope, 5 mA/V} 1160 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3200 0 0 {name=MI0 l=1u w=13.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3170 0 0 {name=l139 lab=NX}
+C {lab_pin.sym} 1980 3200 0 0 {name=l140 lab=VBUF}
+C {lab_pin.sym} 2020 3230 0 0 {name=l141 lab=VSS}
+C {lab_pin.sym} 2020 3200 0 0 {name=l142 lab=VSS}
+T {MI0: offset sink I0 ~135 uA (VBUF x 1.35): bleed starts at VCC ~3.0 V} 2060 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 3200 0 0 {name=MBD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 3170 0 0 {name=l143 lab=NX}
-C {lab_pin.sym} 2880 3200 0 0 {name=l144 lab=VBUF}
-C {lab_pin.sym} 2920 3230 0 0 {name=l145 lab=VSS}
+C {lab_pin.sym} 2880 3200 0 0 {name=l144 lab=NX}
+C {lab_pin.sym} 2920 3230 0 0 {name=l145 lab=NXS}
 C {lab_pin.sym} 2920 3200 0 0 {name=l146 lab=VSS}
-T {MI0: offset sink I0 ~135 uA (VBUF x 1.35): bleed starts at VCC ~3.0 V} 2960 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 3500 0 0 {name=MBD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3470 0 0 {name=l147 lab=NX}
-C {lab_pin.sym} 180 3500 0 0 {name=l148 lab=NX}
-C {lab_pin.sym} 220 3530 0 0 {name=l149 lab=NXS}
-C {lab_pin.sym} 220 3500 0 0 {name=l150 lab=VSS}
-T {MBD: bleed mirror input: 1 unit} 260 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 3500 0 0 {name=RBD w=0.5e-6 l=7.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 3470 0 0 {name=l151 lab=NXS}
-C {lab_pin.sym} 1100 3530 0 0 {name=l152 lab=VSS}
-T {RBD: ~4 kohm: 200 x RBS, degenerated mirror} 1160 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3500 0 0 {name=MBL l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3470 0 0 {name=l153 lab=RC}
-C {lab_pin.sym} 1980 3500 0 0 {name=l154 lab=NX}
-C {lab_pin.sym} 2020 3530 0 0 {name=l155 lab=NBS}
-C {lab_pin.sym} 2020 3500 0 0 {name=l156 lab=VSS}
-T {MBL: bleed: 200 units, 0 to 3 mA, Vds >= 1.8 V} 2060 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2900 3500 0 0 {name=RBS w=20e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 3470 0 0 {name=l157 lab=NBS}
-C {lab_pin.sym} 2900 3530 0 0 {name=l158 lab=VSS}
-T {RBS: ~20 ohm: 60 mV at 3 mA} 2960 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 200 3800 0 0 {name=RGD w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 3770 0 0 {name=l159 lab=VCC}
-C {lab_pin.sym} 200 3830 0 0 {name=l160 lab=GD}
-T {RGD: ~300 kohm pull-up: GD = VCC when IREF absent} 260 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3800 0 0 {name=MGR l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 3770 0 0 {name=l161 lab=GD}
-C {lab_pin.sym} 1080 3800 0 0 {name=l162 lab=VBUF}
+T {MBD: bleed mirror input: 1 unit} 2960 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 3500 0 0 {name=RBD w=0.5e-6 l=7.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 3470 0 0 {name=l147 lab=NXS}
+C {lab_pin.sym} 200 3530 0 0 {name=l148 lab=VSS}
+T {RBD: ~4 kohm: 200 x RBS, degenerated mirror} 260 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3500 0 0 {name=MBL l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 3470 0 0 {name=l149 lab=RC}
+C {lab_pin.sym} 1080 3500 0 0 {name=l150 lab=NX}
+C {lab_pin.sym} 1120 3530 0 0 {name=l151 lab=NBS}
+C {lab_pin.sym} 1120 3500 0 0 {name=l152 lab=VSS}
+T {MBL: bleed: 200 units, 0 to 3 mA, Vds >= 1.8 V} 1160 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 3500 0 0 {name=RBS w=20e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 3470 0 0 {name=l153 lab=NBS}
+C {lab_pin.sym} 2000 3530 0 0 {name=l154 lab=VSS}
+T {RBS: ~20 ohm: 60 mV at 3 mA} 2060 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2900 3500 0 0 {name=RGD w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 3470 0 0 {name=l155 lab=VCC}
+C {lab_pin.sym} 2900 3530 0 0 {name=l156 lab=GD}
+T {RGD: ~300 kohm pull-up: GD = VCC when IREF absent} 2960 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3800 0 0 {name=MGR l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3770 0 0 {name=l157 lab=GD}
+C {lab_pin.sym} 180 3800 0 0 {name=l158 lab=VBUF}
+C {lab_pin.sym} 220 3830 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 220 3800 0 0 {name=l160 lab=VSS}
+T {MGR: release: sinks up to 50 uA > 12 uA pull-up, GD ~0 V with IREF} 260 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3800 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 3770 0 0 {name=l161 lab=NX}
+C {lab_pin.sym} 1080 3800 0 0 {name=l162 lab=GD}
 C {lab_pin.sym} 1120 3830 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 1120 3800 0 0 {name=l164 lab=VSS}
-T {MGR: release: sinks up to 50 uA > 12 uA pull-up, GD ~0 V with IREF} 1160 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3800 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3770 0 0 {name=l165 lab=NX}
+T {MXG: bleed off when IREF absent (NX to VSS)} 1160 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3800 0 0 {name=MG l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3770 0 0 {name=l165 lab=RC}
 C {lab_pin.sym} 1980 3800 0 0 {name=l166 lab=GD}
-C {lab_pin.sym} 2020 3830 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 2020 3830 0 0 {name=l167 lab=NGS}
 C {lab_pin.sym} 2020 3800 0 0 {name=l168 lab=VSS}
-T {MXG: bleed off when IREF absent (NX to VSS)} 2060 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 3800 0 0 {name=MG l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 3770 0 0 {name=l169 lab=RC}
-C {lab_pin.sym} 2880 3800 0 0 {name=l170 lab=GD}
-C {lab_pin.sym} 2920 3830 0 0 {name=l171 lab=NGS}
-C {lab_pin.sym} 2920 3800 0 0 {name=l172 lab=VSS}
-T {MG: guard: ~6 mA with IREF absent, RC held ~2.5 V at 3.6 V} 2960 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 4100 0 0 {name=RG w=10e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 4070 0 0 {name=l173 lab=NGS}
-C {lab_pin.sym} 200 4130 0 0 {name=l174 lab=VSS}
-T {RG: ~300 ohm: bounds the guard current} 260 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4100 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4070 0 0 {name=l175 lab=VA}
+T {MG: guard: ~6 mA with IREF absent, RC held ~2.5 V at 3.6 V} 2060 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 3800 0 0 {name=RG w=10e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 3770 0 0 {name=l169 lab=NGS}
+C {lab_pin.sym} 2900 3830 0 0 {name=l170 lab=VSS}
+T {RG: ~300 ohm: bounds the guard current} 2960 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 4100 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4070 0 0 {name=l171 lab=VA}
+C {lab_pin.sym} 180 4100 0 0 {name=l172 lab=GD}
+C {lab_pin.sym} 220 4130 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 220 4100 0 0 {name=l174 lab=VSS}
+T {MXA: IREF absent: VA to VSS (PMOS leakage would float it to ~1 V)} 260 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4100 0 0 {name=MXS l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4070 0 0 {name=l175 lab=VCC}
 C {lab_pin.sym} 1080 4100 0 0 {name=l176 lab=GD}
-C {lab_pin.sym} 1120 4130 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 1120 4130 0 0 {name=l177 lab=NVS}
 C {lab_pin.sym} 1120 4100 0 0 {name=l178 lab=VSS}
-T {MXA: IREF absent: VA to VSS (PMOS leakage would float it to ~1 V)} 1160 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4100 0 0 {name=MXS l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4070 0 0 {name=l179 lab=VCC}
-C {lab_pin.sym} 1980 4100 0 0 {name=l180 lab=GD}
-C {lab_pin.sym} 2020 4130 0 0 {name=l181 lab=NVS}
-C {lab_pin.sym} 2020 4100 0 0 {name=l182 lab=VSS}
-T {MXS: IREF absent: turns the Qc sinks on, so the Qgm bases sit at VSS} 2060 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2900 4100 0 0 {name=RXS w=0.5e-6 l=31e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 4070 0 0 {name=l183 lab=NVS}
-C {lab_pin.sym} 2900 4130 0 0 {name=l184 lab=VSNK}
-T {RXS: ~100 kohm: ~15 uA into the VSNK diode} 2960 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 4400 0 0 {name=RBX w=1e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 4370 0 0 {name=l185 lab=VBQ}
-C {lab_pin.sym} 200 4430 0 0 {name=l186 lab=NQX}
-T {RBX: ~8 kohm: VBQ = 0.66 RC when IREF absent} 260 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4400 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4370 0 0 {name=l187 lab=NCS}
+T {MXS: IREF absent: drives VSNK near VCC - Vth, so the Qc sinks hold EQP/EQN (and through the
+        ballasts the Qgm bases) at VSS, ~100 ohm, even under RF drive} 1160 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2000 4100 0 0 {name=RXS w=1e-6 l=0.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4070 0 0 {name=l179 lab=NVS}
+C {lab_pin.sym} 2000 4130 0 0 {name=l180 lab=VSNK}
+T {RXS: ~0.8 kohm: bounds the VSNK diode's current (~1 mA) with IREF absent} 2060 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 4100 0 0 {name=RBX w=1e-6 l=28.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4070 0 0 {name=l181 lab=VBQ}
+C {lab_pin.sym} 2900 4130 0 0 {name=l182 lab=NQX}
+T {RBX: ~7.5 kohm: VBQ = 0.55 RC when IREF absent, splitting the quad/Gm stack} 2960 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 4400 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4370 0 0 {name=l183 lab=SC}
+C {lab_pin.sym} 180 4400 0 0 {name=l184 lab=GD}
+C {lab_pin.sym} 220 4430 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 220 4400 0 0 {name=l186 lab=VSS}
+T {MXC: IREF absent: sense collectors to VSS (they floated to VBQ - Vth: 1.51 V at ff, 85 C)} 260 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4400 0 0 {name=MXQ l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4370 0 0 {name=l187 lab=NQX}
 C {lab_pin.sym} 1080 4400 0 0 {name=l188 lab=GD}
 C {lab_pin.sym} 1120 4430 0 0 {name=l189 lab=VSS}
 C {lab_pin.sym} 1120 4400 0 0 {name=l190 lab=VSS}
-T {MXC: IREF absent: sense collector to VSS (it floated to VBQ - Vth: QS Vce 1.51 V at ff, 85 C)} 1160 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4400 0 0 {name=MXQ l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4370 0 0 {name=l191 lab=NQX}
-C {lab_pin.sym} 1980 4400 0 0 {name=l192 lab=GD}
-C {lab_pin.sym} 2020 4430 0 0 {name=l193 lab=VSS}
+T {MXQ: IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)} 1160 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4400 0 0 {name=MCS l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4370 0 0 {name=l191 lab=NPS}
+C {lab_pin.sym} 1980 4400 0 0 {name=l192 lab=VBQ}
+C {lab_pin.sym} 2020 4430 0 0 {name=l193 lab=SC}
 C {lab_pin.sym} 2020 4400 0 0 {name=l194 lab=VSS}
-T {MXQ: IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)} 2060 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2900 4400 0 0 {name=RAS w=1e-6 l=0.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 4370 0 0 {name=l195 lab=VA}
-C {lab_pin.sym} 2900 4430 0 0 {name=l196 lab=NAS}
-T {RAS: ~1.2 kohm rhigh: the linearizer's VA feed} 2960 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 4700 0 0 {name=CAS model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 4670 0 0 {name=l197 lab=NAS}
-C {lab_pin.sym} 200 4730 0 0 {name=l198 lab=VSS}
-T {CAS: 2 pF: node A of the replica (no RF here)} 260 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1100 4700 0 0 {name=QCS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1120 4670 0 0 {name=l199 lab=VCQ}
-C {lab_pin.sym} 1080 4700 0 0 {name=l200 lab=NAS}
-C {lab_pin.sym} 1120 4730 0 0 {name=l201 lab=NES}
-C {lab_pin.sym} 1120 4700 0 0 {name=l202 lab=VSS}
-T {QCS: Qc-like follower: Nx=1 at 100 uA, collector on VCQ as Qc} 1160 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4700 0 0 {name=MSS l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4670 0 0 {name=l203 lab=NES}
-C {lab_pin.sym} 1980 4700 0 0 {name=l204 lab=VSNK}
-C {lab_pin.sym} 2020 4730 0 0 {name=l205 lab=VSS}
-C {lab_pin.sym} 2020 4700 0 0 {name=l206 lab=VSS}
-T {MSS: its sink: the linearizer's sink device on VSNK, 100 uA} 2060 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2900 4700 0 0 {name=RBS1 w=4e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 4670 0 0 {name=l207 lab=NES}
-C {lab_pin.sym} 2900 4730 0 0 {name=l208 lab=NBSS}
-T {RBS1: ~100 ohm ballast, as the linearizer's} 2960 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 200 5000 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 220 4970 0 0 {name=l209 lab=NCS}
-C {lab_pin.sym} 180 5000 0 0 {name=l210 lab=NBSS}
-C {lab_pin.sym} 220 5030 0 0 {name=l211 lab=NSE}
-C {lab_pin.sym} 220 5000 0 0 {name=l212 lab=VSS}
-T {QS: sense replica: Nx=1 at 0.5 mA = one Qgm emitter (I_core/8)} 260 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 5000 0 0 {name=RS1 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 4970 0 0 {name=l213 lab=NSE}
-C {lab_pin.sym} 1100 5030 0 0 {name=l214 lab=NS2}
-T {RS1: sense Re 1/4: 4 x 40 ohm = 160 ohm} 1160 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 5000 0 0 {name=RS2 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 4970 0 0 {name=l215 lab=NS2}
-C {lab_pin.sym} 2000 5030 0 0 {name=l216 lab=NS3}
-T {RS2: sense Re 2/4} 2060 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2900 5000 0 0 {name=RS3 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 4970 0 0 {name=l217 lab=NS3}
-C {lab_pin.sym} 2900 5030 0 0 {name=l218 lab=NS4}
-T {RS3: sense Re 3/4} 2960 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 5300 0 0 {name=RS4 w=10e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 5270 0 0 {name=l219 lab=NS4}
-C {lab_pin.sym} 200 5330 0 0 {name=l220 lab=VSS}
-T {RS4: sense Re 4/4} 260 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5300 0 0 {name=MCS l=0.5u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 5270 0 0 {name=l221 lab=NPS}
-C {lab_pin.sym} 1080 5300 0 0 {name=l222 lab=VBQ}
-C {lab_pin.sym} 1120 5330 0 0 {name=l223 lab=NCS}
-C {lab_pin.sym} 1120 5300 0 0 {name=l224 lab=VSS}
-T {MCS: cascode: QS collector ~1.0 V = VBQ - Vgs, like the Qgm collector} 1160 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5300 0 0 {name=MPSD l=2u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 5330 0 0 {name=l225 lab=NPS}
-C {lab_pin.sym} 1980 5300 0 0 {name=l226 lab=NPS}
-C {lab_pin.sym} 2020 5270 0 0 {name=l227 lab=VCC}
-C {lab_pin.sym} 2020 5300 0 0 {name=l228 lab=VCC}
-T {MPSD: sense mirror input: 25 fingers of 10u/2u, 20 uA each} 2060 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5300 0 0 {name=MPSO l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 5330 0 0 {name=l229 lab=NSM}
-C {lab_pin.sym} 2880 5300 0 0 {name=l230 lab=NPS}
-C {lab_pin.sym} 2920 5270 0 0 {name=l231 lab=VCC}
-C {lab_pin.sym} 2920 5300 0 0 {name=l232 lab=VCC}
-T {MPSO: sense mirror output: 1 finger = I_core/200, 20 uA} 2960 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 5600 0 0 {name=MPW1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5630 0 0 {name=l233 lab=SENSE}
-C {lab_pin.sym} 180 5600 0 0 {name=l234 lab=TN}
-C {lab_pin.sym} 220 5570 0 0 {name=l235 lab=NSM}
-C {lab_pin.sym} 220 5600 0 0 {name=l236 lab=VCC}
-T {MPW1: TEST=1: routes the 20 uA to SENSE} 260 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 5600 0 0 {name=MPW2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 5630 0 0 {name=l237 lab=VSS}
-C {lab_pin.sym} 1080 5600 0 0 {name=l238 lab=TP}
-C {lab_pin.sym} 1120 5570 0 0 {name=l239 lab=NSM}
-C {lab_pin.sym} 1120 5600 0 0 {name=l240 lab=VCC}
-T {MPW2: TEST=0: dumps the 20 uA to VSS; SENSE off} 1160 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5600 0 0 {name=MT1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 5570 0 0 {name=l241 lab=TN}
-C {lab_pin.sym} 1980 5600 0 0 {name=l242 lab=TEST}
-C {lab_pin.sym} 2020 5630 0 0 {name=l243 lab=VSS}
-C {lab_pin.sym} 2020 5600 0 0 {name=l244 lab=VSS}
-T {MT1: TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C} 2060 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2900 5600 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 5570 0 0 {name=l245 lab=VCC}
-C {lab_pin.sym} 2900 5630 0 0 {name=l246 lab=TN}
-T {RT1: ~300 kohm pull-up} 2960 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 5900 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 5870 0 0 {name=l247 lab=TP}
-C {lab_pin.sym} 180 5900 0 0 {name=l248 lab=TN}
-C {lab_pin.sym} 220 5930 0 0 {name=l249 lab=VSS}
-C {lab_pin.sym} 220 5900 0 0 {name=l250 lab=VSS}
-T {MT2: second inverter: TP = not TN} 260 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1100 5900 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 5870 0 0 {name=l251 lab=VCC}
-C {lab_pin.sym} 1100 5930 0 0 {name=l252 lab=TP}
-T {RT2: ~300 kohm pull-up} 1160 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 5900 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 5870 0 0 {name=l253 lab=VA}
-C {lab_pin.sym} 2000 5930 0 0 {name=l254 lab=VSS}
-T {CW1: estimated wire load} 2060 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 5900 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2900 5870 0 0 {name=l255 lab=VSNK}
-C {lab_pin.sym} 2900 5930 0 0 {name=l256 lab=VSS}
-T {CW2: estimated wire load} 2960 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6200 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 6170 0 0 {name=l257 lab=VCQ}
-C {lab_pin.sym} 200 6230 0 0 {name=l258 lab=VSS}
-T {CW3: estimated wire load} 260 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6200 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 6170 0 0 {name=l259 lab=VBQ}
-C {lab_pin.sym} 1100 6230 0 0 {name=l260 lab=VSS}
-T {CW4: estimated wire load} 1160 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6200 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2000 6170 0 0 {name=l261 lab=VBUF}
-C {lab_pin.sym} 2000 6230 0 0 {name=l262 lab=VSS}
-T {CW5: estimated wire load} 2060 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6200 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 6170 0 0 {name=l263 lab=RC}
-C {lab_pin.sym} 2900 6230 0 0 {name=l264 lab=VSS}
-T {CW6: estimated wire load} 2960 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 6470 0 0 {name=l265 lab=SENSE}
-C {lab_pin.sym} 200 6530 0 0 {name=l266 lab=VSS}
-T {CW7: estimated wire load} 260 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 6470 0 0 {name=l267 lab=PT}
-C {lab_pin.sym} 1100 6530 0 0 {name=l268 lab=VSS}
-T {CW8: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 6470 0 0 {name=l269 lab=NSUM}
-C {lab_pin.sym} 2000 6530 0 0 {name=l270 lab=VSS}
-T {CW9: estimated wire load} 2060 6420 0 0 0.15 0.15 {}
+T {MCS: cascode: SC ~1.0 V = VBQ - Vgs, like the Qgm collectors, at 2 mA} 2060 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 4400 0 0 {name=MPSD l=2u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 4430 0 0 {name=l195 lab=NPS}
+C {lab_pin.sym} 2880 4400 0 0 {name=l196 lab=NPS}
+C {lab_pin.sym} 2920 4370 0 0 {name=l197 lab=VCC}
+C {lab_pin.sym} 2920 4400 0 0 {name=l198 lab=VCC}
+T {MPSD: sense mirror input: 100 fingers of 10u/2u, 20 uA each: the sense devices' 2 mA} 2960 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 4700 0 0 {name=MPSO l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 4730 0 0 {name=l199 lab=NSM}
+C {lab_pin.sym} 180 4700 0 0 {name=l200 lab=NPS}
+C {lab_pin.sym} 220 4670 0 0 {name=l201 lab=VCC}
+C {lab_pin.sym} 220 4700 0 0 {name=l202 lab=VCC}
+T {MPSO: sense mirror output: 1 finger = (I_core/2)/100, 20 uA} 260 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 4700 0 0 {name=MPW1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 4730 0 0 {name=l203 lab=SENSE}
+C {lab_pin.sym} 1080 4700 0 0 {name=l204 lab=TN}
+C {lab_pin.sym} 1120 4670 0 0 {name=l205 lab=NSM}
+C {lab_pin.sym} 1120 4700 0 0 {name=l206 lab=VCC}
+T {MPW1: TEST=1: routes the 20 uA to SENSE} 1160 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 4700 0 0 {name=MPW2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 4730 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 1980 4700 0 0 {name=l208 lab=TP}
+C {lab_pin.sym} 2020 4670 0 0 {name=l209 lab=NSM}
+C {lab_pin.sym} 2020 4700 0 0 {name=l210 lab=VCC}
+T {MPW2: TEST=0: dumps the 20 uA to VSS; SENSE off} 2060 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2900 4700 0 0 {name=RTD w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4670 0 0 {name=l211 lab=TEST}
+C {lab_pin.sym} 2900 4730 0 0 {name=l212 lab=VSS}
+T {RTD: ~300 kohm pull-down: TEST left open reads 0 (sense off); 4 uA at 1.2 V} 2960 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 5000 0 0 {name=MT1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4970 0 0 {name=l213 lab=TN}
+C {lab_pin.sym} 180 5000 0 0 {name=l214 lab=TEST}
+C {lab_pin.sym} 220 5030 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 220 5000 0 0 {name=l216 lab=VSS}
+T {MT1: TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C} 260 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1100 5000 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 4970 0 0 {name=l217 lab=VCC}
+C {lab_pin.sym} 1100 5030 0 0 {name=l218 lab=TN}
+T {RT1: ~300 kohm pull-up} 1160 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5000 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4970 0 0 {name=l219 lab=TP}
+C {lab_pin.sym} 1980 5000 0 0 {name=l220 lab=TN}
+C {lab_pin.sym} 2020 5030 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 2020 5000 0 0 {name=l222 lab=VSS}
+T {MT2: second inverter: TP = not TN} 2060 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2900 5000 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4970 0 0 {name=l223 lab=VCC}
+C {lab_pin.sym} 2900 5030 0 0 {name=l224 lab=TP}
+T {RT2: ~300 kohm pull-up} 2960 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 5300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 5270 0 0 {name=l225 lab=VA}
+C {lab_pin.sym} 200 5330 0 0 {name=l226 lab=VSS}
+T {CW1: estimated wire load} 260 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5300 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1100 5270 0 0 {name=l227 lab=VSNK}
+C {lab_pin.sym} 1100 5330 0 0 {name=l228 lab=VSS}
+T {CW2: estimated wire load} 1160 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 5300 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 5270 0 0 {name=l229 lab=VCQ}
+C {lab_pin.sym} 2000 5330 0 0 {name=l230 lab=VSS}
+T {CW3: estimated wire load} 2060 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 5300 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 5270 0 0 {name=l231 lab=VBQ}
+C {lab_pin.sym} 2900 5330 0 0 {name=l232 lab=VSS}
+T {CW4: estimated wire load} 2960 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 5600 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 200 5570 0 0 {name=l233 lab=VBUF}
+C {lab_pin.sym} 200 5630 0 0 {name=l234 lab=VSS}
+T {CW5: estimated wire load} 260 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5600 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1100 5570 0 0 {name=l235 lab=RC}
+C {lab_pin.sym} 1100 5630 0 0 {name=l236 lab=VSS}
+T {CW6: estimated wire load} 1160 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 5600 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 5570 0 0 {name=l237 lab=SENSE}
+C {lab_pin.sym} 2000 5630 0 0 {name=l238 lab=VSS}
+T {CW7: estimated wire load} 2060 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 5600 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 5570 0 0 {name=l239 lab=SC}
+C {lab_pin.sym} 2900 5630 0 0 {name=l240 lab=VSS}
+T {CW10: estimated wire load} 2960 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 5900 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 5870 0 0 {name=l241 lab=PT}
+C {lab_pin.sym} 200 5930 0 0 {name=l242 lab=VSS}
+T {CW8: estimated wire load} 260 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5900 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 5870 0 0 {name=l243 lab=NSUM}
+C {lab_pin.sym} 1100 5930 0 0 {name=l244 lab=VSS}
+T {CW9: estimated wire load} 1160 5820 0 0 0.15 0.15 {}

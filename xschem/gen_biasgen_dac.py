@@ -9,7 +9,7 @@ Edit the table below, run `python3 xschem/gen_biasgen_dac.py`, then `make build/
 from pathlib import Path
 
 PORTS = ["IREF", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST", "SENSE", "RC", "VA", "VSNK",
-         "VCQ", "VBQ", "VBUF", "VCC", "VSS"]
+         "VCQ", "VBQ", "VBUF", "SC", "VCC", "VSS"]
 
 # pin offsets of the kit symbols (rotation 0, no flip)
 PINS = {
@@ -105,21 +105,19 @@ DEV += [
     mos("hvn", "MNB", "VBUF", "VBUF", "VSS", "VSS", "10u", "1u", 1,
         "VBUF reference: 1/35 of an ifbuf sink (350u/1u ng=35)"),
     cap("CVB", "VBUF", "VSS", "36u", "36u", "2 pF: VBUF line filter"),
-    # VCQ: hv NMOS follower, its gate from a replica of itself over an rppd (VCQ ~ I x R)
-    mos("hvp", "MPQ", "VG", "PU", "VCC", "VCC", "20u", "2u", 2,
-        "VCQ reference feed: 2 fingers = 50 uA"),
-    mos("hvn", "MNQR", "VG", "VG", "VRQ", "VSS", "8u", "0.5u", 2,
-        "follower replica: 1/10 of MNQ; low density keeps Vgs (with body) small"),
-    res("rppd", "RQ", "VRQ", "VSS", "0.5u", "77u", "~39 kohm: 50 uA -> 1.95 V; VCQ ~1.85 V"),
-    cap("CVG", "VG", "VSS", "26u", "26u", "1 pF: follower gate filter"),
-    mos("hvn", "MNQ", "VCC", "VG", "VCQ", "VSS", "80u", "0.5u", 8,
-        "VCQ follower: 10 x MNQR; sources 0.2 to 0.6 mA, Vds ~1.5 V, sinks none"),
-    mos("hvn", "MNQS", "VCQ", "VBUF", "VSS", "VSS", "5u", "1u", 1,
-        "follower keep-alive sink: 50 uA so VCQ holds with no load"),
-    cap("CVCQ", "VCQ", "VSS", "82u", "82u", "10 pF: VCQ decoupling (Qc collectors)"),
+    # VCQ: shunt regulator. An hv PMOS source from the untrimmed master feeds VCQ; a Vbe multiplier
+    # (QZ over the diode QZD) sinks what the compensators do not take, so VCQ = Vbe(QZD) + 1.18 Vbe(QZ),
+    # falling with temperature as Qc's emitter does: Qc Vce stays near 0.8 to 1.0 V at any supply.
+    mos("hvp", "MPQ", "VCQ", "PU", "VCC", "VCC", "600u", "2u", 60,
+        "VCQ source: 60 fingers = 1.5 mA, above both Qc at code 15 (1.14 mA); Vsd >= 0.9 V at 3.0 V"),
+    npn("QZ", "VCQ", "NZB", "NZE", 1, "shunt: sinks the rest, 0.1 to 0.5 mA; Vce = VCQ - Vbe ~1.0 V"),
+    res("rppd", "RZA", "VCQ", "NZB", "1u", "11.3u", "~3 kohm: VCQ - NZE = Vbe (1 + RZA/RZB) = 1.18 Vbe"),
+    res("rppd", "RZB", "NZB", "NZE", "1u", "65u", "~17 kohm: 50 uA divider at Vbe ~0.85 V"),
+    npn("QZD", "NZE", "NZE", "VSS", 1, "diode under QZ: lifts its emitter one Vbe, so QZ Vce < 1.2 V"),
+    cap("CVCQ", "VCQ", "VSS", "82u", "82u", "10 pF: VCQ decoupling (Qc collectors), the shunt loop's only pole"),
     # VBQ: rppd divider hung from RC (follows the load drop and the rppd corner)
-    res("rppd", "RB1", "RC", "VBQ", "1u", "9u", "~2.4 kohm: 0.46 V below RC at ~190 uA; keeps quad Vce <= 1.5 V at 3.6 V, 85 C, ss, RF -3 dBm"),
-    res("rppd", "RB2", "VBQ", "VSS", "1u", "42u", "~11 kohm: VBQ = 0.82 RC; IREF absent: splits the stack"),
+    res("rppd", "RB1", "RC", "VBQ", "1u", "13.66u", "~3.6 kohm: 0.62 V below RC at ~170 uA; quad Vce <= 1.45 V at 3.6 V, 85 C, ss, code 0, RF -3 dBm"),
+    res("rppd", "RB2", "VBQ", "VSS", "1u", "42u", "~11 kohm: VBQ = 0.75 RC"),
     cap("CVBQ", "VBQ", "VSS", "58u", "58u", "5 pF: VBQ decoupling (LO common mode)"),
     # supply-tracking bleed: I = 200 x ((VCC - VX)/R1 - I0), 0 at 3.0 V, ~3 mA at 3.6 V
     res("rppd", "RBL1", "VCC", "NX", "1u", "66u", "~17 kohm: sets the bleed slope, 5 mA/V"),
@@ -142,36 +140,26 @@ DEV += [
     res("rppd", "RG", "NGS", "VSS", "10u", "11u", "~300 ohm: bounds the guard current"),
     mos("hvn", "MXA", "VA", "GD", "VSS", "VSS", "2u", "0.5u", 1,
         "IREF absent: VA to VSS (PMOS leakage would float it to ~1 V)"),
-    mos("hvn", "MXS", "VCC", "GD", "NVS", "VSS", "2u", "0.5u", 1,
-        "IREF absent: turns the Qc sinks on, so the Qgm bases sit at VSS"),
-    res("rhigh", "RXS", "NVS", "VSNK", "0.5u", "31u", "~100 kohm: ~15 uA into the VSNK diode"),
-    res("rppd", "RBX", "VBQ", "NQX", "1u", "30u", "~8 kohm: VBQ = 0.66 RC when IREF absent"),
-    mos("hvn", "MXC", "NCS", "GD", "VSS", "VSS", "2u", "0.5u", 1,
-        "IREF absent: sense collector to VSS (it floated to VBQ - Vth: QS Vce 1.51 V at ff, 85 C)"),
+    mos("hvn", "MXS", "VCC", "GD", "NVS", "VSS", "10u", "0.5u", 1,
+        "IREF absent: drives VSNK near VCC - Vth, so the Qc sinks hold EQP/EQN (and through the\n        ballasts the Qgm bases) at VSS, ~100 ohm, even under RF drive"),
+    res("rhigh", "RXS", "NVS", "VSNK", "1u", "0.5u", "~0.8 kohm: bounds the VSNK diode's current (~1 mA) with IREF absent"),
+    res("rppd", "RBX", "VBQ", "NQX", "1u", "28.4u", "~7.5 kohm: VBQ = 0.55 RC when IREF absent, splitting the quad/Gm stack"),
+    mos("hvn", "MXC", "SC", "GD", "VSS", "VSS", "2u", "0.5u", 1,
+        "IREF absent: sense collectors to VSS (they floated to VBQ - Vth: 1.51 V at ff, 85 C)"),
     mos("hvn", "MXQ", "NQX", "GD", "VSS", "VSS", "2u", "0.5u", 1,
         "IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)"),
-    # sense replica: one Qgm emitter at its density and Vce, driven like Qgm
-    res("rhigh", "RAS", "VA", "NAS", "1u", "0.7u", "~1.2 kohm rhigh: the linearizer's VA feed"),
-    cap("CAS", "NAS", "VSS", "36u", "36u", "2 pF: node A of the replica (no RF here)"),
-    npn("QCS", "VCQ", "NAS", "NES", 1, "Qc-like follower: Nx=1 at 100 uA, collector on VCQ as Qc"),
-    mos("hvn", "MSS", "NES", "VSNK", "VSS", "VSS", "10u", "2u", 2,
-        "its sink: the linearizer's sink device on VSNK, 100 uA"),
-    res("rppd", "RBS1", "NES", "NBSS", "4u", "1.28u", "~100 ohm ballast, as the linearizer's"),
-    npn("QS", "NCS", "NBSS", "NSE", 1, "sense replica: Nx=1 at 0.5 mA = one Qgm emitter (I_core/8)"),
-    res("rppd", "RS1", "NSE", "NS2", "10u", "1.27u", "sense Re 1/4: 4 x 40 ohm = 160 ohm"),
-    res("rppd", "RS2", "NS2", "NS3", "10u", "1.27u", "sense Re 2/4"),
-    res("rppd", "RS3", "NS3", "NS4", "10u", "1.27u", "sense Re 3/4"),
-    res("rppd", "RS4", "NS4", "VSS", "10u", "1.27u", "sense Re 4/4"),
-    mos("hvn", "MCS", "NPS", "VBQ", "NCS", "VSS", "50u", "0.5u", 5,
-        "cascode: QS collector ~1.0 V = VBQ - Vgs, like the Qgm collector"),
-    mos("hvp", "MPSD", "NPS", "NPS", "VCC", "VCC", "250u", "2u", 25,
-        "sense mirror input: 25 fingers of 10u/2u, 20 uA each"),
+    # sense: the four sense devices beside the Qgm (in gm_stage, on their bases) sink I_core/2 from SC
+    mos("hvn", "MCS", "NPS", "VBQ", "SC", "VSS", "100u", "0.5u", 10,
+        "cascode: SC ~1.0 V = VBQ - Vgs, like the Qgm collectors, at 2 mA"),
+    mos("hvp", "MPSD", "NPS", "NPS", "VCC", "VCC", "1000u", "2u", 100,
+        "sense mirror input: 100 fingers of 10u/2u, 20 uA each: the sense devices' 2 mA"),
     mos("hvp", "MPSO", "NSM", "NPS", "VCC", "VCC", "10u", "2u", 1,
-        "sense mirror output: 1 finger = I_core/200, 20 uA"),
+        "sense mirror output: 1 finger = (I_core/2)/100, 20 uA"),
     mos("hvp", "MPW1", "SENSE", "TN", "NSM", "VCC", "5u", "0.5u", 1,
         "TEST=1: routes the 20 uA to SENSE"),
     mos("hvp", "MPW2", "VSS", "TP", "NSM", "VCC", "5u", "0.5u", 1,
         "TEST=0: dumps the 20 uA to VSS; SENSE off"),
+    res("rhigh", "RTD", "TEST", "VSS", "0.5u", "100u", "~300 kohm pull-down: TEST left open reads 0 (sense off); 4 uA at 1.2 V"),
     # TEST level shift (1.2 V CMOS to VCC): two hv NMOS inverters with rhigh pull-ups
     mos("hvn", "MT1", "TN", "TEST", "VSS", "VSS", "4u", "0.5u", 1,
         "TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C"),
@@ -182,7 +170,7 @@ DEV += [
     # estimated wire loads on the long or heavily loaded nets
     wire("CW1", "VA", "20f"), wire("CW2", "VSNK", "50f"), wire("CW3", "VCQ", "30f"),
     wire("CW4", "VBQ", "30f"), wire("CW5", "VBUF", "50f"), wire("CW6", "RC", "30f"),
-    wire("CW7", "SENSE", "20f"), wire("CW8", "PT", "20f"), wire("CW9", "NSUM", "10f"),
+    wire("CW7", "SENSE", "20f"), wire("CW10", "SC", "30f"), wire("CW8", "PT", "20f"), wire("CW9", "NSUM", "10f"),
 ]
 
 HEADER = """v {xschem version=3.4.4 file_version=1.2}

@@ -16,7 +16,8 @@ C {iopin.sym} -600 -360 0 0 {name=p2 lab=VSNK}
 C {iopin.sym} -600 -320 0 0 {name=p3 lab=VCQ}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=BP}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=BN}
-C {iopin.sym} -600 -200 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -600 -200 0 0 {name=p7 lab=SC}
+C {iopin.sym} -600 -160 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1e-6 l=0.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VA}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=AP}
@@ -33,13 +34,14 @@ C {lab_pin.sym} 780 0 0 0 {name=l6 lab=AP}
 C {lab_pin.sym} 820 30 0 0 {name=l7 lab=EQP}
 C {lab_pin.sym} 820 0 0 0 {name=l8 lab=VSS}
 T {Q1 (Qc): Nx=5 at 500 uA standing = 100 uA an emitter,
-the VA replica's density; re 52 ohm; Vce = VCQ - 0.93 V < 1.1 V} 860 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=4e-6 l=4.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+the VA replica's density; re 52 ohm; Vce = VCQ - 1.0 V: 0.8 to 1.0 V
+(VCQ falls with temperature as this emitter does)} 860 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=4e-6 l=2.82e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=EQP}
 C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=BP}
-T {R3: ballast 330 ohm: Qc starts lifting the base when the
-base swing passes 500 uA x 330 ohm = 165 mV a side, near the
-pair's own compression; re + ballast = 380 ohm base shunt} 1240 -20 0 0 0.2 0.2 {}
+T {R3: ballast 200 ohm: Qc starts lifting the base when the
+base swing passes 500 uA x 200 ohm = 100 mV a side, so the pair
+reaches the quad window at RL 220 ohm; re + ballast = 250 ohm shunt} 1240 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M1 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l11 lab=EQP}
 C {lab_pin.sym} 1580 0 0 0 {name=l12 lab=VSNK}
@@ -61,7 +63,7 @@ C {lab_pin.sym} 780 400 0 0 {name=l20 lab=AN}
 C {lab_pin.sym} 820 430 0 0 {name=l21 lab=EQN}
 C {lab_pin.sym} 820 400 0 0 {name=l22 lab=VSS}
 T {Q2: as Q1} 860 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R4 w=4e-6 l=4.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R4 w=4e-6 l=2.82e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l23 lab=EQN}
 C {lab_pin.sym} 1200 430 0 0 {name=l24 lab=BN}
 T {R4: as R3} 1240 380 0 0 0.2 0.2 {}
@@ -71,11 +73,14 @@ C {lab_pin.sym} 1580 400 0 0 {name=l26 lab=VSNK}
 C {lab_pin.sym} 1620 430 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1620 400 0 0 {name=l28 lab=VSS}
 T {M2, M7..M10: as M1, M3..M6} 1660 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C3 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C3 model=cap_cmim w=56.6e-6 l=56.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l29 lab=VCQ}
 C {lab_pin.sym} 0 830 0 0 {name=l30 lab=VSS}
-T {C3: VCQ decoupling, 80x80 um, 9.6 pF: 18 ohm at 900 MHz
-for the compensators' RF collector current (VCQ carries 1 mA DC)} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C7 model=cap_cmim w=56.6e-6 l=56.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 770 0 0 {name=l37 lab=VCQ}
+C {lab_pin.sym} 400 830 0 0 {name=l38 lab=VSS}
+T {C3, C7: VCQ decoupling, two 56.6x56.6 um halves (the cmim's 8 pF
+limit), 9.6 pF: 18 ohm at 900 MHz for the compensators' RF collector current} 40 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 800 770 0 0 {name=l31 lab=VCQ}
 C {lab_pin.sym} 800 830 0 0 {name=l32 lab=VSS}
@@ -128,3 +133,36 @@ C {lab_pin.sym} 3220 370 0 0 {name=l140 lab=EQN}
 C {lab_pin.sym} 3180 400 0 0 {name=l141 lab=VSNK}
 C {lab_pin.sym} 3220 430 0 0 {name=l142 lab=VSS}
 C {lab_pin.sym} 3220 400 0 0 {name=l143 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 400 2800 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 2770 0 0 {name=l201 lab=SC}
+C {lab_pin.sym} 380 2800 0 0 {name=l202 lab=EQP}
+C {lab_pin.sym} 420 2830 0 0 {name=l203 lab=SEP}
+C {lab_pin.sym} 420 2800 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 2800 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 2770 0 0 {name=l205 lab=SC}
+C {lab_pin.sym} 580 2800 0 0 {name=l206 lab=EQP}
+C {lab_pin.sym} 620 2830 0 0 {name=l207 lab=SEP}
+C {lab_pin.sym} 620 2800 0 0 {name=l208 lab=VSS}
+T {QS1, QS2: the trim's sense devices, drawn beside Qgm1, each Nx=1 at 0.5 mA
+(Qgm's density), their bases on Qc's emitter: Qgm's base bias plus the
+ballast's 0.6 mV, with a fifth of its RF; 1 mA = a quarter of the side's Gm} 660 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 3200 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 3170 0 0 {name=l209 lab=SC}
+C {lab_pin.sym} 380 3200 0 0 {name=l210 lab=EQN}
+C {lab_pin.sym} 420 3230 0 0 {name=l211 lab=SEN}
+C {lab_pin.sym} 420 3200 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 3200 0 0 {name=QS4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 3170 0 0 {name=l213 lab=SC}
+C {lab_pin.sym} 580 3200 0 0 {name=l214 lab=EQN}
+C {lab_pin.sym} 620 3230 0 0 {name=l215 lab=SEN}
+C {lab_pin.sym} 620 3200 0 0 {name=l216 lab=VSS}
+T {QS3, QS4: as QS1, QS2 beside Qgm2} 660 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 2800 0 0 {name=R5 w=10e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 2770 0 0 {name=l217 lab=SEP}
+C {lab_pin.sym} 1200 2830 0 0 {name=l218 lab=VSS}
+T {R5: sense Re, 80 ohm = 2 Re: half Re's width, its length,
+so the ratio holds over the rppd corners} 1240 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=R6 w=10e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3170 0 0 {name=l219 lab=SEN}
+C {lab_pin.sym} 1200 3230 0 0 {name=l220 lab=VSS}
+T {R6: as R5} 1240 3180 0 0 0.2 0.2 {}

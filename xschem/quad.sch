@@ -55,13 +55,14 @@ C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=R2 w=1e-6 l=3.2e-6 model=rhigh body=VS
 C {lab_pin.sym} 800 170 0 0 {name=l19 lab=VBQ}
 C {lab_pin.sym} 800 230 0 0 {name=l20 lab=LOBN}
 T {R2: as R1} 840 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R3 w=6e-6 l=6.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R3 w=6e-6 l=4.82e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l21 lab=RC}
 C {lab_pin.sym} 1400 30 0 0 {name=l22 lab=QP}
-T {R3 (RL): 280 ohm rppd, 0.56 V at 2 mA; -3 dBm out needs
-+-0.33 V a side = 1.85 mA of RF current (pi/4 x 0.66 V / RL);
+T {R3 (RL): 220 ohm rppd, 0.44 V at 2 mA: low enough that a stiffly
+biased Gm compresses on current ~2.5 dB below the quad window, which the
+active bias reaches (-3 dBm out: 2.4 mA of RF current a side);
 6 um wide for 2 mA standing, ~4 mA peaks} 1440 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=R4 w=6e-6 l=6.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=R4 w=6e-6 l=4.82e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l23 lab=RC}
 C {lab_pin.sym} 1400 230 0 0 {name=l24 lab=QN}
 T {R4 (RL): as R3, matched pair} 1440 190 0 0 0.2 0.2 {}
@@ -71,13 +72,13 @@ C {lab_pin.sym} 2000 30 0 0 {name=l26 lab=RC}
 T {R5 (RCM): 150 ohm rppd, common load: carries the 4 mA core
 plus the 0 to 3 mA bleed (so the load drop grows with VCC);
 20 um wide for ~9 mA under drive} 2040 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=C1 model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 0 {name=l27 lab=QP}
 C {lab_pin.sym} 2000 230 0 0 {name=l28 lab=QN}
-T {C1 (IF cap): 26 x 26 um, 1.0 pF across QP-QN: with 2 x RL and
-the wire and buffer loads the differential pole is ~250 MHz:
-~-0.6 dB at 100 MHz, the 1.9 GHz sum ~17 dB under the IF, so
-the followers never slew on it} 2040 170 0 0 0.2 0.2 {}
+T {C1 (IF cap): 31.6 x 31.6 um, 1.5 pF across QP-QN: with 2 x RL
+the differential pole is ~240 MHz: -0.7 dB at 100 MHz, the 1 GHz LO
+leak 3.5 dB under a 1 pF cap's (isolation margin), the 1.9 GHz sum
+~20 dB under the IF, so the followers never slew on it} 2040 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l29 lab=QP}
 C {lab_pin.sym} 0 530 0 0 {name=l30 lab=VSS}

@@ -45,11 +45,11 @@ C {lab_pin.sym} 0 370 0 0 {name=l15 lab=VR}
 C {lab_pin.sym} 0 430 0 0 {name=l16 lab=BP}
 T {R3: rhigh feed 600 ohm (half the linearizer's 1.2k):
 stiff DC bias, 1.8 mV drop at 3 uA of base current} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R5 w=2e-6 l=9.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R5 w=2e-6 l=3.43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l17 lab=BP}
 C {lab_pin.sym} 400 430 0 0 {name=l18 lab=SP}
-T {R5: rppd 1.25 kohm AC shunt: with the 600 ohm feed
-matches the linearizer's input impedance at 900 MHz} 440 380 0 0 0.2 0.2 {}
+T {R5: rppd 480 ohm AC shunt: with the 570 ohm feed
+it matches the linearizer's 250 ohm input shunt (gain within 0.1 dB)} 440 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l19 lab=SP}
 C {lab_pin.sym} 800 430 0 0 {name=l20 lab=VSS}
@@ -59,7 +59,7 @@ C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R4 w=2e-6 l=0.69e-6 model=rhigh body=VSS
 C {lab_pin.sym} 0 770 0 0 {name=l21 lab=VR}
 C {lab_pin.sym} 0 830 0 0 {name=l22 lab=BN}
 T {R4: as R3} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R6 w=2e-6 l=9.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R6 w=2e-6 l=3.43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l23 lab=BN}
 C {lab_pin.sym} 400 830 0 0 {name=l24 lab=SN}
 T {R6: as R5} 440 780 0 0 0.2 0.2 {}

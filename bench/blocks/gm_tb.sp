@@ -1,6 +1,15 @@
 * gm_tb: Kaumix gm_stage with the linearizer (copy L) and with resbias (copy R), DC and 900 MHz small signal
 * Bias stand-ins as biasgen makes them (kit devices fed by ideal currents), a common-base npn13G2
 * quad stand-in on each Gm collector, RF from 50 ohm differential (two 25 ohm halves, 1 V emf diff).
+* It writes gm_tb.op.raw (.op) and gm_tb.ac.raw (.ac at 900 MHz); kaumix.blocks prints the figures.
+* Works when:
+* - copy L draws 3.6 to 4.4 mA from the replica's nominal 500 uA (code 8): the trim spans -16% to +14%
+*   around code 8, so a block 10% off still leaves 4% at least for the process and the reference;
+* - Qgm, Qc and the sense devices sit at 0.3 to 1.5 V Vce (forward active, under the kit's 1.5 V rule);
+* - copy L's transconductance at its bases is at least 11 mS: 3 dB of conversion gain from 50 ohm into
+*   the 400 ohm load needs gm = 2 sqrt(2 x 10^0.3) / (Zt sqrt(Rin/200)) = 10.6 mS with the quad's
+*   Zt = 229 ohm (quad_tb at tt, RL 220 ohm) and a matched Rin of 538 ohm, and 11 mS with the L-match's
+*   loss (Q = 30).
 .include $ROOT/build/netlist/gm_stage.spice
 .include $ROOT/build/netlist/linearizer.spice
 .include $ROOT/build/netlist/resbias.spice
@@ -14,90 +23,66 @@ XRA m2 0 0 rppd w=10e-6 l=5.9e-6 m=1 b=0
 * VSNK: 100 uA into the reference sink device
 ISN vcc vsnk 100u
 XMS vsnk vsnk 0 0 sg13_hv_nmos w=10u l=2u ng=2 m=1
-* quad stand-in bias: VBQ 1.87 V, load node RC 2.45 V
-VBQ vbq 0 1.87
-VRC rc 0 2.45
+* quad stand-in bias at the whole macro's typical operating point: VBQ 1.83 V, load node RC 2.46 V
+VBQ vbq 0 1.83
+VRC rc 0 2.46
+
+* VCQ: biasgen's shunt regulator (QZ over QZD, RZA/RZB, 10 pF), its 1.5 mA PMOS source made ideal
+.subckt vcqreg vcq vcc
+IPQ vcc vcq 1.5m
+XQZ vcq nzb nze 0 npn13G2 Nx=1
+XRZA vcq nzb 0 rppd w=1e-6 l=11.3e-6 m=1 b=0
+XRZB nzb nze 0 rppd w=1e-6 l=65e-6 m=1 b=0
+XQZD nze nze 0 0 npn13G2 Nx=1
+XCVCQ vcq 0 cap_cmim w=82e-6 l=82e-6 m=1
+.ends
+* SC: the linearizer's sense devices (copy L only) into biasgen's sense cascode (gate on VBQ), its
+* drain on VCC in place of the sense mirror
+.subckt scload sc vbq vd
+XMCS vd vbq sc 0 sg13_hv_nmos w=100u l=0.5u ng=10 m=1
+.ends
 
 * ---- copy L: gm_stage + linearizer
-VCQL vcqsl 0 1.9
-RCQL vcqsl vcql 50
+XVQL vcqsl vcc vcqreg
+VCQL vcqsl vcql 0
 XGL rfpl rfnl bpl bnl cpl cnl 0 gm_stage
-XLIN va vsnk vcql bpl bnl 0 linearizer
+XLIN va vsnk vcql bpl bnl scl 0 linearizer
+XSCL scl vbq scdl scload
+VSCL vcc scdl 0
 VMPL epl cpl 0
 VMNL enl cnl 0
 XQPL qpl vbq epl 0 npn13G2 Nx=2
 XQNL qnl vbq enl 0 npn13G2 Nx=2
-XRPL rc qpl 0 rppd w=4e-6 l=4.05e-6 m=1 b=0
-XRNL rc qnl 0 rppd w=4e-6 l=4.05e-6 m=1 b=0
-XCQL qpl qnl cap_cmim w=26e-6 l=26e-6 m=1
+XRPL rc qpl 0 rppd w=6e-6 l=4.82e-6 m=1 b=0
+XRNL rc qnl 0 rppd w=6e-6 l=4.82e-6 m=1 b=0
+XCQL qpl qnl cap_cmim w=31.6e-6 l=31.6e-6 m=1
 VSPL spl 0 dc 0 ac 0.5
 VSNL snl 0 dc 0 ac 0.5 180
 RSPL spl rfpl 25
 RSNL snl rfnl 25
 
 * ---- copy R: gm_stage + resbias
-VCQR vcqsr 0 1.9
-RCQR vcqsr vcqr 50
+XVQR vcqsr vcc vcqreg
+VCQR vcqsr vcqr 0
 XGR rfpr rfnr bpr bnr cpr cnr 0 gm_stage
 XRES va vsnk vcqr bpr bnr 0 resbias
 VMPR epr cpr 0
 VMNR enr cnr 0
 XQPR qpr vbq epr 0 npn13G2 Nx=2
 XQNR qnr vbq enr 0 npn13G2 Nx=2
-XRPR rc qpr 0 rppd w=4e-6 l=4.05e-6 m=1 b=0
-XRNR rc qnr 0 rppd w=4e-6 l=4.05e-6 m=1 b=0
-XCQR qpr qnr cap_cmim w=26e-6 l=26e-6 m=1
+XRPR rc qpr 0 rppd w=6e-6 l=4.82e-6 m=1 b=0
+XRNR rc qnr 0 rppd w=6e-6 l=4.82e-6 m=1 b=0
+XCQR qpr qnr cap_cmim w=31.6e-6 l=31.6e-6 m=1
 VSPR spr 0 dc 0 ac 0.5
 VSNR snr 0 dc 0 ac 0.5 180
 RSPR spr rfpr 25
 RSNR snr rfnr 25
 
+.option method=gear reltol=1e-4
 .control
 op
-let icp_l_ma = i(vmpl)*1e3
-let icn_l_ma = i(vmnl)*1e3
-let icp_r_ma = i(vmpr)*1e3
-let icn_r_ma = i(vmnr)*1e3
-let iq_l_ma = icp_l_ma + icn_l_ma
-let iq_r_ma = icp_r_ma + icn_r_ma
-let iq_delta_pct = 100*(iq_r_ma - iq_l_ma)/iq_l_ma
-let va_v = v(va)
-let vsnk_v = v(vsnk)
-let bp_l_v = v(bpl)
-let bn_l_v = v(bnl)
-let ap_l_v = v(xlin.ap)
-let an_l_v = v(xlin.an)
-let eqp_l_v = v(xlin.eqp)
-let iqc_l_ua = -i(vcql)*1e6/2
-let vce_qgm_l_v = v(cpl) - v(xgl.ep)
-let vce_qc_l_v = v(vcql) - v(xlin.eqp)
-let bp_r_v = v(bpr)
-let bn_r_v = v(bnr)
-let vr_r_v = v(xres.vr)
-let iqf_r_ua = -i(vcqr)*1e6
-print icp_l_ma icn_l_ma icp_r_ma icn_r_ma iq_l_ma iq_r_ma iq_delta_pct
-print va_v vsnk_v bp_l_v bn_l_v ap_l_v an_l_v eqp_l_v iqc_l_ua vce_qgm_l_v vce_qc_l_v
-print bp_r_v bn_r_v vr_r_v iqf_r_ua
+write gm_tb.op.raw i(vmpl) i(vmnl) i(vmpr) i(vmnr) v(va) v(vsnk) v(bpl) v(bnl) v(xlin.ap) v(xlin.an) v(xlin.eqp) i(vcql) v(cpl) v(xgl.ep) v(vcql) v(bpr) v(bnr) v(xres.vr) i(vcqr) i(vscl) v(scl) v(xlin.sep) v(vbq)
 ac lin 1 900e6 900e6
-* differential collector current (into the Gm collectors) per differential base voltage
-let icd_l = i(vmpl) - i(vmnl)
-let icd_r = i(vmpr) - i(vmnr)
-let gm_l = icd_l/(v(bpl)-v(bnl))
-let gm_r = icd_r/(v(bpr)-v(bnr))
-let gm_l_ms = mag(gm_l)*1e3
-let gm_r_ms = mag(gm_r)*1e3
-* differential input impedance at RFP-RFN
-let zin_l = (v(rfpl)-v(rfnl))/((v(spl)-v(rfpl))/25)
-let zin_r = (v(rfpr)-v(rfnr))/((v(spr)-v(rfpr))/25)
-let zin_l_re = real(zin_l)
-let zin_l_im = imag(zin_l)
-let zin_r_re = real(zin_r)
-let zin_r_im = imag(zin_r)
-* transconductance from the 50 ohm source's emf (1 V differential)
-let gt_l_ms = mag(icd_l)*1e3
-let gt_r_ms = mag(icd_r)*1e3
-let gm_delta_db = 20*log10(gm_r_ms/gm_l_ms)
-let gt_delta_db = 20*log10(gt_r_ms/gt_l_ms)
-print gm_l_ms gm_r_ms gm_delta_db zin_l_re zin_l_im zin_r_re zin_r_im gt_l_ms gt_r_ms gt_delta_db
+write gm_tb.ac.raw i(vmpl) i(vmnl) i(vmpr) i(vmnr) v(bpl) v(bnl) v(bpr) v(bnr) v(rfpl) v(rfnl) v(rfpr) v(rfnr) v(spl) v(snl) v(spr) v(snr)
 .endc
 .end

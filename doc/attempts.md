@@ -18,3 +18,22 @@ the active Gm's 1 dB point 6.8 dB above the resistive one's. Suspects not yet ru
 of the quad at the Gm's current peaks with a 0 dBm LO (re of the quad against the LO swing), and the
 average current rise (+126% at the active Gm's compression) dropping the collectors through RCM. Not
 claimed out of reach.
+
+Second round (each a copy of the tree whose netlists were edited, no ideal source; the same compare run):
+
+5. RL 220 ohm, ballast 200 ohm, VBQ = 0.76 V(RC), the reference's AC shunt 600 ohm: -1.32 / -3.59 dBm,
+   +2.27 dB; gain 5.05 / 5.43 dB (-0.39 dB), Iq +0.04%. The active core still stops on the quad window,
+   the reference on its Gm current.
+6. As 5 with the ballast at 180 ohm: -1.30 / -3.59 dBm, +2.29 dB, but gain -0.64 dB apart: stronger
+   injection buys nothing once the quad window binds.
+7. As 5 with RL 230 ohm: -1.18 / -3.26 dBm, +2.08 dB: a larger RL lifts the reference more.
+8. As 5 with VBQ = 0.74 V(RC): -1.23 / -3.61 dBm, +2.38 dB.
+9. As 5 with the L-match designed for the macro's input (13.8 nH, 1.84 pF), the IF cap at 1.5 pF and the
+   reference's shunt at 480 ohm: -1.22 / -3.95 dBm, +2.73 dB; gain 5.91 / 5.89 dB (+0.02 dB), Iq +0.19%.
+   Matching the gains exactly takes the reference's output P1dB down with its gain.
+10. As 9 with the IF cap at 2.0 pF: -1.49 / -4.34 dBm, +2.85 dB; gain 5.42 dB.
+11. As 9 with VBQ = 0.74 V(RC): -1.07 / -3.97 dBm, +2.90 dB. Quad Vce at code 0, ss, 3.6 V, 85 C,
+    RF -3 dBm: 1.466 V, against 1.444 V at 0.76 V(RC).
+
+Built: 9 with VBQ = 0.75 V(RC) (between 9 and 11, for the hbt_vce margin), with the VCQ shunt regulator
+(doc/failures.md). Its figures are in README.md.

@@ -69,3 +69,24 @@ the others are `signoff sim signoff/kaumix.toml BENCH --corner C`. All figures a
   first-order tails.
 - Cause: the tail fit ran to the end of the record and took in the kicks that followed.
 - Fix: the fit stops 20 ns past the judged window (kaumix/stability.py), with a unit test: 62.9 dB.
+
+## biasgen: VCQ out of headroom at 3.0 V, -40 C
+- Seen: convert at slow_cold: Qc Vce 0.50 V; an operating point of biasgen alone with 1.1 mA on VCQ gave
+  VCQ 1.70 V at tt and 1.49 V at slow_cold, the follower's gate pinned 0.2 V under VCC.
+- Cause: the hv NMOS follower needs ~1.3 V of Vgs with its body effect at 1.8 V of source, so its gate
+  wants 3.1 V, above a 3.0 V supply.
+- Fix: a shunt regulator: an hv PMOS source of 1.5 mA from the untrimmed master feeds VCQ, and a Vbe
+  multiplier (1.18 Vbe) over a diode sinks what the compensators leave. VCQ is 1.82 V at tt, 1.95 V at
+  slow_cold and 1.69 V at fast_hot with 1 mA drawn, falling with temperature as Qc's emitter does.
+
+## biasgen: IREF absent, quad Vce 1.86 to 1.92 V after VBQ moved to 0.75 V(RC)
+- Seen: vce with iref = 0 at 3.6 V, 85 C (tt, ss and ff processes), on a copy with RB1 at 3.4 kohm.
+- Cause: the guard's shunt under VBQ (8 kohm) was sized for the old divider; with the larger RB1 it took
+  VBQ to 0.57 V(RC), and the quad took most of the stack.
+- Fix: the guard's shunt RBX to 20 kohm, for VBQ = 0.66 V(RC) again with IREF absent.
+
+## biasgen: TEST left open
+- Seen: test_open at tt, without a pull-down, 100 nA of leakage into the open pin: TEST rose to the
+  supply and SENSE sourced 20 uA.
+- Cause: TEST drives only hv NMOS gates.
+- Fix: a 300 kohm rhigh pull-down inside biasgen (4 uA at 1.2 V): SENSE under 0.1 nA with the pin open.
