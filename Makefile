@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 
-.PHONY: all deps netlists sim iip3 check test clean layout layout-png
+.PHONY: all deps netlists sim iip3 check test clean layout layout-png layout-rules
 all: netlists
 
 netlists: $(NETLISTS)
@@ -29,7 +29,7 @@ clean:
 
 # The Python packages that the measurement code imports.
 deps:
-	python3 -m pip install -q --disable-pip-version-check numpy pytest
+	python3 -m pip install -q --disable-pip-version-check numpy pytest klayout
 
 # The main job: the whole macro converting at typical (the convert bench).
 sim: deps netlists
@@ -42,8 +42,14 @@ iip3: deps netlists
 test: deps
 	python3 -m pytest -q tests
 
-# What CI runs: the unit tests, then signoff on every configuration, then the open items.
-check: netlists test
+# The project's own measure of two of the kit's rules (LU.b, wide-line spacing) and of the mirrored
+# return paths on the drawn core; it fails on a violation.
+layout-rules: layout
+	python3 -m kaumix.layout_rules build/layout/core.gds --cell core --paths build/layout/core_paths.json
+
+# What CI runs: the unit tests, the drawn core and its own rule check, then signoff on every
+# configuration, then the open items.
+check: netlists layout test layout-rules
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
@@ -64,7 +70,7 @@ crossings: deps netlists
 	    || echo "$$0 at $$1: no figures (build/blocks/$$0.$$1)"'
 	@python3 -m kaumix.blocks table --root build/blocks --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) \
 	  --out build/crossings.md; status=$$?; \
-	  { echo; echo "netlists (md5):"; cd build/blocks/netlist && md5sum *.spice; } | tee -a ../../crossings.md; \
+	  ( echo; echo "netlists (md5):"; cd build/blocks/netlist && md5sum *.spice ) | tee -a build/crossings.md; \
 	  exit $$status
 
 # The core netlist for LVS: the schematic's cparasitic wire loads are estimates, not drawn devices.

@@ -22,10 +22,11 @@ Held as a gap in the plan, which left the reference's feed resistor free. Not si
 feed: here a large feed would also break the quiescent-current match, since the reference's replica
 does not make up the drop across it.
 
-Fix by construction: the reference (resbias) feeds each Qgm base through 600 ohm of rhigh, no more than
-the linearizer's 1.2 kohm, from a replica node held by 20 pF, and matches the input resistance with an
-AC-coupled rppd shunt. The reference's output P1dB against its feed value is not recorded yet
-(signoff/pending).
+Fix: the reference's output P1dB is recorded against its feed value, 0 to 1200 ohm, each point with
+its gain and current matched (doc/feed_record.md, ``tools/feed_record.py`` at tt, schematic). The
+best matched reference is the 300 ohm feed (-3.96 dBm; 0 ohm shorts the input through VR's 20 pF and
+cannot be matched), and resbias is built with it: a 300 ohm rhigh feed, a 1.94 kohm AC-coupled rppd
+shunt and 100 ohm under its sink. Over 300 to 1200 ohm the reference moves by 0.08 dB only.
 
 C3. A high-passed stability measure hides slow rings
 -----------------------------------------------------
@@ -45,3 +46,42 @@ core current is 4.1 to 5.0% high at fast_hot and 3.6 to 5.2% low at slow_cold.
 Fix: convert and p1db run through kaumix.trimmed, which runs the production search at 27 C on that
 process and supply and then the bench at the corner's temperature with the code found. The same decks
 at code 8 are reported beside them (the project's stretch rows gain_code8 and output_p1db_code8).
+
+Second round of the review: the first circuit and step 2
+========================================================
+
+Findings R13 to R20 of the review held after the first circuit (the review's own table names each
+failing case). What was built for each, and the run that shows it; runs are ``signoff run
+signoff/kaumix.toml`` (figures in README.md) unless another is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - what was built
+     - run that shows it
+   * - R13
+     - RL 220 ohm, ballast 200 ohm, VBQ = 0.75 V(RC), 1.5 pF IF cap, L-match designed for the macro's input
+     - compare (p1db_over_resistive); p1db prints the smallest quad Vce of each step
+   * - R14
+     - the reference's AC shunt matched again (480 ohm); its output P1dB recorded against its feed value
+     - compare; doc/feed_record.md (tools/feed_record.py)
+   * - R15
+     - VBQ placed by runs at 0.74, 0.75 and 0.76 V(RC) (doc/attempts.md)
+     - hbt_vce and the own rows at codes 0 and 15 and IREF absent, every process at 3.6 V, 85 C
+   * - R16
+     - fast and hot at the low supply kept as an own row
+     - output_p1db_fast_low_supply (p1db at fast_hot with VCC 3.0 V)
+   * - R17
+     - code 0 kept as an own row; it holds with VBQ at 0.75 V(RC)
+     - hbt_vce_code0
+   * - R18
+     - Gm emitter, Re, VSS and quad emitter paths drawn as mirror images to one tie on the axis
+     - kaumix.layout_rules on the drawn core, run by make check (path differences)
+   * - R19
+     - four sense devices at the Gm's density, on the compensators' emitters, and each Gm side as four
+       Nx=1 devices; the one replica missed by 8.6 %
+     - trimmed_current_mismatch (trim in 20 fixed-seed mismatch samples at tt)
+   * - R20
+     - node A's time constant from the slow_cold operating point
+     - p1db's per-step settling at slow_cold

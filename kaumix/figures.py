@@ -50,14 +50,16 @@ def mask(raw, start, stop):
     return inside
 
 
-# The trim's sense devices sit in the linearizer's schematic but copy the Gm devices: their own class.
+# The trim's sense devices sit in the linearizer's schematic but copy the Gm devices: their own class,
+# known by name (xqs1) or, where the extraction renumbered them, by their emitter nets SEP and SEN.
 SENSE_DEVICE = re.compile(r"(^|[._])xqs\d+$")
+SENSE_EMITTER = re.compile(r"(^|[._])se[pn]$")
 
 
 def hbt_class(device, classes=HBT_CLASSES):
     """The class of an HBT: 'sense' for the trim's sense devices, else by the leaf cell that holds it
     (None for a cell with no class)."""
-    if SENSE_DEVICE.search(device.path):
+    if SENSE_DEVICE.search(device.path) or SENSE_EMITTER.search(device.nodes.get("e", "")):
         return "sense"
     return classes.get(device.cell)
 
@@ -142,6 +144,16 @@ def p1db(pin_dbm, pout_dbm):
     fraction = (gain[k - 1] - (small - 1)) / (gain[k - 1] - gain[k])
     ip = pin[k - 1] + fraction * (pin[k] - pin[k - 1])
     return float(ip), float(ip + small - 1), float(small)
+
+
+def gain_rise_db(pin_dbm, pout_dbm):
+    """The largest rise of the gain above its small-signal value (the lowest step) over the steps below
+    the 1 dB compression point: an expansion there is distortion of its own."""
+    pin, pout = np.asarray(pin_dbm, float), np.asarray(pout_dbm, float)
+    ip, _, small = p1db(pin, pout)
+    gain = pout - pin
+    below = pin <= ip
+    return float(gain[below].max() - small)
 
 
 def tone_power_dbm(raw, plus, minus, frequency, start, stop, ohms, fundamental=100e6):

@@ -109,7 +109,8 @@ def devices(texts, known_models=KIT_PASSIVES):
                 if len(set(nets)) == 1:
                     continue  # a dummy with every terminal on one net carries nothing
                 terminals = ("c", "b", "e", "s") if HBT.match(model) else ("d", "g", "s", "b")
-                found.append(Device(path, model, leaf_of(cell, name), dict(zip(terminals, nets))))
+                local = [net.lower() for net in plain[:-1]]
+                found.append(Device(path, model, leaf_of(cell, name, local), dict(zip(terminals, nets))))
             elif model in subcircuits:
                 ports, body = subcircuits[model]
                 if len(ports) != len(nets):
@@ -123,12 +124,19 @@ def devices(texts, known_models=KIT_PASSIVES):
     return found
 
 
-def leaf_of(cell, name):
+def leaf_of(cell, name, nets=()):
     """The leaf cell that holds a device: its own subcircuit, or in a flat extracted cell the leaf that its
-    name's prefix names (xquad_xq1 in core: quad). A device of an extracted cell with no known prefix keeps
-    the extracted cell's name."""
+    name's prefix names (xquad_xq1 in core: quad). A device that the extraction renumbered (x46) takes the
+    one leaf that the prefixes of its nets name (xgm_en: gm_stage); with none or several it keeps the
+    extracted cell's name."""
+    leaves = EXTRACTED_LEAVES.get(cell)
+    if not leaves:
+        return cell
     prefix = name.split("_", 1)[0]
-    return EXTRACTED_LEAVES.get(cell, {}).get(prefix, cell) if "_" in name else cell
+    if "_" in name and prefix in leaves:
+        return leaves[prefix]
+    named = {leaves[net.split("_", 1)[0]] for net in nets if "_" in net and net.split("_", 1)[0] in leaves}
+    return named.pop() if len(named) == 1 else cell
 
 
 def _inner(net, path):

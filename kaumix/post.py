@@ -105,6 +105,7 @@ def p1db(raw, devices, args, vdd):
     show("gain_db", gain)
     show("ip1db_dbm", ip)
     show("op1db_dbm", op)
+    show("gain_rise_db", figures.gain_rise_db(pins, outs))
     show("settle_worst_db", max(abs(s) for s in settles[: max(2, len(settles))]))
 
 

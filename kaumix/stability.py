@@ -1,8 +1,9 @@
 """Decay of the response to a current kick.
 
 The response less its level before the kick is fitted, from 1 ns after the kick to 20 ns past the
-judged window (later kicks in the same record stay out of it), by a constant plus at most two real
-exponentials (non-oscillating bias tails, which are settling and not rings); what the fit leaves is
+judged window (later kicks in the same record stay out of it), by a constant plus at most three real
+exponentials (non-oscillating bias tails, which are settling and not rings: a bias line's kick reaches the
+IF through node A on each side, VBQ and VCQ, each with a time constant of its own); what the fit leaves is
 judged at every frequency. The figure is the fast peak of the response over the largest remainder in
 the window that starts `within` after the kick and lasts 10 ns (a whole period of 100 MHz), in dB."""
 
@@ -21,10 +22,10 @@ class DecayError(ValueError):
 
 
 def _tail_fit(t, r):
-    """Least-squares fit of r(t) by c + a1 exp(-t/tau1) (+ a2 exp(-t/tau2)), the best taus from TAUS."""
+    """Least-squares fit of r(t) by c + up to three terms a_k exp(-t/tau_k), the best taus from TAUS."""
     best, fit = math.inf, np.zeros_like(r)
     columns = {tau: np.exp(-t / tau) for tau in TAUS}
-    for count in (1, 2):
+    for count in (1, 2, 3):
         for taus in itertools.combinations(TAUS, count):
             basis = np.column_stack([np.ones_like(t), *(columns[tau] for tau in taus)])
             coefficients, *_ = np.linalg.lstsq(basis, r, rcond=None)

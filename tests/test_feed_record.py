@@ -193,12 +193,12 @@ def plant(shunt, degen, feed=1200):
 @pytest.mark.parametrize("shunt, degen", [(400, 147), (250, 180), (500, 120)])
 def test_next_values_steps_the_right_way_and_settles(shunt, degen):
     history = [(shunt, degen, plant(shunt, degen))]
-    first = fr.next_values(history, 1200, 260)
+    first = fr.next_values(history, 1200)
     gain, iq = history[0][2]["gain_delta_db"], history[0][2]["iq_delta_pct"]
     # a reference gain too low (delta above 0) needs a larger shunt; a current too low, more degeneration
     assert (first[0] > shunt) == (gain > 0) and (first[1] > degen) == (iq > 0)
     for _ in range(3):
-        shunt, degen = fr.next_values(history, 1200, 260)
+        shunt, degen = fr.next_values(history, 1200)
         history.append((shunt, degen, plant(shunt, degen)))
     assert abs(history[-1][2]["gain_delta_db"]) < fr.GAIN_AIM and abs(history[-1][2]["iq_delta_pct"]) < fr.IQ_AIM
 

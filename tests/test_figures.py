@@ -136,3 +136,20 @@ xl c1 b1 e1 s1 0 linearizer
     # the extracted names keep the leaf prefix
     assert figures.SENSE_DEVICE.search("xdut.xcore.xlin_xqs3")
     assert not figures.SENSE_DEVICE.search("xdut.xcore.xlin_xq1")
+    # a renumbered sense device is known by its emitter net
+    renumbered = netlist.Device("xdut.xcore.x51", "npn13g2", "linearizer", {"c": "sc", "b": "e", "e": "xdut.xcore.xlin_sep", "s": "0"})
+    assert figures.hbt_class(renumbered) == "sense"
+    compensator = netlist.Device("xdut.xcore.xlin_xq1", "npn13g2", "linearizer", {"c": "vcq", "b": "a", "e": "xdut.xcore.xlin_eqp", "s": "0"})
+    assert figures.hbt_class(compensator) == "qc"
+
+
+def test_gain_rise_known_expansion_only_below_compression():
+    pins = [-20, -18, -16, -14, -12, -10]
+    # gain 10, 10.1, 10.6 (+0.6), 9.5, 8.5, 7: compression between -14 and -12
+    pouts = [p + g for p, g in zip(pins, [10, 10.1, 10.6, 9.5, 8.5, 7])]
+    assert figures.gain_rise_db(pins, pouts) == pytest.approx(0.6)
+    # a gain that only falls has no rise
+    flat = [p + g for p, g in zip(pins, [10, 10, 9.9, 9.5, 8.5, 7])]
+    assert figures.gain_rise_db(pins, flat) == pytest.approx(0.0)
+    with pytest.raises(figures.FigureError):
+        figures.gain_rise_db(pins, [p + 10 for p in pins])

@@ -50,6 +50,9 @@ Xlin_XQ1 vcq ap xlin_eqp vss npn13g2 nx=5
 X44 vss vss vss vss npn13g2 nx=2
 X7 xlin_eqp vsnk vss vss sg13_hv_nmos w=5u l=2u ng=1
 X9 qp bp cp vss npn13g2 nx=1
+X46 cn bn xgm_en vss npn13g2 nx=1
+X51 sc xlin_eqp xlin_sep vss npn13g2 nx=2
+X60 xquad_a xgm_b c vss npn13g2 nx=1
 .ends
 xcore a b c 0 core
 """
@@ -63,6 +66,10 @@ def test_extracted_core_devices_take_their_leaf_from_the_prefix():
     assert found["xcore.xgm_xq1"].nodes["e"] == "xcore.xgm_ep"
     # a renumbered device keeps the extracted cell; a dummy on one net is left out
     assert found["xcore.x9"].cell == "core"
+    # renumbered devices take the one leaf their nets name; two leaves leave it unknown
+    assert found["xcore.x46"].cell == "gm_stage"
+    assert found["xcore.x51"].cell == "linearizer"
+    assert found["xcore.x60"].cell == "core"
     assert "xcore.x44" not in found
     assert found["xcore.x7"].kind == "hv_mos"
 

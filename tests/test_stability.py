@@ -46,3 +46,10 @@ def test_a_later_kick_stays_out_of_the_fit():
     tail = (t >= 0) * 0.3 * np.exp(-np.clip(t, 0, None) / 6e-9)
     second = (t >= 60e-9) * 0.5 * np.exp(-np.clip(t - 60e-9, 0, None) / 2e-9)
     assert stability.decay_db(t, tail + second, 0) > 50
+
+
+def test_three_bias_tails_are_settling():
+    # a kick on a bias line that reaches the output through three lines of 0.65, 3 and 6.6 ns: two
+    # exponentials leave about 35 dB of it, three fit it out (about 70 dB)
+    tails = ON * (np.exp(-TP / 0.65e-9) - 1.5 * np.exp(-TP / 3e-9) + 0.6 * np.exp(-TP / 6.6e-9))
+    assert stability.decay_db(T, tails, 0) > 60

@@ -248,7 +248,7 @@ def matched(values, gain=GAIN_LIMIT, iq=IQ_LIMIT):
     return "error" not in values and abs(values["gain_delta_db"]) <= gain and abs(values["iq_delta_pct"]) <= iq
 
 
-def next_values(history, feed, rin):
+def next_values(history, feed):
     """The next (shunt, degeneration): a secant on the last two runs that moved each, or the first-step
     slope; the shunt is stepped as the base's input resistance in dB, which the gain follows."""
     shunt, degen, values = history[-1]
@@ -304,7 +304,7 @@ def point(setup, feed, rounds):
         if "error" in values or (abs(values["gain_delta_db"]) <= GAIN_AIM and abs(values["iq_delta_pct"]) <= IQ_AIM):
             break
         if k + 1 < rounds:
-            shunt, degen = next_values(history, feed, rin)
+            shunt, degen = next_values(history, feed)
     return feed, history, note
 
 

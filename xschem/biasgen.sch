@@ -373,53 +373,57 @@ C {sg13g2_pr/rhigh.sym} 1100 5000 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh bo
 C {lab_pin.sym} 1100 4970 0 0 {name=l217 lab=VCC}
 C {lab_pin.sym} 1100 5030 0 0 {name=l218 lab=TN}
 T {RT1: ~300 kohm pull-up} 1160 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5000 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4970 0 0 {name=l219 lab=TP}
-C {lab_pin.sym} 1980 5000 0 0 {name=l220 lab=TN}
-C {lab_pin.sym} 2020 5030 0 0 {name=l221 lab=VSS}
-C {lab_pin.sym} 2020 5000 0 0 {name=l222 lab=VSS}
-T {MT2: second inverter: TP = not TN} 2060 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2900 5000 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 4970 0 0 {name=l223 lab=VCC}
-C {lab_pin.sym} 2900 5030 0 0 {name=l224 lab=TP}
-T {RT2: ~300 kohm pull-up} 2960 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 5300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 5270 0 0 {name=l225 lab=VA}
-C {lab_pin.sym} 200 5330 0 0 {name=l226 lab=VSS}
-T {CW1: estimated wire load} 260 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 5300 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 5270 0 0 {name=l227 lab=VSNK}
+C {sg13g2_pr/cap_cmim.sym} 2000 5000 0 0 {name=CTN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 4970 0 0 {name=l219 lab=TN}
+C {lab_pin.sym} 2000 5030 0 0 {name=l220 lab=VCC}
+T {CTN: 0.6 pF: holds TN on VCC against what the sense mirror couples in} 2060 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5000 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 4970 0 0 {name=l221 lab=TP}
+C {lab_pin.sym} 2880 5000 0 0 {name=l222 lab=TN}
+C {lab_pin.sym} 2920 5030 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 2920 5000 0 0 {name=l224 lab=VSS}
+T {MT2: second inverter: TP = not TN} 2960 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 200 5300 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 5270 0 0 {name=l225 lab=VCC}
+C {lab_pin.sym} 200 5330 0 0 {name=l226 lab=TP}
+T {RT2: ~300 kohm pull-up} 260 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 5270 0 0 {name=l227 lab=VA}
 C {lab_pin.sym} 1100 5330 0 0 {name=l228 lab=VSS}
-T {CW2: estimated wire load} 1160 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 5300 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 5270 0 0 {name=l229 lab=VCQ}
+T {CW1: estimated wire load} 1160 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 5300 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2000 5270 0 0 {name=l229 lab=VSNK}
 C {lab_pin.sym} 2000 5330 0 0 {name=l230 lab=VSS}
-T {CW3: estimated wire load} 2060 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 5300 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 5270 0 0 {name=l231 lab=VBQ}
+T {CW2: estimated wire load} 2060 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 5300 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 5270 0 0 {name=l231 lab=VCQ}
 C {lab_pin.sym} 2900 5330 0 0 {name=l232 lab=VSS}
-T {CW4: estimated wire load} 2960 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 5600 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 200 5570 0 0 {name=l233 lab=VBUF}
+T {CW3: estimated wire load} 2960 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 5600 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 5570 0 0 {name=l233 lab=VBQ}
 C {lab_pin.sym} 200 5630 0 0 {name=l234 lab=VSS}
-T {CW5: estimated wire load} 260 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 5600 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 5570 0 0 {name=l235 lab=RC}
+T {CW4: estimated wire load} 260 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5600 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1100 5570 0 0 {name=l235 lab=VBUF}
 C {lab_pin.sym} 1100 5630 0 0 {name=l236 lab=VSS}
-T {CW6: estimated wire load} 1160 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 5600 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 5570 0 0 {name=l237 lab=SENSE}
+T {CW5: estimated wire load} 1160 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 5600 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 5570 0 0 {name=l237 lab=RC}
 C {lab_pin.sym} 2000 5630 0 0 {name=l238 lab=VSS}
-T {CW7: estimated wire load} 2060 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 5600 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 5570 0 0 {name=l239 lab=SC}
+T {CW6: estimated wire load} 2060 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 5600 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2900 5570 0 0 {name=l239 lab=SENSE}
 C {lab_pin.sym} 2900 5630 0 0 {name=l240 lab=VSS}
-T {CW10: estimated wire load} 2960 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 5900 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 5870 0 0 {name=l241 lab=PT}
+T {CW7: estimated wire load} 2960 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 5900 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 5870 0 0 {name=l241 lab=SC}
 C {lab_pin.sym} 200 5930 0 0 {name=l242 lab=VSS}
-T {CW8: estimated wire load} 260 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 5900 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 5870 0 0 {name=l243 lab=NSUM}
+T {CW10: estimated wire load} 260 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 5900 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 5870 0 0 {name=l243 lab=PT}
 C {lab_pin.sym} 1100 5930 0 0 {name=l244 lab=VSS}
-T {CW9: estimated wire load} 1160 5820 0 0 0.15 0.15 {}
+T {CW8: estimated wire load} 1160 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 5900 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 5870 0 0 {name=l245 lab=NSUM}
+C {lab_pin.sym} 2000 5930 0 0 {name=l246 lab=VSS}
+T {CW9: estimated wire load} 2060 5820 0 0 0.15 0.15 {}

@@ -164,6 +164,7 @@ DEV += [
     mos("hvn", "MT1", "TN", "TEST", "VSS", "VSS", "4u", "0.5u", 1,
         "TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C"),
     res("rhigh", "RT1", "VCC", "TN", "0.5u", "100u", "~300 kohm pull-up"),
+    cap("CTN", "TN", "VCC", "20u", "20u", "0.6 pF: holds TN on VCC against what the sense mirror couples in"),
     mos("hvn", "MT2", "TP", "TN", "VSS", "VSS", "2u", "0.5u", 1,
         "second inverter: TP = not TN"),
     res("rhigh", "RT2", "VCC", "TP", "0.5u", "100u", "~300 kohm pull-up"),

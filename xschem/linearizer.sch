@@ -21,8 +21,8 @@ C {iopin.sym} -600 -160 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1e-6 l=0.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VA}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=AP}
-T {R1: rhigh 1.2 kohm feed (0.8 mV at Qc's base current);
-x Cb = 6 ns at tt, < 10 ns at slow_cold (rhigh +30%, cmim +10%)} 40 -20 0 0 0.2 0.2 {}
+T {R1: rhigh 1.18 kohm feed (0.9 mV at Qc's base current); x Cb = 6.0 ns at
+tt, 9.3 ns at slow_cold (1.67 kohm x 5.56 pF there): a 60 ns p1db step holds 6.5 tau} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=AP}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=VSS}

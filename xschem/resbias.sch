@@ -40,26 +40,26 @@ C {lab_pin.sym} 1600 -30 0 0 {name=l13 lab=VR}
 C {lab_pin.sym} 1600 30 0 0 {name=l14 lab=VSS}
 T {C1: 115x115 um, 20 pF: VR stiff at RF
 (9 ohm at 900 MHz), so the base DC is fixed} 1640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=R3 w=2e-6 l=0.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=R3 w=4e-6 l=0.75e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l15 lab=VR}
 C {lab_pin.sym} 0 430 0 0 {name=l16 lab=BP}
-T {R3: rhigh feed 600 ohm (half the linearizer's 1.2k):
-stiff DC bias, 1.8 mV drop at 3 uA of base current} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R5 w=2e-6 l=3.43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R3: rhigh feed 300 ohm, 4 um wide: of the feeds recorded from 0 to 1.2 kohm
+(doc/feed_record.md) the one whose matched reference compresses last} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R5 w=2e-6 l=14.73e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 0 {name=l17 lab=BP}
 C {lab_pin.sym} 400 430 0 0 {name=l18 lab=SP}
-T {R5: rppd 480 ohm AC shunt: with the 570 ohm feed
-it matches the linearizer's 250 ohm input shunt (gain within 0.1 dB)} 440 380 0 0 0.2 0.2 {}
+T {R5: rppd 1.94 kohm AC shunt: with the 300 ohm feed it matches the
+linearizer's 250 ohm input shunt (gain within 0.1 dB)} 440 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 0 {name=l19 lab=SP}
 C {lab_pin.sym} 800 430 0 0 {name=l20 lab=VSS}
 T {C2: 50x50 um, 3.8 pF (47 ohm at 900 MHz):
 sets the shunt's reactance to the linearizer's} 840 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R4 w=2e-6 l=0.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R4 w=4e-6 l=0.75e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l21 lab=VR}
 C {lab_pin.sym} 0 830 0 0 {name=l22 lab=BN}
 T {R4: as R3} 40 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R6 w=2e-6 l=3.43e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=R6 w=2e-6 l=14.73e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l23 lab=BN}
 C {lab_pin.sym} 400 830 0 0 {name=l24 lab=SN}
 T {R6: as R5} 440 780 0 0 0.2 0.2 {}
@@ -75,9 +75,9 @@ C {sg13g2_pr/cap_cpara.sym} 1600 800 0 0 {name=C5 model=cparasitic C=20f spicepr
 C {lab_pin.sym} 1600 770 0 0 {name=l29 lab=VR}
 C {lab_pin.sym} 1600 830 0 0 {name=l30 lab=VSS}
 T {C5: estimated wire load, VR (runs to both sides)} 1640 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R7 w=4e-6 l=2.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R7 w=4e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l31 lab=SD}
 C {lab_pin.sym} 1200 430 0 0 {name=l32 lab=VSS}
-T {R7: 147 ohm source degeneration of M1: the follower also
+T {R7: 100 ohm source degeneration of M1: the follower also
 carries both Qgm base currents; this sets it back to Qc's
 current density so the core current matches within 1%} 1240 380 0 0 0.2 0.2 {}

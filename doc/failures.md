@@ -90,3 +90,54 @@ the others are `signoff sim signoff/kaumix.toml BENCH --corner C`. All figures a
   supply and SENSE sourced 20 uA.
 - Cause: TEST drives only hv NMOS gates.
 - Fix: a 300 kohm rhigh pull-down inside biasgen (4 uA at 1.2 V): SENSE under 0.1 nA with the pin open.
+
+## trim: one sense replica against two mismatched core halves
+- Seen: trim in 20 fixed-seed mismatch samples at tt (row trimmed_current_mismatch), with the single
+  sense replica of the first circuit (one Qc-like follower and one Nx=1 device in biasgen): -8.6 to +8.5 %.
+- Cause: the kit draws one 10 % area mismatch per HBT instance whatever its size, so the replica's two
+  devices, the two compensators and the two Gm devices each move the reading by about 2.5 %.
+- Fix: four sense devices at the Gm's density (two a side, drawn beside the Gm devices, their bases on the
+  compensators' emitters, so the compensators' own mismatch is common to core and sense) and each Gm side
+  as four Nx=1 devices: -2.2 to +3.0 % on the schematic. With one sense device a side on the Gm bases it
+  was -5.0 to +8.0 %; with the Gm split as well, -3.2 to +5.8 %.
+
+## linearizer: sense devices on the Gm bases lifted the quad's overdrive peak
+- Seen: vce at ss, 3.6 V, 85 C, code 0, RF -3 dBm: quad 1.503 V with the sense devices' bases on BP and
+  BN, 1.451 V without them (copies of the tree).
+- Cause: their base current at the RF peaks loaded the Gm bases, so the core current rose less under drive
+  and the collectors sat higher.
+- Fix: their bases on the compensators' emitters (a fifth of the RF, 0.6 mV of ballast drop): 1.449 V.
+
+## biasgen: RF on the sense mirror
+- Seen: convert at fast_hot with the sense devices on the Gm bases: an hv NMOS at 3.60001 V (TEST
+  level shifter, its drain pulled to VCC through 300 kohm), past the own row's 3.6 V.
+- Cause: the sense devices' RF current reached the PMOS sense mirror, whose output node couples into the
+  level shifter's high-impedance node.
+- Fix: the sense devices' bases on the compensators' emitters (above): 3.6 V.
+
+## core layout: first cut's slips (drawn core, signoff run signoff/core.toml)
+- The hv NMOS sinks' thick-oxide regions were drawn too close (TGO.e): one region a row.
+- An RC label stayed where RL used to end once RL was shortened, on no metal, and LVS failed on that port:
+  labels now follow the geometry, and the script stops when a label lands on no metal.
+- One- and two-cut via stacks put 10 and 25 ohm in the Gm emitter paths and 8 and 13 ohm in the quad's
+  (kaumix.layout_rules): rows of vias along the contacts, 1.3 to 10 ohm, each side equal.
+
+## compare: timestep too small at the stop instant
+- Seen: tools/feed_record.py, a 1200 ohm feed: ngspice aborted at 780 ns, the deck's stop time.
+- Cause: the last step's ramp and the stop instant met; not seen on the built circuit.
+- Fix: the record's runs stop 1 ns after the last measured window; the bench is unchanged.
+
+## crossings: the Gm stage's gain rises before it compresses
+- Seen: make crossings, gm_compress_tb (gm_stage with the linearizer, quad stand-ins): the gain rises 1.1 to
+  2.3 dB above small signal before its 1 dB point, against the bench's 0.5 dB.
+- Cause: the 200 ohm ballast injects from ~100 mV of base swing, earlier than the pair compresses alone.
+- Not mended in the block: in the whole circuit the quad's soft compression takes the rise (p1db steps:
+  gain within +0.1 dB of small signal until the 1 dB point). Kept as the own row gain_flat_under_drive on
+  the whole circuit; the block bench's miss is listed in doc/crossings.md.
+
+## crossings: follower sinks at 3.0 V, -40 C
+- Seen: make crossings, quad_tb at slow_cold and passives wcs with HBTs bcs, cold: sink Vds 0.25 V at the
+  2.8 mA step (-2.7 and -2.3 dBm out), against the bench's 0.3 V.
+- Cause: the follower emitters sit at 0.95 V there and swing 0.7 V down at that drive.
+- Not mended: the whole circuit's output P1dB at slow_cold includes it (-1.9 dBm, row -3 dBm); listed in
+  doc/crossings.md.
