@@ -13,66 +13,87 @@ pulls the pair's base-emitter voltage down). A trimmed bias generator (4-bit cur
 
 ```
             off-chip                 |                        Kaumix macro
- 50R diff --L-match(Q=30)--pad--RFP--|-C--+  gm_stage: Qgm pair Nx=4, Re 40 ohm rppd to VSS (no tail)
- RFN ------------------------------- |-C--+        ^ each base fed through a 330 ohm ballast by
-                                     |    linearizer: Qc Nx=5 at 0.5 mA, base node on 5 pF, 1.2k rhigh from VA
-                                     |    quad: Q1..Q4 Nx=2, rhigh base feeds from VBQ, RL 280 ohm a side
-                                     |          under RCM 150 ohm (node RC), 1 pF IF capacitor
+ 50R diff --L-match(Q=30)--pad--RFP--|-C--+  gm_stage: Qgm 4 x Nx=1 a side, Re 40 ohm rppd to VSS (no tail)
+ RFN ------------------------------- |-C--+        ^ each base fed through a 200 ohm ballast by
+                                     |    linearizer: Qc Nx=5 at 0.5 mA, base node on 5 pF, 1.2k rhigh from VA;
+                                     |          the trim's four sense devices on the Qc emitters -> SC
+                                     |    quad: Q1..Q4 Nx=2 cross-quad, rhigh base feeds from VBQ, RL 220 ohm
+                                     |          a side under RCM 150 ohm (node RC), 1.5 pF IF capacitor
  50R diff, 0 dBm ----LOP/LON---------|--> lo_in: 50 ohm rppd termination, 2 pF DC blocks --> quad bases
                                IFP/N |<-- ifbuf: Nx=8 followers under hv cascodes whose gates follow
                                      |          the follower bases; 3.5 mA hv sinks
  IREF 20uA, TRIM[3:0], TEST ---------|--> biasgen: lv DAC (42 + 1/2/4/8 units), hv mirrors, replica stack
- SENSE (25k to VSS on the tester) <--|    -> VA, VSNK, VCQ; VBQ = 0.82 V(RC); supply-tracking bleed on RC;
-                                     |    IREF-absent guard; VBUF; sense replica -> SENSE when TEST = 1
- core = gm_stage + linearizer + quad (xschem/core.sch): the part that will be drawn
+ SENSE (25k to VSS on the tester) <--|    -> VA, VSNK; VCQ shunt regulator; VBQ = 0.75 V(RC); supply-tracking
+                                     |    bleed on RC; IREF-absent guard; VBUF; sense mirror SC -> SENSE
+                                     |    when TEST = 1; TEST pull-down
+ core = gm_stage + linearizer + quad (xschem/core.sch): drawn by layout/core.py
 ```
 
 Leaf blocks are xschem schematics (`xschem/*.sch`, with symbols), netlisted by `make netlists`; the
 top level is hand-written SPICE (`spice/kaumix.spice`). `xschem/biasgen.sch` is typed out by
 `xschem/gen_biasgen_dac.py` from its device table (the regular DAC and the blocks around it); every
-other schematic is hand-written.
+other schematic is hand-written. The core is drawn by one KLayout script from the kit's PCells
+(`make layout`, writing build/layout/core.gds, never committed): the quad as a cross-quad with
+dummies, the Gm array common-centroid with the sense devices beside it, everything mirrored about the
+axis, the return paths to one substrate tie on it. 41,167 um2.
+
+![core layout](doc/core_layout.png)
 
 ## Results
 
-From the signoff run of CI (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-24;
-`signoff run signoff/kaumix.toml`, figures in build/signoff/kaumix/spec/values.csv), whose last line
-was **SIGNOFF OPEN**: not signed off; every failing item stands in signoff/pending. Every figure comes
-from the schematics (the core is not drawn yet, so rows that the specification judges on the extracted
-core are judged here on the schematic); none comes from a model. Columns are the locked corners (tt:
-tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C, passives and HBTs wcs; fast_hot: ff, 3.6 V, 85 C, bcs),
-except that the hbt_vce rows run each process corner at 3.6 V, 85 C, and trimmed_current and
-untrimmed_spread give the range over -40, 27 and 85 C. A range under tt in lo_if_isolation spans the 20
-mismatch samples. convert and p1db run at the trimmed code (6 at fast_hot, 8 at tt, 10 at slow_cold);
-the *_code8 rows are the same benches at code 8. Own rows (not locked) are the last seven.
+From the signoff run of CI (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-24; figures in
+build/signoff/kaumix/spec/values.csv), whose last lines were **SIGNOFF PASS core** (signoff/core.toml:
+DRC with no error, LVS match, extraction, the core's own rows and its planted fault) and **SIGNOFF OPEN
+kaumix** (signoff/kaumix.toml): not signed off; the one failing item, model_p1db_agreement, stands in
+signoff/pending with the parts not built yet. Where the netlist column says E, the figure comes from the
+whole circuit with the core extracted from its layout (capacitance only) and lo_in, biasgen and ifbuf
+as schematics; S is all schematic (compare and the trim, as the specification judges those rows);
+none comes from a model. Columns are the locked corners (tt: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V,
+-40 C, passives and HBTs wcs; fast_hot: ff, 3.6 V, 85 C, bcs); the hbt_vce rows run each process at
+3.6 V, 85 C; trimmed_current and untrimmed_spread give the range over -40, 27 and 85 C; a range under
+tt in lo_if_isolation and trimmed_current_mismatch spans the 20 mismatch samples. convert and p1db
+run at the trimmed code. The rows after model_p1db_agreement are the project's own.
 
-| row | figure | bar | tt | slow_cold | fast_hot | state |
-|---|---|---|---|---|---|---|
-| function_tt | convert.gain_db [dB] | >= 3 | 7.93 | - | - | met |
-| function | convert.if_over_feedthrough_db [dB] | >= 20 | 88.6 | 78.2 | 107 | met |
-| conversion_gain | convert.gain_db [dB] | >= 3 | 7.93 | 8.23 | 7.49 | met |
-| output_p1db | p1db.op1db_dbm [dBm] | >= -3 | -1.8 | -1.63 | -2.44 | met |
-| p1db_over_resistive | compare.op1db_gain_db [dB] | >= 2 | 0.417 | - | - | missed (pending) |
-| compare_gain_match | compare.gain_delta_db [dB] | >= -0.5, <= 0.5 | -0.0279 | - | - | met |
-| compare_current_match | compare.iq_delta_pct [%] | >= -1, <= 1 | -0.297 | - | - | met |
-| trimmed_current | trim.icore_error_pct [%] | >= -5, <= 5 | 0.558 to 0.728 | -1.72 to 0.00217 | 0.172 to 1.02 | met |
-| untrimmed_spread | trim.icore_untrimmed_error_pct [%] | reported | 0.558 to 0.728 | -5.25 to -3.61 | 4.15 to 5.03 | stretch, met |
-| lo_if_isolation | lo_iso.isolation_db [dB] | >= 30 | 33.3 to 74 | - | - | met |
-| noise_figure | noise.nf_ssb_est_db [dB] | <= 15 | 10.7 | - | - | met |
-| supply_power | convert.pdc_mw [mW] | <= 66 | 52.7 | - | - | met |
-| iip3 | iip3.iip3_dbm [dBm] | >= -5 | 2.4 | - | - | stretch, met |
-| hbt_vce | vce.vce_max_v [V] | <= 1.5 | 1.38 | 1.47 | 1.46 | met |
-| stability | stability.decay_db [dB] | >= 40 | 54.3 | 55.1 | 60.1 | met |
-| model_p1db_agreement | model.op1db_error_db [dB] | >= -1, <= 1 | - | - | - | not measured (pending) |
-| gain_code8 | convert_code8.gain_db [dB] | >= 3 | 7.93 | 8.2 | 7.55 | stretch, met |
-| output_p1db_code8 | p1db_code8.op1db_dbm [dBm] | >= -3 | -1.8 | -1.65 | -2.49 | stretch, met |
-| hbt_vce_code0 | vce.vce_max_v [V] | <= 1.5 | 1.38 | 1.48 | 1.46 | met |
-| hbt_vce_code15 | vce.vce_max_v [V] | <= 1.5 | 1.38 | 1.46 | 1.46 | met |
-| hbt_vce_iref_absent | vce.vce_max_v [V] | <= 1.5 | 1.4 | 1.41 | 1.41 | met |
-| lv_mos_voltage | convert.lvmos_max_v [V] | <= 1.32 | 1.2 | 1.08 | 1.32 | met |
-| hv_mos_voltage | convert.hvmos_max_v [V] | <= 3.6 | 3.3 | 3.04 | 3.6 | met |
+| row | figure | bar | tt | slow_cold | fast_hot | netlist | state |
+|---|---|---|---|---|---|---|---|
+| function_tt | convert.gain_db [dB] | >= 3 | 5.87 | - | - | E | met |
+| function | convert.if_over_feedthrough_db [dB] | >= 20 | 61.9 | 62.1 | 61.6 | E | met |
+| conversion_gain | convert.gain_db [dB] | >= 3 | 5.87 | 6.13 | 5.46 | E | met |
+| output_p1db | p1db.op1db_dbm [dBm] | >= -3 | -1.14 | -1.84 | -1.61 | E | met |
+| p1db_over_resistive | compare.op1db_gain_db [dB] | >= 2 | 2.83 | - | - | S | met |
+| compare_gain_match | compare.gain_delta_db [dB] | +-0.5 | 0.0207 | - | - | S | met |
+| compare_current_match | compare.iq_delta_pct [%] | +-1 | -0.0645 | - | - | S | met |
+| trimmed_current | trim.icore_error_pct [%] | +-5 | -0.323 to -0.142 | -0.0413 to 1.54 | -0.82 to -0.22 | S | met |
+| untrimmed_spread | trim.icore_untrimmed_error_pct [%] | reported | -0.323 to -0.142 | -5.36 to -3.89 | 3.13 to 3.75 | S | reported |
+| lo_if_isolation | lo_iso.isolation_db [dB] | >= 30 | 39.6 to 78.7 | - | - | E | met |
+| noise_figure | noise.nf_ssb_est_db [dB] (estimate) | <= 15 | 11.2 | - | - | E | met |
+| supply_power | convert.pdc_mw [mW] | <= 66 | 58.6 | - | - | E | met |
+| iip3 | iip3.iip3_dbm [dBm] | >= -5 (stretch) | 5.92 | - | - | E | stretch, met |
+| hbt_vce | vce.vce_max_v [V] | <= 1.5 | 1.35 | 1.44 | 1.43 | E | met |
+| stability | stability.decay_db [dB] | >= 40 | 44.6 to 47 | 42.7 to 49.3 | 42.3 to 44.4 | E | met |
+| model_p1db_agreement | model.op1db_error_db [dB] | +-1 | - | - | - | - | not measured (pending) |
+| gain_code8 | convert_code8.gain_db [dB] | >= 3 (stretch) | 5.87 | 6.11 | 5.5 | E | stretch, met |
+| output_p1db_code8 | p1db_code8.op1db_dbm [dBm] | >= -3 (stretch) | -1.14 | -1.76 | -1.67 | E | stretch, met |
+| hbt_vce_code0 | vce.vce_max_v [V] | <= 1.5 | 1.36 | 1.45 | 1.43 | E | met |
+| hbt_vce_code15 | vce.vce_max_v [V] | <= 1.5 | 1.35 | 1.44 | 1.43 | E | met |
+| hbt_vce_iref_absent | vce.vce_max_v [V] | <= 1.5 | 1.4 | 1.42 | 1.38 | E | met |
+| lv_mos_voltage | convert.lvmos_max_v [V] | <= 1.32 | 1.2 | 1.08 | 1.32 | E | met |
+| hv_mos_voltage | convert.hvmos_max_v [V] | <= 3.6 | 3.3 | 3.03 | 3.6 | E | met |
+| output_p1db_fast_low_supply | p1db.op1db_dbm [dBm], fast_hot at 3.0 V | >= -3 | - | - | -2.3 | E | met |
+| qc_vce_under_drive | vce.vce_min_qc_on [V] | >= 0.6 | 0.821 | 0.893 | 0.75 | E | met |
+| trimmed_current_mismatch | trim.icore_error_pct [%], 20 samples | +-5 | -2.23 to 2.97 | - | - | S | met |
+| test_pin_default | test_open.sense_open_na [nA] | <= 100 | 0.000885 | 1.66e-06 | 0.0545 | E | met |
+| gain_flat_under_drive | p1db.gain_rise_db [dB] | <= 0.5 | 0 | 0 | 0.119 | E | met |
 
-Not met: p1db_over_resistive (+0.42 dB against +2 dB; doc/attempts.md) and model_p1db_agreement (no
-model yet). Supply power at fast_hot (not a row) is 69.6 mW against the plan's 55 mW target at 3.6 V.
+Other figures: the drawn core is 41,167 um2 (core.area_um2, row at most 60,000) with 523 fF of wiring
+(core.wiring_fF); its own rule check (make layout-rules) finds the farthest N+ 6.3 um from a tie, no
+wide-line spacing violation and every mirrored return-path pair equal to 0.0000 ohm. Supply power at
+fast_hot (not a row) is 76 mW; doc/power.md says why it stays above the plan's 60 mW. The reference's
+output P1dB against its feed is in doc/feed_record.md (schematic), the block benches at the crossings
+in doc/crossings.md, with two block-bench conditions missed and listed there.
+
+CI's time: `make check` took 881 s on this machine's 8 cores (about 15 minutes for `.ci/run`),
+against an aim of 30 minutes.
 
 ## Commands
 
@@ -84,11 +105,11 @@ signoff are on the machine image; the Python packages are installed by the comma
 - `make check`: the tests: the unit tests of the measurement code (pytest), then `signoff run` whole
   on every configuration in signoff/, then the open items (signoff/pending). CI (`.ci/run`) runs it.
 
-Other targets: `make netlists`, `make iip3` (the stretch two-tone row at typical), `make test` (pytest
-only). One block's own bench: `tools/blocksim bench/blocks/NAME_tb.sp [tt|slow_cold|fast_hot]`.
-
-CI's time: `make check` took 274 s (about 5 min wall for `.ci/run`) on this machine's 8 cores on
-2026-12-24, against an aim of 30 minutes; signoff's spec check alone took 295 s.
+Other targets: `make netlists`, `make layout` (the drawn core), `make layout-rules` (the own LU.b,
+wide-line spacing and return-path check on it, which make check runs), `make layout-png`, `make iip3`
+(the stretch two-tone row at typical), `make crossings` (block benches at the crossings of the ranges,
+doc/crossings.md), `make test` (pytest only). The reference's feed record: `tools/feed_record.py`
+(doc/feed_record.md). One block's own bench: `tools/blocksim bench/blocks/NAME_tb.sp CORNER`.
 
 ## Tools the project needs
 
@@ -96,21 +117,23 @@ CI's time: `make check` took 274 s (about 5 min wall for `.ci/run`) on this mach
   judges every figure against `signoff/kaumix.limits.toml`, a copy of the locked limits. Its last line
   is the verdict, and only `SIGNOFF PASS` on that last line is signed off; `SIGNOFF OPEN` means that all
   that failed stands in `signoff/pending`.
-- ngspice (one thread a run), xschem, the IHP SG13G2 kit (ihp-sg13g2 0.3.0), Python 3 with numpy and
-  pytest.
+- ngspice (one thread a run), xschem, KLayout (its Python module too), the IHP SG13G2 kit
+  (ihp-sg13g2 0.3.0), Python 3 with numpy and pytest; signoff runs Magic and netgen for LVS and
+  extraction itself.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | xschem/ | leaf schematics and symbols: gm_stage, linearizer, resbias (comparison article only), quad, lo_in, ifbuf, biasgen; core (hierarchical) |
+| layout/core.py | the KLayout script that draws the core, its sizes typed in beside each device |
 | spice/kaumix.spice | the top level, with estimated wire loads between blocks |
 | bench/ | signoff's benches (plain ngspice decks) and their shared networks (networks.inc, macro.inc, held.inc, trim_rig.sp) |
 | bench/blocks/ | each block's own bench, run by tools/blocksim |
-| kaumix/ | measurement code: raw-file reader, tones over whole periods, compression, Vce windows, stability decay, noise estimate, trim search, trimmed-code runner |
-| tests/ | pytest tests of kaumix/ |
-| signoff/ | kaumix.toml (benches, own rows), kaumix.limits.toml (locked copy), pending (open items) |
-| doc/ | review.md (review table), failures.md, design_review.rst (second review), attempts.md |
+| kaumix/ | measurement code: raw-file reader, tones over whole periods, compression, Vce windows, stability decay, noise estimate, trim search, trimmed-code runner, block-bench figures, the own layout rule check |
+| tests/ | pytest tests of kaumix/ and tools/feed_record.py; tests/cases/ (small layouts the rule tests write); tests/faults/ (planted faults) |
+| signoff/ | kaumix.toml (benches, own rows, the circuit fault), core.toml (the drawn core: DRC, LVS, extraction, its own rows, the layout fault), kaumix.limits.toml (locked copy), pending (open items) |
+| doc/ | review.md (review table), failures.md, design_review.rst, attempts.md, feed_record.md, crossings.md, power.md, core_layout.png |
 
 ## What the benches do
 
@@ -131,7 +154,11 @@ CI's time: `make check` took 274 s (about 5 min wall for `.ci/run`) on this mach
 - lo_iso: 1 GHz power in the load with RF off, in each of 20 fixed-seed mismatch samples.
 - noise: an ESTIMATE of the SSB noise figure from .noise at the quad's balanced and fully switched
   points (kaumix/noise.py says how), with a lone rppd checked against 4kTR first.
-- vce: RF -3 dBm, LO 0 dBm at 3.6 V, 85 C; own rows at codes 0 and 15 and with IREF absent.
+- vce: RF -3 dBm, LO 0 dBm at 3.6 V, 85 C; own rows at codes 0 and 15 and with IREF absent, and the
+  compensators' smallest Vce while they conduct at each corner's own supply and temperature.
+- test_open: the TEST pin left open with 100 nA of leakage into it; the current out of SENSE.
+- core_dc (signoff/core.toml): the drawn core's current and Gm balance at code 8.
 - stability: current kicks at the RF pin, a quad base, the IF pin, VBQ, VA and SENSE (TEST = 1), at both
-  held points; only non-oscillating tails are fitted out before the remainder is judged 20 ns on.
+  held points; only non-oscillating tails (at most three real exponentials) are fitted out before the
+  remainder is judged 20 ns on.
 - iip3 (stretch): tones at 900 and 910 MHz, -25 dBm each.
