@@ -113,7 +113,9 @@ the others are `signoff sim signoff/kaumix.toml BENCH --corner C`. All figures a
   level shifter, its drain pulled to VCC through 300 kohm), past the own row's 3.6 V.
 - Cause: the sense devices' RF current reached the PMOS sense mirror, whose output node couples into the
   level shifter's high-impedance node.
-- Fix: the sense devices' bases on the compensators' emitters (above): 3.6 V.
+- Fix: the sense devices' bases on the compensators' emitters (above): 3.6 V on the schematic. On the
+  extracted core the same node read 3.60001 V again (signoff run of the spec, fast_hot), so a 0.6 pF
+  cap_cmim now holds that node on VCC: 3.6 V (CI run).
 
 ## core layout: first cut's slips (drawn core, signoff run signoff/core.toml)
 - The hv NMOS sinks' thick-oxide regions were drawn too close (TGO.e): one region a row.

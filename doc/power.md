@@ -1,8 +1,9 @@
 # Supply power at fast_hot
 
-The specification's row (supply_power) is at typical: 58.9 mW against 66 mW (convert, schematic, signoff
-run named in README.md). The plan aimed at 55 mW at 3.6 V; fast_hot (ff, 3.6 V, 85 C) draws 76.1 mW
-(convert at fast_hot, schematic). It is not brought under 60 mW, for the reasons below.
+The specification's row (supply_power) is at typical: 58.6 mW against 66 mW (convert, extracted core
+with the other blocks schematic, the CI run named in README.md). The plan aimed at 55 mW at 3.6 V;
+fast_hot (ff, 3.6 V, 85 C) draws 76.1 mW (`signoff sim signoff/kaumix.toml convert --corner fast_hot`,
+extracted core, the same tree). It is not brought under 60 mW, for the reasons below.
 
 Where the current goes at fast_hot, from one operating point of the macro in the trim rig at code 6 with
 zero-volt sources in each block's supply lead (a scratch copy of the top level, schematic, TEST = 0):
@@ -20,7 +21,8 @@ Why each stays:
 - The follower sinks carry the load's 2 pF and 200 ohm a side at the output P1dB with margin (design
   failure of ifbuf in doc/failures.md); output_p1db at fast_hot at 3.0 V is the tightest P1dB row.
 - The sense devices run at the Gm's density beside it, four of them, so that the trim holds within 5 %
-  over 20 mismatch samples (trimmed_current_mismatch); one copy at a fifth of the current missed by 8.6 %.
+  over 20 mismatch samples (trimmed_current_mismatch); one Nx=1 copy at an eighth of the core current
+  missed by 8.6 %.
   Switching them off with TEST = 0 would save 2 mA (7 mW at 3.6 V): not done here, since it needs
   switches on the compensators' emitters inside the drawn core.
 - The VCQ shunt regulator's source must cover both compensators at code 15 (1.14 mA) at every corner.

@@ -16,11 +16,11 @@ the test or run that covers it and its state now. Figures are from the CI signof
 | R7 | LO held as DC never reached the quad bases | noise and stability hold the quad bases through 25 ohm halves with lo_in out, at the balanced and fully switched points; noise prints the base voltages | covered; noise met at tt (estimate); stability met at all three corners |
 | R8 | trim extremes overstress or saturate | own rows hbt_vce_code0 and hbt_vce_code15; untrimmed_spread reported; biasgen_tb at codes 0 and 15 at every crossing (doc/crossings.md) | met at 3.6 V, 85 C; at code 15, 3.0 V, -40 C the smallest sense-device Vce is 0.37 V (biasgen_tb, crossings) |
 | R9 | compensator without ballast clamps; resistive core's gain differs | compare: gain_delta_db and iq_delta_pct (rows compare_gain_match, compare_current_match) | both conditions met at tt, and the improvement row |
-| R10 | buffer cascode and sink saturate at 3.0 V, -40 C | convert prints the buffer Vce window at slow_cold; p1db at slow_cold; quad_tb prints the sink's Vds | output_p1db met at slow_cold; quad_tb's sink Vds is 0.25 V at its 2.8 mA step at 3.0 V, -40 C against its 0.4 V plan (listed, doc/crossings.md) |
+| R10 | buffer cascode and sink saturate at 3.0 V, -40 C | convert prints the buffer Vce window at slow_cold; p1db at slow_cold; quad_tb prints the sink's Vds | output_p1db met at slow_cold; quad_tb's sink Vds is 0.25 V at its 2.8 mA step at 3.0 V, -40 C, against the bench's 0.3 V and the plan's 0.4 V (listed, doc/crossings.md) |
 | R11 | linearizer time constant and ring-versus-tail in the stability row | rhigh 1.18 kohm x Cb 5.06 pF (6.0 ns at tt, 9.3 ns at slow_cold); p1db prints each step's settling; stability fits out up to three non-oscillating tails and judges the rest at every frequency | covered; stability met at all three corners |
 | R12 | P1dB sweeps too long for CI | p1db and compare simulate 780 ns in 10 ps steps; CI's time is recorded in README.md | covered |
 | C1 | IREF absent overstresses an HBT | own row hbt_vce_iref_absent (vce with iref = 0 at 3.6 V, 85 C); biasgen's GD guard | fixed; met at all three process corners |
-| C2 | a starved resistive reference passes the improvement row | tools/feed_record.py (doc/feed_record.md): the reference at 0, 300, 569, 600 and 1200 ohm, each matched; compare | fixed: resbias built with the best matched feed (300 ohm); the row met against it |
+| C2 | a starved resistive reference passes the improvement row | tools/feed_record.py (doc/feed_record.md): the reference at 300, 569, 600 and 1200 ohm, each matched, and at 0 ohm, which cannot be (VR's 20 pF shorts the input); compare | fixed: resbias built with the best matched feed (300 ohm); the row met against it |
 | C3 | a 300 MHz high-pass hides slow rings | kaumix/stability.py (no filter, tail fit) and its unit test of a 100 MHz ring at 0.08; kicks at VBQ, VA and SENSE with TEST = 1 | fixed |
 | C4 | gain and P1dB judged at code 8, not at the trimmed code | convert and p1db run kaumix.trimmed: the trim search at 27 C, then the bench at that code; code 8 reported beside (rows gain_code8, output_p1db_code8) | fixed |
 | R13 | both cores compress on the quad window | compare (row p1db_over_resistive); p1db's smallest quad Vce per step; doc/attempts.md | met at tt on the schematic: +2.83 dB |
