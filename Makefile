@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 
-.PHONY: all deps netlists sim iip3 check test clean layout layout-png layout-rules
+.PHONY: all deps netlists sim iip3 trim datasheet model-records check test clean layout layout-png layout-rules
 all: netlists
 
 netlists: $(NETLISTS)
@@ -29,7 +29,7 @@ clean:
 
 # The Python packages that the measurement code imports.
 deps:
-	python3 -m pip install -q --disable-pip-version-check numpy pytest klayout
+	python3 -m pip install -q --disable-pip-version-check numpy pytest klayout matplotlib
 
 # The main job: the whole macro converting at typical (the convert bench).
 sim: deps netlists
@@ -38,6 +38,15 @@ sim: deps netlists
 # Stretch row: two-tone IIP3 at typical.
 iip3: deps netlists
 	signoff sim signoff/kaumix.toml iip3 --corner tt
+
+# The production trim at one corner's process and supply (make trim CORNER=slow_cold; typical by default):
+# the binary search of TRIM[3:0] on the SENSE voltage with TEST asserted at 27 C, in ngspice (kaumix/trim.py,
+# the trim bench's code); prints the code, the sense voltage at it and the true core current, held at TEMP
+# (27 C by default), with no mismatch sample.
+CORNER ?= tt
+TEMP ?= 27
+trim: deps netlists
+	signoff sim signoff/kaumix.toml trim --corner $(CORNER) --samples 0 --at temp=$(TEMP) --out build/trim/$(CORNER) -j 1
 
 test: deps
 	python3 -m pytest -q tests
@@ -87,3 +96,34 @@ build/layout/core.gds: layout/core.py
 
 layout-png: build/layout/core.gds
 	$(KLAYOUT) -r layout/core.py -rd png=doc/core_layout.png
+
+# The model's records, too long for CI (doc/records/): output P1dB, gain and core current against TRIM
+# code at -40, 27 and 85 C (tt), and the compression curve to +5 dBm of input at each corner. The model
+# bench runs at each corner and temperature (its block runs, the fits, the model, and the transistors'
+# own compression beside it), then kaumix.records runs the model again on the parameters that each
+# run fitted.
+model-records: deps netlists layout
+	signoff sim signoff/kaumix.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/records/corners
+	signoff sim signoff/kaumix.toml model --corner tt --at temp=-40,85 -j 2 --out build/records/temps
+	python3 -m kaumix.records --out doc/records --runs build/records/corners/spec/model/tt \
+	  build/records/corners/spec/model/slow_cold build/records/corners/spec/model/fast_hot \
+	  build/records/temps/spec/model/tt_temp_-40.0 build/records/temps/spec/model/tt_temp_85.0
+
+# The datasheet (doc/datasheet.md): its plots doc/ds_*.png and its table, from the sign-off run that
+# make check leaves in build/signoff/kaumix, from the model's records in doc/records/, and from the
+# trim bench at five temperatures a corner (schematic leaves, no mismatch sample), one folder a corner
+# in build/datasheet. kaumix.datasheet fails on any run folder or file that is missing or that
+# disagrees with what its run printed.
+DATASHEET_CORNERS := tt slow_cold fast_hot
+DATASHEET_TEMPS := -40,-10,27,55,85
+DATASHEET_RUNS ?= build/signoff/kaumix
+DATASHEET_OUT ?= doc
+datasheet: deps netlists
+	@set -e; for c in $(DATASHEET_CORNERS); do \
+	  echo "== trim at $$c, $(DATASHEET_TEMPS) C"; \
+	  signoff sim signoff/kaumix.toml trim --corner $$c --at temp=$(DATASHEET_TEMPS) --samples 0 \
+	    --out build/datasheet/trim_$$c -j 2; \
+	done
+	python3 -m kaumix.datasheet --runs $(DATASHEET_RUNS) --extra build/datasheet --out $(DATASHEET_OUT)
+	python3 -m kaumix.datasheet --table --runs $(DATASHEET_RUNS) > build/datasheet/table.md.new
+	mv build/datasheet/table.md.new build/datasheet/table.md

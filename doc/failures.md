@@ -143,3 +143,17 @@ the others are `signoff sim signoff/kaumix.toml BENCH --corner C`. All figures a
 - Cause: the follower emitters sit at 0.95 V there and swing 0.7 V down at that drive.
 - Not mended: the whole circuit's output P1dB at slow_cold includes it (-1.9 dBm, row -3 dBm); listed in
   doc/crossings.md.
+
+## model: the output's ceiling read from the wrong part of its curve
+The first fit of the model's clipping (the model bench, `signoff sim signoff/kaumix.toml model`)
+took each collector level's ceiling from a full Rapp fit of the held DC curve. That fit is dominated
+by the buffers' class-A limit, 1.3 V at every level, so the fitted line rose as the level fell and
+the model's P1dB overshot the transistors' by 0.75 dB at tt. Fix: each level's ceiling is read where
+its curve has compressed 1 dB, and the ceiling is min(VA, a line in the level) (doc/model.md, fit 2).
+
+## model: the planted ifbuf fault crashed the fit instead of moving it
+With one follower's sink at a tenth of its size, the held DC curves clip at 0.2 V on one side and
+start from an offset. The fit then read its small-signal slope from an already compressed part,
+found "no clipping", and stopped with an error. A crash is no catch. Fix: the slope comes from the
+.ac of the same run, and each curve is taken about its value at zero current. The fault then moves
+the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched copy).

@@ -1,0 +1,94 @@
+# The real-number model
+
+`model/` holds a real-number SystemVerilog model of Kaumix, one module a file, run under Verilator
+(`verilator --binary`). RF and LO come in as the differential EMFs of their 50 ohm sources, and the IF
+goes out as the voltage across the 400 ohm load. One clock tick is one time step, DT = 10 ps.
+
+| module | what it models | equations |
+|---|---|---|
+| kaumix_bias.sv | trimmed bias generator | I_core = I8 (1 + STEP (TRIM - 8)); V_cm0 = VCM8 - RCM (I_core - I8) |
+| kaumix_gm.sv | degenerated Gm pair, input network included | g_m = K / (VT / (I_core / 2) + RE); i_rf = g_m v_rf |
+| kaumix_shift.sv | RF-coupled active bias under drive | TAU_D d(ms)/dt = v_rf^2 - ms; a = sqrt(2 ms); dv = DVMAX tanh(VK (I0(a / AK) - 1) / DVMAX) |
+| kaumix_quad.sv | switching quad and its collector node | s = tanh(KLO v_lo / (2 VT)); TAU_C dv_c/dt = R i_rf s - v_c |
+| kaumix_out.sv | IF buffers into the load, with their clipping | vsat = min(VA, KS (V_cm0 - dv - VFL)); u = ABUF v_c; v_if = u / (1 + abs(u / vsat)^(2P))^(1/(2P)) |
+| kaumix.sv | the macro: the five above, wired | |
+| kaumix_tb.sv | compression bench, the model's counterpart of bench/p1db.sp | steps of available RF power; 100 MHz power over each step's last IF period |
+
+The compression curve is a memoryless AM-AM law, the Rapp law, applied at the output. The active bias
+is what makes its ceiling move. As the drive rises, the compensators rectify the RF and raise the core
+current. That pulls the quad collectors' level down through RL and RCM, and once the level falls far
+enough the buffers' sinks (and then the quad) bottom out. The ceiling is therefore the buffers'
+class-A limit VA, or lower, a line in the collectors' level. I0 is the modified Bessel function, which
+is the mean current of a junction driven by a sine.
+
+## Where the parameters come from
+`kaumix/model.py` is signoff's command bench `model` (cells core, lo_in, ifbuf, biasgen). It runs the
+core extracted from its layout, and its other cells as schematics. At each corner it runs these block
+simulations in its own run folder and fits them with `kaumix/fit.py`:
+
+- rest (`bench/model_rest.sp`): the whole macro at rest.
+  - An .op at every TRIM code. The quad collector currents give I8 and STEP (least squares over the
+    16 codes), and the collectors' level gives VCM8 and RCM.
+  - An .ac at 1 GHz from the LO EMF to the quad bases gives KLO.
+- held (`bench/model_held.sp`): the blocks wired as in spice/kaumix.spice. The quad bases are held by
+  the bench, behind 25 ohm, at the quad's bias plus and minus the LO's mean over the half cycle in
+  which a device conducts (2/pi of its peak). One device of each pair is then on, and the Gm's
+  900 MHz current reaches the collectors unmixed.
+  - An .ac at 900 MHz from the RF EMF at codes 8 and 15 gives the transconductance (K and RE, with
+    the collector node's impedance at 900 MHz).
+  - An .ac of a differential current injected at QP/QN, at 1 kHz and 100 MHz, gives R and TAU_C (the
+    node's pole) and ABUF.
+  - A .dc of that current from -6 to +6 mA, at 0 to 3.5 mA of extra common-mode current drawn from the
+    collectors, gives the IF output's transfer curve at eight collector levels. Its smoothness P is
+    fitted on the curve at the collectors' own level. At each level, the output where the curve has
+    fallen 1 dB below the small-signal line (the worse polarity) gives that level's vsat, and those
+    give VA, KS and VFL. A level whose curve is compressed from zero is past the floor: it and the
+    levels below it are left out, and counted (held_levels_used).
+  - A transient of stepped RF power (-18 to -6 dBm in 1.5 dB steps of 45 ns) gives the collectors'
+    level under drive. VK and AK are fitted on the steps in which the Gm's 900 MHz output stays within
+    1 dB of linear. DVMAX is the largest fall seen, and TAU_D is the time the level takes to cover
+    1 - 1/e of one step.
+
+The Verilator model is then built with these parameters (`-G`) and swept like the transistors. The
+transistors' own compression, bench/p1db.sp at code 8 on the same cells, runs beside it in the same
+folder. The bench prints model_op1db_dbm, op1db_dbm and op1db_error_db (row model_p1db_agreement,
++-1 dB), and every fitted parameter as param_NAME. It exits non-zero when a simulation, a fit or the
+model fails.
+
+## Agreement (CI run)
+Figures from the model bench of the CI run: model, against the whole circuit with the extracted core.
+
+| corner | model gain (dB) | transistors' gain (dB) | model OP1dB (dBm) | transistors' OP1dB (dBm) | error (dB) |
+|---|---|---|---|---|---|
+| tt | TBD | TBD | TBD | TBD | TBD |
+| slow_cold | TBD | TBD | TBD | TBD | TBD |
+| fast_hot | TBD | TBD | TBD | TBD | TBD |
+
+Limits of the model:
+- Past its 1 dB point, the model's output falls, as its ceiling follows the collectors' falling level.
+  The transistors' output stays flat there: in the mixer the quad saturates only at the LO's peaks,
+  which holds the level up.
+- So the curve to +5 dBm (doc/records/model_compression.csv) is pessimistic beyond the 1 dB point.
+- The Gm stage is linear in the model. In the held run, its 900 MHz output stays within 1 dB of
+  linear up to the steps where the collectors bottom out (held_linear_steps).
+
+## Fits tried (the bench at the three corners, `signoff sim signoff/kaumix.toml model --corner tt,slow_cold,fast_hot`)
+1. The quad held at the LO's peak; each level's vsat and P from a full Rapp fit of the DC curve, vsat
+   a line in the level. The model overshot at tt by +0.75 dB (tt only). The full fit is dominated by
+   the buffers' class-A limit (1.3 V at every level), so the fitted line rose as the level fell.
+2. As 1, with each level's vsat taken from where its curve has compressed 1 dB, and the ceiling
+   min(VA, line). Errors +0.31 dB at tt and -1.14 dB at fast_hot; slow_cold failed its fit (a level
+   past the floor).
+3. As 2, with the quad held at the LO's half-cycle mean, the held transient in 1.5 dB steps up to
+   -6 dBm, and levels past the floor left out. Errors -0.36 dB (tt), +0.13 dB (slow_cold), -0.99 dB
+   (fast_hot): met, with 0.01 dB to spare at fast_hot.
+4. As 3, with the small-signal slope of the DC curves taken from the .ac (so that a ceiling as low as
+   the planted ifbuf fault's can be read), and the ceiling's line through the two lowest levels where
+   fewer than two fall below 0.9 VA. The CI run's figures are in the table above.
+
+## Records (make model-records)
+`make model-records` runs the model bench at the three corners, and at tt at -40 and 85 C (each run
+also gives the transistors' own figure beside the model's). kaumix.records then runs the model again
+on the parameters that each run fitted. It writes doc/records/model_code_temp.csv (output P1dB, gain
+and core current against TRIM code at -40, 27 and 85 C) and doc/records/model_compression.csv (the
+curve to +5 dBm at code 8 at each corner and temperature). doc/records/README.md gives the run.
