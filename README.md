@@ -41,18 +41,30 @@ axis, the return paths to one substrate tie on it. 41,167 um2.
 
 ## Results
 
-From the signoff run of CI (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-24; figures in
-build/signoff/kaumix/spec/values.csv), whose last lines were **SIGNOFF PASS core** (signoff/core.toml:
-DRC with no error, LVS match, extraction, the core's own rows and its planted fault) and **SIGNOFF OPEN
-kaumix** (signoff/kaumix.toml): not signed off; the one failing item, model_p1db_agreement, stands in
-signoff/pending with the parts not built yet. Where the netlist column says E, the figure comes from the
-whole circuit with the core extracted from its layout (capacitance only) and lo_in, biasgen and ifbuf
-as schematics; S is all schematic (compare and the trim, as the specification judges those rows);
-none comes from a model. Columns are the locked corners (tt: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V,
--40 C, passives and HBTs wcs; fast_hot: ff, 3.6 V, 85 C, bcs); the hbt_vce rows run each process at
-3.6 V, 85 C; trimmed_current and untrimmed_spread give the range over -40, 27 and 85 C; a range under
-tt in lo_if_isolation and trimmed_current_mismatch spans the 20 mismatch samples. convert and p1db
-run at the trimmed code. The rows after model_p1db_agreement are the project's own.
+From the signoff run of CI (`bash .ci/run` on a clean clone of commit 91e80ac with an empty HOME,
+2026-12-24; figures in build/signoff/kaumix/spec/values.csv). Its last lines were **SIGNOFF PASS core**
+(signoff/core.toml: DRC with no error, LVS match, extraction, the core's own rows and its planted
+fault) and **SIGNOFF PASS kaumix** (signoff/kaumix.toml: every row below and both planted faults).
+
+How to read the table:
+- The netlist column:
+  - E: the whole circuit, with the core extracted from its layout (capacitance only) and lo_in,
+    biasgen and ifbuf as schematics.
+  - S: all schematic. compare and the trim are judged there, as the specification asks.
+  - M: the real-number model (doc/model.md), its parameters fitted to block runs of the same cells
+    as E. model_p1db_agreement is the model's output P1dB minus the transistors' (E, code 8), in
+    the same bench.
+- The columns are the locked corners:
+  - tt: tt, 3.3 V, 27 C.
+  - slow_cold: ss, 3.0 V, -40 C, passives and HBTs wcs.
+  - fast_hot: ff, 3.6 V, 85 C, bcs.
+- The hbt_vce rows run each process at 3.6 V, 85 C.
+- trimmed_current and untrimmed_spread give the range over -40, 27 and 85 C.
+- A range under tt in lo_if_isolation and trimmed_current_mismatch spans the 20 mismatch samples.
+- convert and p1db run at the trimmed code.
+- The rows after model_p1db_agreement are the project's own.
+
+The datasheet, doc/datasheet.md, has the same figures as minimum, typical and maximum, with its plots.
 
 | row | figure | bar | tt | slow_cold | fast_hot | netlist | state |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +83,7 @@ run at the trimmed code. The rows after model_p1db_agreement are the project's o
 | iip3 | iip3.iip3_dbm [dBm] | >= -5 (stretch) | 5.92 | - | - | E | stretch, met |
 | hbt_vce | vce.vce_max_v [V] | <= 1.5 | 1.35 | 1.44 | 1.43 | E | met |
 | stability | stability.decay_db [dB] | >= 40 | 44.6 to 47 | 42.7 to 49.3 | 42.3 to 44.4 | E | met |
-| model_p1db_agreement | model.op1db_error_db [dB] | +-1 | - | - | - | - | not measured (pending) |
+| model_p1db_agreement | model.op1db_error_db [dB] | +-1 | -0.364 | 0.111 | -0.987 | M - E | met |
 | gain_code8 | convert_code8.gain_db [dB] | >= 3 (stretch) | 5.87 | 6.11 | 5.5 | E | stretch, met |
 | output_p1db_code8 | p1db_code8.op1db_dbm [dBm] | >= -3 (stretch) | -1.14 | -1.76 | -1.67 | E | stretch, met |
 | hbt_vce_code0 | vce.vce_max_v [V] | <= 1.5 | 1.36 | 1.45 | 1.43 | E | met |
@@ -84,6 +96,7 @@ run at the trimmed code. The rows after model_p1db_agreement are the project's o
 | trimmed_current_mismatch | trim.icore_error_pct [%], 20 samples | +-5 | -2.23 to 2.97 | - | - | S | met |
 | test_pin_default | test_open.sense_open_na [nA] | <= 100 | 0.000885 | 1.66e-06 | 0.0545 | E | met |
 | gain_flat_under_drive | p1db.gain_rise_db [dB] | <= 0.5 | 0 | 0 | 0.119 | E | met |
+| model_output_p1db | model.model_op1db_dbm [dBm] | >= -3 | -1.5 | -1.65 | -2.66 | M | met |
 
 Other figures: the drawn core is 41,167 um2 (core.area_um2, row at most 60,000) with 523 fF of wiring
 (core.wiring_fF); its own rule check (make layout-rules) finds the farthest N+ 6.3 um from a tie, no
@@ -92,7 +105,19 @@ fast_hot (not a row) is 76 mW; doc/power.md says why it stays above the plan's 6
 output P1dB against its feed is in doc/feed_record.md (schematic), the block benches at the crossings
 in doc/crossings.md, with two block-bench conditions missed and listed there.
 
-CI's time: `make check` took 881 s on this machine's 8 cores (about 15 minutes for `.ci/run`),
+Notes on the model and the faults:
+- model_p1db_agreement holds at fast_hot with 0.01 dB to spare. The model compresses early there:
+  its ceiling comes from the held quad's DC curves (doc/model.md).
+- The planted fault ifbuf_sink_dropped_zero moves the model's fitted ceiling VA from 1.39 V to
+  0.24 V at tt. The model's output P1dB then falls to -10.3 to -12.4 dBm, and model_output_p1db
+  fails: caught.
+- trim_bits_reversed and gm_return_detour are caught as before.
+
+Not done:
+- The core's xschem leaves join their nets by labels, not by wires.
+- The sense devices' 2 mA is not switched off with TEST = 0 (doc/power.md).
+
+CI's time: `make check` took 1049 s on this machine's 8 cores (about 18 minutes for `.ci/run`),
 against an aim of 30 minutes.
 
 ## Commands
@@ -105,7 +130,17 @@ signoff are on the machine image; the Python packages are installed by the comma
 - `make check`: the tests: the unit tests of the measurement code (pytest), then `signoff run` whole
   on every configuration in signoff/, then the open items (signoff/pending). CI (`.ci/run`) runs it.
 
-Other targets: `make netlists`, `make layout` (the drawn core), `make layout-rules` (the own LU.b,
+Other targets:
+- `make trim CORNER=slow_cold TEMP=27`: the production trim in ngspice at one corner's process and
+  supply (typical by default). It binary-searches TRIM[3:0] on V(SENSE) with TEST asserted, then
+  prints the code, the sense voltage at it and the true core current (kaumix/trim.py, the code that
+  the trim bench runs).
+- `make model-records`: the model's records, too long for CI (doc/records/): output P1dB, gain and
+  core current against TRIM code at -40, 27 and 85 C, and the compression curve to +5 dBm.
+- `make datasheet`: the plots and the table of doc/datasheet.md, from the sign-off run that make
+  check leaves in build/signoff/kaumix, the records, and trim runs at five temperatures.
+
+Further targets: `make netlists`, `make layout` (the drawn core), `make layout-rules` (the own LU.b,
 wide-line spacing and return-path check on it, which make check runs), `make layout-png`, `make iip3`
 (the stretch two-tone row at typical), `make crossings` (block benches at the crossings of the ranges,
 doc/crossings.md), `make test` (pytest only). The reference's feed record: `tools/feed_record.py`
@@ -117,8 +152,8 @@ doc/crossings.md), `make test` (pytest only). The reference's feed record: `tool
   judges every figure against `signoff/kaumix.limits.toml`, a copy of the locked limits. Its last line
   is the verdict, and only `SIGNOFF PASS` on that last line is signed off; `SIGNOFF OPEN` means that all
   that failed stands in `signoff/pending`.
-- ngspice (one thread a run), xschem, KLayout (its Python module too), the IHP SG13G2 kit
-  (ihp-sg13g2 0.3.0), Python 3 with numpy and pytest; signoff runs Magic and netgen for LVS and
+- ngspice (one thread a run), xschem, KLayout (its Python module too), Verilator (the real-number
+  model), the IHP SG13G2 kit (ihp-sg13g2 0.3.0), Python 3 with numpy, pytest and matplotlib; signoff runs Magic and netgen for LVS and
   extraction itself.
 
 ## Layout of the repository
@@ -128,12 +163,13 @@ doc/crossings.md), `make test` (pytest only). The reference's feed record: `tool
 | xschem/ | leaf schematics and symbols: gm_stage, linearizer, resbias (comparison article only), quad, lo_in, ifbuf, biasgen; core (hierarchical) |
 | layout/core.py | the KLayout script that draws the core, its sizes typed in beside each device |
 | spice/kaumix.spice | the top level, with estimated wire loads between blocks |
+| model/ | the real-number SystemVerilog model, one module a file, and its compression bench kaumix_tb.sv (doc/model.md) |
 | bench/ | signoff's benches (plain ngspice decks) and their shared networks (networks.inc, macro.inc, held.inc, trim_rig.sp) |
 | bench/blocks/ | each block's own bench, run by tools/blocksim |
-| kaumix/ | measurement code: raw-file reader, tones over whole periods, compression, Vce windows, stability decay, noise estimate, trim search, trimmed-code runner, block-bench figures, the own layout rule check |
+| kaumix/ | measurement code: raw-file reader, tones over whole periods, compression, Vce windows, stability decay, noise estimate, trim search, trimmed-code runner, block-bench figures, the own layout rule check; the model bench (model.py), its fits (fit.py) and records (records.py); the datasheet's plots and table (datasheet.py) |
 | tests/ | pytest tests of kaumix/ and tools/feed_record.py; tests/cases/ (small layouts the rule tests write); tests/faults/ (planted faults) |
 | signoff/ | kaumix.toml (benches, own rows, the circuit fault), core.toml (the drawn core: DRC, LVS, extraction, its own rows, the layout fault), kaumix.limits.toml (locked copy), pending (open items) |
-| doc/ | review.md (review table), failures.md, design_review.rst, attempts.md, feed_record.md, crossings.md, power.md, core_layout.png |
+| doc/ | datasheet.md and its plots (ds_*.png), model.md, records/ (the model's records), review.md (review table), failures.md, design_review.rst, attempts.md, feed_record.md, crossings.md, power.md, core_layout.png |
 
 ## What the benches do
 
@@ -162,3 +198,5 @@ doc/crossings.md), `make test` (pytest only). The reference's feed record: `tool
   held points; only non-oscillating tails (at most three real exponentials) are fitted out before the
   remainder is judged 20 ns on.
 - iip3 (stretch): tones at 900 and 910 MHz, -25 dBm each.
+- model: the real-number model's block runs (bench/model_rest.sp, bench/model_held.sp), its fits,
+  the Verilator model swept as p1db, and the transistors' p1db at code 8 beside it (doc/model.md).

@@ -56,13 +56,14 @@ folder. The bench prints model_op1db_dbm, op1db_dbm and op1db_error_db (row mode
 model fails.
 
 ## Agreement (CI run)
-Figures from the model bench of the CI run: model, against the whole circuit with the extracted core.
+Figures from the model bench of the CI run (`bash .ci/run` on a clean clone of commit 91e80ac,
+2026-12-24), all at TRIM code 8. The model is compared with the whole circuit, core extracted.
 
 | corner | model gain (dB) | transistors' gain (dB) | model OP1dB (dBm) | transistors' OP1dB (dBm) | error (dB) |
 |---|---|---|---|---|---|
-| tt | TBD | TBD | TBD | TBD | TBD |
-| slow_cold | TBD | TBD | TBD | TBD | TBD |
-| fast_hot | TBD | TBD | TBD | TBD | TBD |
+| tt | 6.05 | 5.86 | -1.50 | -1.14 | -0.36 |
+| slow_cold | 6.34 | 6.10 | -1.65 | -1.76 | +0.11 |
+| fast_hot | 5.57 | 5.49 | -2.66 | -1.67 | -0.99 |
 
 Limits of the model:
 - Past its 1 dB point, the model's output falls, as its ceiling follows the collectors' falling level.
@@ -84,7 +85,17 @@ Limits of the model:
    (fast_hot): met, with 0.01 dB to spare at fast_hot.
 4. As 3, with the small-signal slope of the DC curves taken from the .ac (so that a ceiling as low as
    the planted ifbuf fault's can be read), and the ceiling's line through the two lowest levels where
-   fewer than two fall below 0.9 VA. The CI run's figures are in the table above.
+   fewer than two fall below 0.9 VA. The CI run's figures are in the table above: the same errors as
+   fit 3, to 0.01 dB. Under the planted fault ifbuf_sink_dropped_zero, the same bench fits VA =
+   0.23 to 0.28 V in place of 1.3 to 1.4 V (CI run's fault copy).
+
+Fit 4 meets the row at every corner, but only by 0.01 dB at fast_hot. A run of the output stage alone,
+with the LO running and an IF current forced into the collectors (a trial deck, not committed, tt),
+showed where the rest of the error lies. That output stage delivers 1.24 V of IF at a collector level
+of 1.25 V, where the mixer stops at 0.8 V. So the mixer's limit is the quad saturating while it
+carries the Gm's current, and a current forced at the collectors bypasses that. Measuring it would
+need a current injected at the quad's emitters, which are internal nets of the extracted core. It
+is not done.
 
 ## Records (make model-records)
 `make model-records` runs the model bench at the three corners, and at tt at -40 and 85 C (each run

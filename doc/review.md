@@ -33,5 +33,5 @@ the test or run that covers it and its state now. Figures are from the CI signof
 | R20 | node A's time constant grows 1.46 times at slow_cold | its operating point at slow_cold: 1.67 kohm x 5.56 pF = 9.3 ns, 6.5 in a 60 ns step; p1db's per-step settling | met |
 | own | the drawn core's LU.b and wide-line spacing | kaumix.layout_rules in make check, tests/test_layout_rules.py | met: farthest N+ 6.3 um from a tie, no spacing violation |
 | own | the drawn core's current and Gm balance | core.toml rows core_current, gm_balance (bench/core_dc.sp) | met at every corner |
-| own | the real-number model agrees with the transistors | model bench (kaumix/model.py, doc/model.md): block runs, fits, Verilator model, and the transistors' p1db at code 8 in one folder (row model_p1db_agreement, +-1 dB, every corner) | see README results (CI run) |
-| own | the model's own output P1dB holds the limit, and a circuit slip moves it | own row model_output_p1db; planted fault ifbuf_sink_dropped_zero (one sink at a tenth of its width) | see README results (CI run) |
+| own | the real-number model agrees with the transistors | model bench (kaumix/model.py, doc/model.md): block runs, fits, Verilator model, and the transistors' p1db at code 8 in one folder (row model_p1db_agreement, +-1 dB, every corner) | met: -0.36, +0.11 and -0.99 dB at tt, slow_cold and fast_hot (CI run, M against E) |
+| own | the model's own output P1dB holds the limit, and a circuit slip moves it | own row model_output_p1db; planted fault ifbuf_sink_dropped_zero (one sink at a tenth of its width) | met: -1.50 to -2.66 dBm; the fault takes it to -10.3 to -12.4 dBm and is caught (CI run) |
