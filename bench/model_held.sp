@@ -1,14 +1,15 @@
 * model_held: the macro's blocks wired as in spice/kaumix.spice, but the quad bases held static by the
 * bench (LOBP at vlb + alob/2, LOBN at vlb - alob/2, each behind the 25 ohm that the LO termination
-* gives), for the real-number model (kaumix/model.py sets vlb and alob from the rest run, the on
-* device's base at its mean over the half cycle that it conducts, and writes the control lines). With one quad device of each pair held on, the
-* 900 MHz current of the gm stage reaches the quad collectors unmixed: .ac gives the transconductance
-* and the collector node's impedance (iinj, differential, QP to QN); .dc of iinj at several extra
+* gives), for the real-number model. kaumix/model.py sets vlb and alob from the rest run (the on
+* device's base at its mean over the half cycle that it conducts), the stepped tone's pstart, pstep and
+* tstep, and writes the control lines. With one quad device of each pair held on, the 900 MHz
+* current of the gm stage reaches the quad collectors unmixed: .ac gives the transconductance and
+* the collector node's impedance (iinj, differential, QP to QN); .dc of iinj at several extra
 * common-mode currents (icmp, icmn, drawn from QP and QN) gives the output's clipping against the
 * collectors' level; a transient of stepped RF power (as in p1db) gives that level under drive, where
 * the active bias raises the core current.
 .include networks.inc
-.param code=8 test=0 iref=20u vlb=1.8 alob=0.3 pstart=-24 pstep=3 tstep=45n tramp=1n
+.param code=8 test=0 iref=20u vlb=1.8 alob=0.3 pstart=-18 pstep=1.5 tstep=45n tramp=1n
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 vcc vcc 0 {vdd}

@@ -1,5 +1,5 @@
 // kaumix: real-number model of the mixer macro, rf and lo emfs in (50 ohm sources, differential),
-// the if voltage across the 400 ohm load out. Parameters come from block simulations at one corner
+// the if voltage across the 400 ohm load out. parameters come from block simulations at one corner
 // (kaumix/model.py fits them); one clock tick is one time step DT.
 `timescale 1ps / 1ps
 module kaumix #(

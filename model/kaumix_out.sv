@@ -1,5 +1,5 @@
 // kaumix_out: the collectors through the if buffers into the 400 ohm load, and their clipping: a
-// memoryless am-am curve, the rapp law. Its ceiling is the buffers' class-a limit, or lower, where the
+// memoryless am-am curve, the rapp law. its ceiling is the buffers' class-a limit, or lower, where the
 // collectors' level has fallen, the floor of the buffers' sinks.
 //   vsat = min(VA, KS (v_cm - VFL))
 //   u    = ABUF v_c

@@ -1,4 +1,4 @@
-// kaumix_shift: the rf-coupled active bias under drive. It rectifies the rf on its held base and
+// kaumix_shift: the rf-coupled active bias under drive. it rectifies the rf on its held base and
 // raises the core current, which pulls the quad collectors' level down.
 //   TAU d(ms)/dt = v_rf^2 - ms                    mean square of the drive, the bias loop's lag
 //   a  = sqrt(2 ms)                                its amplitude

@@ -1,7 +1,7 @@
-// kaumix_tb: the model's compression bench, as bench/p1db.sp is the transistors'. RF available power
-// stepped from +pstart dBm, +pstep dB apart, +steps steps of +step_ns each, ramped over 1 ns at each
-// step's start; LO +plo dBm; TRIM +trim. For each step it prints the available input power and the
-// 100 MHz power in the 400 ohm load over the step's last IF period (a DFT over whole periods).
+// kaumix_tb: the model's compression bench, as bench/p1db.sp is the transistors'. rf available power
+// stepped from +pstart dbm, +pstep db apart, +steps steps of +step_ns each, ramped over 1 ns at each
+// step's start; lo +plo dbm; trim +trim. for each step it prints the available input power and the
+// 100 mhz power in the 400 ohm load over the step's last if period (a dft over whole periods).
 `timescale 1ps / 1ps
 module kaumix_tb #(
     parameter real DT = 10e-12,

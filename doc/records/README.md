@@ -36,6 +36,10 @@ Output P1dB against TRIM code (model, tt process and supply):
 How to read it:
 - In the model, more core current means a lower P1dB. The collectors sit lower and reach the floor
   sooner under drive.
+- Only part of that comes from block runs at each code. The current, the Gm and the rest level follow
+  the code through the model's laws, fitted at all 16 codes (current, level) and at codes 8 and 15 (Gm).
+  The active bias's pull and the ceiling's line were fitted at code 8 alone and are held at every
+  code. The code dependence of P1dB is therefore the model's extrapolation.
 - At code 15 and 85 C the model puts the P1dB at -3.05 dBm, just under the specification's -3 dBm.
   That is a model figure. It was not checked on the transistors here, and no row judges it: the part
   ships trimmed near code 8.
