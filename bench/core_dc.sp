@@ -15,11 +15,12 @@ vt2 trim2 0 {vlogic*b2}
 vt1 trim1 0 {vlogic*b1}
 vt0 trim0 0 {vlogic*b0}
 vtst test 0 0
+ven en 0 {vlogic}
 rsense sense 0 25k
 rrfp rfp 0 50
 rrfn rfn 0 50
-xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vcc 0 core
-xbias iref trim3 trim2 trim1 trim0 test sense rc va vsnk vcq vbq vbuf sc vcc 0 biasgen
+xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vccg 0 core
+xbias iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vcc 0 biasgen
 .control
 op
 let icp = @q.xcore.xquad_xq1.qnpn13g2[ic] + @q.xcore.xquad_xq1.qnpn13g2[ib] + @q.xcore.xquad_xq2.qnpn13g2[ic] + @q.xcore.xquad_xq2.qnpn13g2[ib]

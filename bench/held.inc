@@ -12,16 +12,18 @@ vt2 t2 0 {vlogic*b2}
 vt1 t1 0 {vlogic*b1}
 vt0 t0 0 {vlogic*b0}
 vtst tst 0 {vlogic*test}
+ven ten 0 {vlogic}
 rt3 t3 trim3 1k
 rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 rtst tst test 1k
+ren ten en 1k
 rsense sense 0 25k
 xrf rfe_p rfe_n rfp rfn rfnet
 xif ifp ifn ifload
-xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vcc 0 core
-xbias iref trim3 trim2 trim1 trim0 test sense rc va vsnk vcq vbq vbuf sc vcc 0 biasgen
+xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vccg 0 core
+xbias iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vcc 0 biasgen
 xbuf qp qn ifp ifn vbuf vcc 0 ifbuf
 vholdp hp 0 dc 1.8
 vholdn hn 0 dc 1.8

@@ -19,11 +19,13 @@ vt2 t2 0 {vlogic*b2}
 vt1 t1 0 {vlogic*b1}
 vt0 t0 0 {vlogic*b0}
 vtst tst 0 {vlogic*test}
+ven ten 0 {vlogic}
 rt3 t3 trim3 1k
 rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 rtst tst test 1k
+ren ten en 1k
 rsense sense 0 25k
 * rf emf: 1 v differential ac in series with node rfs, which kaumix/model.py ties to ground (ac and dc
 * runs) or drives with the stepped tone of p1db (available power from pstart, pstep apart; transient)
@@ -38,8 +40,8 @@ iinj qp qn dc 0 ac 0
 icmp qp 0 dc 0
 icmn qn 0 dc 0
 xif ifp ifn ifload
-xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vcc 0 core
-xbias iref trim3 trim2 trim1 trim0 test sense rc va vsnk vcq vbq vbuf sc vcc 0 biasgen
+xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vccg 0 core
+xbias iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vcc 0 biasgen
 xbuf qp qn ifp ifn vbuf vcc 0 ifbuf
 * the top level's wire-load estimates on the nets between blocks
 xw1 qp 0 cparasitic C=20f

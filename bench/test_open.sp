@@ -18,6 +18,8 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 rsense sense 0 25k
+ven ten 0 {vlogic}
+ren ten en 1k
 vrfp rfe_p 0 dc 0
 vrfn rfe_n 0 dc 0
 vlop loe_p 0 dc 0
@@ -28,7 +30,7 @@ xif ifp ifn ifload
 * test: the pin's own node, driven by nothing; an open pin still picks up leakage (pad, board):
 * 100 nA from VCC, which lifts an undriven gate to VCC unless something holds it low
 ileak vcc test 100n
-xdut vcc 0 rfp rfn lop lon ifp ifn iref trim3 trim2 trim1 trim0 test sense kaumix
+xdut vcc 0 rfp rfn lop lon ifp ifn iref trim3 trim2 trim1 trim0 test sense en kaumix
 .control
 op
 let sense_open_na = v(sense) / 25e3 * 1e9

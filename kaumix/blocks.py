@@ -323,7 +323,7 @@ def biasgen_tb(folder):
     for supply in ("30", "33", "36"):
         s = lambda name, data=runs[f"vcc{supply}"]: float(point(data, name))
         f[f"ibleed_ma_at_{supply}"] = 1e3 * (s("i(vrc)") - (s("v(rc)") - s("v(vbq)")) / rcal)
-        f[f"vrc_at_{supply}"], f[f"vgd_at_{supply}"] = s("v(rc)"), s("v(x1.gd)")
+        f[f"vrc_at_{supply}"], f[f"voffh_at_{supply}"] = s("v(rc)"), s("v(x1.offh)")
         f[f"ivcc_ma_at_{supply}"] = 1e3 * s("i(vib)")
     f["ibleed_rise_ma"] = f["ibleed_ma_at_36"] - f["ibleed_ma_at_30"]
     st = lambda name: float(point(runs["stress"], name))
@@ -342,7 +342,7 @@ def biasgen_tb(folder):
         f[f"vce_{hbt}_min"], f[f"vce_{hbt}_max"] = min(seen), max(seen)
     off = lambda name: float(point(runs["off"], name))
     for name, vec in (("vrc_off", "v(rc)"), ("vbq_off", "v(vbq)"), ("va_off", "v(va)"), ("vcq_off", "v(vcq)"),
-                      ("vsnk_off", "v(vsnk)"), ("vgd_off", "v(x1.gd)"), ("vsc_off", "v(sc)")):
+                      ("vsnk_off", "v(vsnk)"), ("voffh_off", "v(x1.offh)"), ("vsc_off", "v(sc)")):
         f[name] = off(vec)
     f["irc_ma_off"] = 1e3 * off("i(vrc)")
     f["ivcc_ma_off"] = -1e3 * off("i(vvcc)")

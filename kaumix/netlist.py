@@ -86,8 +86,9 @@ def parse(texts):
     return subcircuits, top
 
 
-def devices(texts, known_models=KIT_PASSIVES):
-    """Every kit transistor (npn13G2*, sg13_*_nmos/pmos) under the top level of the texts."""
+def leaves(texts, known_models=KIT_PASSIVES):
+    """Every leaf instance under the top level of the texts, transistors and the kit's passives alike:
+    (path, model, holding cell, [node names as ngspice saves them], [its own local net names])."""
     subcircuits, top = parse(texts)
     found = []
 
@@ -103,25 +104,40 @@ def devices(texts, known_models=KIT_PASSIVES):
                 raise NetlistError(f"instance {words[0]} names no subcircuit")
             model, nets = plain[-1].lower(), [mapping(net) for net in plain[:-1]]
             path = prefix + name
-            if HBT.match(model) or MOS.match(model):
-                if len(nets) != 4:
-                    raise NetlistError(f"{path}: {model} takes 4 nodes, has {len(nets)}")
-                if len(set(nets)) == 1:
-                    continue  # a dummy with every terminal on one net carries nothing
-                terminals = ("c", "b", "e", "s") if HBT.match(model) else ("d", "g", "s", "b")
-                local = [net.lower() for net in plain[:-1]]
-                found.append(Device(path, model, leaf_of(cell, name, local), dict(zip(terminals, nets))))
+            if HBT.match(model) or MOS.match(model) or model in known_models:
+                found.append((path, model, cell, nets, [net.lower() for net in plain[:-1]]))
             elif model in subcircuits:
                 ports, body = subcircuits[model]
                 if len(ports) != len(nets):
                     raise NetlistError(f"{path}: {model} has {len(ports)} ports, the instance gives {len(nets)}")
                 table = {port.lower(): net for port, net in zip(ports, nets)}
                 walk(body, path + ".", lambda net, table=table, path=path: table.get(net.lower()) or _inner(net, path), model, depth + 1)
-            elif model not in known_models:
+            else:
                 raise NetlistError(f"{path}: no .subckt {model}")
 
     walk(top, "", lambda net: "0" if net.lower() in GROUND else net.lower(), "", 0)
     return found
+
+
+def devices(texts, known_models=KIT_PASSIVES):
+    """Every kit transistor (npn13G2*, sg13_*_nmos/pmos) under the top level of the texts."""
+    found = []
+    for path, model, cell, nets, local in leaves(texts, known_models):
+        if not (HBT.match(model) or MOS.match(model)):
+            continue
+        if len(nets) != 4:
+            raise NetlistError(f"{path}: {model} takes 4 nodes, has {len(nets)}")
+        if len(set(nets)) == 1:
+            continue  # a dummy with every terminal on one net carries nothing
+        terminals = ("c", "b", "e", "s") if HBT.match(model) else ("d", "g", "s", "b")
+        found.append(Device(path, model, leaf_of(cell, path.rsplit(".", 1)[-1], local), dict(zip(terminals, nets))))
+    return found
+
+
+def passives_on(texts, net, known_models=KIT_PASSIVES):
+    """(path, model) of every kit passive with a terminal on the top-level net."""
+    return [(path, model) for path, model, _, nets, _ in leaves(texts, known_models)
+            if model in known_models and net in nets]
 
 
 def leaf_of(cell, name, nets=()):

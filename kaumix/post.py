@@ -9,9 +9,21 @@ import os
 import sys
 from pathlib import Path
 
-from . import figures, netlist, noise as noisemath, raw as rawfile, stability, trim
+from . import figures, modes, netlist, noise as noisemath, raw as rawfile, stability, trim
 
 IF, RF, LO, SUM = 100e6, 900e6, 1e9, 1.9e9
+
+
+def texts(folder):
+    """The netlists of a run: signoff's cells.spice and run.sp in its folder."""
+    folder = Path(folder)
+    found = []
+    for name in ("cells.spice", "run.sp"):
+        path = folder / name
+        if not path.exists():
+            raise figures.FigureError(f"{path} is missing: the deck did not run here")
+        found.append(path.read_text(errors="replace"))
+    return found
 
 
 def load(folder, bench):
@@ -49,15 +61,13 @@ def convert(raw, devices, args, vdd):
     show("prf_load_dbm", p_rf)
     show("plo_load_dbm", p_lo)
     show("pdc_mw", figures.supply_mw(raw, args.supply, vdd, start, stop))
+    show("icc_ma", figures.supply_mw(raw, args.supply, vdd, start, stop) / vdd)
     core = [d for d in devices if d.kind == "hbt" and d.cell == "quad"]
     if len(core) != 4:
         raise figures.FigureError(f"found {len(core)} quad HBTs, not 4")
     total = sum(figures.spectrum.mean(raw["time"], figures.window(raw, f"i(@q.{d.path}.qnpn13g2[ic])"), start, stop) for d in core)
     show("icore_ma", total * 1e3)
-    vce_lines(raw, devices, start, stop)
-    show("vce_max_v", max(high for _, high in figures.vce_by_class(raw, devices, start, stop).values()))
-    show("lvmos_max_v", figures.mos_largest(raw, devices, "lv_mos", start, stop)[0])
-    show("hvmos_max_v", figures.mos_largest(raw, devices, "hv_mos", start, stop)[0])
+    stress_lines(raw, devices, start, stop)
 
 
 def vce(raw, devices, args, vdd):
@@ -72,6 +82,74 @@ def vce(raw, devices, args, vdd):
         except figures.NotConducting as off:
             print(f"{args.conducting}_conducting = 0")
             print(f"* {off}")
+
+
+def stress_lines(raw, devices, start, stop):
+    """The largest Vce of each HBT class and of all, and the largest lv and hv MOS terminal voltages."""
+    vce_lines(raw, devices, start, stop)
+    show("vce_max_v", max(high for _, high in figures.vce_by_class(raw, devices, start, stop).values()))
+    show("lvmos_max_v", figures.mos_largest(raw, devices, "lv_mos", start, stop)[0])
+    show("hvmos_max_v", figures.mos_largest(raw, devices, "hv_mos", start, stop)[0])
+
+
+def standby(raw, devices, args, vdd):
+    """The off state: the average current from VCC, each VCC lead's share, and the devices' stress."""
+    stop = raw["time"][-1]
+    start = stop - args.periods / IF
+    total = -figures.spectrum.mean(raw["time"], figures.window(raw, f"i({args.supply})"), start, stop)
+    show("standby_ua", total * 1e6)
+    found = modes.leads(raw, devices, netlist.passives_on(texts(args.dir), args.supply), args.supply, start, stop)
+    for path, current in sorted(found.items()):
+        show(f"lead_{path.replace('.', '_')}_ua", current * 1e6)
+    show("leads_sum_ua", sum(found.values()) * 1e6)
+    stress_lines(raw, devices, args.from_ns * 1e-9 if args.from_ns is not None else start, stop)
+
+
+def wake(raw, devices, args, vdd):
+    """EN rises, falls and rises again (--toggle-ns RISE,FALL,RISE), or the macro wakes once at one edge
+    (--toggle-ns EDGE: EN or IREF arriving): the time after each rise until the IF output stays within
+    the band (0.5 dB) of its settled value (sliding whole IF periods, 1 ns apart), the gain settled after
+    each, and the stress over the whole run."""
+    try:
+        edges = [float(x) * 1e-9 for x in args.toggle_ns.split(",")]
+    except (AttributeError, ValueError):
+        raise figures.FigureError(f"--toggle-ns {args.toggle_ns!r} is not RISE,FALL,RISE or EDGE in ns") from None
+    stop = raw["time"][-1]
+    if len(edges) not in (1, 3) or any(b <= a for a, b in zip(edges, edges[1:] + [stop])):
+        raise figures.FigureError("the edges must rise (and fall and rise again) one after another before the run ends")
+    spans = [("wake", edges[0], stop)] if len(edges) == 1 else [("wake", edges[0], edges[1]), ("rewake", edges[2], stop)]
+    times, gains = [], []
+    for name, begin, end in spans:
+        ends = modes.wake_windows(begin, end)
+        took, settled = modes.settle_time(ends, modes.period_powers_dbm(raw, args.plus, args.minus, ends, args.load),
+                                          args.band_db, begin)
+        show(f"{name}_time_ns", took * 1e9)
+        show(f"{name}_gain_db", settled - args.prf)
+        times.append(took)
+        gains.append(settled - args.prf)
+    show("wake_time_ns", max(times) * 1e9)
+    if len(gains) == 2:
+        show("toggle_gain_delta_db", gains[1] - gains[0])
+    stress_lines(raw, devices, raw["time"][0], stop)
+
+
+def startup(raw, devices, args, vdd):
+    """The supply ramped from 0 (startup.raw) against the same macro with the supply on from the start
+    (startup_ref.raw, its own run): the IF output over the last IF periods of each, and the time after
+    the ramp's end until the ramped run stays within the band of its settled value."""
+    ref = rawfile.read(Path(args.dir) / "startup_ref.raw")
+    stop, ref_stop = raw["time"][-1], ref["time"][-1]
+    ramped = figures.tone_power_dbm(raw, args.plus, args.minus, IF, stop - args.periods / IF, stop, args.load)
+    steady = figures.tone_power_dbm(ref, args.plus, args.minus, IF, ref_stop - args.periods / IF, ref_stop, args.load)
+    show("pif_ramped_dbm", ramped)
+    show("pif_steady_dbm", steady)
+    show("startup_delta_db", ramped - steady)
+    ramp_end = args.ramp_ns * 1e-9
+    ends = modes.wake_windows(ramp_end, stop)
+    took, _ = modes.settle_time(ends, modes.period_powers_dbm(raw, args.plus, args.minus, ends, args.load),
+                                args.band_db, ramp_end, must_move=False)
+    show("startup_settle_ns", took * 1e9)
+    stress_lines(raw, devices, raw["time"][0], stop)
 
 
 def steps(args):
@@ -190,7 +268,7 @@ def noise(folder, args, temp):
 
 
 BENCHES = {"convert": convert, "vce": vce, "p1db": p1db, "compare": compare, "lo_iso": lo_iso, "iip3": iip3,
-           "stability": kicks}
+           "stability": kicks, "standby": standby, "wake": wake, "startup": startup}
 
 
 def main(argv=None):
@@ -212,6 +290,10 @@ def main(argv=None):
     parser.add_argument("--kick", action="append", default=[], help="NAME:NODE+:NODE-:TIME_NS")
     parser.add_argument("--within-ns", type=float, default=20.0)
     parser.add_argument("--conducting", help="vce: also the smallest Vce of this HBT class while it conducts")
+    parser.add_argument("--toggle-ns", help="wake: the edges RISE,FALL,RISE, or one EDGE, in ns")
+    parser.add_argument("--band-db", type=float, default=0.5, help="wake, startup: the settling band, dB")
+    parser.add_argument("--from-ns", type=float, help="standby: judge the stress from this time on (default: the measured periods)")
+    parser.add_argument("--ramp-ns", type=float, default=1000.0, help="startup: when the supply ramp ends, ns")
     args = parser.parse_args(argv)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:

@@ -3,17 +3,18 @@
 * Pins as in the plan's port table. Blocks are xschem leaf cells, netlisted by 'make netlists':
 *   core    = gm_stage + linearizer + quad (hierarchical schematic xschem/core.sch)
 *   lo_in   LO termination and DC blocks onto the quad bases
-*   biasgen trimmed DAC, replica stack (VA), VBQ, VCQ, load bleed, buffer bias, sense replica
+*   biasgen trimmed DAC, replica stack (VA), VBQ, VCQ, load bleed, buffer bias, sense replica,
+*           power control: EN and IREF's presence switch the header that feeds VCCG
 *   ifbuf   emitter followers under hv cascodes, hv sinks
 .include ../build/netlist/core.spice
 .include ../build/netlist/lo_in.spice
 .include ../build/netlist/biasgen.spice
 .include ../build/netlist/ifbuf.spice
 
-.subckt kaumix VCC VSS RFP RFN LOP LON IFP IFN IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE
-xcore RFP RFN LOBP LOBN VA VSNK VCQ VBQ QP QN RC SC VCC VSS core
+.subckt kaumix VCC VSS RFP RFN LOP LON IFP IFN IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE EN
+xcore RFP RFN LOBP LOBN VA VSNK VCQ VBQ QP QN RC SC VCCG VSS core
 xlo LOP LON LOBP LOBN VSS lo_in
-xbias IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE RC VA VSNK VCQ VBQ VBUF SC VCC VSS biasgen
+xbias IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE EN RC VA VSNK VCQ VBQ VBUF SC VCCG VCC VSS biasgen
 xbuf QP QN IFP IFN VBUF VCC VSS ifbuf
 * Estimated wire loads of the nets between blocks (routing ~100 to 300 um of Metal2/3 at ~0.1 fF/um).
 xw1 QP VSS cparasitic C=20f
@@ -27,4 +28,6 @@ xw8 VCQ VSS cparasitic C=20f
 xw9 VSNK VSS cparasitic C=20f
 xw10 VBUF VSS cparasitic C=30f
 xw11 SC VSS cparasitic C=20f
+* the switched rail from biasgen's header to the core's load and the buffers' strings
+xw12 VCCG VSS cparasitic C=50f
 .ends kaumix

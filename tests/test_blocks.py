@@ -288,7 +288,7 @@ def biasgen_point(**changes):
                    "v(vbq)": 1.9, "v(vbuf)": 1.06, "i(vif)": -7e-3, "v(rc)": 2.3, "i(vcp)": -4e-3, "i(vib)": 2e-3,
                    "v(sc)": 0.7, "i(vsc)": 2e-3, "v(xl.sep)": 0.08, "v(xl.eqp)": 0.92, "v(x1.nze)": 0.85,
                    "v(x1.pt)": 2.0, "v(sense)": 0.0, "v(x1.tn)": 0.0, "v(x1.tp)": 3.3, "v(x1.nps)": 2.1, "v(test)": 0.0,
-                   "i(vcal)": -1 / 2400, "i(vrc)": 1e-3, "v(x1.gd)": 0.03, "v(vccb)": 3.3, "i(vvcc)": -7e-3})
+                   "i(vcal)": -1 / 2400, "i(vrc)": 1e-3, "v(x1.offh)": 0.03, "v(vccb)": 3.3, "i(vvcc)": -7e-3})
     values.update(changes)
     return values
 

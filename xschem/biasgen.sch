@@ -13,15 +13,17 @@ C {iopin.sym} -400 -380 0 0 {name=p4 lab=TRIM1}
 C {iopin.sym} -400 -340 0 0 {name=p5 lab=TRIM0}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=TEST}
 C {iopin.sym} -400 -260 0 0 {name=p7 lab=SENSE}
-C {iopin.sym} -400 -220 0 0 {name=p8 lab=RC}
-C {iopin.sym} -400 -180 0 0 {name=p9 lab=VA}
-C {iopin.sym} -400 -140 0 0 {name=p10 lab=VSNK}
-C {iopin.sym} -400 -100 0 0 {name=p11 lab=VCQ}
-C {iopin.sym} -400 -60 0 0 {name=p12 lab=VBQ}
-C {iopin.sym} -400 -20 0 0 {name=p13 lab=VBUF}
-C {iopin.sym} -400 20 0 0 {name=p14 lab=SC}
-C {iopin.sym} -400 60 0 0 {name=p15 lab=VCC}
-C {iopin.sym} -400 100 0 0 {name=p16 lab=VSS}
+C {iopin.sym} -400 -220 0 0 {name=p8 lab=EN}
+C {iopin.sym} -400 -180 0 0 {name=p9 lab=RC}
+C {iopin.sym} -400 -140 0 0 {name=p10 lab=VA}
+C {iopin.sym} -400 -100 0 0 {name=p11 lab=VSNK}
+C {iopin.sym} -400 -60 0 0 {name=p12 lab=VCQ}
+C {iopin.sym} -400 -20 0 0 {name=p13 lab=VBQ}
+C {iopin.sym} -400 20 0 0 {name=p14 lab=VBUF}
+C {iopin.sym} -400 60 0 0 {name=p15 lab=SC}
+C {iopin.sym} -400 100 0 0 {name=p16 lab=VCCG}
+C {iopin.sym} -400 140 0 0 {name=p17 lab=VCC}
+C {iopin.sym} -400 180 0 0 {name=p18 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MREF l=4.0u w=5.0u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=IREF}
@@ -89,7 +91,7 @@ C {lab_pin.sym} 2020 830 0 0 {name=l43 lab=NSUM}
 C {lab_pin.sym} 2020 800 0 0 {name=l44 lab=VSS}
 T {MCT: hv cascode of the DAC: holds NSUM ~0.6 V so no lv pair sees VCC} 2060 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 2900 800 0 0 {name=RCAS w=0.5e-6 l=60e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 770 0 0 {name=l45 lab=VCC}
+C {lab_pin.sym} 2900 770 0 0 {name=l45 lab=VCCB}
 C {lab_pin.sym} 2900 830 0 0 {name=l46 lab=VCASN}
 T {RCAS: ~180 kohm rhigh: ~10 uA into the cascode bias stack} 2960 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1100 0 0 {name=MCB1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -107,20 +109,20 @@ T {MCB2: lv diode: 5 units at 2 uA, sets NSUM/NU near one lv Vgs (~0.56 V)} 1160
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1100 0 0 {name=MPT l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1130 0 0 {name=l55 lab=PT}
 C {lab_pin.sym} 1980 1100 0 0 {name=l56 lab=PT}
-C {lab_pin.sym} 2020 1070 0 0 {name=l57 lab=VCC}
-C {lab_pin.sym} 2020 1100 0 0 {name=l58 lab=VCC}
+C {lab_pin.sym} 2020 1070 0 0 {name=l57 lab=VCCB}
+C {lab_pin.sym} 2020 1100 0 0 {name=l58 lab=VCCB}
 T {MPT: trimmed master: 4 fingers of 10u/2u at 25 uA (100 uA at code 8)} 2060 1020 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 1100 0 0 {name=MPA l=2u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 1130 0 0 {name=l59 lab=VA}
 C {lab_pin.sym} 2880 1100 0 0 {name=l60 lab=PT}
-C {lab_pin.sym} 2920 1070 0 0 {name=l61 lab=VCC}
-C {lab_pin.sym} 2920 1100 0 0 {name=l62 lab=VCC}
+C {lab_pin.sym} 2920 1070 0 0 {name=l61 lab=VCCB}
+C {lab_pin.sym} 2920 1100 0 0 {name=l62 lab=VCCB}
 T {MPA: replica stack feed: 20 fingers = 5 x master = 500 uA at code 8} 2960 1020 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1400 0 0 {name=MPS l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l63 lab=VSNK}
 C {lab_pin.sym} 180 1400 0 0 {name=l64 lab=PT}
-C {lab_pin.sym} 220 1370 0 0 {name=l65 lab=VCC}
-C {lab_pin.sym} 220 1400 0 0 {name=l66 lab=VCC}
+C {lab_pin.sym} 220 1370 0 0 {name=l65 lab=VCCB}
+C {lab_pin.sym} 220 1400 0 0 {name=l66 lab=VCCB}
 T {MPS: VSNK reference feed: 4 fingers = 100 uA at code 8} 260 1320 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1100 1400 0 0 {name=QCR model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 1120 1370 0 0 {name=l67 lab=VA}
@@ -179,14 +181,14 @@ T {MCU: hv cascode of the untrimmed leg: lv drain ~0.6 V} 2960 1920 0 0 0.15 0.1
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2300 0 0 {name=MPU l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2330 0 0 {name=l99 lab=PU}
 C {lab_pin.sym} 180 2300 0 0 {name=l100 lab=PU}
-C {lab_pin.sym} 220 2270 0 0 {name=l101 lab=VCC}
-C {lab_pin.sym} 220 2300 0 0 {name=l102 lab=VCC}
+C {lab_pin.sym} 220 2270 0 0 {name=l101 lab=VCCB}
+C {lab_pin.sym} 220 2300 0 0 {name=l102 lab=VCCB}
 T {MPU: untrimmed master: 4 fingers of 10u/2u, 100 uA} 260 2220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 2300 0 0 {name=MPB l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 2330 0 0 {name=l103 lab=VBUF}
 C {lab_pin.sym} 1080 2300 0 0 {name=l104 lab=PU}
-C {lab_pin.sym} 1120 2270 0 0 {name=l105 lab=VCC}
-C {lab_pin.sym} 1120 2300 0 0 {name=l106 lab=VCC}
+C {lab_pin.sym} 1120 2270 0 0 {name=l105 lab=VCCB}
+C {lab_pin.sym} 1120 2300 0 0 {name=l106 lab=VCCB}
 T {MPB: VBUF feed: 100 uA (1:1)} 1160 2220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2300 0 0 {name=MNB l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2270 0 0 {name=l107 lab=VBUF}
@@ -201,8 +203,8 @@ T {CVB: 2 pF: VBUF line filter} 2960 2220 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 2600 0 0 {name=MPQ l=2u w=600u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2630 0 0 {name=l113 lab=VCQ}
 C {lab_pin.sym} 180 2600 0 0 {name=l114 lab=PU}
-C {lab_pin.sym} 220 2570 0 0 {name=l115 lab=VCC}
-C {lab_pin.sym} 220 2600 0 0 {name=l116 lab=VCC}
+C {lab_pin.sym} 220 2570 0 0 {name=l115 lab=VCCB}
+C {lab_pin.sym} 220 2600 0 0 {name=l116 lab=VCCB}
 T {MPQ: VCQ source: 60 fingers = 1.5 mA, above both Qc at code 15 (1.14 mA); Vsd >= 0.9 V at 3.0 V} 260 2520 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 1100 2600 0 0 {name=QZ model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1120 2570 0 0 {name=l117 lab=VCQ}
@@ -241,7 +243,7 @@ C {lab_pin.sym} 200 3170 0 0 {name=l135 lab=VBQ}
 C {lab_pin.sym} 200 3230 0 0 {name=l136 lab=VSS}
 T {CVBQ: 5 pF: VBQ decoupling (LO common mode)} 260 3120 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1100 3200 0 0 {name=RBL1 w=1e-6 l=66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 3170 0 0 {name=l137 lab=VCC}
+C {lab_pin.sym} 1100 3170 0 0 {name=l137 lab=VCCG}
 C {lab_pin.sym} 1100 3230 0 0 {name=l138 lab=NX}
 T {RBL1: ~17 kohm: sets the bleed slope, 5 mA/V} 1160 3120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3200 0 0 {name=MI0 l=1u w=13.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -270,160 +272,238 @@ C {sg13g2_pr/rppd.sym} 2000 3500 0 0 {name=RBS w=20e-6 l=1.4e-6 model=rppd body=
 C {lab_pin.sym} 2000 3470 0 0 {name=l153 lab=NBS}
 C {lab_pin.sym} 2000 3530 0 0 {name=l154 lab=VSS}
 T {RBS: ~20 ohm: 60 mV at 3 mA} 2060 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2900 3500 0 0 {name=RGD w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 3470 0 0 {name=l155 lab=VCC}
-C {lab_pin.sym} 2900 3530 0 0 {name=l156 lab=GD}
-T {RGD: ~300 kohm pull-up: GD = VCC when IREF absent} 2960 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 3800 0 0 {name=MGR l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3770 0 0 {name=l157 lab=GD}
-C {lab_pin.sym} 180 3800 0 0 {name=l158 lab=VBUF}
-C {lab_pin.sym} 220 3830 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 220 3800 0 0 {name=l160 lab=VSS}
-T {MGR: release: sinks up to 50 uA > 12 uA pull-up, GD ~0 V with IREF} 260 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3800 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 3770 0 0 {name=l161 lab=NX}
-C {lab_pin.sym} 1080 3800 0 0 {name=l162 lab=GD}
-C {lab_pin.sym} 1120 3830 0 0 {name=l163 lab=VSS}
-C {lab_pin.sym} 1120 3800 0 0 {name=l164 lab=VSS}
-T {MXG: bleed off when IREF absent (NX to VSS)} 1160 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3800 0 0 {name=MG l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3770 0 0 {name=l165 lab=RC}
-C {lab_pin.sym} 1980 3800 0 0 {name=l166 lab=GD}
-C {lab_pin.sym} 2020 3830 0 0 {name=l167 lab=NGS}
-C {lab_pin.sym} 2020 3800 0 0 {name=l168 lab=VSS}
-T {MG: guard: ~6 mA with IREF absent, RC held ~2.5 V at 3.6 V} 2060 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2900 3800 0 0 {name=RG w=10e-6 l=11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 3770 0 0 {name=l169 lab=NGS}
-C {lab_pin.sym} 2900 3830 0 0 {name=l170 lab=VSS}
-T {RG: ~300 ohm: bounds the guard current} 2960 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 4100 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 4070 0 0 {name=l171 lab=VA}
-C {lab_pin.sym} 180 4100 0 0 {name=l172 lab=GD}
-C {lab_pin.sym} 220 4130 0 0 {name=l173 lab=VSS}
-C {lab_pin.sym} 220 4100 0 0 {name=l174 lab=VSS}
-T {MXA: IREF absent: VA to VSS (PMOS leakage would float it to ~1 V)} 260 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4100 0 0 {name=MXS l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4070 0 0 {name=l175 lab=VCC}
-C {lab_pin.sym} 1080 4100 0 0 {name=l176 lab=GD}
-C {lab_pin.sym} 1120 4130 0 0 {name=l177 lab=NVS}
-C {lab_pin.sym} 1120 4100 0 0 {name=l178 lab=VSS}
-T {MXS: IREF absent: drives VSNK near VCC - Vth, so the Qc sinks hold EQP/EQN (and through the
-        ballasts the Qgm bases) at VSS, ~100 ohm, even under RF drive} 1160 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2000 4100 0 0 {name=RXS w=1e-6 l=0.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 4070 0 0 {name=l179 lab=NVS}
-C {lab_pin.sym} 2000 4130 0 0 {name=l180 lab=VSNK}
-T {RXS: ~0.8 kohm: bounds the VSNK diode's current (~1 mA) with IREF absent} 2060 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2900 4100 0 0 {name=RBX w=1e-6 l=28.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 4070 0 0 {name=l181 lab=VBQ}
-C {lab_pin.sym} 2900 4130 0 0 {name=l182 lab=NQX}
-T {RBX: ~7.5 kohm: VBQ = 0.55 RC when IREF absent, splitting the quad/Gm stack} 2960 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 4400 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 4370 0 0 {name=l183 lab=SC}
-C {lab_pin.sym} 180 4400 0 0 {name=l184 lab=GD}
-C {lab_pin.sym} 220 4430 0 0 {name=l185 lab=VSS}
-C {lab_pin.sym} 220 4400 0 0 {name=l186 lab=VSS}
-T {MXC: IREF absent: sense collectors to VSS (they floated to VBQ - Vth: 1.51 V at ff, 85 C)} 260 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4400 0 0 {name=MXQ l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4370 0 0 {name=l187 lab=NQX}
-C {lab_pin.sym} 1080 4400 0 0 {name=l188 lab=GD}
-C {lab_pin.sym} 1120 4430 0 0 {name=l189 lab=VSS}
-C {lab_pin.sym} 1120 4400 0 0 {name=l190 lab=VSS}
-T {MXQ: IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)} 1160 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4400 0 0 {name=MCS l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4370 0 0 {name=l191 lab=NPS}
-C {lab_pin.sym} 1980 4400 0 0 {name=l192 lab=VBQ}
-C {lab_pin.sym} 2020 4430 0 0 {name=l193 lab=SC}
-C {lab_pin.sym} 2020 4400 0 0 {name=l194 lab=VSS}
-T {MCS: cascode: SC ~1.0 V = VBQ - Vgs, like the Qgm collectors, at 2 mA} 2060 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 4400 0 0 {name=MPSD l=2u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 4430 0 0 {name=l195 lab=NPS}
-C {lab_pin.sym} 2880 4400 0 0 {name=l196 lab=NPS}
-C {lab_pin.sym} 2920 4370 0 0 {name=l197 lab=VCC}
-C {lab_pin.sym} 2920 4400 0 0 {name=l198 lab=VCC}
-T {MPSD: sense mirror input: 100 fingers of 10u/2u, 20 uA each: the sense devices' 2 mA} 2960 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 4700 0 0 {name=MPSO l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4730 0 0 {name=l199 lab=NSM}
-C {lab_pin.sym} 180 4700 0 0 {name=l200 lab=NPS}
-C {lab_pin.sym} 220 4670 0 0 {name=l201 lab=VCC}
-C {lab_pin.sym} 220 4700 0 0 {name=l202 lab=VCC}
-T {MPSO: sense mirror output: 1 finger = (I_core/2)/100, 20 uA} 260 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 4700 0 0 {name=MPW1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 4730 0 0 {name=l203 lab=SENSE}
-C {lab_pin.sym} 1080 4700 0 0 {name=l204 lab=TN}
-C {lab_pin.sym} 1120 4670 0 0 {name=l205 lab=NSM}
-C {lab_pin.sym} 1120 4700 0 0 {name=l206 lab=VCC}
-T {MPW1: TEST=1: routes the 20 uA to SENSE} 1160 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 4700 0 0 {name=MPW2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 4730 0 0 {name=l207 lab=VSS}
-C {lab_pin.sym} 1980 4700 0 0 {name=l208 lab=TP}
-C {lab_pin.sym} 2020 4670 0 0 {name=l209 lab=NSM}
-C {lab_pin.sym} 2020 4700 0 0 {name=l210 lab=VCC}
-T {MPW2: TEST=0: dumps the 20 uA to VSS; SENSE off} 2060 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2900 4700 0 0 {name=RTD w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2900 4670 0 0 {name=l211 lab=TEST}
-C {lab_pin.sym} 2900 4730 0 0 {name=l212 lab=VSS}
-T {RTD: ~300 kohm pull-down: TEST left open reads 0 (sense off); 4 uA at 1.2 V} 2960 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 5000 0 0 {name=MT1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 4970 0 0 {name=l213 lab=TN}
-C {lab_pin.sym} 180 5000 0 0 {name=l214 lab=TEST}
-C {lab_pin.sym} 220 5030 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 220 5000 0 0 {name=l216 lab=VSS}
-T {MT1: TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C} 260 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1100 5000 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 4970 0 0 {name=l217 lab=VCC}
-C {lab_pin.sym} 1100 5030 0 0 {name=l218 lab=TN}
-T {RT1: ~300 kohm pull-up} 1160 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 5000 0 0 {name=CTN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 4970 0 0 {name=l219 lab=TN}
-C {lab_pin.sym} 2000 5030 0 0 {name=l220 lab=VCC}
-T {CTN: 0.6 pF: holds TN on VCC against what the sense mirror couples in} 2060 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5000 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 4970 0 0 {name=l221 lab=TP}
-C {lab_pin.sym} 2880 5000 0 0 {name=l222 lab=TN}
-C {lab_pin.sym} 2920 5030 0 0 {name=l223 lab=VSS}
-C {lab_pin.sym} 2920 5000 0 0 {name=l224 lab=VSS}
-T {MT2: second inverter: TP = not TN} 2960 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 200 5300 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 5270 0 0 {name=l225 lab=VCC}
-C {lab_pin.sym} 200 5330 0 0 {name=l226 lab=TP}
-T {RT2: ~300 kohm pull-up} 260 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 5300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 5270 0 0 {name=l227 lab=VA}
-C {lab_pin.sym} 1100 5330 0 0 {name=l228 lab=VSS}
-T {CW1: estimated wire load} 1160 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 5300 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2000 5270 0 0 {name=l229 lab=VSNK}
-C {lab_pin.sym} 2000 5330 0 0 {name=l230 lab=VSS}
-T {CW2: estimated wire load} 2060 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 5300 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 5270 0 0 {name=l231 lab=VCQ}
-C {lab_pin.sym} 2900 5330 0 0 {name=l232 lab=VSS}
-T {CW3: estimated wire load} 2960 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 5600 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 5570 0 0 {name=l233 lab=VBQ}
-C {lab_pin.sym} 200 5630 0 0 {name=l234 lab=VSS}
-T {CW4: estimated wire load} 260 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 5600 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 5570 0 0 {name=l235 lab=VBUF}
-C {lab_pin.sym} 1100 5630 0 0 {name=l236 lab=VSS}
-T {CW5: estimated wire load} 1160 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 5600 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 5570 0 0 {name=l237 lab=RC}
-C {lab_pin.sym} 2000 5630 0 0 {name=l238 lab=VSS}
-T {CW6: estimated wire load} 2060 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 5600 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2900 5570 0 0 {name=l239 lab=SENSE}
-C {lab_pin.sym} 2900 5630 0 0 {name=l240 lab=VSS}
-T {CW7: estimated wire load} 2960 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 5900 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 5870 0 0 {name=l241 lab=SC}
-C {lab_pin.sym} 200 5930 0 0 {name=l242 lab=VSS}
-T {CW10: estimated wire load} 260 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 5900 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 5870 0 0 {name=l243 lab=PT}
-C {lab_pin.sym} 1100 5930 0 0 {name=l244 lab=VSS}
-T {CW8: estimated wire load} 1160 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 5900 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 5870 0 0 {name=l245 lab=NSUM}
-C {lab_pin.sym} 2000 5930 0 0 {name=l246 lab=VSS}
-T {CW9: estimated wire load} 2060 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 3500 0 0 {name=MCS l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 3470 0 0 {name=l155 lab=NPS}
+C {lab_pin.sym} 2880 3500 0 0 {name=l156 lab=VBQ}
+C {lab_pin.sym} 2920 3530 0 0 {name=l157 lab=SC}
+C {lab_pin.sym} 2920 3500 0 0 {name=l158 lab=VSS}
+T {MCS: cascode: SC ~1.0 V = VBQ - Vgs, like the Qgm collectors, at 2 mA} 2960 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 3800 0 0 {name=MPSD l=2u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3830 0 0 {name=l159 lab=NPS}
+C {lab_pin.sym} 180 3800 0 0 {name=l160 lab=NPS}
+C {lab_pin.sym} 220 3770 0 0 {name=l161 lab=VCCB}
+C {lab_pin.sym} 220 3800 0 0 {name=l162 lab=VCCB}
+T {MPSD: sense mirror input: 100 fingers of 10u/2u, 20 uA each: the sense devices' 2 mA} 260 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3800 0 0 {name=MPSO l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 3830 0 0 {name=l163 lab=NSM}
+C {lab_pin.sym} 1080 3800 0 0 {name=l164 lab=NPS}
+C {lab_pin.sym} 1120 3770 0 0 {name=l165 lab=VCCB}
+C {lab_pin.sym} 1120 3800 0 0 {name=l166 lab=VCCB}
+T {MPSO: sense mirror output: 1 finger = (I_core/2)/100, 20 uA} 1160 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 3800 0 0 {name=MPW1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 3830 0 0 {name=l167 lab=SENSE}
+C {lab_pin.sym} 1980 3800 0 0 {name=l168 lab=TN}
+C {lab_pin.sym} 2020 3770 0 0 {name=l169 lab=NSM}
+C {lab_pin.sym} 2020 3800 0 0 {name=l170 lab=VCCB}
+T {MPW1: TEST=1: routes the 20 uA to SENSE} 2060 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 3800 0 0 {name=MPW2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 3830 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 2880 3800 0 0 {name=l172 lab=TP}
+C {lab_pin.sym} 2920 3770 0 0 {name=l173 lab=NSM}
+C {lab_pin.sym} 2920 3800 0 0 {name=l174 lab=VCCB}
+T {MPW2: TEST=0: dumps the 20 uA to VSS; SENSE off} 2960 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 200 4100 0 0 {name=RTD w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 4070 0 0 {name=l175 lab=TEST}
+C {lab_pin.sym} 200 4130 0 0 {name=l176 lab=VSS}
+T {RTD: ~300 kohm pull-down: TEST left open reads 0 (sense off); 4 uA at 1.2 V} 260 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4100 0 0 {name=MT1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4070 0 0 {name=l177 lab=TN}
+C {lab_pin.sym} 1080 4100 0 0 {name=l178 lab=TEST}
+C {lab_pin.sym} 1120 4130 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 1120 4100 0 0 {name=l180 lab=VSS}
+T {MT1: TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C} 1160 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2000 4100 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4070 0 0 {name=l181 lab=VCCB}
+C {lab_pin.sym} 2000 4130 0 0 {name=l182 lab=TN}
+T {RT1: ~300 kohm pull-up} 2060 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 4100 0 0 {name=CTN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 4070 0 0 {name=l183 lab=TN}
+C {lab_pin.sym} 2900 4130 0 0 {name=l184 lab=VCCB}
+T {CTN: 0.6 pF: holds TN on VCCB against what the sense mirror couples in} 2960 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 4400 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4370 0 0 {name=l185 lab=TP}
+C {lab_pin.sym} 180 4400 0 0 {name=l186 lab=TN}
+C {lab_pin.sym} 220 4430 0 0 {name=l187 lab=VSS}
+C {lab_pin.sym} 220 4400 0 0 {name=l188 lab=VSS}
+T {MT2: second inverter: TP = not TN} 260 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1100 4400 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 4370 0 0 {name=l189 lab=VCCB}
+C {lab_pin.sym} 1100 4430 0 0 {name=l190 lab=TP}
+T {RT2: ~300 kohm pull-up} 1160 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2000 4400 0 0 {name=REN w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4370 0 0 {name=l191 lab=EN}
+C {lab_pin.sym} 2000 4430 0 0 {name=l192 lab=VSS}
+T {REN: ~300 kohm pull-down: EN left open reads 0 (off); 4 uA at 1.2 V} 2060 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 4400 0 0 {name=MPR l=4.0u w=12.5u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 4370 0 0 {name=l193 lab=NPR}
+C {lab_pin.sym} 2880 4400 0 0 {name=l194 lab=IREF}
+C {lab_pin.sym} 2920 4430 0 0 {name=l195 lab=VSS}
+C {lab_pin.sym} 2920 4400 0 0 {name=l196 lab=VSS}
+T {MPR: presence leg: 25 units mirrored from the IREF diode, up to 50 uA; nothing without IREF} 2960 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 4700 0 0 {name=MPRC l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4670 0 0 {name=l197 lab=PRX}
+C {lab_pin.sym} 180 4700 0 0 {name=l198 lab=EN}
+C {lab_pin.sym} 220 4730 0 0 {name=l199 lab=NPR}
+C {lab_pin.sym} 220 4700 0 0 {name=l200 lab=VSS}
+T {MPRC: presence cascode, gate on EN: EN = 0 opens the leg; NPR <= EN - Vth keeps MPR under 1.32 V} 260 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 4700 0 0 {name=MPRU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 4730 0 0 {name=l201 lab=PRX}
+C {lab_pin.sym} 1080 4700 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 1120 4670 0 0 {name=l203 lab=VCC}
+C {lab_pin.sym} 1120 4700 0 0 {name=l204 lab=VCC}
+T {MPRU: pull-up, 5 to 15 uA (on only): PRX = VCC (off) unless EN and IREF both pull it down; nothing when off.
+        strong enough that a leaving reference turns the macro off in ~30 ns, before the bias has gone} 1160 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 4700 0 0 {name=CPR model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 4670 0 0 {name=l205 lab=PRX}
+C {lab_pin.sym} 2000 4730 0 0 {name=l206 lab=VCC}
+T {CPR: 54 fF: PRX rides a VCC ramp up, so the macro stays off while the pull-up is slow} 2060 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 4700 0 0 {name=MI1N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 4670 0 0 {name=l207 lab=ONH}
+C {lab_pin.sym} 2880 4700 0 0 {name=l208 lab=PRX}
+C {lab_pin.sym} 2920 4730 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 2920 4700 0 0 {name=l210 lab=VSS}
+T {MI1N: inverter: ONH = not PRX} 2960 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5000 0 0 {name=MI1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5030 0 0 {name=l211 lab=ONH}
+C {lab_pin.sym} 180 5000 0 0 {name=l212 lab=PRX}
+C {lab_pin.sym} 220 4970 0 0 {name=l213 lab=VCC}
+C {lab_pin.sym} 220 5000 0 0 {name=l214 lab=VCC}
+T {MI1P: inverter pull-up} 260 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5000 0 0 {name=MI2N l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4970 0 0 {name=l215 lab=OFFB}
+C {lab_pin.sym} 1080 5000 0 0 {name=l216 lab=ONH}
+C {lab_pin.sym} 1120 5030 0 0 {name=l217 lab=VSS}
+C {lab_pin.sym} 1120 5000 0 0 {name=l218 lab=VSS}
+T {MI2N: driver: OFFB = not ONH} 1160 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5000 0 0 {name=MI2P l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 5030 0 0 {name=l219 lab=OFFB}
+C {lab_pin.sym} 1980 5000 0 0 {name=l220 lab=ONH}
+C {lab_pin.sym} 2020 4970 0 0 {name=l221 lab=VCC}
+C {lab_pin.sym} 2020 5000 0 0 {name=l222 lab=VCC}
+T {MI2P: driver pull-up, weak: VCCB falls over ~20 ns, so no bias line is kicked below VSS} 2060 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5000 0 0 {name=MHB l=0.45u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5030 0 0 {name=l223 lab=VCCB}
+C {lab_pin.sym} 2880 5000 0 0 {name=l224 lab=OFFB}
+C {lab_pin.sym} 2920 4970 0 0 {name=l225 lab=VCC}
+C {lab_pin.sym} 2920 5000 0 0 {name=l226 lab=VCC}
+T {MHB: bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner} 2960 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5300 0 0 {name=MGP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5330 0 0 {name=l227 lab=OFFG}
+C {lab_pin.sym} 180 5300 0 0 {name=l228 lab=ONH}
+C {lab_pin.sym} 220 5270 0 0 {name=l229 lab=VCC}
+C {lab_pin.sym} 220 5300 0 0 {name=l230 lab=VCC}
+T {MGP: off: load header gate to VCC} 260 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5300 0 0 {name=MGN3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5270 0 0 {name=l231 lab=OFFG}
+C {lab_pin.sym} 1080 5300 0 0 {name=l232 lab=VCQ}
+C {lab_pin.sym} 1120 5330 0 0 {name=l233 lab=NGQ}
+C {lab_pin.sym} 1120 5300 0 0 {name=l234 lab=VSS}
+T {MGN3: gate on VCQ: MGN2 leaves saturation, and the ramp waits, until VCQ ~1.2 V} 1160 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5300 0 0 {name=MGN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5270 0 0 {name=l235 lab=NGQ}
+C {lab_pin.sym} 1980 5300 0 0 {name=l236 lab=VSNK}
+C {lab_pin.sym} 2020 5330 0 0 {name=l237 lab=VSS}
+C {lab_pin.sym} 2020 5300 0 0 {name=l238 lab=VSS}
+T {MGN2: pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up} 2060 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5300 0 0 {name=MHD l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5330 0 0 {name=l239 lab=VCCG}
+C {lab_pin.sym} 2880 5300 0 0 {name=l240 lab=OFFG}
+C {lab_pin.sym} 2920 5270 0 0 {name=l241 lab=VCC}
+C {lab_pin.sym} 2920 5300 0 0 {name=l242 lab=VCC}
+T {MHD: load header: VCCG from VCC, ~2.3 ohm at ff, 85 C: 28 mV at 12 mA; ~20 nA leak when off} 2960 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 5600 0 0 {name=CMR model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 5570 0 0 {name=l243 lab=VCCG}
+C {lab_pin.sym} 200 5630 0 0 {name=l244 lab=OFFG}
+T {CMR: ~3.8 pF miller cap: with the header's own ~0.6 pF VCCG rises ~20 V/us at 100 uA, so VBQ (14 ns) lags RC by < 0.3 V} 260 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5600 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5570 0 0 {name=l245 lab=VCCB}
+C {lab_pin.sym} 1080 5600 0 0 {name=l246 lab=OFFB}
+C {lab_pin.sym} 1120 5630 0 0 {name=l247 lab=VSS}
+C {lab_pin.sym} 1120 5600 0 0 {name=l248 lab=VSS}
+T {MXB: off: the bias rail to VSS (it floats with its header open)} 1160 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5600 0 0 {name=MXL l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5570 0 0 {name=l249 lab=VCCG}
+C {lab_pin.sym} 1980 5600 0 0 {name=l250 lab=OFFB}
+C {lab_pin.sym} 2020 5630 0 0 {name=l251 lab=VSS}
+C {lab_pin.sym} 2020 5600 0 0 {name=l252 lab=VSS}
+T {MXL: off: the load rail to VSS, so it does not drift down through CMR for microseconds} 2060 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5600 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 5570 0 0 {name=l253 lab=VA}
+C {lab_pin.sym} 2880 5600 0 0 {name=l254 lab=OFFB}
+C {lab_pin.sym} 2920 5630 0 0 {name=l255 lab=VSS}
+C {lab_pin.sym} 2920 5600 0 0 {name=l256 lab=VSS}
+T {MXA: off: VA to VSS (compensators off)} 2960 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 5900 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 5870 0 0 {name=l257 lab=VSNK}
+C {lab_pin.sym} 180 5900 0 0 {name=l258 lab=OFFB}
+C {lab_pin.sym} 220 5930 0 0 {name=l259 lab=VSS}
+C {lab_pin.sym} 220 5900 0 0 {name=l260 lab=VSS}
+T {MXV: off: VSNK to VSS (sinks off)} 260 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5900 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5870 0 0 {name=l261 lab=SC}
+C {lab_pin.sym} 1080 5900 0 0 {name=l262 lab=OFFB}
+C {lab_pin.sym} 1120 5930 0 0 {name=l263 lab=VSS}
+C {lab_pin.sym} 1120 5900 0 0 {name=l264 lab=VSS}
+T {MXC: off: sense collectors to VSS} 1160 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5900 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5870 0 0 {name=l265 lab=NX}
+C {lab_pin.sym} 1980 5900 0 0 {name=l266 lab=OFFB}
+C {lab_pin.sym} 2020 5930 0 0 {name=l267 lab=VSS}
+C {lab_pin.sym} 2020 5900 0 0 {name=l268 lab=VSS}
+T {MXG: off: bleed gate to VSS} 2060 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 5900 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2900 5870 0 0 {name=l269 lab=VA}
+C {lab_pin.sym} 2900 5930 0 0 {name=l270 lab=VSS}
+T {CW1: estimated wire load} 2960 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6200 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 200 6170 0 0 {name=l271 lab=VSNK}
+C {lab_pin.sym} 200 6230 0 0 {name=l272 lab=VSS}
+T {CW2: estimated wire load} 260 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6200 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1100 6170 0 0 {name=l273 lab=VCQ}
+C {lab_pin.sym} 1100 6230 0 0 {name=l274 lab=VSS}
+T {CW3: estimated wire load} 1160 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6200 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 6170 0 0 {name=l275 lab=VBQ}
+C {lab_pin.sym} 2000 6230 0 0 {name=l276 lab=VSS}
+T {CW4: estimated wire load} 2060 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6200 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2900 6170 0 0 {name=l277 lab=VBUF}
+C {lab_pin.sym} 2900 6230 0 0 {name=l278 lab=VSS}
+T {CW5: estimated wire load} 2960 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 6470 0 0 {name=l279 lab=RC}
+C {lab_pin.sym} 200 6530 0 0 {name=l280 lab=VSS}
+T {CW6: estimated wire load} 260 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 6470 0 0 {name=l281 lab=SENSE}
+C {lab_pin.sym} 1100 6530 0 0 {name=l282 lab=VSS}
+T {CW7: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 6470 0 0 {name=l283 lab=SC}
+C {lab_pin.sym} 2000 6530 0 0 {name=l284 lab=VSS}
+T {CW10: estimated wire load} 2060 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6500 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2900 6470 0 0 {name=l285 lab=PT}
+C {lab_pin.sym} 2900 6530 0 0 {name=l286 lab=VSS}
+T {CW8: estimated wire load} 2960 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6800 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 6770 0 0 {name=l287 lab=NSUM}
+C {lab_pin.sym} 200 6830 0 0 {name=l288 lab=VSS}
+T {CW9: estimated wire load} 260 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6800 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 1100 6770 0 0 {name=l289 lab=VCCG}
+C {lab_pin.sym} 1100 6830 0 0 {name=l290 lab=VSS}
+T {CW11: estimated wire load} 1160 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6800 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 6770 0 0 {name=l291 lab=OFFG}
+C {lab_pin.sym} 2000 6830 0 0 {name=l292 lab=VSS}
+T {CW12: estimated wire load} 2060 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6800 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2900 6770 0 0 {name=l293 lab=PRX}
+C {lab_pin.sym} 2900 6830 0 0 {name=l294 lab=VSS}
+T {CW13: estimated wire load} 2960 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7100 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 200 7070 0 0 {name=l295 lab=VCCB}
+C {lab_pin.sym} 200 7130 0 0 {name=l296 lab=VSS}
+T {CW14: estimated wire load} 260 7020 0 0 0.15 0.15 {}

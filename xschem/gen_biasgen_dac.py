@@ -8,8 +8,8 @@ Edit the table below, run `python3 xschem/gen_biasgen_dac.py`, then `make build/
 """
 from pathlib import Path
 
-PORTS = ["IREF", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST", "SENSE", "RC", "VA", "VSNK",
-         "VCQ", "VBQ", "VBUF", "SC", "VCC", "VSS"]
+PORTS = ["IREF", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST", "SENSE", "EN", "RC", "VA", "VSNK",
+         "VCQ", "VBQ", "VBUF", "SC", "VCCG", "VCC", "VSS"]
 
 # pin offsets of the kit symbols (rotation 0, no flip)
 PINS = {
@@ -68,18 +68,18 @@ for bit in range(4):
 DEV += [
     mos("hvn", "MCT", "PT", "VCASN", "NSUM", "VSS", "10u", "0.5u", 2,
         "hv cascode of the DAC: holds NSUM ~0.6 V so no lv pair sees VCC"),
-    # cascode gate bias: Vgs(hv) + Vgs(lv), from a VCC string (no start-up loop)
-    res("rhigh", "RCAS", "VCC", "VCASN", "0.5u", "60u", "~180 kohm rhigh: ~10 uA into the cascode bias stack"),
+    # cascode gate bias: Vgs(hv) + Vgs(lv), from a VCCB string (no start-up loop)
+    res("rhigh", "RCAS", "VCCB", "VCASN", "0.5u", "60u", "~180 kohm rhigh: ~10 uA into the cascode bias stack"),
     mos("hvn", "MCB1", "VCASN", "VCASN", "NCB", "VSS", "1u", "1u", 1,
         "cascode bias: Vgs of an hv NMOS at the cascodes' density"),
     mos("lvn", "MCB2", "NCB", "NCB", "VSS", "VSS", f"{5*UNIT_W}u", f"{UNIT_L}u", 5,
         "lv diode: 5 units at 2 uA, sets NSUM/NU near one lv Vgs (~0.56 V)"),
     # trimmed PMOS master and its outputs
-    mos("hvp", "MPT", "PT", "PT", "VCC", "VCC", "40u", "2u", 4,
+    mos("hvp", "MPT", "PT", "PT", "VCCB", "VCCB", "40u", "2u", 4,
         "trimmed master: 4 fingers of 10u/2u at 25 uA (100 uA at code 8)"),
-    mos("hvp", "MPA", "VA", "PT", "VCC", "VCC", "200u", "2u", 20,
+    mos("hvp", "MPA", "VA", "PT", "VCCB", "VCCB", "200u", "2u", 20,
         "replica stack feed: 20 fingers = 5 x master = 500 uA at code 8"),
-    mos("hvp", "MPS", "VSNK", "PT", "VCC", "VCC", "40u", "2u", 4,
+    mos("hvp", "MPS", "VSNK", "PT", "VCCB", "VCCB", "40u", "2u", 4,
         "VSNK reference feed: 4 fingers = 100 uA at code 8"),
     # replica stack: VA = Vbe(Qc @100u/emitter) + Vbe(Qgm @0.5m/emitter) + 80 mV
     npn("QCR", "VA", "VA", "NQ1", 5, "Qc replica: Nx=5 at 500 uA = 100 uA an emitter, as Qc"),
@@ -98,9 +98,9 @@ DEV += [
         "untrimmed leg: 50 units = 100 uA"),
     mos("hvn", "MCU", "PU", "VCASN", "NU", "VSS", "10u", "0.5u", 2,
         "hv cascode of the untrimmed leg: lv drain ~0.6 V"),
-    mos("hvp", "MPU", "PU", "PU", "VCC", "VCC", "40u", "2u", 4,
+    mos("hvp", "MPU", "PU", "PU", "VCCB", "VCCB", "40u", "2u", 4,
         "untrimmed master: 4 fingers of 10u/2u, 100 uA"),
-    mos("hvp", "MPB", "VBUF", "PU", "VCC", "VCC", "40u", "2u", 4,
+    mos("hvp", "MPB", "VBUF", "PU", "VCCB", "VCCB", "40u", "2u", 4,
         "VBUF feed: 100 uA (1:1)"),
     mos("hvn", "MNB", "VBUF", "VBUF", "VSS", "VSS", "10u", "1u", 1,
         "VBUF reference: 1/35 of an ifbuf sink (350u/1u ng=35)"),
@@ -108,7 +108,7 @@ DEV += [
     # VCQ: shunt regulator. An hv PMOS source from the untrimmed master feeds VCQ; a Vbe multiplier
     # (QZ over the diode QZD) sinks what the compensators do not take, so VCQ = Vbe(QZD) + 1.18 Vbe(QZ),
     # falling with temperature as Qc's emitter does: Qc Vce stays near 0.8 to 1.0 V at any supply.
-    mos("hvp", "MPQ", "VCQ", "PU", "VCC", "VCC", "600u", "2u", 60,
+    mos("hvp", "MPQ", "VCQ", "PU", "VCCB", "VCCB", "600u", "2u", 60,
         "VCQ source: 60 fingers = 1.5 mA, above both Qc at code 15 (1.14 mA); Vsd >= 0.9 V at 3.0 V"),
     npn("QZ", "VCQ", "NZB", "NZE", 1, "shunt: sinks the rest, 0.1 to 0.5 mA; Vce = VCQ - Vbe ~1.0 V"),
     res("rppd", "RZA", "VCQ", "NZB", "1u", "11.3u", "~3 kohm: VCQ - NZE = Vbe (1 + RZA/RZB) = 1.18 Vbe"),
@@ -120,7 +120,7 @@ DEV += [
     res("rppd", "RB2", "VBQ", "VSS", "1u", "42u", "~11 kohm: VBQ = 0.75 RC"),
     cap("CVBQ", "VBQ", "VSS", "58u", "58u", "5 pF: VBQ decoupling (LO common mode)"),
     # supply-tracking bleed: I = 200 x ((VCC - VX)/R1 - I0), 0 at 3.0 V, ~3 mA at 3.6 V
-    res("rppd", "RBL1", "VCC", "NX", "1u", "66u", "~17 kohm: sets the bleed slope, 5 mA/V"),
+    res("rppd", "RBL1", "VCCG", "NX", "1u", "66u", "~17 kohm: sets the bleed slope, 5 mA/V"),
     mos("hvn", "MI0", "NX", "VBUF", "VSS", "VSS", "13.5u", "1u", 1,
         "offset sink I0 ~135 uA (VBUF x 1.35): bleed starts at VCC ~3.0 V"),
     mos("hvn", "MBD", "NX", "NX", "NXS", "VSS", "1u", "0.5u", 1,
@@ -129,49 +129,73 @@ DEV += [
     mos("hvn", "MBL", "RC", "NX", "NBS", "VSS", "200u", "0.5u", 20,
         "bleed: 200 units, 0 to 3 mA, Vds >= 1.8 V"),
     res("rppd", "RBS", "NBS", "VSS", "20u", "1.4u", "~20 ohm: 60 mV at 3 mA"),
-    # IREF-absent guard: GD high when IREF is absent, low when the VBUF line is alive
-    res("rhigh", "RGD", "VCC", "GD", "0.5u", "100u", "~300 kohm pull-up: GD = VCC when IREF absent"),
-    mos("hvn", "MGR", "GD", "VBUF", "VSS", "VSS", "5u", "1u", 1,
-        "release: sinks up to 50 uA > 12 uA pull-up, GD ~0 V with IREF"),
-    mos("hvn", "MXG", "NX", "GD", "VSS", "VSS", "2u", "0.5u", 1,
-        "bleed off when IREF absent (NX to VSS)"),
-    mos("hvn", "MG", "RC", "GD", "NGS", "VSS", "100u", "0.5u", 10,
-        "guard: ~6 mA with IREF absent, RC held ~2.5 V at 3.6 V"),
-    res("rppd", "RG", "NGS", "VSS", "10u", "11u", "~300 ohm: bounds the guard current"),
-    mos("hvn", "MXA", "VA", "GD", "VSS", "VSS", "2u", "0.5u", 1,
-        "IREF absent: VA to VSS (PMOS leakage would float it to ~1 V)"),
-    mos("hvn", "MXS", "VCC", "GD", "NVS", "VSS", "10u", "0.5u", 1,
-        "IREF absent: drives VSNK near VCC - Vth, so the Qc sinks hold EQP/EQN (and through the\n        ballasts the Qgm bases) at VSS, ~100 ohm, even under RF drive"),
-    res("rhigh", "RXS", "NVS", "VSNK", "1u", "0.5u", "~0.8 kohm: bounds the VSNK diode's current (~1 mA) with IREF absent"),
-    res("rppd", "RBX", "VBQ", "NQX", "1u", "28.4u", "~7.5 kohm: VBQ = 0.55 RC when IREF absent, splitting the quad/Gm stack"),
-    mos("hvn", "MXC", "SC", "GD", "VSS", "VSS", "2u", "0.5u", 1,
-        "IREF absent: sense collectors to VSS (they floated to VBQ - Vth: 1.51 V at ff, 85 C)"),
-    mos("hvn", "MXQ", "NQX", "GD", "VSS", "VSS", "2u", "0.5u", 1,
-        "IREF absent: splits the quad/Gm stack ~evenly (no HBT > 1.5 V)"),
     # sense: the four sense devices beside the Qgm (in gm_stage, on their bases) sink I_core/2 from SC
     mos("hvn", "MCS", "NPS", "VBQ", "SC", "VSS", "100u", "0.5u", 10,
         "cascode: SC ~1.0 V = VBQ - Vgs, like the Qgm collectors, at 2 mA"),
-    mos("hvp", "MPSD", "NPS", "NPS", "VCC", "VCC", "1000u", "2u", 100,
+    mos("hvp", "MPSD", "NPS", "NPS", "VCCB", "VCCB", "1000u", "2u", 100,
         "sense mirror input: 100 fingers of 10u/2u, 20 uA each: the sense devices' 2 mA"),
-    mos("hvp", "MPSO", "NSM", "NPS", "VCC", "VCC", "10u", "2u", 1,
+    mos("hvp", "MPSO", "NSM", "NPS", "VCCB", "VCCB", "10u", "2u", 1,
         "sense mirror output: 1 finger = (I_core/2)/100, 20 uA"),
-    mos("hvp", "MPW1", "SENSE", "TN", "NSM", "VCC", "5u", "0.5u", 1,
+    mos("hvp", "MPW1", "SENSE", "TN", "NSM", "VCCB", "5u", "0.5u", 1,
         "TEST=1: routes the 20 uA to SENSE"),
-    mos("hvp", "MPW2", "VSS", "TP", "NSM", "VCC", "5u", "0.5u", 1,
+    mos("hvp", "MPW2", "VSS", "TP", "NSM", "VCCB", "5u", "0.5u", 1,
         "TEST=0: dumps the 20 uA to VSS; SENSE off"),
     res("rhigh", "RTD", "TEST", "VSS", "0.5u", "100u", "~300 kohm pull-down: TEST left open reads 0 (sense off); 4 uA at 1.2 V"),
-    # TEST level shift (1.2 V CMOS to VCC): two hv NMOS inverters with rhigh pull-ups
+    # TEST level shift (1.2 V CMOS to VCCB): two hv NMOS inverters with rhigh pull-ups
     mos("hvn", "MT1", "TN", "TEST", "VSS", "VSS", "4u", "0.5u", 1,
         "TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C"),
-    res("rhigh", "RT1", "VCC", "TN", "0.5u", "100u", "~300 kohm pull-up"),
-    cap("CTN", "TN", "VCC", "20u", "20u", "0.6 pF: holds TN on VCC against what the sense mirror couples in"),
+    res("rhigh", "RT1", "VCCB", "TN", "0.5u", "100u", "~300 kohm pull-up"),
+    cap("CTN", "TN", "VCCB", "20u", "20u", "0.6 pF: holds TN on VCCB against what the sense mirror couples in"),
     mos("hvn", "MT2", "TP", "TN", "VSS", "VSS", "2u", "0.5u", 1,
         "second inverter: TP = not TN"),
-    res("rhigh", "RT2", "VCC", "TP", "0.5u", "100u", "~300 kohm pull-up"),
+    res("rhigh", "RT2", "VCCB", "TP", "0.5u", "100u", "~300 kohm pull-up"),
+    # power control. EN (1.2 V logic, pulled down: open is off) and IREF's presence, sensed at the pin,
+    # give one signal: PRX low = on. IREF always flows in MREF, so its node stays at its Vgs while off
+    # and the presence leg sees a returning reference at once. two rails: VCCB (this block's bias lines)
+    # switches at once; VCCG (the core's load, the bleed, the buffers' strings) ramps only once the bias
+    # is up, since a load rail up before the core current leaves the quad and Gm with no current
+    # under nearly all of VCC.
+    res("rhigh", "REN", "EN", "VSS", "0.5u", "100u", "~300 kohm pull-down: EN left open reads 0 (off); 4 uA at 1.2 V"),
+    mos("lvn", "MPR", "NPR", "IREF", "VSS", "VSS", f"{25*UNIT_W}u", f"{UNIT_L}u", 25,
+        "presence leg: 25 units mirrored from the IREF diode, up to 50 uA; nothing without IREF"),
+    mos("hvn", "MPRC", "PRX", "EN", "NPR", "VSS", "10u", "0.5u", 1,
+        "presence cascode, gate on EN: EN = 0 opens the leg; NPR <= EN - Vth keeps MPR under 1.32 V"),
+    mos("hvp", "MPRU", "PRX", "VSS", "VCC", "VCC", "1u", "8u", 1,
+        "pull-up, 5 to 15 uA (on only): PRX = VCC (off) unless EN and IREF both pull it down; nothing when off.\n        strong enough that a leaving reference turns the macro off in ~30 ns, before the bias has gone"),
+    cap("CPR", "PRX", "VCC", "6u", "6u", "54 fF: PRX rides a VCC ramp up, so the macro stays off while the pull-up is slow"),
+    mos("hvn", "MI1N", "ONH", "PRX", "VSS", "VSS", "1u", "0.5u", 1, "inverter: ONH = not PRX"),
+    mos("hvp", "MI1P", "ONH", "PRX", "VCC", "VCC", "2u", "0.5u", 1, "inverter pull-up"),
+    mos("hvn", "MI2N", "OFFB", "ONH", "VSS", "VSS", "4u", "0.5u", 1, "driver: OFFB = not ONH"),
+    mos("hvp", "MI2P", "OFFB", "ONH", "VCC", "VCC", "2u", "2u", 1,
+        "driver pull-up, weak: VCCB falls over ~20 ns, so no bias line is kicked below VSS"),
+    mos("hvp", "MHB", "VCCB", "OFFB", "VCC", "VCC", "400u", "0.45u", 20,
+        "bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner"),
+    # the load header's gate: pulled up at once when off; pulled down when on only by a copy of the
+    # sinks' bias (VSNK, held at VSS while off) and only once VCQ (the compensators' collectors, the
+    # slowest bias line) is up, so VCCG cannot rise before the core current can flow, and then at
+    # that current / CMR
+    mos("hvp", "MGP", "OFFG", "ONH", "VCC", "VCC", "8u", "0.5u", 2, "off: load header gate to VCC"),
+    mos("hvn", "MGN3", "OFFG", "VCQ", "NGQ", "VSS", "20u", "0.5u", 2,
+        "gate on VCQ: MGN2 leaves saturation, and the ramp waits, until VCQ ~1.2 V"),
+    mos("hvn", "MGN2", "NGQ", "VSNK", "VSS", "VSS", "10u", "2u", 2,
+        "pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up"),
+    mos("hvp", "MHD", "VCCG", "OFFG", "VCC", "VCC", "2000u", "0.45u", 100,
+        "load header: VCCG from VCC, ~2.3 ohm at ff, 85 C: 28 mV at 12 mA; ~20 nA leak when off"),
+    cap("CMR", "VCCG", "OFFG", "50u", "50u",
+        "~3.8 pF miller cap: with the header's own ~0.6 pF VCCG rises ~20 V/us at 100 uA, so VBQ (14 ns) lags RC by < 0.3 V"),
+    # off: the bias lines that a leaky PMOS or a floating node could lift are pulled to VSS (their
+    # feeds hang from the switched rails, so the pulls draw nothing)
+    mos("hvn", "MXB", "VCCB", "OFFB", "VSS", "VSS", "2u", "2u", 1, "off: the bias rail to VSS (it floats with its header open)"),
+    mos("hvn", "MXL", "VCCG", "OFFB", "VSS", "VSS", "4u", "0.5u", 1, "off: the load rail to VSS, so it does not drift down through CMR for microseconds"),
+    mos("hvn", "MXA", "VA", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: VA to VSS (compensators off)"),
+    mos("hvn", "MXV", "VSNK", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: VSNK to VSS (sinks off)"),
+    mos("hvn", "MXC", "SC", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: sense collectors to VSS"),
+    mos("hvn", "MXG", "NX", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: bleed gate to VSS"),
     # estimated wire loads on the long or heavily loaded nets
     wire("CW1", "VA", "20f"), wire("CW2", "VSNK", "50f"), wire("CW3", "VCQ", "30f"),
     wire("CW4", "VBQ", "30f"), wire("CW5", "VBUF", "50f"), wire("CW6", "RC", "30f"),
     wire("CW7", "SENSE", "20f"), wire("CW10", "SC", "30f"), wire("CW8", "PT", "20f"), wire("CW9", "NSUM", "10f"),
+    wire("CW11", "VCCG", "100f"), wire("CW12", "OFFG", "30f"), wire("CW13", "PRX", "10f"), wire("CW14", "VCCB", "50f"),
 ]
 
 HEADER = """v {xschem version=3.4.4 file_version=1.2}

@@ -14,7 +14,7 @@
 *   VCQ at codes 0, 8 and 15 (VCQ's loads of 0.84, 1.0 and 1.14 mA) and at 3.6 V, and the shunt's QZ and
 *   QZD, whose QZ still sinks 0.1 mA at least at code 15 (the low end of its design range: a shunt
 *   that carries nothing no longer holds VCQ);
-* - VA falls under 0.1 V with IREF absent.
+* - VA falls under 0.1 V with IREF absent (the off state: the header opens VCCG).
 .include $ROOT/build/netlist/biasgen.spice
 .include $ROOT/build/netlist/gm_stage.spice
 .include $ROOT/build/netlist/linearizer.spice
@@ -63,9 +63,9 @@ Vsc sc scg 0
 * VCQ's load is the two Qc collectors (1.0 mA at code 8), read on Vcq
 Vcq vcq vcql 0
 
-* RC: RCM 150 ohm rppd (the quad's R5) from VCC carrying the core current (Fcore copies Vcp's);
+* RC: RCM 150 ohm rppd (the quad's R5) from VCCG carrying the core current (Fcore copies Vcp's);
 * the block's RC current on Vrc
-XRCM vcc rcn 0 rppd w=20e-6 l=11.3e-6 m=1 b=0
+XRCM vccg rcn 0 rppd w=20e-6 l=11.3e-6 m=1 b=0
 Fcore rcn 0 vcp -1
 Vrc rcn rc 0
 * a copy of RB1 (rppd 1u x 13.66u) to read the VBQ divider current out of the RC current
@@ -79,7 +79,9 @@ Vif ifo 0 1.05
 XMba ifo vbuf 0 0 sg13_hv_nmos w=350u l=1u ng=35 m=1
 XMbb ifo vbuf 0 0 sg13_hv_nmos w=350u l=1u ng=35 m=1
 
-X1 iref trim3 trim2 trim1 trim0 test sense rc va vsnk vcq vbq vbuf sc vccb 0 biasgen
+* EN high; the header's rail VCCG feeds RCM as in the macro
+Ven en 0 {vlogic}
+X1 iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vccb 0 biasgen
 
 .control
 save all @q.x1.xqz.qnpn13g2[ic]
