@@ -1,7 +1,7 @@
 # Kaumix: build, simulate, check.
 #   make netlists   SPICE netlists of every xschem schematic, in build/netlist/
 #   make sim        the convert bench (whole macro) at typical: the main job
-#   make check      what .ci/run runs: unit tests, then signoff on every configuration
+#   make check      unit tests, then signoff on every configuration (.ci/run runs make sim, then this)
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
@@ -31,13 +31,15 @@ clean:
 deps:
 	python3 -m pip install -q --disable-pip-version-check numpy pytest klayout matplotlib
 
-# The main job: the whole macro converting at typical (the convert bench).
-sim: deps netlists
-	signoff sim signoff/kaumix.toml convert --corner tt
+# The main job: the whole macro converting at typical (the convert bench), in a folder of its own.
+# A bench that simulates the core needs the layout: signoff extracts the core from it and reads its LVS
+# netlist, build/netlist/core_lvs.spice (the trim runs the core's leaves, on the schematic).
+sim: deps netlists layout
+	signoff sim signoff/kaumix.toml convert --corner tt --out build/sim
 
 # Stretch row: two-tone IIP3 at typical.
-iip3: deps netlists
-	signoff sim signoff/kaumix.toml iip3 --corner tt
+iip3: deps netlists layout
+	signoff sim signoff/kaumix.toml iip3 --corner tt --out build/iip3
 
 # The production trim at one corner's process and supply (make trim CORNER=slow_cold; typical by default):
 # the binary search of TRIM[3:0] on the SENSE voltage with TEST asserted at 27 C, in ngspice (kaumix/trim.py,

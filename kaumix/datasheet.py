@@ -8,19 +8,20 @@ usage: python3 -m kaumix.datasheet --runs build/signoff/kaumix --extra build/dat
 spec/values.csv); --extra holds the trim-temperature runs, one 'signoff sim ... trim --corner C --at
 temp=... --out EXTRA/trim_C' a corner. Each plot is made from what one run printed or wrote (its log or
 its raw file), checked against the figures that the run printed itself, and names the bench, the
-corners and the netlist (extracted core, schematic or model) in its title and its foot line. Any
-missing or unreadable input is an error: the plots that can be made are made, the rest are named,
-and the exit status is 1."""
+corners and the netlist (extracted core, schematic or model) in its title, and its run folders
+relative to the project's root in its foot line, wrapped inside the figure (a run outside the project
+is refused). Any missing or unreadable input is an error: the plots that can be made are made, the
+rest are named, and the exit status is 1."""
 
 import argparse
 import csv
 import dataclasses
 import io
 import math
+import os
 import re
 import shlex
 import sys
-import textwrap
 import tomllib
 from pathlib import Path
 
@@ -44,6 +45,8 @@ SPECTRUM_TOP_HZ = 3e9
 AGREE_DB = 0.01
 PNG_MAX_BYTES = 80_000
 PNG_SIZE_IN, PNG_DPI = (6.4, 4.0), 100
+# The foot line that names a plot's run: its size, and its distance from the figure's edges.
+FOOT_PT, FOOT_MARGIN_PX = 6, 6
 
 # The netlist of each bench's figures: E = the whole circuit with the core extracted from its layout
 # (lo_in, ifbuf and biasgen as schematics), S = all schematic, M = the real-number model. test_open is
@@ -530,16 +533,78 @@ def _figure(plt, columns=1):
 
 def _save(fig, plt, path, title, foot):
     fig.suptitle(title, fontsize=9)
-    fig.text(0.01, 0.01, "\n".join(textwrap.wrap(foot, 150)), fontsize=6, color="0.3", ha="left", va="bottom")
-    fig.tight_layout(rect=(0, 0.06, 1, 0.93))
+    renderer = fig.canvas.get_renderer()
+    text = place_foot(fig, foot, renderer)
+    bottom = (text.get_window_extent(renderer).y1 + FOOT_MARGIN_PX) / fig.bbox.height
+    fig.tight_layout(rect=(0, bottom, 1, 0.93))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=PNG_DPI)
-    plt.close(fig)
+    try:
+        foot_fits(fig, text, fig.canvas.get_renderer())
+    finally:
+        plt.close(fig)
     size = path.stat().st_size
     if size > PNG_MAX_BYTES:
         raise DatasheetError(f"{path} is {size} bytes, over {PNG_MAX_BYTES}")
     return path
+
+
+def wrap_to(text, width, measure):
+    """Lines of text no wider than width by measure(line), broken at spaces; a word wider than a line
+    alone fills the line it starts on and is broken after its last '/' or ',' that fits (else at a
+    character)."""
+    lines, line = [], ""
+    for word in text.split():
+        while word:
+            lead = f"{line} " if line else ""
+            if measure(lead + word) <= width:
+                line, word = lead + word, ""
+                continue
+            if line and measure(word) <= width:
+                lines.append(line)
+                line = ""
+                continue
+            fits, over = 0, len(word)
+            while over - fits > 1:
+                half = (fits + over) // 2
+                fits, over = (half, over) if measure(lead + word[:half]) <= width else (fits, half)
+            if not fits and line:
+                lines.append(line)
+                line = ""
+                continue
+            breaks = [k for k in range(1, fits + 1) if word[k - 1] in "/,"]
+            cut = breaks[-1] if breaks else max(fits, 1)
+            lines.append(lead + word[:cut])
+            line, word = "", word[cut:]
+    if line:
+        lines.append(line)
+    return lines
+
+
+def place_foot(fig, foot, renderer):
+    """The foot line at the figure's lower left, wrapped to the figure's width inside FOOT_MARGIN_PX."""
+    width = fig.bbox.width - 2 * FOOT_MARGIN_PX
+    text = fig.text(FOOT_MARGIN_PX / fig.bbox.width, FOOT_MARGIN_PX / fig.bbox.height, "", fontsize=FOOT_PT,
+                    color="0.3", ha="left", va="bottom", parse_math=False)
+
+    def measure(line):
+        text.set_text(line)
+        return text.get_window_extent(renderer).width
+
+    text.set_text("\n".join(wrap_to(foot, width, measure)))
+    return text
+
+
+def foot_fits(fig, text, renderer):
+    """Fails where the drawn foot line leaves the figure or runs into an axis and its labels."""
+    box, page = text.get_window_extent(renderer), fig.bbox
+    if box.x0 < page.x0 or box.y0 < page.y0 or box.x1 > page.x1 or box.y1 > page.y1:
+        raise DatasheetError(f"the foot line ({box.x0:.0f} to {box.x1:.0f} by {box.y0:.0f} to {box.y1:.0f} px) "
+                             f"leaves the {page.width:.0f} x {page.height:.0f} px figure")
+    for axis in fig.axes:
+        if axis.get_tightbbox(renderer).y0 < box.y1:
+            raise DatasheetError("the foot line runs into an axis' labels")
 
 
 def plot_compression(sweeps, path, foot):
@@ -637,17 +702,34 @@ def plot_spectrum(freqs, powers, path, foot, floor_dbm=-140.0):
 
 # ---------------------------------------------------------------------------------------------------
 
-def _foot(folders, raw_name=None):
-    """The foot line of a plot: the run folders it was made from (and the dates in their raw files)."""
-    folders = [Path(f) for f in folders]
-    parents = {f.parent for f in folders}
-    if len(folders) > 1 and len(parents) == 1:
-        where = f"{parents.pop()}/{{{','.join(f.name for f in folders)}}}"
+def project_path(path, root=ROOT):
+    """path as a plot names it: relative to the project's root (a plot names no folder of one machine).
+    A path outside the project is refused."""
+    path = Path(path)
+    full = path if path.is_absolute() else Path.cwd() / path
+    root = Path(root)
+    for mine, base in ((Path(os.path.normpath(full)), Path(os.path.normpath(root.absolute()))),
+                       (full.resolve(), root.resolve())):
+        try:
+            return mine.relative_to(base).as_posix()
+        except ValueError:
+            continue
+    raise DatasheetError(f"{path} is outside the project ({root}): a plot names its run relative to the "
+                         "project's root")
+
+
+def _foot(folders, raw_name=None, root=ROOT):
+    """The foot line of a plot: the run folders it was made from, relative to the project's root (and
+    the dates in their raw files)."""
+    names = [Path(project_path(f, root)) for f in folders]
+    parents = {n.parent for n in names}
+    if len(names) > 1 and len(parents) == 1:
+        where = f"{parents.pop().as_posix()}/{{{','.join(n.name for n in names)}}}"
     else:
-        where = ", ".join(str(f) for f in folders)
+        where = ", ".join(n.as_posix() for n in names)
     dates = []
     for folder in folders if raw_name else []:
-        date = re.sub(r"^[A-Z][a-z]{2} ", "", run_date(folder / raw_name))
+        date = re.sub(r"^[A-Z][a-z]{2} ", "", run_date(Path(folder) / raw_name))
         if date and date not in dates:
             dates.append(date)
     return "run: " + where + (f" (ngspice {'; '.join(dates)})" if dates else "")
@@ -669,7 +751,7 @@ def make_trim_code(model_csv, out):
     model = model_code_temp(model_csv)
     comments = [line.lstrip("# ").strip() for line in Path(model_csv).read_text(errors="replace").splitlines()
                 if line.startswith("#") and line.lstrip("# ").strip()]
-    foot = f"record: {model_csv}" + (f" ({comments[0]})" if comments else "")
+    foot = f"record: {project_path(model_csv)}" + (f" ({comments[0]})" if comments else "")
     return plot_trim_code(model, Path(out) / "ds_trim_code.png", foot)
 
 

@@ -387,3 +387,91 @@ def test_main_names_plots_it_could_not_make(tmp_path, capsys):
     err = capsys.readouterr().err
     assert "not made: compression, compare, trim_code, trim_temp, if_spectrum" in err
     assert not (tmp_path / "out").exists() or not list((tmp_path / "out").iterdir())
+
+
+# --- the foot line: the run relative to the project, inside the figure ---------------------------
+
+def test_foot_names_run_relative_to_project(tmp_path):
+    folder = datasheet.ROOT / "build" / "signoff" / "kaumix" / "spec" / "p1db" / "tt"
+    assert datasheet._foot([folder]) == "run: build/signoff/kaumix/spec/p1db/tt"
+    folders = [folder.parent / c for c in datasheet.CORNERS]
+    assert datasheet._foot(folders) == "run: build/signoff/kaumix/spec/p1db/{tt,slow_cold,fast_hot}"
+    assert datasheet.project_path(datasheet.ROOT / "build" / ".." / "doc" / "records") == "doc/records"
+    # a project elsewhere, with the date of the run's raw file
+    run = tmp_path / "build" / "signoff" / "kaumix" / "spec" / "convert" / "tt"
+    run.mkdir(parents=True)
+    write_raw(run / "convert.raw", np.arange(3) * 1e-9, {"v(ifp)": np.zeros(3)})
+    foot = datasheet._foot([run], "convert.raw", root=tmp_path)
+    assert foot == "run: build/signoff/kaumix/spec/convert/tt (ngspice Dec 24 09:37:55 2026)"
+    assert str(tmp_path) not in foot
+
+
+def test_foot_refuses_path_outside_project(tmp_path):
+    assert not tmp_path.is_relative_to(datasheet.ROOT)
+    with pytest.raises(datasheet.DatasheetError, match="outside the project"):
+        datasheet._foot([tmp_path / "spec" / "p1db" / "tt"])
+    with pytest.raises(datasheet.DatasheetError, match="outside the project"):
+        datasheet.project_path(datasheet.ROOT / ".." / "elsewhere" / "build")
+
+
+def test_record_foot_relative_and_outside_refused(tmp_path, monkeypatch, capsys):
+    feet = []
+    monkeypatch.setattr(datasheet, "plot_trim_code", lambda model, path, foot: feet.append(foot) or path)
+    monkeypatch.chdir(datasheet.ROOT)
+    record = (CASES / "model_code_temp.csv").relative_to(datasheet.ROOT)
+    assert datasheet.main(["--plot", "trim_code", "--model-csv", str(record), "--out", str(tmp_path)]) == 0
+    assert feet[0].startswith("record: tests/cases/datasheet/model_code_temp.csv")
+    # the same record outside the project: refused, no plot
+    outside = copy_case(tmp_path, "model_code_temp.csv")
+    assert datasheet.main(["--plot", "trim_code", "--model-csv", str(outside), "--out", str(tmp_path)]) == 1
+    assert "outside the project" in capsys.readouterr().err and len(feet) == 1
+
+
+class KeepOpen:
+    """pyplot's stand-in for _save: leaves the figure open to be measured."""
+    @staticmethod
+    def close(fig):
+        pass
+
+
+def test_long_foot_wraps_inside_saved_figure(tmp_path):
+    from matplotlib import image
+    plt = datasheet._pyplot()
+    fig, (left, right) = datasheet._figure(plt, 2)
+    left.plot([0, 1], [0, 1])
+    right.plot([0, 1], [1, 0])
+    left.set_xlabel("available input power, dBm")
+    foot = ("run: build/signoff/kaumix/spec/p1db/{tt,slow_cold,fast_hot} (ngspice "
+            + "; ".join(f"Dec 24 16:20:{s:02d} 2026" for s in range(12)) + ") "
+            + "build/" + "/".join(["a_rather_long_folder_name"] * 8))
+    path = datasheet._save(fig, KeepOpen, tmp_path / "foot.png", "title", foot)
+    try:
+        renderer = fig.canvas.get_renderer()
+        text = next(t for t in fig.texts if t.get_text().startswith("run:"))
+        box, page = text.get_window_extent(renderer), fig.bbox
+        lines = text.get_text().split("\n")
+        assert len(lines) >= 3
+        assert "".join(foot.split()) == "".join("".join(lines).split())      # wrapped, nothing lost
+        assert page.x0 <= box.x0 and box.x1 <= page.x1 - datasheet.FOOT_MARGIN_PX + 0.5
+        assert page.y0 <= box.y0 and box.y1 < page.y1
+        for axis in fig.axes:                                                 # room left for it
+            assert axis.get_tightbbox(renderer).y0 >= box.y1
+    finally:
+        plt.close(fig)
+    # the saved picture is the figure, and the foot's ink lies inside its box, none at the right edge
+    pixels = image.imread(path)[:, :, :3]
+    assert pixels.shape[:2] == (round(page.height), round(page.width))
+    ink = np.argwhere(pixels.min(axis=2) < 0.9)
+    rows = pixels.shape[0] - ink[:, 0]                                        # up from the bottom
+    below = ink[rows <= box.y1]
+    assert len(below) and below[:, 1].max() <= box.x1 + 1
+    assert pixels[:, -datasheet.FOOT_MARGIN_PX // 2:].min() > 0.99
+
+
+@pytest.mark.filterwarnings("ignore:Tight layout not applied")
+def test_foot_that_cannot_fit_fails(tmp_path):
+    plt = datasheet._pyplot()
+    fig, axis = datasheet._figure(plt)
+    axis.plot([0, 1], [0, 1])
+    with pytest.raises(datasheet.DatasheetError, match="foot line"):
+        datasheet._save(fig, plt, tmp_path / "x.png", "title", "run: " + "build/spec " * 1000)

@@ -122,13 +122,18 @@ against an aim of 30 minutes.
 
 ## Commands
 
-Two commands, each on a fresh machine of this kind (the IHP kit under $PDK_ROOT, ngspice, xschem and
-signoff are on the machine image; the Python packages are installed by the command):
+Two commands, each on a fresh clone on a machine of this kind (the IHP kit under $PDK_ROOT, ngspice,
+xschem, KLayout and signoff are on the machine image; the Python packages are installed by the
+command). Each builds what it needs: the netlists and, for every bench that simulates the core
+(all but the trim), the drawn core and its LVS netlist, from which signoff extracts it.
 
-- `make sim`: the main job, the whole macro (every block in transistors) converting 900 MHz at
-  -30 dBm to 100 MHz at typical (the convert bench, `signoff sim signoff/kaumix.toml convert --corner tt`).
+- `make sim`: the main job, the whole macro (every block in transistors, the core extracted from its
+  layout) converting 900 MHz at -30 dBm to 100 MHz at typical (the convert bench,
+  `signoff sim signoff/kaumix.toml convert --corner tt --out build/sim`), about a minute.
 - `make check`: the tests: the unit tests of the measurement code (pytest), then `signoff run` whole
-  on every configuration in signoff/, then the open items (signoff/pending). CI (`.ci/run`) runs it.
+  on every configuration in signoff/, then the open items (signoff/pending).
+
+CI (`.ci/run`) runs both, `make sim` and then `make check`, and fails if either fails.
 
 Other targets:
 - `make trim CORNER=slow_cold TEMP=27`: the production trim in ngspice at one corner's process and

@@ -157,3 +157,10 @@ start from an offset. The fit then read its small-signal slope from an already c
 found "no clipping", and stopped with an error. A crash is no catch. Fix: the slope comes from the
 .ac of the same run, and each curve is taken about its value at zero current. The fault then moves
 the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched copy).
+
+## make sim: no LVS netlist on a fresh clone
+- Seen: `make sim` on a fresh clone stopped with "there is no file build/netlist/core_lvs.spice".
+- Cause: convert simulates the core extracted from its layout, and signoff reads the core's LVS
+  netlist for it; only make check built the layout and that netlist, and CI ran make check alone.
+- Fix: sim and iip3 build the layout and the LVS netlist (the trim runs the core's leaves and needs
+  neither); .ci/run runs make sim, then make check.

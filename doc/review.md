@@ -35,3 +35,5 @@ the test or run that covers it and its state now. Figures are from the CI signof
 | own | the drawn core's current and Gm balance | core.toml rows core_current, gm_balance (bench/core_dc.sp) | met at every corner |
 | own | the real-number model agrees with the transistors | model bench (kaumix/model.py, doc/model.md): block runs, fits, Verilator model, and the transistors' p1db at code 8 in one folder (row model_p1db_agreement, +-1 dB, every corner) | met: -0.36, +0.11 and -0.99 dB at tt, slow_cold and fast_hot (CI run, M against E) |
 | own | the model's own output P1dB holds the limit, and a circuit slip moves it | own row model_output_p1db; planted fault ifbuf_sink_dropped_zero (one sink at a tenth of its width) | met: -1.50 to -2.66 dBm; the fault takes it to -10.3 to -12.4 dBm and is caught (CI run) |
+| own | the plots' foot lines named a folder of one machine and ran past the picture's right edge | tests/test_datasheet.py: a foot from a path inside the project comes out relative, one outside is refused, a long foot wraps inside the saved figure, above the axes | fixed in kaumix/datasheet.py; doc/ds_*.png keep their old foot lines until they are remade from a CI run |
+| own | make sim stopped on a fresh clone (no build/netlist/core_lvs.spice) | .ci/run runs make sim on its clean clone, then make check; make sim on a fresh clone with an empty HOME | fixed: convert at tt on the extracted core, 5.87 dB |
