@@ -1,7 +1,7 @@
 * vce: the largest collector-emitter voltage of every HBT of the whole macro (core, replicas, sense
 * replica, buffers), LO 0 dBm and RF -3 dBm available, after start-up: a 60 ns run judged over its
 * last two IF periods. The locked row runs it at 3.6 V, 85 C; the project's own rows add TRIM codes
-* 0 and 15 and IREF absent (iref = 0).
+* 0 and 15 and -40 C (IREF absent is the off state: the standby bench).
 * Figures (kaumix.post vce): vce_max_v, vce_min/max of each HBT class, and vce_min_qc_on, the
 * compensators' smallest Vce while they conduct (a saturating compensator stops injecting).
 .include networks.inc
