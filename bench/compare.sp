@@ -32,7 +32,7 @@ xrf_act rfe_p rfe_n rfp_act rfn_act rfnet
 xlo_act loe_p loe_n lop_act lon_act lonet
 xif_act ifp_act ifn_act ifload
 xact_gm rfp_act rfn_act bp_act bn_act cp_act cn_act 0 gm_stage
-xact_lin va_act vsnk_act vcq_act bp_act bn_act sc_act 0 linearizer
+xact_lin va_act vsnk_act vcq_act bp_act bn_act sc_act test_act 0 linearizer
 xact_quad cp_act cn_act lobp_act lobn_act vbq_act qp_act qn_act rc_act vcc 0 quad
 xact_lo lop_act lon_act lobp_act lobn_act 0 lo_in
 xact_bias iref_act trim3_act trim2_act trim1_act trim0_act test_act sense_act rc_act va_act vsnk_act vcq_act

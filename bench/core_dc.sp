@@ -18,7 +18,7 @@ vtst test 0 0
 rsense sense 0 25k
 rrfp rfp 0 50
 rrfn rfn 0 50
-xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vcc 0 core
+xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc test vcc 0 core
 xbias iref trim3 trim2 trim1 trim0 test sense rc va vsnk vcq vbq vbuf sc vcc 0 biasgen
 .control
 op

@@ -20,7 +20,7 @@ rtst tst test 1k
 rsense sense 0 25k
 xrf rfe_p rfe_n rfp rfn rfnet
 xif ifp ifn ifload
-xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vcc 0 core
+xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc test vcc 0 core
 xbias iref trim3 trim2 trim1 trim0 test sense rc va vsnk vcq vbq vbuf sc vcc 0 biasgen
 xbuf qp qn ifp ifn vbuf vcc 0 ifbuf
 vholdp hp 0 dc 1.8

@@ -38,7 +38,7 @@ iinj qp qn dc 0 ac 0
 icmp qp 0 dc 0
 icmn qn 0 dc 0
 xif ifp ifn ifload
-xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vcc 0 core
+xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc test vcc 0 core
 xbias iref trim3 trim2 trim1 trim0 test sense rc va vsnk vcq vbq vbuf sc vcc 0 biasgen
 xbuf qp qn ifp ifn vbuf vcc 0 ifbuf
 * the top level's wire-load estimates on the nets between blocks

@@ -13,7 +13,10 @@ import pya
 SIZES = {
     "qgm":  ("npn13G2", {"Nx": 1}),                  # gm and sense devices: four gm and two sense a side
     "re":   ("rppd", {"w": "10u", "l": "2.8u"}),     # half of re (20u x 2.8u, 40 ohm): two parallel halves a side, ABAB
-    "rs":   ("rppd", {"w": "10u", "l": "2.8u"}),     # sense re, 80 ohm: half re's width for half its emitters
+    "rs":   ("rppd", {"w": "10u", "l": "2.76u"}),    # sense re, 80 ohm less the switch's 1.07: half re's width for half its emitters
+    "msw":  ("nmos", {"w": "560u", "l": "0.13u", "ng": 56}),  # sense switch on test, one a side: 1.07 ohm tt, 1.46 worst
+    "rtg":  ("rhigh", {"w": "0.5u", "l": "10u"}),   # 33 kohm gate feed from test: keeps the gates' rf off the pin
+    "ties": ("ptap1", {"w": "28.8u", "l": "0.6u"}),  # latch-up tie between the bus and each switch (LU.b)
     "cin":  ("cmim", {"w": "60u", "l": "60u"}),      # rf dc block, 5.4 pF
     "qc":   ("npn13G2", {"Nx": 5}),                  # compensator: its emitter feeds the gm base
     "rva":  ("rhigh", {"w": "1u", "l": "0.69u"}),    # feed from va into the compensator base
@@ -29,7 +32,7 @@ SIZES = {
     "tie":  ("ptap1", {"w": "3u", "l": "1.2u"}),     # the substrate tie on the axis, where every return ends
     "tiel": ("ptap1", {"w": "29u", "l": "0.6u"}),    # latch-up tie beside the sinks (LU.b)
 }
-PORTS = "RFP RFN LOBP LOBN VA VSNK VCQ VBQ QP QN RC SC VCC VSS".split()
+PORTS = "RFP RFN LOBP LOBN VA VSNK VCQ VBQ QP QN RC SC TEST VCC VSS".split()
 
 
 def um(key, name):
@@ -154,8 +157,10 @@ metal(1, -48, 0, 48, 2.6)
 re_x = [(-17.4, "p"), (-5.8, "n"), (5.8, "p"), (17.4, "n")]
 re_pins = {"p": [], "n": []}
 for cx, side in re_x + [(-29.0, "sp"), (29.0, "sn")]:
-    lo, hi = res("re" if len(side) == 1 else "rs", cx - 5.0, 6.8 - um("re", "l"))   # top edge fixed at y = 6.8
-    metal(1, lo.left, 2.6, lo.right, lo.top)          # far terminal straight onto the bus
+    key = "re" if len(side) == 1 else "rs"
+    lo, hi = res(key, cx - 5.0, 6.8 - um(key, "l"))   # top edge fixed at y = 6.8
+    if key == "re":
+        metal(1, lo.left, 2.6, lo.right, lo.top)      # far terminal straight onto the bus
     metal(1, hi.left, hi.bottom, hi.right, 7.9)
     re_pins.setdefault(side, []).append((cx, lo, hi))
 
@@ -192,6 +197,43 @@ for side, other in (("p", "n"), ("n", "p"), ("sp", None), ("sn", None)):
             metal(3, x0, 7.0, x1, Y_E + 0.7)
             vias(3 if side == "p" else 2, xc, Y_E, w, 1.4)
             bands[side].append((x0, x1))
+
+# ---- sense switches, under the bus: the sense re's far terminal (Metal2) down to each switch's drains, its
+# sources up through the latch-up tie onto the bus, the gates on one Metal1 bar across the axis, fed from
+# test through an rhigh on the axis.
+# 56 fingers of 10u at a pitch of 0.51 um; finger k's diffusion strip at u from the centre, sources even.
+Y_SW, Y_GB = -2.6, -13.19            # top of the switches' active, the gate bar
+pitch, nf = 0.51, SIZES["msw"][1]["ng"]
+half_sw = (nf * pitch + 0.3) / 2
+strips = [0.15 + k * pitch - half_sw for k in range(nf + 1)]
+sw_drain, sw_source = {}, {}
+for s, side in ((-1, "p"), (1, "n")):
+    xc = s * 29.0
+    put("msw", half_sw, 10.0, xc, Y_SW, fx=s > 0)
+    put("ties", 14.4, 0.3, xc, Y_SW + 1.6)
+    tie_m1 = metal(1, xc - 14.4, Y_SW + 1.47, xc + 14.4, 0)               # tie onto the bus
+    for k, u in enumerate(strips):
+        x = s * (29.0 - u)
+        if k % 2 == 0:
+            metal(1, x - 0.08, Y_SW, x + 0.08, Y_SW + 1.47)                 # source up to the tie
+        else:
+            metal(1, x - 0.15, Y_SW - 10.0, x + 0.15, Y_SW)                # drain widened for its vias
+            for j in range(21):
+                rect(VIA[1], x - 0.095, Y_SW - 9.9 + j * 0.48, x + 0.095, Y_SW - 9.71 + j * 0.48)
+    sw_drain[side] = pya.DBox(*metal(2, xc - 14.0, Y_SW - 9.95, xc + 14.0, Y_SW - 0.05))
+    sw_source[side] = pya.DBox(xc - 14.4, Y_SW + 1.47, xc + 14.4, Y_SW + 1.73)
+    # the sense re's far terminal: a via field under it, Metal2 down over the bus to the drains
+    cx, lo, hi = re_pins["s" + side][0]
+    metal(1, lo.left, 2.95, lo.right, lo.top)
+    vias(1, cx, (2.95 + lo.top) / 2, 9.2, lo.top - 2.95)
+    metal(2, cx - 4.6, Y_SW - 0.05, cx + 4.6, lo.top)
+    # gates: a poly bar under the fingers, contacts every other pitch
+    rect(POLY, xc - (half_sw - 0.34), Y_GB - 0.41, xc + (half_sw - 0.34), Y_SW - 10.18)
+    for u in strips[1::2]:
+        rect(CONT, s * (29.0 - u) - 0.08, Y_GB - 0.08, s * (29.0 - u) + 0.08, Y_GB + 0.08)
+hline(1, Y_GB, -29.0 - half_sw + 0.3, 29.0 + half_sw - 0.3, 0.42)         # both gate bars, across the axis
+tg_lo, tg_hi = res("rtg", -0.25, Y_SW - 10.0)                               # gate feed on the axis, test at its top
+metal(1, tg_lo.left, Y_GB, tg_lo.right, tg_lo.top)
 
 gm = {"p": [], "n": [], "sp": [], "sn": []}
 for row, (y, devices) in ROWS.items():
@@ -240,7 +282,8 @@ for s, side in ((-1, "p"), (1, "n")):
         path(f"sense_emitter_{n + 1}", side, "Metal2", e_, "Metal1", re_pins[sense][0][2])
     for n, (cx, lo, hi) in enumerate(sorted(re_pins[side], key=lambda r: s * r[0])):
         path(f"re_{n + 1}", side, "Metal1", lo, "Metal1", tie_box)
-    path("sense_re", side, "Metal1", re_pins[sense][0][1], "Metal1", tie_box)
+    path("sense_re", side, "Metal1", re_pins[sense][0][1], "Metal2", sw_drain[side])
+    path("sense_switch_source", side, "Metal1", sw_source[side], "Metal1", tie_box)
 
 # base straps: rows 1 and 2 joined on metal1 beside the array, then out to the rf dc block (bp left, bn
 # right); the sense bases run out to the eqp/eqn risers at x = -+29
@@ -425,7 +468,7 @@ hline(4, 15.4 + DY, -37.5, 37.5, 0.8)
 # vsnk across the axis on Metal2
 hline(2, 46.48 + DY, -48, 48, 0.6)
 
-at = {"LOBP": (5, 0, LO_Y), "LOBN": (3, 0, LO_Y), "VA": (4, 0, 15.4 + DY), "VSNK": (2, 0, 46.48 + DY), "SC": (2, 0, Y_SC),
+at = {"LOBP": (5, 0, LO_Y), "LOBN": (3, 0, LO_Y), "VA": (4, 0, 15.4 + DY), "VSNK": (2, 0, 46.48 + DY), "SC": (2, 0, Y_SC), "TEST": (1, 0, tg_hi.center().y),
       "VCQ": (6, 0, CVCQ_Y + um("cvcq", "l") / 2),
       "VBQ": (1, 0, (p_hi.top + n_lo.bottom) / 2), "QP": (4, -15, 42.2 + DY), "QN": (2, 15, 42.2 + DY), "RC": (1, -6, (hi.top + rcm_lo.bottom) / 2),
       "VCC": (1, 0, rcm_hi.center().y), "VSS": (1, 0, 1.3), "RFP": (6, -82, 30), "RFN": (6, 82, 30)}

@@ -11,7 +11,7 @@
 .include ../build/netlist/ifbuf.spice
 
 .subckt kaumix VCC VSS RFP RFN LOP LON IFP IFN IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE
-xcore RFP RFN LOBP LOBN VA VSNK VCQ VBQ QP QN RC SC VCC VSS core
+xcore RFP RFN LOBP LOBN VA VSNK VCQ VBQ QP QN RC SC TEST VCC VSS core
 xlo LOP LON LOBP LOBN VSS lo_in
 xbias IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE RC VA VSNK VCQ VBQ VBUF SC VCC VSS biasgen
 xbuf QP QN IFP IFN VBUF VCC VSS ifbuf

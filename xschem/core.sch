@@ -6,7 +6,8 @@ S {}
 E {}
 T {core: the part of Kaumix that is drawn. gm_stage (Qgm pair, Re, RF DC blocks), linearizer (the RF-coupled active bias
 that sets the Qgm bases) and quad (switching quad, loads RL/RCM, IF capacitor). Bias lines VA, VSNK, VCQ, VBQ and the
-load node RC come from biasgen; LOBP/LOBN from lo_in; QP/QN go to ifbuf; SC, the collectors of the trim's sense devices (in the linearizer), to biasgen. Hierarchical: no devices of its own; the
+load node RC come from biasgen; LOBP/LOBN from lo_in; QP/QN go to ifbuf; SC, the collectors of the trim's sense devices (in the linearizer), to biasgen; TEST, from the macro's pin, switches their
+emitter returns. Hierarchical: no devices of its own; the
 wire loads of the nets inside are on the leaf schematics (BP/BN, CP/CN in gm_stage and quad).} -120 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=RFP}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=RFN}
@@ -20,8 +21,9 @@ C {iopin.sym} -300 -40 0 0 {name=p9 lab=QP}
 C {iopin.sym} -300 -20 0 0 {name=p10 lab=QN}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=RC}
 C {iopin.sym} -300 20 0 0 {name=p14 lab=SC}
-C {iopin.sym} -300 40 0 0 {name=p12 lab=VCC}
-C {iopin.sym} -300 60 0 0 {name=p13 lab=VSS}
+C {iopin.sym} -300 40 0 0 {name=p15 lab=TEST}
+C {iopin.sym} -300 60 0 0 {name=p12 lab=VCC}
+C {iopin.sym} -300 80 0 0 {name=p13 lab=VSS}
 C {gm_stage.sym} 0 0 0 0 {name=xgm}
 C {lab_pin.sym} -80 -80 0 0 {name=l1 lab=RFP}
 C {lab_pin.sym} -80 -60 0 0 {name=l2 lab=RFN}
@@ -37,7 +39,8 @@ C {lab_pin.sym} 320 -40 0 0 {name=l10 lab=VCQ}
 C {lab_pin.sym} 320 -20 0 0 {name=l11 lab=BP}
 C {lab_pin.sym} 320 0 0 0 {name=l12 lab=BN}
 C {lab_pin.sym} 320 20 0 0 {name=l13 lab=SC}
-C {lab_pin.sym} 320 40 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 320 40 0 0 {name=l72 lab=TEST}
+C {lab_pin.sym} 320 60 0 0 {name=l71 lab=VSS}
 C {quad.sym} 800 0 0 0 {name=xquad}
 C {lab_pin.sym} 720 -100 0 0 {name=l14 lab=CP}
 C {lab_pin.sym} 720 -80 0 0 {name=l15 lab=CN}

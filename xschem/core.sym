@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -150 80 -150 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -150 -80 160 {}
-L 4 80 -150 80 160 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -150 -80 180 {}
+L 4 80 -150 80 180 {}
 B 5 -82.5 -122.5 -77.5 -117.5 {name=RFP dir=inout}
 T {RFP} -72 -126 0 0 0.15 0.15 {}
 B 5 -82.5 -102.5 -77.5 -97.5 {name=RFN dir=inout}
@@ -35,9 +35,11 @@ B 5 -82.5 77.5 -77.5 82.5 {name=RC dir=inout}
 T {RC} -72 74 0 0 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=SC dir=inout}
 T {SC} -72 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=VCC dir=inout}
-T {VCC} -72 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=VSS dir=inout}
-T {VSS} -72 134 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=TEST dir=inout}
+T {TEST} -72 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=VCC dir=inout}
+T {VCC} -72 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=VSS dir=inout}
+T {VSS} -72 154 0 0 0.15 0.15 {}
 T {@symname} -20 -10 0 0 0.25 0.25 {}
 T {@name} -60 -145 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ through an rppd ballast and carries a standing current from an hv NMOS sink on V
 Qc's emitter rectifies upward (fixed average current, exponential device), lifting the Qgm base DC and
 injecting current as the pair's effective Vbe is pulled down. Sizes from the large-signal sweep in gm_compress_tb:
 the standing Qc current times the ballast sets the drive where injection starts.
+The trim's sense devices (QS1..QS4) conduct only with TEST high: MS1, MS2 switch their emitter returns.
 MOS junction areas: the kit's sg13 MOS subcircuits compute as/ad/ps/pd from w and ng when left 0 (pre_layout=1).} -600 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VA}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=VSNK}
@@ -17,7 +18,8 @@ C {iopin.sym} -600 -320 0 0 {name=p3 lab=VCQ}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=BP}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=BN}
 C {iopin.sym} -600 -200 0 0 {name=p7 lab=SC}
-C {iopin.sym} -600 -160 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -600 -160 0 0 {name=p8 lab=TEST}
+C {iopin.sym} -600 -120 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1e-6 l=0.69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VA}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=AP}
@@ -157,12 +159,48 @@ C {lab_pin.sym} 580 3200 0 0 {name=l214 lab=EQN}
 C {lab_pin.sym} 620 3230 0 0 {name=l215 lab=SEN}
 C {lab_pin.sym} 620 3200 0 0 {name=l216 lab=VSS}
 T {QS3, QS4: as QS1, QS2 beside Qgm2} 660 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 2800 0 0 {name=R5 w=10e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 2800 0 0 {name=R5 w=10e-6 l=2.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 2770 0 0 {name=l217 lab=SEP}
-C {lab_pin.sym} 1200 2830 0 0 {name=l218 lab=VSS}
-T {R5: sense Re, 80 ohm = 2 Re: half Re's width, its length,
-so the ratio holds over the rppd corners} 1240 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=R6 w=10e-6 l=2.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R5: sense Re, 80 ohm = 2 Re less MS1's 1.07 ohm: half Re's width,
+its length less 0.04 um, so the ratio holds over the rppd corners} 1240 2780 0 0 0.2 0.2 {}
+N 1200 2830 1200 2850 {lab=SWP}
+N 1200 2850 1200 2870 {lab=SWP}
+N 1200 2850 1320 2850 {lab=SWP}
+C {lab_wire.sym} 1260 2850 0 0 {name=l231 lab=SWP}
+C {sg13g2_pr/cap_cpara.sym} 1320 2880 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1320 2910 0 0 {name=l241 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 2900 0 0 {name=MS1 l=0.13u w=560u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 2930 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 1200 2900 0 0 {name=l223 lab=VSS}
+T {C8: estimated wire load, SWP (switch drain)} 1360 2860 0 0 0.2 0.2 {}
+T {MS1: sense switch, on with TEST: 1.07 ohm tt, 1.46 ohm worst (ss, 1.08 V,
+85 C), 56 fingers of 10u/0.13u; off, it holds SWP at the emitters' level,
+under 1.32 V (lv rating)} 1240 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=R6 w=10e-6 l=2.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 3170 0 0 {name=l219 lab=SEN}
-C {lab_pin.sym} 1200 3230 0 0 {name=l220 lab=VSS}
 T {R6: as R5} 1240 3180 0 0 0.2 0.2 {}
+N 1200 3230 1200 3250 {lab=SWN}
+N 1200 3250 1200 3270 {lab=SWN}
+N 1200 3250 1320 3250 {lab=SWN}
+C {lab_wire.sym} 1260 3250 0 0 {name=l232 lab=SWN}
+C {sg13g2_pr/cap_cpara.sym} 1320 3280 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1320 3310 0 0 {name=l242 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 3300 0 0 {name=MS2 l=0.13u w=560u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 3330 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 1200 3300 0 0 {name=l226 lab=VSS}
+T {C9: as C8, SWN} 1360 3260 0 0 0.2 0.2 {}
+T {MS2: as MS1} 1240 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1100 2870 0 0 {name=R7 w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 2840 0 0 {name=l228 lab=TEST}
+N 1100 2900 1160 2900 {lab=TG}
+N 1100 2900 1100 2970 {lab=TG}
+N 1100 2970 1100 3300 {lab=TG}
+N 1100 3300 1160 3300 {lab=TG}
+N 1040 2970 1100 2970 {lab=TG}
+C {lab_wire.sym} 1130 3300 0 0 {name=l229 lab=TG}
+C {sg13g2_pr/cap_cpara.sym} 1040 3000 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1040 3030 0 0 {name=l44 lab=VSS}
+T {R7: rhigh 33 kohm gate feed: the open switches couple the sense
+emitters' RF onto their 1.0 pF of gate; R7 keeps it off the TEST pin, whose
+biasgen input sits a full VCC below its drain. 57 ns to close (1.7 pF).
+C10: estimated wire load, TG (~90 um gate bar)} 700 2880 0 0 0.2 0.2 {}

@@ -27,13 +27,14 @@ Vib vcc vccb 0
 * IREF: the bench's 20 uA reference, pushed into the pin
 Iiref 0 iref 20u
 
-* TRIM3..0 and TEST: 0 or vlogic through 1 kohm; bit values b3..b0, bt are 0/1 (altered below)
+* TRIM3..0 and TEST: 0 or vlogic through 1 kohm; bit values b3..b0, bt are 0/1 (altered below). TEST is
+* high but at the test0 and testopen points: the sense switches in the linearizer follow it
 Vlg vlg 0 {vlogic}
 Vb3 b3 0 1
 Vb2 b2 0 0
 Vb1 b1 0 0
 Vb0 b0 0 0
-Vbt bt 0 0
+Vbt bt 0 1
 Bt3 t3s 0 V = v(vlg)*v(b3)
 Bt2 t2s 0 V = v(vlg)*v(b2)
 Bt1 t1s 0 V = v(vlg)*v(b1)
@@ -53,9 +54,9 @@ Rsense sense 0 25k
 * the core stand-in is the core's own gm_stage and linearizer: the Qgm collectors held at the quad
 * emitters' 1.0 V by Vcp (its current is the core current), the RF pins at VSS through the source's
 * 25 ohm halves (the off-chip L-match passes DC). The linearizer's four sense devices, at Qgm's
-* density, draw I_core/2 (2 mA at code 8, scaling with the code) from SC, read on Vsc.
+* density, draw I_core/2 (2 mA at code 8, scaling with the code) from SC, read on Vsc, while TEST is high.
 XG rfp rfn bp bn cp cp 0 gm_stage
-XL va vsnk vcql bp bn scg 0 linearizer
+XL va vsnk vcql bp bn scg test 0 linearizer
 Rrfp rfp 0 25
 Rrfn rfn 0 25
 Vcp cp 0 1.0
@@ -83,7 +84,7 @@ X1 iref trim3 trim2 trim1 trim0 test sense rc va vsnk vcq vbq vbuf sc vccb 0 bia
 
 .control
 save all @q.x1.xqz.qnpn13g2[ic]
-* bit settings: code 0, 8, 15 at the corner's vdd (TEST = 0)
+* bit settings: code 0, 8, 15 at the corner's vdd (TEST = 1, as the trim runs them)
 alter vb3 dc=0
 alter vb2 dc=0
 alter vb1 dc=0
@@ -116,6 +117,7 @@ op
 write biasgen_tb.testopen.raw
 alter rtt 1k
 alter itl dc=0
+alter vbt dc=1
 
 * the bleed over the supply, code 8
 alter vvcc dc=3.0

@@ -57,7 +57,8 @@ C1 rfp rfn 1.02p
 XVQL vcqsl vcc vcqreg
 VCQL vcqsl vcql 0
 XGL rfpl rfnl bpl bnl cpl cnl 0 gm_stage
-XLIN va vsnk vcql bpl bnl scl 0 linearizer
+* TEST low, as in use: the sense switches open
+XLIN va vsnk vcql bpl bnl scl 0 0 linearizer
 XSCL scl vbq scdl scload
 VSCL vcc scdl 0
 VMPL epl cpl 0

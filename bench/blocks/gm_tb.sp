@@ -46,7 +46,9 @@ XMCS vd vbq sc 0 sg13_hv_nmos w=100u l=0.5u ng=10 m=1
 XVQL vcqsl vcc vcqreg
 VCQL vcqsl vcql 0
 XGL rfpl rfnl bpl bnl cpl cnl 0 gm_stage
-XLIN va vsnk vcql bpl bnl scl 0 linearizer
+XLIN va vsnk vcql bpl bnl scl tstl 0 linearizer
+* TEST high: the sense switches close, so that the sense line is read
+VTSTL tstl 0 {vlogic}
 XSCL scl vbq scdl scload
 VSCL vcc scdl 0
 VMPL epl cpl 0

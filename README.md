@@ -16,7 +16,8 @@ pulls the pair's base-emitter voltage down). A trimmed bias generator (4-bit cur
  50R diff --L-match(Q=30)--pad--RFP--|-C--+  gm_stage: Qgm 4 x Nx=1 a side, Re 40 ohm rppd to VSS (no tail)
  RFN ------------------------------- |-C--+        ^ each base fed through a 200 ohm ballast by
                                      |    linearizer: Qc Nx=5 at 0.5 mA, base node on 5 pF, 1.2k rhigh from VA;
-                                     |          the trim's four sense devices on the Qc emitters -> SC
+                                     |          the trim's four sense devices on the Qc emitters -> SC,
+                                     |          their emitter returns switched by TEST (lv NMOS, 1.1 ohm)
                                      |    quad: Q1..Q4 Nx=2 cross-quad, rhigh base feeds from VBQ, RL 220 ohm
                                      |          a side under RCM 150 ohm (node RC), 1.5 pF IF capacitor
  50R diff, 0 dBm ----LOP/LON---------|--> lo_in: 50 ohm rppd termination, 2 pF DC blocks --> quad bases
@@ -34,8 +35,9 @@ top level is hand-written SPICE (`spice/kaumix.spice`). `xschem/biasgen.sch` is 
 `xschem/gen_biasgen_dac.py` from its device table (the regular DAC and the blocks around it); every
 other schematic is hand-written. The core is drawn by one KLayout script from the kit's PCells
 (`make layout`, writing build/layout/core.gds, never committed): the quad as a cross-quad with
-dummies, the Gm array common-centroid with the sense devices beside it, everything mirrored about the
-axis, the return paths to one substrate tie on it. 41,167 um2.
+dummies, the Gm array common-centroid with the sense devices beside it, their two switches under the
+VSS bus, everything mirrored about the axis, the return paths to one substrate tie on it. 44,094 um2
+(`make layout`; the results below are from the CI run before the switches).
 
 ![core layout](doc/core_layout.png)
 
@@ -115,7 +117,6 @@ Notes on the model and the faults:
 
 Not done:
 - The core's xschem leaves join their nets by labels, not by wires.
-- The sense devices' 2 mA is not switched off with TEST = 0 (doc/power.md).
 
 CI's time: `make check` took 1049 s on this machine's 8 cores (about 18 minutes for `.ci/run`),
 against an aim of 30 minutes.

@@ -157,3 +157,12 @@ start from an offset. The fit then read its small-signal slope from an already c
 found "no clipping", and stopped with an error. A crash is no catch. Fix: the slope comes from the
 .ac of the same run, and each curve is taken about its value at zero current. The fault then moves
 the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched copy).
+
+## linearizer: the sense switches' gates put RF on the TEST pin
+- Seen: convert at fast_hot, extracted core, with the sense switches' gates straight on TEST: an hv NMOS
+  at 3.60004 V (biasgen's TEST input MT1, drain-gate), past the own row's 3.6 V. TEST swung -44 to
+  +40 uV about 0 V.
+- Cause: the open switches' 1.0 pF of gate couples the sense emitters' RF (0.3 mV on their drains) onto
+  TEST, which the tester holds only through 1 kohm; MT1's drain sits on VCC.
+- Fix: a 33 kohm rhigh gate feed (R7) between TEST and the gates: TEST within -1.0 to +3.1 uV, hv
+  3.6 V (convert, fast_hot, extracted core).

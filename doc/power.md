@@ -1,12 +1,15 @@
 # Supply power at fast_hot
 
-The specification's row (supply_power) is at typical: 58.6 mW against 66 mW (convert, extracted core
-with the other blocks schematic, the CI run named in README.md). The plan aimed at 55 mW at 3.6 V;
-fast_hot (ff, 3.6 V, 85 C) draws 76.1 mW (`signoff sim signoff/kaumix.toml convert --corner fast_hot`,
-extracted core, the same tree). It is not brought under 60 mW, for the reasons below.
+The specification's row (supply_power) is at typical. The sense devices are now switched off with
+TEST = 0 (MS1, MS2 in the linearizer, in their emitter returns): 52.0 mW at tt against 66 mW, 68.9 mW at
+fast_hot (ff, 3.6 V, 85 C), from 58.6 and 76.1 mW before the switches (`signoff sim
+signoff/kaumix.toml convert --corner tt` and `--corner fast_hot`, extracted core with the other blocks
+schematic; the earlier figures from the CI run named in README.md and the same command on its tree).
+The plan aimed at 55 mW at 3.6 V; fast_hot is not brought under 60 mW, for the reasons below.
 
 Where the current goes at fast_hot, from one operating point of the macro in the trim rig at code 6 with
-zero-volt sources in each block's supply lead (a scratch copy of the top level, schematic, TEST = 0):
+zero-volt sources in each block's supply lead (a scratch copy of the top level, schematic, TEST = 0,
+before the sense switches; biasgen's lead now carries 2 mA less):
 
 | lead | current | what it feeds |
 |---|---|---|
@@ -23,6 +26,5 @@ Why each stays:
 - The sense devices run at the Gm's density beside it, four of them, so that the trim holds within 5 %
   over 20 mismatch samples (trimmed_current_mismatch); one Nx=1 copy at an eighth of the core current
   missed by 8.6 %.
-  Switching them off with TEST = 0 would save 2 mA (7 mW at 3.6 V): not done here, since it needs
-  switches on the compensators' emitters inside the drawn core.
+  With TEST = 0 they are now switched off in their emitter returns, which saves those 2 mA.
 - The VCQ shunt regulator's source must cover both compensators at code 15 (1.14 mA) at every corner.

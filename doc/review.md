@@ -31,7 +31,8 @@ the test or run that covers it and its state now. Figures are from the CI signof
 | R18 | capacitance-only extraction cannot see return-path resistance | paths drawn as mirror images to one tie; kaumix.layout_rules in make check (each pair's difference, at most 0.5 ohm); the planted fault gm_return_detour (core.toml) | met: every difference 0.0000 ohm; the fault is caught |
 | R19 | one sense replica against two mismatched core halves | own row trimmed_current_mismatch (20 fixed-seed samples at tt, schematic, as the specification judges the trim) | fixed: four sense devices on the compensators' emitters, the Gm split into Nx=1 devices; met |
 | R20 | node A's time constant grows 1.46 times at slow_cold | its operating point at slow_cold: 1.67 kohm x 5.56 pF = 9.3 ns, 6.5 in a 60 ns step; p1db's per-step settling | met |
-| own | the drawn core's LU.b and wide-line spacing | kaumix.layout_rules in make check, tests/test_layout_rules.py | met: farthest N+ 6.3 um from a tie, no spacing violation |
+| own | the drawn core's LU.b and wide-line spacing | kaumix.layout_rules in make check, tests/test_layout_rules.py | met: farthest N+ 6.3 um from a tie, no spacing violation; with the sense switches 11.3 um, at a switch's corner (make layout-rules) |
 | own | the drawn core's current and Gm balance | core.toml rows core_current, gm_balance (bench/core_dc.sp) | met at every corner |
 | own | the real-number model agrees with the transistors | model bench (kaumix/model.py, doc/model.md): block runs, fits, Verilator model, and the transistors' p1db at code 8 in one folder (row model_p1db_agreement, +-1 dB, every corner) | met: -0.36, +0.11 and -0.99 dB at tt, slow_cold and fast_hot (CI run, M against E) |
 | own | the model's own output P1dB holds the limit, and a circuit slip moves it | own row model_output_p1db; planted fault ifbuf_sink_dropped_zero (one sink at a tenth of its width) | met: -1.50 to -2.66 dBm; the fault takes it to -10.3 to -12.4 dBm and is caught (CI run) |
+| own | the sense devices drew 2 mA in use (architecture, "Sense path off in use") | MS1/MS2 (lv NMOS, 1.07 ohm tt, 1.46 ohm at ss, 85 C) in their emitter returns on TEST, R5/R6 shortened by 1.04 ohm; convert at tt and fast_hot (rows supply_power, conversion_gain, lv_mos_voltage, hv_mos_voltage); trim at every corner (trimmed_current, trimmed_current_mismatch); vce at fast_hot (the open switches' sense devices under RF -3 dBm); test_open; core.toml (LVS, return paths sense_re and sense_switch_source) | met: 52.0 mW at tt (58.6 before), gain 5.872 dB, lv 1.2 V, hv 3.3 V; fast_hot 68.9 mW, lv 1.32 V, hv 3.6 V; trimmed -0.32 to 1.54 %, mismatch -2.50 to 3.59 % (schematic); switch drain at most 0.57 V under drive (extracted core) |
