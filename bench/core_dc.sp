@@ -19,7 +19,7 @@ ven en 0 {vlogic}
 rsense sense 0 25k
 rrfp rfp 0 50
 rrfn rfn 0 50
-xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vccg 0 core
+xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc test vccg 0 core
 xbias iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vcc 0 biasgen
 .control
 op

@@ -22,7 +22,7 @@ ren ten en 1k
 rsense sense 0 25k
 xrf rfe_p rfe_n rfp rfn rfnet
 xif ifp ifn ifload
-xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc vccg 0 core
+xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc test vccg 0 core
 xbias iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vcc 0 biasgen
 xbuf qp qn ifp ifn vbuf vcc 0 ifbuf
 vholdp hp 0 dc 1.8
