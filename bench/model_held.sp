@@ -42,7 +42,7 @@ icmn qn 0 dc 0
 xif ifp ifn ifload
 xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc test vccg 0 core
 xbias iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vcc 0 biasgen
-xbuf qp qn ifp ifn vbuf vcc 0 ifbuf
+xbuf qp qn ifp ifn vbuf vccg vcc 0 ifbuf
 * the top level's wire-load estimates on the nets between blocks
 xw1 qp 0 cparasitic C=20f
 xw2 qn 0 cparasitic C=20f

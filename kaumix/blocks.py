@@ -349,7 +349,38 @@ def biasgen_tb(folder):
     return f
 
 
-BENCHES = {"gm_tb": gm_tb, "gm_compress_tb": gm_compress_tb, "quad_tb": quad_tb, "biasgen_tb": biasgen_tb}
+# ---- ifbuf_off_tb: the IF buffers with VCCG and VBUF at 0 V, VCC 3.6 V, .op and a transient from it
+
+OFF_SETTLED = 1e-6  # the transient's last microsecond
+
+
+def ifbuf_off_tb(folder):
+    op = raw.read(Path(folder) / "ifbuf_off_tb.op.raw")
+    tran = raw.read(Path(folder) / "ifbuf_off_tb.tran.raw")
+    v = lambda name: float(point(op, name))
+    time = figures.window(tran, "time")
+    if time.size < 2 or time[-1] - time[0] < 2 * OFF_SETTLED:
+        raise BlockError(f"the transient spans {time[-1] - time[0]:g} s, not {2 * OFF_SETTLED:g} s at least")
+    start, stop = time[-1] - OFF_SETTLED, time[-1]
+    inside = figures.mask(tran, start, stop)
+    w = lambda name: figures.window(tran, name)[inside]
+    f = {}
+    # VCC's source sees the current that ifbuf draws as negative
+    f["ivcc_na"] = -1e9 * spectrum.mean(time, figures.window(tran, "i(vcc)"), start, stop)
+    f["ivcc_na_op"] = -1e9 * v("i(vcc)")
+    f["ivccg_na_op"] = -1e9 * v("i(vccg)") + 0.0
+    vce = [w(f"v(xbuf.cf{s})") - w(f"v(if{s})") for s in "pn"]
+    f["follower_vce_max_v"] = max(float(x.max()) for x in vce)
+    f["follower_vce_max_v_op"] = max(v(f"v(xbuf.cf{s})") - v(f"v(if{s})") for s in "pn")
+    f["gate_max_v"] = max(float(w(f"v(xbuf.g{s})").max()) for s in "pn")
+    f["gate_max_v_op"] = max(v(f"v(xbuf.g{s})") for s in "pn")
+    f["cf_max_v"] = max(float(w(f"v(xbuf.cf{s})").max()) for s in "pn")
+    f["qp_v"], f["ifp_v"] = v("v(qp)"), v("v(ifp)")
+    return f
+
+
+BENCHES = {"gm_tb": gm_tb, "gm_compress_tb": gm_compress_tb, "quad_tb": quad_tb, "biasgen_tb": biasgen_tb,
+           "ifbuf_off_tb": ifbuf_off_tb}
 
 # Each bench's pass condition (as its deck states it): (figure, lowest, highest, what it stands for).
 PASS = {
@@ -397,6 +428,11 @@ PASS = {
         ("isense_na_open", None, 100.0, "SENSE off with TEST left open"),
         ("va_off", None, 0.1, "VA off with IREF absent"),
     ],
+    "ifbuf_off_tb": [
+        ("ivcc_na", None, 100.0, "ifbuf draws under 0.1 uA from VCC when off"),
+        ("follower_vce_max_v", None, 1.45, "followers under the 1.45 V aim when off"),
+        ("gate_max_v", None, 0.3, "cascode gates down: the cascodes off"),
+    ],
 }
 
 # The figures that the crossings table shows for each bench, besides those that stop it.
@@ -408,10 +444,12 @@ KEY = {
                 "quad_vce_max_v", "follower_vce_min_v", "sink_vds_min_v"],
     "biasgen_tb": ["icore_ma_c0", "icore_ma_c8", "icore_ma_c15", "code_step_pct", "sense_ratio", "vsc_c8",
                    "vcq_c0", "vcq_c8", "vcq_c15", "vce_qz_max", "vce_qzd_max", "iqz_ma_c15", "lv_max_v", "va_off"],
+    "ifbuf_off_tb": ["ivcc_na", "follower_vce_max_v", "gate_max_v", "cf_max_v"],
 }
 
 BLOCKS = {"gm_tb": "gm_stage + linearizer", "gm_compress_tb": "gm_stage + linearizer, large signal",
-          "quad_tb": "quad + lo_in + ifbuf", "biasgen_tb": "biasgen"}
+          "quad_tb": "quad + lo_in + ifbuf", "biasgen_tb": "biasgen",
+          "ifbuf_off_tb": "ifbuf off"}
 
 
 def judge(bench, values):

@@ -167,7 +167,8 @@ DEV += [
     mos("hvp", "MI1P", "ONH", "PRX", "VCC", "VCC", "2u", "0.5u", 1, "inverter pull-up"),
     mos("hvn", "MI2N", "OFFB", "ONH", "VSS", "VSS", "4u", "0.5u", 1, "driver: OFFB = not ONH"),
     mos("hvp", "MI2P", "OFFB", "ONH", "VCC", "VCC", "2u", "2u", 1,
-        "driver pull-up, weak: VCCB falls over ~20 ns, so no bias line is kicked below VSS"),
+        "driver pull-up, weak: with COB the bias goes off ~100 ns after the load rail"),
+    cap("COB", "OFFB", "VSS", "45u", "45u", "3 pF: going off, the core current must outlive VCCG, or RC stands over a quad with no current"),
     mos("hvp", "MHB", "VCCB", "OFFB", "VCC", "VCC", "400u", "0.45u", 20,
         "bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner"),
     # the load header's gate: pulled up at once when off; pulled down when on only by a copy of the
@@ -186,7 +187,8 @@ DEV += [
     # off: the bias lines that a leaky PMOS or a floating node could lift are pulled to VSS (their
     # feeds hang from the switched rails, so the pulls draw nothing)
     mos("hvn", "MXB", "VCCB", "OFFB", "VSS", "VSS", "2u", "2u", 1, "off: the bias rail to VSS (it floats with its header open)"),
-    mos("hvn", "MXL", "VCCG", "OFFB", "VSS", "VSS", "4u", "0.5u", 1, "off: the load rail to VSS, so it does not drift down through CMR for microseconds"),
+    mos("hvn", "MXL", "VCCG", "OFFG", "VSS", "VSS", "10u", "0.5u", 1,
+        "off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG"),
     mos("hvn", "MXA", "VA", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: VA to VSS (compensators off)"),
     mos("hvn", "MXV", "VSNK", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: VSNK to VSS (sinks off)"),
     mos("hvn", "MXC", "SC", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: sense collectors to VSS"),

@@ -4,156 +4,164 @@ K {}
 V {}
 S {}
 E {}
-T {ifbuf: IF output buffers of the Kaumix macro. Two npn13G2 emitter followers (bases QP/QN, emitters IFP/IFN)
-whose collectors sit under sg13_hv NMOS cascodes. Each cascode gate (GP, GN) follows its own follower's base:
-two hv PMOS (a source follower from QP and a diode) lift it ~1.4 V above QP, under an rhigh pull-up that
-clamps it near VCC at 3.0 to 3.3 V. So the follower collector sits one hv Vgs (~1.3 V) below the gate and
-follows the base when the quad collectors fall under heavy drive (the average core current rises): the
-follower Vce sits near 0.8 V DC and peaks at 1.45 V instead of 2.6 V at 3.6 V, 85 C, RF -3 dBm (vce bench, ff). sg13_hv NMOS sinks of 3.5 mA on each output, gate VBUF (35 x the biasgen reference
-w=10u l=1u ng=1 at 100 uA). Load: 400 ohm differential plus 2 pF a side.
-MOS junction areas: left 0 here; the kit's sg13 MOS subcircuits compute as/ad/ps/pd from w and ng (pre_layout=1).} -600 -900 0 0 0.3 0.3 {}
-C {iopin.sym} -600 -500 0 0 {name=p1 lab=QP}
-C {iopin.sym} -600 -460 0 0 {name=p2 lab=QN}
-C {iopin.sym} -600 -420 0 0 {name=p3 lab=IFP}
-C {iopin.sym} -600 -380 0 0 {name=p4 lab=IFN}
-C {iopin.sym} -600 -340 0 0 {name=p5 lab=VBUF}
-C {iopin.sym} -600 -300 0 0 {name=p6 lab=VCC}
-C {iopin.sym} -600 -260 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=VCC}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=GP}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=CFP}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VSS}
-T {M1 (cascode), gate GP: 200/0.5 um, 20 fingers; wide so its Vgs at 3.5 mA is
-~1.3 V with body effect, near Vth, where process and temperature
-pull against each other (1.25 to 1.31 V over the corners):
-follower Vce ~0.7 to 1.0 V DC over 3.0 to 3.6 V. Vgb <= VCC <= 3.6 V} 50 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=M2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l5 lab=VCC}
-C {lab_pin.sym} 780 -200 0 0 {name=l6 lab=GN}
-C {lab_pin.sym} 820 -170 0 0 {name=l7 lab=CFN}
-C {lab_pin.sym} 820 -200 0 0 {name=l8 lab=VSS}
-T {M2: as M1} 850 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 20 70 0 0 {name=l9 lab=CFP}
-C {lab_pin.sym} -20 100 0 0 {name=l10 lab=QP}
-C {lab_pin.sym} 20 130 0 0 {name=l11 lab=IFP}
-C {lab_pin.sym} 20 100 0 0 {name=l12 lab=VSS}
-T {Q1 (follower): Nx=8, 3.5 mA standing = 0.44 mA an emitter;
-Nx=8 halves re_int against Nx=4: gain 0.94 instead of 0.92
-into 200 ohm || 2 pF at 100 MHz; peaks ~5.5 mA (1.65 mA into
-200 ohm, 0.4 mA into 2 pF) far under 8 x 3.5 mA; base
-current ~5 uA, a 1.5 mV drop in RL} 50 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 100 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 820 70 0 0 {name=l13 lab=CFN}
-C {lab_pin.sym} 780 100 0 0 {name=l14 lab=QN}
-C {lab_pin.sym} 820 130 0 0 {name=l15 lab=IFN}
-C {lab_pin.sym} 820 100 0 0 {name=l16 lab=VSS}
-T {Q2: as Q1} 850 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M3 l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l17 lab=IFP}
-C {lab_pin.sym} -20 400 0 0 {name=l18 lab=VBUF}
-C {lab_pin.sym} 20 430 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l20 lab=VSS}
-T {M3 (sink): 350/1 um, 35 fingers = 35 x the VBUF reference
-(10/1 um at 100 uA): 3.5 mA; Vds ~1.05 V DC matches the
-diode reference; Vdsat ~0.2 V, so the -0.33 V output peak
-leaves > 0.4 V across it} 50 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=M4 l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 0 {name=l21 lab=IFN}
-C {lab_pin.sym} 780 400 0 0 {name=l22 lab=VBUF}
-C {lab_pin.sym} 820 430 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 820 400 0 0 {name=l24 lab=VSS}
-T {M4: as M3} 850 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 670 0 0 {name=l25 lab=IFP}
-C {lab_pin.sym} 0 730 0 0 {name=l26 lab=VSS}
-T {C1: estimated wire load, IFP:
-emitter, sink and the run to the pad} 40 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 400 670 0 0 {name=l27 lab=IFN}
-C {lab_pin.sym} 400 730 0 0 {name=l28 lab=VSS}
-T {C2: estimated wire load, IFN: as IFP} 440 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 700 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 670 0 0 {name=l29 lab=CFP}
-C {lab_pin.sym} 800 730 0 0 {name=l30 lab=VSS}
-T {C3: estimated wire load, CFP (short)} 840 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 670 0 0 {name=l31 lab=CFN}
-C {lab_pin.sym} 1200 730 0 0 {name=l32 lab=VSS}
-T {C4: estimated wire load, CFN (short)} 1240 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 670 0 0 {name=l33 lab=VBUF}
-C {lab_pin.sym} 1600 730 0 0 {name=l34 lab=VSS}
-T {C5: estimated wire load, VBUF: gate line
-from biasgen to both sinks} 1640 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -600 0 0 {name=M5 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -630 0 0 {name=l35 lab=XP}
-C {lab_pin.sym} 1580 -600 0 0 {name=l36 lab=QP}
-C {lab_pin.sym} 1620 -570 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 1620 -600 0 0 {name=l38 lab=XP}
-T {M5 (gate level shift, source follower from QP): 20/0.5 um, wide
-so it runs near weak inversion at 1 to 40 uA: the shift tracks QP
-with a slope of ~0.9; body on its source (own n-well)} 1650 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -800 0 0 {name=M6 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -830 0 0 {name=l39 lab=GP}
-C {lab_pin.sym} 1580 -800 0 0 {name=l40 lab=XP}
-C {lab_pin.sym} 1620 -770 0 0 {name=l41 lab=XP}
-C {lab_pin.sym} 1620 -800 0 0 {name=l42 lab=GP}
-T {M6 (diode, as M5): a second ~0.7 V of shift, GP = QP + ~1.4 V} 1650 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1600 -1000 0 0 {name=R1 w=1e-6 l=15e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -1030 0 0 {name=l43 lab=VCC}
-C {lab_pin.sym} 1600 -970 0 0 {name=l44 lab=GP}
-T {R1 (pull-up, rhigh ~20 kohm): 10 to 40 uA through M6/M5; GP rises
-to VCC when QP + 1.4 V is above it (3.0 to 3.3 V), so there the
-cascode is as with its gate on VCC} 1640 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -600 0 0 {name=M7 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -630 0 0 {name=l45 lab=XN}
-C {lab_pin.sym} 2180 -600 0 0 {name=l46 lab=QN}
-C {lab_pin.sym} 2220 -570 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 2220 -600 0 0 {name=l48 lab=XN}
-T {M7: as M5, from QN} 2250 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -800 0 0 {name=M8 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -830 0 0 {name=l49 lab=GN}
-C {lab_pin.sym} 2180 -800 0 0 {name=l50 lab=XN}
-C {lab_pin.sym} 2220 -770 0 0 {name=l51 lab=XN}
-C {lab_pin.sym} 2220 -800 0 0 {name=l52 lab=GN}
-T {M8: as M6} 2250 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2200 -1000 0 0 {name=R2 w=1e-6 l=15e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 -1030 0 0 {name=l53 lab=VCC}
-C {lab_pin.sym} 2200 -970 0 0 {name=l54 lab=GN}
-T {R2: as R1} 2240 -1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -1200 0 0 {name=C6 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -1230 0 0 {name=l55 lab=QP}
-C {lab_pin.sym} 1600 -1170 0 0 {name=l56 lab=GP}
-T {C6 (bootstrap, cap_cmim 40x40 um, ~2.4 pF): carries the fast part of QP's
-swing onto GP, which the rhigh pull-up alone lifts only with ~10 ns; with
-M1's gate capacitance (~0.7 pF) GP follows ~75% of a fast step at once
-(0.6 pF left the follower at 1.62 V, 2.4 pF at 1.54 V before M9)} 1640 -1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 -1200 0 0 {name=C7 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 -1230 0 0 {name=l57 lab=QN}
-C {lab_pin.sym} 2200 -1170 0 0 {name=l58 lab=GN}
-T {C7: as C6, QN to GN} 2240 -1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -600 0 0 {name=M9 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -630 0 0 {name=l59 lab=CFP}
-C {lab_pin.sym} 2780 -600 0 0 {name=l60 lab=VBUF}
-C {lab_pin.sym} 2820 -570 0 0 {name=l61 lab=VSS}
-C {lab_pin.sym} 2820 -600 0 0 {name=l62 lab=VSS}
-T {M9 (keep-alive, 20/1 um = 2 x the VBUF reference: 0.2 mA): keeps M1
-conducting when heavy drive cuts Q1 off (its emitter stuck on the sink),
-so M1's Vgs stays above threshold and CFP cannot float up to GP - Vth:
-Q1's Vce peak at 3.6 V, 85 C, RF -3 dBm falls ~0.1 V} 2850 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -600 0 0 {name=M10 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 -630 0 0 {name=l63 lab=CFN}
-C {lab_pin.sym} 3380 -600 0 0 {name=l64 lab=VBUF}
-C {lab_pin.sym} 3420 -570 0 0 {name=l65 lab=VSS}
-C {lab_pin.sym} 3420 -600 0 0 {name=l66 lab=VSS}
-T {M10: as M9, on CFN} 3450 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 670 0 0 {name=l67 lab=GP}
-C {lab_pin.sym} 2000 730 0 0 {name=l68 lab=VSS}
-T {C8: estimated wire load, GP (cascode gate run)} 2040 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 700 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 670 0 0 {name=l69 lab=GN}
-C {lab_pin.sym} 2400 730 0 0 {name=l70 lab=VSS}
-T {C9: estimated wire load, GN} 2440 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3 l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=VCC}
+N 20 -200 100 -200 {lab=VSS}
+C {lab_pin.sym} 100 -200 0 0 {name=l5 lab=VSS}
+N 20 0 100 0 {lab=VSS}
+C {lab_pin.sym} 100 0 0 0 {name=l7 lab=VSS}
+N 20 200 40 200 {lab=VSS}
+N 40 200 40 230 {lab=VSS}
+N 40 230 20 230 {lab=VSS}
+N 20 230 20 260 {lab=VSS}
+C {lab_pin.sym} 20 260 0 0 {name=l12 lab=VSS}
+N 20 -170 20 -100 {lab=CFP}
+N 20 -100 20 -30 {lab=CFP}
+N 20 -100 60 -100 {lab=CFP}
+N 60 -100 100 -100 {lab=CFP}
+N 100 -100 300 -100 {lab=CFP}
+N 300 -100 300 -70 {lab=CFP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -40 0 0 {name=M9 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 260 -40 220 -40 {lab=VBUF}
+C {lab_pin.sym} 220 -40 0 0 {name=l21 lab=VBUF}
+N 300 -40 320 -40 {lab=VSS}
+N 320 -40 320 -10 {lab=VSS}
+N 320 -10 300 -10 {lab=VSS}
+N 300 -10 300 10 {lab=VSS}
+C {lab_pin.sym} 300 10 0 0 {name=l26 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 100 -70 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 100 -40 0 0 {name=l28 lab=VSS}
+C {lab_wire.sym} 60 -100 0 0 {name=l29 lab=CFP}
+N 20 30 20 100 {lab=IFP}
+N 20 100 20 170 {lab=IFP}
+N 20 100 100 100 {lab=IFP}
+N 100 100 200 100 {lab=IFP}
+C {sg13g2_pr/cap_cpara.sym} 100 130 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 100 160 0 0 {name=l35 lab=VSS}
+C {iopin.sym} 200 100 0 0 {name=p3 lab=IFP}
+N -20 200 -50 200 {lab=VBUF}
+N -50 200 -80 200 {lab=VBUF}
+C {lab_pin.sym} -80 200 0 0 {name=l39 lab=VBUF}
+N -420 0 -300 0 {lab=QP}
+N -300 0 -200 0 {lab=QP}
+N -200 0 -20 0 {lab=QP}
+C {iopin.sym} -420 0 0 1 {name=p1 lab=QP}
+C {sg13g2_pr/sg13_hv_pmos.sym} -180 -100 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -200 -100 -200 0 {lab=QP}
+C {lab_pin.sym} -160 -70 0 0 {name=l46 lab=VSS}
+N -160 -100 -130 -100 {lab=GP}
+N -130 -100 -130 -150 {lab=GP}
+N -130 -150 -160 -150 {lab=GP}
+N -160 -130 -160 -150 {lab=GP}
+N -160 -150 -160 -200 {lab=GP}
+C {sg13g2_pr/rhigh.sym} -160 -260 0 0 {name=R1 w=1e-6 l=15e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N -160 -230 -160 -200 {lab=GP}
+C {lab_pin.sym} -160 -290 0 0 {name=l54 lab=VCCG}
+N -300 -200 -160 -200 {lab=GP}
+N -160 -200 -80 -200 {lab=GP}
+N -80 -200 -50 -200 {lab=GP}
+N -50 -200 -20 -200 {lab=GP}
+C {lab_wire.sym} -50 -200 0 0 {name=l59 lab=GP}
+C {sg13g2_pr/cap_cpara.sym} -80 -170 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} -80 -140 0 0 {name=l61 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -300 -100 2 0 {name=C6 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+N -300 -70 -300 0 {lab=QP}
+N -300 -130 -300 -200 {lab=GP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 1 {name=M2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1300 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 1 {name=M4 l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -230 0 1 {name=l68 lab=VCC}
+N 1280 -200 1200 -200 {lab=VSS}
+C {lab_pin.sym} 1200 -200 0 1 {name=l70 lab=VSS}
+N 1280 0 1200 0 {lab=VSS}
+C {lab_pin.sym} 1200 0 0 1 {name=l72 lab=VSS}
+N 1280 200 1260 200 {lab=VSS}
+N 1260 200 1260 230 {lab=VSS}
+N 1260 230 1280 230 {lab=VSS}
+N 1280 230 1280 260 {lab=VSS}
+C {lab_pin.sym} 1280 260 0 1 {name=l77 lab=VSS}
+N 1280 -170 1280 -100 {lab=CFN}
+N 1280 -100 1280 -30 {lab=CFN}
+N 1280 -100 1240 -100 {lab=CFN}
+N 1240 -100 1200 -100 {lab=CFN}
+N 1200 -100 1000 -100 {lab=CFN}
+N 1000 -100 1000 -70 {lab=CFN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -40 0 1 {name=M10 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1040 -40 1080 -40 {lab=VBUF}
+C {lab_pin.sym} 1080 -40 0 1 {name=l86 lab=VBUF}
+N 1000 -40 980 -40 {lab=VSS}
+N 980 -40 980 -10 {lab=VSS}
+N 980 -10 1000 -10 {lab=VSS}
+N 1000 -10 1000 10 {lab=VSS}
+C {lab_pin.sym} 1000 10 0 1 {name=l91 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 -70 0 1 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 -40 0 1 {name=l93 lab=VSS}
+C {lab_wire.sym} 1240 -100 0 1 {name=l94 lab=CFN}
+N 1280 30 1280 100 {lab=IFN}
+N 1280 100 1280 170 {lab=IFN}
+N 1280 100 1200 100 {lab=IFN}
+N 1200 100 1100 100 {lab=IFN}
+C {sg13g2_pr/cap_cpara.sym} 1200 130 0 1 {name=C2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1200 160 0 1 {name=l100 lab=VSS}
+C {iopin.sym} 1100 100 0 1 {name=p4 lab=IFN}
+N 1320 200 1350 200 {lab=VBUF}
+N 1350 200 1380 200 {lab=VBUF}
+C {lab_pin.sym} 1380 200 0 1 {name=l104 lab=VBUF}
+N 1720 0 1600 0 {lab=QN}
+N 1600 0 1500 0 {lab=QN}
+N 1500 0 1320 0 {lab=QN}
+C {iopin.sym} 1720 0 0 0 {name=p2 lab=QN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -100 0 1 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1500 -100 1500 0 {lab=QN}
+C {lab_pin.sym} 1460 -70 0 1 {name=l111 lab=VSS}
+N 1460 -100 1430 -100 {lab=GN}
+N 1430 -100 1430 -150 {lab=GN}
+N 1430 -150 1460 -150 {lab=GN}
+N 1460 -130 1460 -150 {lab=GN}
+N 1460 -150 1460 -200 {lab=GN}
+C {sg13g2_pr/rhigh.sym} 1460 -260 0 1 {name=R2 w=1e-6 l=15e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N 1460 -230 1460 -200 {lab=GN}
+C {lab_pin.sym} 1460 -290 0 1 {name=l119 lab=VCCG}
+N 1600 -200 1460 -200 {lab=GN}
+N 1460 -200 1380 -200 {lab=GN}
+N 1380 -200 1350 -200 {lab=GN}
+N 1350 -200 1320 -200 {lab=GN}
+C {lab_wire.sym} 1350 -200 0 1 {name=l124 lab=GN}
+C {sg13g2_pr/cap_cpara.sym} 1380 -170 0 1 {name=C9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1380 -140 0 1 {name=l126 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 -100 2 1 {name=C7 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+N 1600 -70 1600 0 {lab=QN}
+N 1600 -130 1600 -200 {lab=GN}
+T {m1 cascode 200/0.5 um, 20 fingers:
+vgs ~1.3 v at 3.5 ma, near vth, so the
+follower vce sits 0.5 to 0.9 v dc} 40 -300 0 0 0.15 0.15 {}
+T {q1 follower nx=8, 0.44 ma an emitter:
+half the re_int of nx=4, gain 0.94
+into 200 ohm || 2 pf} 40 20 0 0 0.15 0.15 {}
+T {m3 sink 350/1 um, 35 fingers = 35 x the
+vbuf reference of biasgen (10/1 um, 0.1 ma)} 40 250 0 0 0.15 0.15 {}
+T {m9 keep-alive 20/1 um, 0.2 ma:
+holds m1 on while q1 cuts off} 240 40 0 0 0.15 0.15 {}
+T {m5 shift 4/1 um: the 30 to 60 ua of drive lie
+above its zero-tc current, so its vsg falls in the
+cold and the follower vce peak does not grow there;
+body on its source} -660 -160 0 0 0.15 0.15 {}
+T {r1 rhigh 22 kohm from vccg:
+no current with vccg off} -140 -300 0 0 0.15 0.15 {}
+T {c6 bootstrap 40x40 um, 2.4 pf:
+qp's fast swing onto gp} -560 -20 0 0 0.15 0.15 {}
+T {c1, c3, c8: wire loads of ifp,
+cfp and gp; c5 of the vbuf line} -560 250 0 0 0.15 0.15 {}
+T {side n as side p (q2, m2, m4, m10, m6, r2, c7, c2, c4, c9)} 900 300 0 0 0.15 0.15 {}
+T {ifbuf: if output buffers, two npn followers under hv cascodes over hv sinks from vbuf.
+each cascode gate gp/gn follows its own base through one hv pmos source follower under an rhigh
+pull-up from the switched rail vccg: with vccg and vbuf at 0 v the gates fall and the cascodes turn off.
+mos junction areas: the kit's sg13 mos subcircuits compute them from w and ng.} -620 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -50 230 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} -50 260 0 0 {name=l141 lab=VSS}
+C {iopin.sym} -420 420 0 1 {name=p5 lab=VBUF}
+C {iopin.sym} -420 460 0 1 {name=p6 lab=VCCG}
+C {iopin.sym} -420 500 0 1 {name=p7 lab=VCC}
+C {iopin.sym} -420 540 0 1 {name=p8 lab=VSS}

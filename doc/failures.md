@@ -32,6 +32,26 @@ the others are `signoff sim signoff/kaumix.toml BENCH --corner C`. All figures a
   -> 1.54 (2.4 pF) -> 1.45 V (keep-alive). The same change moved output P1dB at tt from -2.5 to -1.4 dBm
   (p1db, tt, code 8): the followers had been saturating.
 
+## ifbuf: follower Vce 1.57 V at 3.6 V, -40 C
+- Seen: vce at 3.6 V, -40 C, RF -3 dBm (`--at temp=-40 --at vdd=3.6`, extracted core): follower
+  1.520 V at tt, 1.574 V at fast_hot's process and passives, 1.469 V at slow_cold's; at 85 C 1.351 and
+  1.428 V.
+- Cause: the peak comes at the quad collector's trough, where the follower is cut off and its emitter
+  rests on the sink, so Vce = V(GP) - Vgs(M1) - V(IFP). From 85 to -40 C at fast_hot the shift's two
+  20/0.5 um hv PMOS, in weak inversion, gained 0.06 V of Vsg (GP - QP at the peak 1.647 -> 1.704 V),
+  the sink's floor fell 0.075 V and QP's trough rose 0.05 V.
+- Fix: one hv PMOS source follower of 4/1 um in place of the follower and diode. The 30 to 60 uA that
+  R1 passes under drive lie above its zero-temperature-coefficient current, so its Vsg falls in the
+  cold (+0.8 mV/K at 60 uA, against -0.7 mV/K for a 20/0.5 um device at 40 uA), and rhigh gives it more
+  current when hot. Follower peak at 3.6 V: 1.393 V (-40 C) and 1.415 V (85 C) at fast_hot, 1.268 and
+  1.263 V at tt, 1.174 and 1.131 V at slow_cold, codes 0 and 15 within 3 mV (vce with `--at temp=-40`
+  and `--at temp=85`, `--at vdd=3.6`, core extracted). Output P1dB moved by 0.02 dB at most (p1db).
+- Tried first: an rppd drop in place of the diode, carrying R1's current. Its rppd/rhigh ratio falls in
+  the cold, so the peak was flat in temperature, but the ratio's process spread acts the wrong way:
+  1.41 V at fast_hot and 1.13 V at slow_cold, with the follower's smallest Vce at 3.0 V, -40 C down to
+  0.54 V there (the vce deck on edited copies of ifbuf). With an rppd pull-up in place of R1 the 4/1 um
+  follower was under-compensated: 1.396 V cold against 1.329 V hot at fast_hot.
+
 ## ifbuf: buffer gain 0.92
 - Seen: quad_tb at tt, follower Nx=4.
 - Cause: emitter and internal resistance (~16 ohm) driving 200 ohm || 2 pF.
