@@ -40,6 +40,10 @@ xact_lo lop_act lon_act lobp_act lobn_act 0 lo_in
 xact_bias iref_act trim3_act trim2_act trim1_act trim0_act test_act sense_act en_act rc_act va_act vsnk_act
 + vcq_act vbq_act vbuf_act sc_act vccg_act vcc 0 biasgen
 xact_buf qp_act qn_act ifp_act ifn_act vbuf_act vccg_act vcc 0 ifbuf
+* the operating point starts from the on state (the power control's loop through VCQ has a second,
+* off solution that Newton can drift to in the cold)
+.nodeset v(xact_bias.offg)=0 v(xact_bias.offb)=0 v(xact_bias.onh)={vdd} v(xact_bias.prx)=0
++ v(xact_bias.vccb)={vdd}
 
 * resistive bias side: the same but for resbias in place of the linearizer
 iref_res 0 iref_res 20u
@@ -60,6 +64,10 @@ xres_lo lop_res lon_res lobp_res lobn_res 0 lo_in
 xres_bias iref_res trim3_res trim2_res trim1_res trim0_res test_res sense_res en_res rc_res va_res vsnk_res
 + vcq_res vbq_res vbuf_res sc_res vccg_res vcc 0 biasgen
 xres_buf qp_res qn_res ifp_res ifn_res vbuf_res vccg_res vcc 0 ifbuf
+* the operating point starts from the on state (the power control's loop through VCQ has a second,
+* off solution that Newton can drift to in the cold)
+.nodeset v(xres_bias.offg)=0 v(xres_bias.offb)=0 v(xres_bias.onh)={vdd} v(xres_bias.prx)=0
++ v(xres_bias.vccb)={vdd}
 
 .save v(ifp_act) v(ifn_act) v(ifp_res) v(ifn_res)
 + @q.xact_quad.xq1.qnpn13g2[ic] @q.xact_quad.xq2.qnpn13g2[ic] @q.xact_quad.xq3.qnpn13g2[ic] @q.xact_quad.xq4.qnpn13g2[ic]

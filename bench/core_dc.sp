@@ -21,6 +21,10 @@ rrfp rfp 0 50
 rrfn rfn 0 50
 xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc test vccg 0 core
 xbias iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vcc 0 biasgen
+* the operating point starts from the on state (the power control's loop through VCQ has a second,
+* off solution that Newton can drift to in the cold)
+.nodeset v(xbias.offg)=0 v(xbias.offb)=0 v(xbias.onh)={vdd} v(xbias.prx)=0
++ v(xbias.vccb)={vdd}
 .control
 op
 let icp = @q.xcore.xquad_xq1.qnpn13g2[ic] + @q.xcore.xquad_xq1.qnpn13g2[ib] + @q.xcore.xquad_xq2.qnpn13g2[ic] + @q.xcore.xquad_xq2.qnpn13g2[ib]

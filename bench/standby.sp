@@ -1,7 +1,9 @@
 * standby: the whole macro put into its off state while RF -3 dBm and LO 0 dBm are available and present.
 * It starts on (the off state's own operating point does not converge at every corner: its HBTs sit at
-* zero current); at 20 ns EN falls (enoff = 1) and/or IREF leaves (irefoff = 1); the run ends at 320 ns,
-* and the off state is judged over its last two IF periods, its stress over all of it after 20 ns.
+* zero current); at 20 ns EN falls (enoff = 1) and/or IREF leaves (irefoff = 1); the run ends at 620 ns.
+* The off state is judged once it has settled: its current over the last two IF periods, its stress
+* over the last 100 ns (a leaving IREF takes ~150 ns to be seen, its node decaying in its diode, and
+* the bias then goes ~150 ns after the load rail).
 * Figures (kaumix.post standby): standby_ua, the average current from VCC; lead_*_ua, each device
 * with a terminal on VCC (the off state's every VCC lead, from its own saved current); vce_max_v and
 * each HBT class's Vce; lvmos_max_v, hvmos_max_v.
@@ -21,6 +23,6 @@ vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 + @n.xdut.xbias.xmi2p.nsg13_hv_pmos[ids] @n.xdut.xbias.xmgp.nsg13_hv_pmos[ids]
 + @n.xdut.xbuf.xm1.nsg13_hv_nmos[ids] @n.xdut.xbuf.xm2.nsg13_hv_nmos[ids]
 .control
-tran 5p 320n 0 5p
+tran 10p 620n 0 10p
 write standby.raw
 .endc

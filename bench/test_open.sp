@@ -31,6 +31,10 @@ xif ifp ifn ifload
 * 100 nA from VCC, which lifts an undriven gate to VCC unless something holds it low
 ileak vcc test 100n
 xdut vcc 0 rfp rfn lop lon ifp ifn iref trim3 trim2 trim1 trim0 test sense en kaumix
+* the operating point starts from the on state (the power control's loop through VCQ has a second,
+* off solution that Newton can drift to in the cold)
+.nodeset v(xdut.xbias.offg)=0 v(xdut.xbias.offb)=0 v(xdut.xbias.onh)={vdd} v(xdut.xbias.prx)=0
++ v(xdut.xbias.vccb)={vdd}
 .control
 op
 let sense_open_na = v(sense) / 25e3 * 1e9

@@ -26,3 +26,7 @@ xrf rfe_p rfe_n rfp rfn rfnet
 xlo loe_p loe_n lop lon lonet
 xif ifp ifn ifload
 xdut vcc 0 rfp rfn lop lon ifp ifn iref trim3 trim2 trim1 trim0 test sense en kaumix
+* the operating point starts from the on state (the power control's loop through VCQ has a second,
+* off solution that Newton can drift to in the cold)
+.nodeset v(xdut.xbias.offg)=0 v(xdut.xbias.offb)=0 v(xdut.xbias.onh)={vdd} v(xdut.xbias.prx)=0
++ v(xdut.xbias.vccb)={vdd}

@@ -415,10 +415,10 @@ C {lab_pin.sym} 180 5600 0 0 {name=l242 lab=OFFG}
 C {lab_pin.sym} 220 5570 0 0 {name=l243 lab=VCC}
 C {lab_pin.sym} 220 5600 0 0 {name=l244 lab=VCC}
 T {MHD: load header: VCCG from VCC, ~2.3 ohm at ff, 85 C: 28 mV at 12 mA; ~20 nA leak when off} 260 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 5600 0 0 {name=CMR model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 5600 0 0 {name=CMR model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 5570 0 0 {name=l245 lab=VCCG}
 C {lab_pin.sym} 1100 5630 0 0 {name=l246 lab=OFFG}
-T {CMR: ~3.8 pF miller cap: with the header's own ~0.6 pF VCCG rises ~20 V/us at 100 uA, so VBQ (14 ns) lags RC by < 0.3 V} 1160 5520 0 0 0.15 0.15 {}
+T {CMR: ~7.4 pF miller cap: VCCG rises ~12 V/us at 100 uA, so VBQ (with the quad base feeds ~25 ns) lags RC by < 0.25 V} 1160 5520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5600 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 5570 0 0 {name=l247 lab=VCCB}
 C {lab_pin.sym} 1980 5600 0 0 {name=l248 lab=OFFB}

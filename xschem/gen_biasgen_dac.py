@@ -182,8 +182,8 @@ DEV += [
         "pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up"),
     mos("hvp", "MHD", "VCCG", "OFFG", "VCC", "VCC", "2000u", "0.45u", 100,
         "load header: VCCG from VCC, ~2.3 ohm at ff, 85 C: 28 mV at 12 mA; ~20 nA leak when off"),
-    cap("CMR", "VCCG", "OFFG", "50u", "50u",
-        "~3.8 pF miller cap: with the header's own ~0.6 pF VCCG rises ~20 V/us at 100 uA, so VBQ (14 ns) lags RC by < 0.3 V"),
+    cap("CMR", "VCCG", "OFFG", "70u", "70u",
+        "~7.4 pF miller cap: VCCG rises ~12 V/us at 100 uA, so VBQ (with the quad base feeds ~25 ns) lags RC by < 0.25 V"),
     # off: the bias lines that a leaky PMOS or a floating node could lift are pulled to VSS (their
     # feeds hang from the switched rails, so the pulls draw nothing)
     mos("hvn", "MXB", "VCCB", "OFFB", "VSS", "VSS", "2u", "2u", 1, "off: the bias rail to VSS (it floats with its header open)"),

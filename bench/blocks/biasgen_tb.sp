@@ -83,6 +83,7 @@ XMbb ifo vbuf 0 0 sg13_hv_nmos w=350u l=1u ng=35 m=1
 * EN high; the header's rail VCCG feeds RCM as in the macro
 Ven en 0 {vlogic}
 X1 iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vccb 0 biasgen
+.nodeset v(x1.offg)=0 v(x1.offb)=0 v(x1.onh)={vdd} v(x1.prx)=0 v(x1.vccb)={vdd}
 
 .control
 save all @q.x1.xqz.qnpn13g2[ic]

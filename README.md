@@ -22,11 +22,14 @@ pulls the pair's base-emitter voltage down). A trimmed bias generator (4-bit cur
                                      |          a side under RCM 150 ohm (node RC), 1.5 pF IF capacitor
  50R diff, 0 dBm ----LOP/LON---------|--> lo_in: 50 ohm rppd termination, 2 pF DC blocks --> quad bases
                                IFP/N |<-- ifbuf: Nx=8 followers under hv cascodes whose gates follow
-                                     |          the follower bases; 3.5 mA hv sinks
+                                     |          the follower bases (one hv PMOS shift fed from VCCG); 3.5 mA sinks
  IREF 20uA, TRIM[3:0], TEST ---------|--> biasgen: lv DAC (42 + 1/2/4/8 units), hv mirrors, replica stack
  SENSE (25k to VSS on the tester) <--|    -> VA, VSNK; VCQ shunt regulator; VBQ = 0.75 V(RC); supply-tracking
-                                     |    bleed on RC; IREF-absent guard; VBUF; sense mirror SC -> SENSE
-                                     |    when TEST = 1; TEST pull-down
+ EN (1.2 V logic, pulled down) ------|    bleed on RC; VBUF; sense mirror SC -> SENSE when TEST = 1; TEST and
+                                     |    EN pull-downs. Power control: IREF's presence sensed at the pin
+                                     |    (a leg cascoded by EN) -> bias header VCCB (biasgen's own lines, at
+                                     |    once) and load header VCCG (RCM, bleed, buffer strings: ramped once
+                                     |    VSNK and VCQ are up); off = EN low or IREF absent
  core = gm_stage + linearizer + quad (xschem/core.sch): drawn by layout/core.py
 ```
 

@@ -38,7 +38,7 @@ Drawn core area: 41,167 um2 (core.area_um2, signoff/core.toml, the same CI run).
 ## 2 Pins
 
 The pin order of the top level `spice/kaumix.spice`:
-`VCC VSS RFP RFN LOP LON IFP IFN IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE`.
+`VCC VSS RFP RFN LOP LON IFP IFN IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE EN`.
 
 | pin | direction | level | function |
 |---|---|---|---|
@@ -47,10 +47,11 @@ The pin order of the top level `spice/kaumix.spice`:
 | RFP, RFN | analog input | AC coupled on chip into the Gm bases. The DC level is set inside. | 900 MHz RF, differential, from 50 ohm through the off-chip L-match |
 | LOP, LON | analog input | 0 dBm available from 50 ohm differential. Terminated on chip (lo_in: 50 ohm rppd, 2 pF DC blocks). | 1 GHz LO, differential |
 | IFP, IFN | analog output | emitter-follower outputs, DC coupled into the load. Common-mode level 1.18 V at tt (an .op of the p1db deck's circuit at code 8, extracted core, cells of the same CI run). | 100 MHz IF, differential, into 400 ohm with 2 pF a side |
-| IREF | analog input (current) | 20 uA driven into the pin. Pin voltage 0.525 V at tt (the same .op). | the bias reference. With IREF absent (0 A) the macro is off with no overstress (row hbt_vce_iref_absent). |
+| IREF | analog input (current) | 20 uA driven into the pin. Pin voltage 0.525 V at tt (the same .op). | the bias reference. With IREF absent (0 A) the macro is in its off state, the same as with EN = 0: both headers open (rows standby_current_iref_absent, standby_current_iref_absent_en, hbt_vce_iref_absent, hbt_vce_cold_iref_absent). The pin is sensed, never switched: a returning reference wakes the macro (row wake_iref_late). |
 | TRIM3..TRIM0 | digital input, static | 0 or the 1.2 V core's logic high. They drive lv MOS gates: drive them, and keep them at or below 1.32 V. | core-current trim code, TRIM3 the MSB. Code 8 is mid-scale. The DAC's units give -16 % at code 0 and +14 % at code 15 by design. |
 | TEST | digital input, static | 0 or the 1.2 V core's logic high. An internal pull-down (rhigh, about 300 kohm by design) reads an open pin as 0. | 1 routes the sense replica's current to SENSE (production trim). 0 in use. |
-| SENSE | analog output (current) | into 25.0 kohm to VSS on the tester: 0.500 V at 4.0 mA of core current | I_core/200 while TEST = 1. Off while TEST = 0 or TEST is open (row test_pin_default). |
+| SENSE | analog output (current) | into 25.0 kohm to VSS on the tester: 0.500 V at 4.0 mA of core current | I_core/200 while TEST = 1. Off while TEST = 0 or TEST is open (row test_pin_default); with TEST = 0 the sense devices themselves are switched off in the core. |
+| EN | digital input, static | 0 or the 1.2 V core's logic high; gates of hv MOS only. An internal pull-down (rhigh, about 300 kohm by design) reads an open pin as 0. | 1 = on. 0 = off: the bias and load headers open, VCC draws leakage only (rows standby_current, standby_vce). Wake and start-up: rows wake_time, startup. |
 
 ## 3 Operating conditions
 

@@ -193,3 +193,39 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
   TEST, which the tester holds only through 1 kohm; MT1's drain sits on VCC.
 - Fix: a 33 kohm rhigh gate feed (R7) between TEST and the gates: TEST within -1.0 to +3.1 uV, hv
   3.6 V (convert, fast_hot, extracted core).
+
+## biasgen: a header that snaps VCCG on puts VCC across a quad with no current
+- Seen: wake bench at tt, the first cut with one header for all of biasgen, the core's load and the
+  buffers' strings: quad Vce 3.19 V and followers 1.9 V a few ns after EN rose, an hv gate at 4.8 V
+  (schematic leaves, extracted core).
+- Cause: VCCG rose in ~1 ns; RC followed it while VA, VCQ and VBQ were still near VSS, so the quad and
+  Gm carried no current under nearly all of VCC, and the buffers' bootstrap caps kicked their cascode
+  gates above VCC.
+- Fix: two rails. VCCB (biasgen's own bias lines) switches at once; VCCG (RCM, bleed, buffer strings)
+  ramps through a Miller cap on its header's gate, whose pull-down is a copy of the sinks' bias gated
+  by VCQ, so the ramp starts only once the core current can flow. Quad 1.53 V at tt remained with a
+  20 V/us ramp (VBQ lags RC through its 5 pF and the quad base feeds); the ramp was halved.
+
+## biasgen: the off state's operating point does not converge at every corner
+- Seen: standby and wake started from EN = 0 (and vce with IREF absent): "Transient op failed,
+  timestep too small" at slow_cold, at fast_hot -40 C and at 85 C on several corners; .option rshunt
+  did not help.
+- Cause: every HBT at zero current (the kit's self-heating network), with rails held only by
+  leakage.
+- Fix: the benches start on and enter the off state in the transient (EN falls or IREF leaves at
+  20 ns), and judge it once settled; the IREF-absent Vce rows moved to the standby bench.
+
+## biasgen: the load rail kicked below VSS, then the bias went before the load
+- Seen: fast_hot wake: VCCG at -0.12 V as the header's gate began to fall (its drain-source 3.72 V);
+  standby with IREF leaving at tt: quad Vce 2.35 V while the macro turned off.
+- Cause: the Miller cap couples the gate's first fall into a VCCG held only by 15 kohm; going off,
+  VA and VCQ fell with VCCB while RC still stood on VCCG.
+- Fix: MXL (gate OFFG) pulls VCCG down as soon as the load header opens, and COB on OFFB delays the
+  bias header by ~100 ns. A leaving IREF is still seen only as its node decays in its diode (~150 ns);
+  that transition stays listed in signoff/pending with its figure.
+
+## biasgen: the presence node lagged a VCC ramp
+- Seen: wake_late at tt: during the 1 us VCC ramp with IREF absent the bias header turned on for
+  ~500 ns (VCCB 1.65 V).
+- Cause: PRX starts at 0 V with VCC and its pull-up is a few uA.
+- Fix: CPR (54 fF) from PRX to VCC: PRX rides the ramp.

@@ -38,3 +38,13 @@ the test or run that covers it and its state now. Figures are from the CI signof
 | own | the plots' foot lines named a folder of one machine and ran past the picture's right edge | tests/test_datasheet.py: a foot from a path inside the project comes out relative, one outside is refused, a long foot wraps inside the saved figure, above the axes | fixed in kaumix/datasheet.py; doc/ds_*.png keep their old foot lines until they are remade from a CI run |
 | own | make sim stopped on a fresh clone (no build/netlist/core_lvs.spice) | .ci/run runs make sim on its clean clone, then make check; make sim on a fresh clone with an empty HOME | fixed: convert at tt on the extracted core, 5.87 dB |
 | own | the sense devices drew 2 mA in use (architecture, "Sense path off in use") | MS1/MS2 (lv NMOS, 1.07 ohm tt, 1.46 ohm at ss, 85 C) in their emitter returns on TEST, R5/R6 shortened by 1.04 ohm; convert at tt and fast_hot (rows supply_power, conversion_gain, lv_mos_voltage, hv_mos_voltage); trim at every corner (trimmed_current, trimmed_current_mismatch); vce at fast_hot (the open switches' sense devices under RF -3 dBm); test_open; core.toml (LVS, return paths sense_re and sense_switch_source) | met: 52.0 mW at tt (58.6 before), gain 5.872 dB, lv 1.2 V, hv 3.3 V; fast_hot 68.9 mW, lv 1.32 V, hv 3.6 V; trimmed -0.32 to 1.54 %, mismatch -2.50 to 3.59 % (schematic); switch drain at most 0.57 V under drive (extracted core) |
+| R21 | Vce judged only at 85 C; the followers reached 1.52 V (tt) and 1.57 V (ff) at 3.6 V, -40 C | vce at 3.6 V, -40 C at every corner's process with codes 0 and 15 (own rows hbt_vce_cold, hbt_vce_cold_code0, hbt_vce_cold_code15); IREF absent on the standby bench (hbt_vce_cold_iref_absent, hbt_vce_iref_absent); the followers' shift now one hv PMOS | followers 1.39 V worst at 3.6 V, -40 C and 1.42 V at 85 C (block runs of the vce bench, extracted core); the rows' figures are in the README from the CI run |
+| R22 | the model compresses by the wrong mechanism | belongs to the next step (model on the quad window) | open |
+| R23 | IREF absent was not off (30.9 mW at fast_hot) | one off state for EN = 0 and IREF absent: bias header VCCB and load header VCCG in biasgen; standby bench rows standby_current, standby_current_iref_absent, standby_current_iref_absent_en, standby_vce; planted fault header_gate_pullup_on_vccg | see the README's results (CI run) and signoff/pending |
+| R24 | trim-only current in use; supply published at tt alone | the sense devices switched by TEST in the core; own rows supply_current (every corner) and supply_current_tt (convert.icc_ma) | 52.0 mW at tt on the convert bench before the power control (extracted core); the rows' figures are in the README |
+| R25 | the weak tag beside the carrier | belongs to the next step (desense bench) | open |
+| R26 | the IREF guard could hold the macro off for good | IREF sensed at the pin by a presence leg whose cascode gate is EN, ahead of every switch; nothing steers or shorts the pin; wake_late (IREF 10 us after a 1 us VCC ramp with EN high, row wake_iref_late); startup (VCC ramp with IREF present, row startup) | wake_late at tt: 200 ns after IREF arrives (schematic leaves, extracted core, an earlier cut of biasgen); startup at tt 0.00 dB; rows in the README |
+| R27 | live VCC strings pulled at the bottom | every string hangs from VCCB or VCCG; the standby bench prints every VCC lead from its own current (kaumix/modes.py, tests/test_modes.py) and refuses a resistor on VCC | see standby_current in the README |
+| R28 | the desense budget and the tag's spacing | belongs to the next step | open |
+| R29 | wake spent recharging what the off state discharged | IREF keeps flowing in its diode while off (its node held); wake bench, rows wake_time (1 us) and the stretch wake_time_aim (200 ns at tt) | 250 ns at tt, 215 ns at fast_hot on an earlier cut (wake bench); the rows' figures are in the README |
+| R30 | supply-current aims below the saving | own rows supply_current (19.5 mA every corner) and supply_current_tt (16.0 mA) | see the README |
