@@ -70,7 +70,7 @@ check: netlists layout test layout-rules
 # Each block bench once at each crossing of the specification's ranges (tools/corner.sh), tt beside them
 # for reference, two runs at a time, outside CI, all on one copy of the netlists (build/blocks/netlist):
 # one table in build/crossings.md, the copy's checksums under it.
-CROSSING_BENCHES := gm_tb gm_compress_tb quad_tb biasgen_tb
+CROSSING_BENCHES := gm_tb gm_compress_tb quad_tb biasgen_tb ifbuf_off_tb
 CROSSINGS := tt slow_cold fast_hot_3v0 pas_wcs_hbt_bcs_cold pas_wcs_hbt_bcs_hot pas_bcs_hbt_wcs_cold pas_bcs_hbt_wcs_hot
 .PHONY: crossings
 crossings: deps netlists

@@ -23,6 +23,6 @@ vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 + @n.xdut.xbias.xmi2p.nsg13_hv_pmos[ids] @n.xdut.xbias.xmgp.nsg13_hv_pmos[ids]
 + @n.xdut.xbuf.xm1.nsg13_hv_nmos[ids] @n.xdut.xbuf.xm2.nsg13_hv_nmos[ids]
 .control
-tran 10p 620n 0 10p
+tran 20p 620n 0 20p
 write standby.raw
 .endc

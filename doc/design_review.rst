@@ -85,3 +85,43 @@ signoff/kaumix.toml`` (figures in README.md) unless another is named.
    * - R20
      - node A's time constant from the slow_cold operating point
      - p1db's per-step settling at slow_cold
+
+Third review: the whole range and the power modes
+=================================================
+
+Findings R21 to R30 of the third round, with what covers each here. Figures name their runs; the rows'
+figures from the CI run are in README.md.
+
+R21. Vce in the cold
+--------------------
+The followers' cascode gates tracked their bases through two hv PMOS Vsg, which grow in the cold:
+1.52 V at tt and 1.57 V at ff (bcs), 3.6 V, -40 C. The shift is now one hv PMOS (ifbuf M5/M6, 3.5u/1u, with 4.7 pF bootstraps),
+fed from VCCG. Own rows ``hbt_vce_cold`` with ``_code0``, ``_code15`` and ``_iref_absent``; the
+IREF-absent rows moved to the standby bench, since the off state has no operating point of its own at
+every corner.
+
+R23, R26, R27. One off state, a guard that cannot hold it, no live strings
+-------------------------------------------------------------------------
+The guard that held RC through RCM is gone. IREF is sensed at the pin by a 25-unit leg of the IREF
+mirror whose cascode gate is EN itself (so EN = 0 opens the leg and the lv device stays under EN - Vth),
+against a pull-up that draws only while on. PRX low means on. It drives a bias header (VCCB: biasgen's
+mirrors, strings and level shift) at once, and a load header (VCCG: RCM, the bleed's string, the
+buffers' gate feeds) whose gate falls through a Miller cap, pulled by a copy of the sinks' bias gated
+by VCQ. Nothing steers IREF: its node stays at its Vgs while off. Rows ``standby_current``,
+``standby_current_iref_absent``, ``standby_current_iref_absent_en``, ``standby_vce``,
+``wake_iref_late`` and ``startup``; fault ``header_gate_pullup_on_vccg``.
+
+R24, R30. The sense path off in use; supply current at every corner
+--------------------------------------------------------------------
+Two lv NMOS switches (1.07 ohm at tt) on TEST in the sense devices' emitter returns, inside the drawn
+core. Rows ``supply_current`` (19.5 mA, every corner) and ``supply_current_tt`` (16.0 mA).
+
+R29. Wake
+---------
+IREF keeps flowing in its diode while off. The wake is now set by the order the load rail waits for
+(bias, then a ~12 V/us ramp that VBQ can follow): rows ``wake_time`` (1 us) and the stretch row
+``wake_time_aim`` (200 ns at tt).
+
+R22, R25, R28
+-------------
+Open: they belong to the next step (the model on the quad window, the desense bench).

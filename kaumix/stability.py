@@ -21,9 +21,19 @@ class DecayError(ValueError):
     """The record is too short, or the kick moved nothing."""
 
 
-def _tail_fit(t, r):
-    """Least-squares fit of r(t) by c + up to three terms a_k exp(-t/tau_k), the best taus from TAUS."""
-    best, fit = math.inf, np.zeros_like(r)
+def _fit(t, r, taus):
+    basis = np.column_stack([np.ones_like(t), *(np.exp(-t / tau) for tau in taus)])
+    coefficients, *_ = np.linalg.lstsq(basis, r, rcond=None)
+    model = basis @ coefficients
+    return float(np.sum((r - model) ** 2)), model
+
+
+def _tail_fit(t, r, passes=4, points=21):
+    """Least-squares fit of r(t) by c + up to three terms a_k exp(-t/tau_k): the best taus from TAUS,
+    then each tau refined in turn within one grid step either side. A tail whose tau falls between
+    two grid points would otherwise leave a remainder of a few % of itself, and the judged figure
+    would move with nanovolts of the tail."""
+    best, fit, chosen = math.inf, np.zeros_like(r), []
     columns = {tau: np.exp(-t / tau) for tau in TAUS}
     for count in (1, 2, 3):
         for taus in itertools.combinations(TAUS, count):
@@ -32,7 +42,16 @@ def _tail_fit(t, r):
             model = basis @ coefficients
             error = float(np.sum((r - model) ** 2))
             if error < best:
-                best, fit = error, model
+                best, fit, chosen = error, model, list(taus)
+    step = TAUS[1] / TAUS[0]
+    for _ in range(passes):
+        for k in range(len(chosen)):
+            for factor in np.geomspace(1 / step, step, points):
+                trial = chosen.copy()
+                trial[k] = chosen[k] * factor
+                error, model = _fit(t, r, trial)
+                if error < best:
+                    best, fit, chosen = error, model, trial
     return fit
 
 

@@ -53,3 +53,10 @@ def test_three_bias_tails_are_settling():
     # exponentials leave about 35 dB of it, three fit it out (about 70 dB)
     tails = ON * (np.exp(-TP / 0.65e-9) - 1.5 * np.exp(-TP / 3e-9) + 0.6 * np.exp(-TP / 6.6e-9))
     assert stability.decay_db(T, tails, 0) > 60
+
+
+def test_tails_between_grid_taus_are_fitted_out():
+    # three first-order tails whose taus fall between the grid's points (4.1, 13.7, 61 ns): settling,
+    # not ringing; the coarse grid alone left a remainder that read near 40 dB
+    tail = ON * (0.3 * np.exp(-TP / 4.1e-9) - 0.05 * np.exp(-TP / 13.7e-9) + 0.01 * np.exp(-TP / 61e-9))
+    assert stability.decay_db(T, FAST + tail, 0) > 60

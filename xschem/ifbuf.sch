@@ -48,7 +48,7 @@ N -420 0 -300 0 {lab=QP}
 N -300 0 -200 0 {lab=QP}
 N -200 0 -20 0 {lab=QP}
 C {iopin.sym} -420 0 0 1 {name=p1 lab=QP}
-C {sg13g2_pr/sg13_hv_pmos.sym} -180 -100 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -180 -100 0 0 {name=M5 l=1u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -200 -100 -200 0 {lab=QP}
 C {lab_pin.sym} -160 -70 0 0 {name=l46 lab=VSS}
 N -160 -100 -130 -100 {lab=GP}
@@ -66,7 +66,7 @@ N -50 -200 -20 -200 {lab=GP}
 C {lab_wire.sym} -50 -200 0 0 {name=l59 lab=GP}
 C {sg13g2_pr/cap_cpara.sym} -80 -170 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -80 -140 0 0 {name=l61 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -300 -100 2 0 {name=C6 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -100 2 0 {name=C6 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
 N -300 -70 -300 0 {lab=QP}
 N -300 -130 -300 -200 {lab=GP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 1 {name=M2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -113,7 +113,7 @@ N 1720 0 1600 0 {lab=QN}
 N 1600 0 1500 0 {lab=QN}
 N 1500 0 1320 0 {lab=QN}
 C {iopin.sym} 1720 0 0 0 {name=p2 lab=QN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -100 0 1 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -100 0 1 {name=M6 l=1u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1500 -100 1500 0 {lab=QN}
 C {lab_pin.sym} 1460 -70 0 1 {name=l111 lab=VSS}
 N 1460 -100 1430 -100 {lab=GN}
@@ -131,7 +131,7 @@ N 1350 -200 1320 -200 {lab=GN}
 C {lab_wire.sym} 1350 -200 0 1 {name=l124 lab=GN}
 C {sg13g2_pr/cap_cpara.sym} 1380 -170 0 1 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1380 -140 0 1 {name=l126 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 -100 2 1 {name=C7 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -100 2 1 {name=C7 model=cap_cmim w=56e-6 l=56e-6 m=1 spiceprefix=X}
 N 1600 -70 1600 0 {lab=QN}
 N 1600 -130 1600 -200 {lab=GN}
 T {m1 cascode 200/0.5 um, 20 fingers:
@@ -144,14 +144,14 @@ T {m3 sink 350/1 um, 35 fingers = 35 x the
 vbuf reference of biasgen (10/1 um, 0.1 ma)} 40 250 0 0 0.15 0.15 {}
 T {m9 keep-alive 20/1 um, 0.2 ma:
 holds m1 on while q1 cuts off} 240 40 0 0 0.15 0.15 {}
-T {m5 shift 4/1 um: the 30 to 60 ua of drive lie
+T {m5 shift 3.5/1 um: the 30 to 60 ua of drive lie
 above its zero-tc current, so its vsg falls in the
 cold and the follower vce peak does not grow there;
 body on its source} -660 -160 0 0 0.15 0.15 {}
 T {r1 rhigh 22 kohm from vccg:
 no current with vccg off} -140 -300 0 0 0.15 0.15 {}
-T {c6 bootstrap 40x40 um, 2.4 pf:
-qp's fast swing onto gp} -560 -20 0 0 0.15 0.15 {}
+T {c6 bootstrap 56x56 um, 4.7 pf: qp's swing
+onto gp, ~85% against m1's gate} -560 -20 0 0 0.15 0.15 {}
 T {c1, c3, c8: wire loads of ifp,
 cfp and gp; c5 of the vbuf line} -560 250 0 0 0.15 0.15 {}
 T {side n as side p (q2, m2, m4, m10, m6, r2, c7, c2, c4, c9)} 900 300 0 0 0.15 0.15 {}

@@ -40,12 +40,17 @@ the others are `signoff sim signoff/kaumix.toml BENCH --corner C`. All figures a
   rests on the sink, so Vce = V(GP) - Vgs(M1) - V(IFP). From 85 to -40 C at fast_hot the shift's two
   20/0.5 um hv PMOS, in weak inversion, gained 0.06 V of Vsg (GP - QP at the peak 1.647 -> 1.704 V),
   the sink's floor fell 0.075 V and QP's trough rose 0.05 V.
-- Fix: one hv PMOS source follower of 4/1 um in place of the follower and diode. The 30 to 60 uA that
-  R1 passes under drive lie above its zero-temperature-coefficient current, so its Vsg falls in the
-  cold (+0.8 mV/K at 60 uA, against -0.7 mV/K for a 20/0.5 um device at 40 uA), and rhigh gives it more
-  current when hot. Follower peak at 3.6 V: 1.393 V (-40 C) and 1.415 V (85 C) at fast_hot, 1.268 and
-  1.263 V at tt, 1.174 and 1.131 V at slow_cold, codes 0 and 15 within 3 mV (vce with `--at temp=-40`
-  and `--at temp=85`, `--at vdd=3.6`, core extracted). Output P1dB moved by 0.02 dB at most (p1db).
+- Fix: one hv PMOS source follower of 3.5/1 um in place of the follower and diode. The 30 to 60 uA
+  that R1 passes under drive lie above its zero-temperature-coefficient current, so its Vsg falls in
+  the cold (a 4/1 um device: +0.8 mV/K at 60 uA, against -0.7 mV/K for a 20/0.5 um one at 40 uA), and
+  rhigh gives it more current when hot. With 4/1 um and the 2.4 pF bootstrap the 3.6 V peaks were met
+  (1.393 V at -40 C, 1.415 V at 85 C, fast_hot), but the lone follower conducts harder in the
+  collector's trough and pulls GP's average down: quad_tb at fast_hot_3v0 left the follower at 0.295 V
+  (0.354 V before, bar 0.3 V). The bootstrap went to 4.7 pF (C6, C7 56x56 um), which carries more of
+  the swing onto GP both ways: 0.313 V there. Follower peak at 3.6 V, codes 0, 8 and 15: 1.383 to
+  1.391 V (-40 C) and 1.393 to 1.408 V (85 C) at fast_hot, 1.233 to 1.253 and 1.212 to 1.241 V at tt,
+  1.112 to 1.148 and 1.053 to 1.097 V at slow_cold (vce with `--at temp=-40` and `--at temp=85`,
+  `--at vdd=3.6`, core extracted). Output P1dB moved by 0.02 dB at most (p1db).
 - Tried first: an rppd drop in place of the diode, carrying R1's current. Its rppd/rhigh ratio falls in
   the cold, so the peak was flat in temperature, but the ratio's process spread acts the wrong way:
   1.41 V at fast_hot and 1.13 V at slow_cold, with the follower's smallest Vce at 3.0 V, -40 C down to
@@ -229,3 +234,14 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
   ~500 ns (VCCB 1.65 V).
 - Cause: PRX starts at 0 V with VCC and its pull-up is a few uA.
 - Fix: CPR (54 fF) from PRX to VCC: PRX rides the ramp.
+
+## stability: the decay figure moved with nanovolts of a settling tail
+- Seen: the CI run of the power-mode change read stability 38.25 dB at tt (the VA kick seen at the IF,
+  quad fully switched), against 44.6 dB for the same bench on the core-switch change alone; the two
+  responses differ by 3 nV or less from 20 ns after the kick (stability_sw.raw of both runs).
+- Cause: the tail fit took its taus from a fixed grid 1.47 apart; a first-order tail between two grid
+  points leaves a remainder of a few % of itself, and where it peaks in the judged window decides the
+  figure.
+- Fix: each fitted tau is refined within one grid step either side (kaumix/stability.py, with a test of
+  three tails between grid points). On the same raw files: 47.0 to 47.8 dB at tt, 49.5 to 53.3 at
+  slow_cold, 43.4 to 46.2 at fast_hot. A ring still fails as before (tests/test_stability.py).
