@@ -39,7 +39,7 @@ xact_quad cp_act cn_act lobp_act lobn_act vbq_act qp_act qn_act rc_act vccg_act 
 xact_lo lop_act lon_act lobp_act lobn_act 0 lo_in
 xact_bias iref_act trim3_act trim2_act trim1_act trim0_act test_act sense_act en_act rc_act va_act vsnk_act
 + vcq_act vbq_act vbuf_act sc_act vccg_act vcc 0 biasgen
-xact_buf qp_act qn_act ifp_act ifn_act vbuf_act vccg_act vcc 0 ifbuf
+xact_buf qp_act qn_act ifp_act ifn_act vbuf_act vccg_act 0 ifbuf
 * the operating point starts from the on state (the power control's loop through VCQ has a second,
 * off solution that Newton can drift to in the cold)
 .nodeset v(xact_bias.offg)=0 v(xact_bias.offb)=0 v(xact_bias.onh)={vdd} v(xact_bias.prx)=0
@@ -63,7 +63,7 @@ xres_quad cp_res cn_res lobp_res lobn_res vbq_res qp_res qn_res rc_res vccg_res 
 xres_lo lop_res lon_res lobp_res lobn_res 0 lo_in
 xres_bias iref_res trim3_res trim2_res trim1_res trim0_res test_res sense_res en_res rc_res va_res vsnk_res
 + vcq_res vbq_res vbuf_res sc_res vccg_res vcc 0 biasgen
-xres_buf qp_res qn_res ifp_res ifn_res vbuf_res vccg_res vcc 0 ifbuf
+xres_buf qp_res qn_res ifp_res ifn_res vbuf_res vccg_res 0 ifbuf
 * the operating point starts from the on state (the power control's loop through VCQ has a second,
 * off solution that Newton can drift to in the cold)
 .nodeset v(xres_bias.offg)=0 v(xres_bias.offb)=0 v(xres_bias.onh)={vdd} v(xres_bias.prx)=0

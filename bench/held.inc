@@ -24,7 +24,7 @@ xrf rfe_p rfe_n rfp rfn rfnet
 xif ifp ifn ifload
 xcore rfp rfn lobp lobn va vsnk vcq vbq qp qn rc sc test vccg 0 core
 xbias iref trim3 trim2 trim1 trim0 test sense en rc va vsnk vcq vbq vbuf sc vccg vcc 0 biasgen
-xbuf qp qn ifp ifn vbuf vccg vcc 0 ifbuf
+xbuf qp qn ifp ifn vbuf vccg 0 ifbuf
 * the operating point starts from the on state (the power control's loop through VCQ has a second,
 * off solution that Newton can drift to in the cold)
 .nodeset v(xbias.offg)=0 v(xbias.offb)=0 v(xbias.onh)={vdd} v(xbias.prx)=0

@@ -9,3 +9,6 @@ vrfp rfe_p 0 dc 0
 vrfn rfe_n 0 dc 0
 vlop loe_p 0 dc 0 ac 0.5
 vlon loe_n 0 dc 0 ac 0.5 180
+* 1 Tohm from every node to VSS (3 pA at 3 V): without it the operating point at code 7, slow_cold
+* ends in NaN, and every one after it
+.options rshunt=1e12

@@ -17,11 +17,11 @@ vrfp rfe_p 0 dc 0 sin(0 {arf} 900e6)
 vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6)
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
-* the VCC leads: the power control (biasgen) and the buffers' cascodes (ifbuf)
+* the VCC leads: the headers and the power control's logic (biasgen)
 .save all @n.xdut.xbias.xmhd.nsg13_hv_pmos[ids] @n.xdut.xbias.xmhb.nsg13_hv_pmos[ids]
 + @n.xdut.xbias.xmpru.nsg13_hv_pmos[ids] @n.xdut.xbias.xmi1p.nsg13_hv_pmos[ids]
 + @n.xdut.xbias.xmi2p.nsg13_hv_pmos[ids] @n.xdut.xbias.xmgp.nsg13_hv_pmos[ids]
-+ @n.xdut.xbuf.xm1.nsg13_hv_nmos[ids] @n.xdut.xbuf.xm2.nsg13_hv_nmos[ids]
++ @n.xdut.xbias.xmbu.nsg13_hv_pmos[ids] @n.xdut.xbias.xmgu.nsg13_hv_pmos[ids]
 .control
 tran 20p 620n 0 20p
 write standby.raw

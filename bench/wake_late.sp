@@ -1,6 +1,7 @@
 * wake_late: the reference arrives last. VCC ramps from 0 to the corner's supply in 1 us with EN high
 * and TRIM set; IREF (20 uA, 1 ns edge) arrives 10 us after VCC and EN. LO 0 dBm and RF -30 dBm are
-* available from 9.9 us (before IREF the macro is off and converts nothing); the run ends at 10.5 us.
+* available from 9.9 us (before IREF the macro is off and converts nothing); the run ends at 11 us,
+* 1 us after IREF (the slow_cold wake takes ~500 ns, and its gain must then stand still).
 * The IREF presence leg must see the reference at the pin and wake the macro: no part of the off
 * state may hold the reference off, nor the reference hold the off state.
 * Figures (kaumix.post wake --toggle-ns 10000): wake_time_ns, the time after IREF arrives until the
@@ -17,6 +18,6 @@ vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6 {ttone})
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9 {ttone})
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9 {ttone})
 .control
-tran 10p 10.5u 0 1n
+tran 10p 11u 0 1n
 write wake_late.raw
 .endc

@@ -107,7 +107,8 @@ mirror whose cascode gate is EN itself (so EN = 0 opens the leg and the lv devic
 against a pull-up that draws only while on. PRX low means on. It drives a bias header (VCCB: biasgen's
 mirrors, strings and level shift) at once, and a load header (VCCG: RCM, the bleed's string, the
 buffers' gate feeds) whose gate falls through a Miller cap, pulled by a copy of the sinks' bias gated
-by VCQ. Nothing steers IREF: its node stays at its Vgs while off. Rows ``standby_current``,
+by VCQ. The buffers' cascode drains hang from VCCG too, so no string of the IF path stands under VCC
+while off. Nothing steers IREF: its node stays at its Vgs while off. Rows ``standby_current``,
 ``standby_current_iref_absent``, ``standby_current_iref_absent_en``, ``standby_vce``,
 ``wake_iref_late`` and ``startup``; fault ``header_gate_pullup_on_vccg``.
 

@@ -349,7 +349,7 @@ def biasgen_tb(folder):
     return f
 
 
-# ---- ifbuf_off_tb: the IF buffers with VCCG and VBUF at 0 V, VCC 3.6 V, .op and a transient from it
+# ---- ifbuf_off_tb: the IF buffers with VCCG and VBUF at 0 V, .op and a transient from it
 
 OFF_SETTLED = 1e-6  # the transient's last microsecond
 
@@ -365,9 +365,8 @@ def ifbuf_off_tb(folder):
     inside = figures.mask(tran, start, stop)
     w = lambda name: figures.window(tran, name)[inside]
     f = {}
-    # VCC's source sees the current that ifbuf draws as negative
-    f["ivcc_na"] = -1e9 * spectrum.mean(time, figures.window(tran, "i(vcc)"), start, stop)
-    f["ivcc_na_op"] = -1e9 * v("i(vcc)")
+    # VCCG's source sees the current that ifbuf draws as negative
+    f["ivccg_na"] = -1e9 * spectrum.mean(time, figures.window(tran, "i(vccg)"), start, stop)
     f["ivccg_na_op"] = -1e9 * v("i(vccg)") + 0.0
     vce = [w(f"v(xbuf.cf{s})") - w(f"v(if{s})") for s in "pn"]
     f["follower_vce_max_v"] = max(float(x.max()) for x in vce)
@@ -429,7 +428,7 @@ PASS = {
         ("va_off", None, 0.1, "VA off with IREF absent"),
     ],
     "ifbuf_off_tb": [
-        ("ivcc_na", None, 100.0, "ifbuf draws under 0.1 uA from VCC when off"),
+        ("ivccg_na", None, 100.0, "ifbuf draws under 0.1 uA from VCCG when off"),
         ("follower_vce_max_v", None, 1.45, "followers under the 1.45 V aim when off"),
         ("gate_max_v", None, 0.3, "cascode gates down: the cascodes off"),
     ],
@@ -444,7 +443,7 @@ KEY = {
                 "quad_vce_max_v", "follower_vce_min_v", "sink_vds_min_v"],
     "biasgen_tb": ["icore_ma_c0", "icore_ma_c8", "icore_ma_c15", "code_step_pct", "sense_ratio", "vsc_c8",
                    "vcq_c0", "vcq_c8", "vcq_c15", "vce_qz_max", "vce_qzd_max", "iqz_ma_c15", "lv_max_v", "va_off"],
-    "ifbuf_off_tb": ["ivcc_na", "follower_vce_max_v", "gate_max_v", "cf_max_v"],
+    "ifbuf_off_tb": ["ivccg_na", "follower_vce_max_v", "gate_max_v", "cf_max_v"],
 }
 
 BLOCKS = {"gm_tb": "gm_stage + linearizer", "gm_compress_tb": "gm_stage + linearizer, large signal",

@@ -60,11 +60,15 @@ def period_powers_dbm(raw, plus, minus, ends, ohms, period=1 / IF):
     return np.array([figures.tone_power_dbm(raw, plus, minus, IF, end - period, end, ohms) for end in ends])
 
 
-def settle_time(ends, powers_dbm, band_db, from_time, must_move=True):
+HOLD = 50e-9  # the span at the run's end over which the output must already stand still
+
+
+def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD):
     """The time from from_time until the power stays within band_db of its settled value, the mean of
-    the last three windows; the windows end at ends (rising). The last five must agree within a fifth
-    of the band, else the run ended before it settled. An output inside the band from the first window
-    is an error where it must move (a wake), else a time of 0 (a start-up already settled)."""
+    the last three windows; the windows end at ends (rising). Every window ending in the last hold
+    seconds (five at least) must agree with it within a fifth of the band, else the run ended before it
+    settled. An output inside the band from the first window is an error where it must move (a wake),
+    else a time of 0 (a start-up already settled)."""
     ends, powers = np.asarray(ends, float), np.asarray(powers_dbm, float)
     if ends.size < 6 or ends.size != powers.size:
         raise figures.FigureError("a settling needs six windows at least, each with its power")
@@ -73,7 +77,9 @@ def settle_time(ends, powers_dbm, band_db, from_time, must_move=True):
     if not np.all(np.isfinite(powers)):
         raise figures.FigureError("a window's power is not a number")
     settled = float(powers[-3:].mean())
-    tail = powers[-5:]
+    tail = powers[ends >= ends[-1] - hold * (1 - 1e-9)]
+    if tail.size < 5:
+        raise figures.FigureError(f"the last {hold * 1e9:g} ns hold {tail.size} windows, not five at least")
     if float(np.abs(tail - settled).max()) > band_db / 5:
         raise figures.FigureError(f"the output had not settled by the run's end: its last windows span "
                                   f"{tail.max() - tail.min():.3f} dB")

@@ -88,8 +88,10 @@ def stress_lines(raw, devices, start, stop):
     """The largest Vce of each HBT class and of all, and the largest lv and hv MOS terminal voltages."""
     vce_lines(raw, devices, start, stop)
     show("vce_max_v", max(high for _, high in figures.vce_by_class(raw, devices, start, stop).values()))
-    show("lvmos_max_v", figures.mos_largest(raw, devices, "lv_mos", start, stop)[0])
-    show("hvmos_max_v", figures.mos_largest(raw, devices, "hv_mos", start, stop)[0])
+    for kind in ("lv_mos", "hv_mos"):
+        largest, where = figures.mos_largest(raw, devices, kind, start, stop)
+        show(f"{kind.replace('_', '')}_max_v", largest)
+        print(f"* {kind} largest at {where}")
 
 
 def standby(raw, devices, args, vdd):

@@ -15,7 +15,7 @@
 xcore RFP RFN LOBP LOBN VA VSNK VCQ VBQ QP QN RC SC TEST VCCG VSS core
 xlo LOP LON LOBP LOBN VSS lo_in
 xbias IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST SENSE EN RC VA VSNK VCQ VBQ VBUF SC VCCG VCC VSS biasgen
-xbuf QP QN IFP IFN VBUF VCCG VCC VSS ifbuf
+xbuf QP QN IFP IFN VBUF VCCG VSS ifbuf
 * Estimated wire loads of the nets between blocks (routing ~100 to 300 um of Metal2/3 at ~0.1 fF/um).
 xw1 QP VSS cparasitic C=20f
 xw2 QN VSS cparasitic C=20f

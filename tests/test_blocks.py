@@ -382,7 +382,7 @@ def test_biasgen_two_point_vector_fails(tmp_path):
 # ---- ifbuf_off_tb
 
 OFF_OP = {"v(qp)": 1e-9, "v(qn)": 1e-9, "v(ifp)": 1e-5, "v(ifn)": 1e-5, "v(xbuf.cfp)": 0.12, "v(xbuf.cfn)": 0.11,
-          "v(xbuf.gp)": 0.0, "v(xbuf.gn)": 0.0, "i(vcc)": -6e-11, "i(vccg)": 0.0, "i(vbuf)": 0.0}
+          "v(xbuf.gp)": 0.0, "v(xbuf.gn)": 0.0, "i(vccg)": -6e-11, "i(vbuf)": 0.0}
 
 
 def off_folder(tmp_path, stop=2e-6, icc=-6e-11, gate=0.0, cf=0.12):
@@ -391,15 +391,15 @@ def off_folder(tmp_path, stop=2e-6, icc=-6e-11, gate=0.0, cf=0.12):
     ramp = np.clip(time / 1e-7, 0, 1)  # a start-up move inside the first microsecond, outside the window
     tran = {"time": time, "v(qp)": 0 * time, "v(qn)": 0 * time, "v(ifp)": 1e-5 + 0 * time, "v(ifn)": 1e-5 + 0 * time,
             "v(xbuf.cfp)": cf + 0.5 * (1 - ramp), "v(xbuf.cfn)": 0.11 + 0 * time, "v(xbuf.gp)": gate + 2 * (1 - ramp),
-            "v(xbuf.gn)": 0 * time, "i(vcc)": icc + 0 * time}
+            "v(xbuf.gn)": 0 * time, "i(vccg)": icc + 0 * time}
     write_raw(tmp_path / "ifbuf_off_tb.tran.raw", tran, "time")
     return tmp_path
 
 
 def test_off_known_values(tmp_path):
     f = blocks.ifbuf_off_tb(off_folder(tmp_path))
-    assert f["ivcc_na"] == pytest.approx(0.06)
-    assert f["ivcc_na_op"] == pytest.approx(0.06)
+    assert f["ivccg_na"] == pytest.approx(0.06)
+    assert f["ivccg_na_op"] == pytest.approx(0.06)
     assert f["follower_vce_max_v"] == pytest.approx(0.12 - 1e-5)
     assert f["follower_vce_max_v_op"] == pytest.approx(0.12 - 1e-5)
     assert f["gate_max_v"] == pytest.approx(0.0, abs=1e-12)
@@ -408,7 +408,7 @@ def test_off_known_values(tmp_path):
 
 def test_off_live_string_stops_it(tmp_path):
     f = blocks.ifbuf_off_tb(off_folder(tmp_path, icc=-150e-6, gate=1.5, cf=1.6))
-    assert [m[0] for m in blocks.judge("ifbuf_off_tb", f)] == ["ivcc_na", "follower_vce_max_v", "gate_max_v"]
+    assert [m[0] for m in blocks.judge("ifbuf_off_tb", f)] == ["ivccg_na", "follower_vce_max_v", "gate_max_v"]
 
 
 def test_off_short_run_fails(tmp_path):

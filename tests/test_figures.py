@@ -54,6 +54,10 @@ def test_mos_largest_picks_worst_pair_either_order():
     for raw in (first, second):
         value, where = figures.mos_largest(raw, devices, "lv_mos", 0, 1)
         assert value == pytest.approx(1.4)
+        assert where == "xc.xm1 d-s"
+    # a gate below VSS makes xm2's drain-gate pair the worst, and the figure names it
+    value, where = figures.mos_largest(run([0, 1], a=[1.0, 1.4], **{"xc.g": [-0.5, 0.2]}), devices, "lv_mos", 0, 1)
+    assert (value, where) == (pytest.approx(1.5), "xc.xm2 d-g")
     with pytest.raises(figures.FigureError):
         figures.mos_largest(first, devices, "hv_mos", 0, 1)
 

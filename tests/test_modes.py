@@ -74,6 +74,15 @@ def test_settle_time_known_answer_and_refusals():
     with pytest.raises(figures.FigureError, match="never woke"):
         modes.settle_time(ends, np.full(ends.size, -20.0), 0.5, 0.5e-7)
     assert modes.settle_time(ends, np.full(ends.size, -20.0), 0.5, 0.5e-7, must_move=False) == (0.0, -20.0)
+    # the last five windows 1 ns apart agree, but the output still climbs over the last 50 ns
+    fine = np.arange(0, 200) * 1e-9 + 10e-9
+    creeping = np.minimum(-20.0, -25.0 + 0.05 * np.arange(200) * 1.0)
+    creeping[-5:] = creeping[-5]
+    creeping[-60:-5] = creeping[-5] - 0.02 * np.arange(55, 0, -1)
+    with pytest.raises(figures.FigureError, match="not settled"):
+        modes.settle_time(fine, creeping, 0.5, 0.0)
+    with pytest.raises(figures.FigureError, match="five at least"):
+        modes.settle_time(ends, powers, 0.5, 0.5e-7, hold=30e-9)
     garbled = powers.copy()
     garbled[3] = math.nan
     with pytest.raises(figures.FigureError):

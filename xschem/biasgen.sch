@@ -369,145 +369,161 @@ C {lab_pin.sym} 180 5000 0 0 {name=l212 lab=PRX}
 C {lab_pin.sym} 220 4970 0 0 {name=l213 lab=VCC}
 C {lab_pin.sym} 220 5000 0 0 {name=l214 lab=VCC}
 T {MI1P: inverter pull-up} 260 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5000 0 0 {name=MI2N l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4970 0 0 {name=l215 lab=OFFB}
-C {lab_pin.sym} 1080 5000 0 0 {name=l216 lab=ONH}
-C {lab_pin.sym} 1120 5030 0 0 {name=l217 lab=VSS}
-C {lab_pin.sym} 1120 5000 0 0 {name=l218 lab=VSS}
-T {MI2N: driver: OFFB = not ONH} 1160 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5000 0 0 {name=MI2P l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 5030 0 0 {name=l219 lab=OFFB}
-C {lab_pin.sym} 1980 5000 0 0 {name=l220 lab=ONH}
-C {lab_pin.sym} 2020 4970 0 0 {name=l221 lab=VCC}
-C {lab_pin.sym} 2020 5000 0 0 {name=l222 lab=VCC}
-T {MI2P: driver pull-up, weak: with COB the bias goes off ~100 ns after the load rail} 2060 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 5000 0 0 {name=COB model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 4970 0 0 {name=l223 lab=OFFB}
-C {lab_pin.sym} 2900 5030 0 0 {name=l224 lab=VSS}
-T {COB: 3 pF: going off, the core current must outlive VCCG, or RC stands over a quad with no current} 2960 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 5300 0 0 {name=MHB l=0.45u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5330 0 0 {name=l225 lab=VCCB}
-C {lab_pin.sym} 180 5300 0 0 {name=l226 lab=OFFB}
+C {sg13g2_pr/rhigh.sym} 1100 5000 0 0 {name=RNH w=0.5e-6 l=55e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 4970 0 0 {name=l215 lab=ONH}
+C {lab_pin.sym} 1100 5030 0 0 {name=l216 lab=VSS}
+T {RNH: ~165 kohm: 20 uA through MI1P holds ONH ~50 mV under VCC} 1160 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5000 0 0 {name=MI2N l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4970 0 0 {name=l217 lab=OFFB}
+C {lab_pin.sym} 1980 5000 0 0 {name=l218 lab=ONH}
+C {lab_pin.sym} 2020 5030 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 2020 5000 0 0 {name=l220 lab=VSS}
+T {MI2N: driver: OFFB = not ONH} 2060 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5000 0 0 {name=MI2P l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5030 0 0 {name=l221 lab=OFFB}
+C {lab_pin.sym} 2880 5000 0 0 {name=l222 lab=ONH}
+C {lab_pin.sym} 2920 4970 0 0 {name=l223 lab=VCC}
+C {lab_pin.sym} 2920 5000 0 0 {name=l224 lab=VCC}
+T {MI2P: driver pull-up, weak: with COB the bias goes off ~100 ns after the load rail} 2960 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5300 0 0 {name=MBU l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5330 0 0 {name=l225 lab=OFFB}
+C {lab_pin.sym} 180 5300 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 220 5270 0 0 {name=l227 lab=VCC}
 C {lab_pin.sym} 220 5300 0 0 {name=l228 lab=VCC}
-T {MHB: bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner} 260 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 5300 0 0 {name=MGP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 5330 0 0 {name=l229 lab=OFFG}
-C {lab_pin.sym} 1080 5300 0 0 {name=l230 lab=ONH}
-C {lab_pin.sym} 1120 5270 0 0 {name=l231 lab=VCC}
-C {lab_pin.sym} 1120 5300 0 0 {name=l232 lab=VCC}
-T {MGP: off: load header gate to VCC} 1160 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5300 0 0 {name=MGN3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 5270 0 0 {name=l233 lab=OFFG}
-C {lab_pin.sym} 1980 5300 0 0 {name=l234 lab=VCQ}
-C {lab_pin.sym} 2020 5330 0 0 {name=l235 lab=NGQ}
-C {lab_pin.sym} 2020 5300 0 0 {name=l236 lab=VSS}
-T {MGN3: gate on VCQ: MGN2 leaves saturation, and the ramp waits, until VCQ ~1.2 V} 2060 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5300 0 0 {name=MGN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 5270 0 0 {name=l237 lab=NGQ}
-C {lab_pin.sym} 2880 5300 0 0 {name=l238 lab=VSNK}
-C {lab_pin.sym} 2920 5330 0 0 {name=l239 lab=VSS}
-C {lab_pin.sym} 2920 5300 0 0 {name=l240 lab=VSS}
-T {MGN2: pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up} 2960 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 5600 0 0 {name=MHD l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5630 0 0 {name=l241 lab=VCCG}
-C {lab_pin.sym} 180 5600 0 0 {name=l242 lab=OFFG}
-C {lab_pin.sym} 220 5570 0 0 {name=l243 lab=VCC}
-C {lab_pin.sym} 220 5600 0 0 {name=l244 lab=VCC}
-T {MHD: load header: VCCG from VCC, ~2.3 ohm at ff, 85 C: 28 mV at 12 mA; ~20 nA leak when off} 260 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 5600 0 0 {name=CMR model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 5570 0 0 {name=l245 lab=VCCG}
-C {lab_pin.sym} 1100 5630 0 0 {name=l246 lab=OFFG}
-T {CMR: ~7.4 pF miller cap: VCCG rises ~12 V/us at 100 uA, so VBQ (with the quad base feeds ~25 ns) lags RC by < 0.25 V} 1160 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5600 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 5570 0 0 {name=l247 lab=VCCB}
-C {lab_pin.sym} 1980 5600 0 0 {name=l248 lab=OFFB}
+T {MBU: 20 to 40 uA through MI2N holds OFFB ~15 mV over VSS} 260 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 5300 0 0 {name=COB model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 5270 0 0 {name=l229 lab=OFFB}
+C {lab_pin.sym} 1100 5330 0 0 {name=l230 lab=VSS}
+T {COB: 3 pF: going off, the core current must outlive VCCG, or RC stands over a quad with no current} 1160 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5300 0 0 {name=MHB l=0.45u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 5330 0 0 {name=l231 lab=VCCB}
+C {lab_pin.sym} 1980 5300 0 0 {name=l232 lab=OFFB}
+C {lab_pin.sym} 2020 5270 0 0 {name=l233 lab=VCC}
+C {lab_pin.sym} 2020 5300 0 0 {name=l234 lab=VCC}
+T {MHB: bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner} 2060 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5300 0 0 {name=MGP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5330 0 0 {name=l235 lab=OFFG}
+C {lab_pin.sym} 2880 5300 0 0 {name=l236 lab=ONH}
+C {lab_pin.sym} 2920 5270 0 0 {name=l237 lab=VCC}
+C {lab_pin.sym} 2920 5300 0 0 {name=l238 lab=VCC}
+T {MGP: off: load header gate to VCC} 2960 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5600 0 0 {name=MGU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5630 0 0 {name=l239 lab=OFFG}
+C {lab_pin.sym} 180 5600 0 0 {name=l240 lab=VSS}
+C {lab_pin.sym} 220 5570 0 0 {name=l241 lab=VCC}
+C {lab_pin.sym} 220 5600 0 0 {name=l242 lab=VCC}
+T {MGU: 10 to 20 uA through MGN3/MGN2 holds OFFG tens of mV over VSS against VCCG's ripple through CMR} 260 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5600 0 0 {name=MGN3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5570 0 0 {name=l243 lab=OFFG}
+C {lab_pin.sym} 1080 5600 0 0 {name=l244 lab=VCQ}
+C {lab_pin.sym} 1120 5630 0 0 {name=l245 lab=NGQ}
+C {lab_pin.sym} 1120 5600 0 0 {name=l246 lab=VSS}
+T {MGN3: gate on VCQ: MGN2 leaves saturation, and the ramp waits, until VCQ ~1.2 V} 1160 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5600 0 0 {name=MGN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5570 0 0 {name=l247 lab=NGQ}
+C {lab_pin.sym} 1980 5600 0 0 {name=l248 lab=VSNK}
 C {lab_pin.sym} 2020 5630 0 0 {name=l249 lab=VSS}
 C {lab_pin.sym} 2020 5600 0 0 {name=l250 lab=VSS}
-T {MXB: off: the bias rail to VSS (it floats with its header open)} 2060 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5600 0 0 {name=MXL l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 5570 0 0 {name=l251 lab=VCCG}
+T {MGN2: pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up} 2060 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5600 0 0 {name=MHD l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5630 0 0 {name=l251 lab=VCCG}
 C {lab_pin.sym} 2880 5600 0 0 {name=l252 lab=OFFG}
-C {lab_pin.sym} 2920 5630 0 0 {name=l253 lab=VSS}
-C {lab_pin.sym} 2920 5600 0 0 {name=l254 lab=VSS}
-T {MXL: off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG} 2960 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 5900 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 5870 0 0 {name=l255 lab=VA}
-C {lab_pin.sym} 180 5900 0 0 {name=l256 lab=OFFB}
-C {lab_pin.sym} 220 5930 0 0 {name=l257 lab=VSS}
-C {lab_pin.sym} 220 5900 0 0 {name=l258 lab=VSS}
-T {MXA: off: VA to VSS (compensators off)} 260 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5900 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 5870 0 0 {name=l259 lab=VSNK}
-C {lab_pin.sym} 1080 5900 0 0 {name=l260 lab=OFFB}
-C {lab_pin.sym} 1120 5930 0 0 {name=l261 lab=VSS}
-C {lab_pin.sym} 1120 5900 0 0 {name=l262 lab=VSS}
-T {MXV: off: VSNK to VSS (sinks off)} 1160 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5900 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 5870 0 0 {name=l263 lab=SC}
-C {lab_pin.sym} 1980 5900 0 0 {name=l264 lab=OFFB}
-C {lab_pin.sym} 2020 5930 0 0 {name=l265 lab=VSS}
-C {lab_pin.sym} 2020 5900 0 0 {name=l266 lab=VSS}
-T {MXC: off: sense collectors to VSS} 2060 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5900 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 5870 0 0 {name=l267 lab=NX}
-C {lab_pin.sym} 2880 5900 0 0 {name=l268 lab=OFFB}
-C {lab_pin.sym} 2920 5930 0 0 {name=l269 lab=VSS}
-C {lab_pin.sym} 2920 5900 0 0 {name=l270 lab=VSS}
-T {MXG: off: bleed gate to VSS} 2960 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 6170 0 0 {name=l271 lab=VA}
-C {lab_pin.sym} 200 6230 0 0 {name=l272 lab=VSS}
-T {CW1: estimated wire load} 260 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6200 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 6170 0 0 {name=l273 lab=VSNK}
-C {lab_pin.sym} 1100 6230 0 0 {name=l274 lab=VSS}
-T {CW2: estimated wire load} 1160 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6200 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 6170 0 0 {name=l275 lab=VCQ}
-C {lab_pin.sym} 2000 6230 0 0 {name=l276 lab=VSS}
-T {CW3: estimated wire load} 2060 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6200 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 6170 0 0 {name=l277 lab=VBQ}
-C {lab_pin.sym} 2900 6230 0 0 {name=l278 lab=VSS}
-T {CW4: estimated wire load} 2960 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 200 6470 0 0 {name=l279 lab=VBUF}
-C {lab_pin.sym} 200 6530 0 0 {name=l280 lab=VSS}
-T {CW5: estimated wire load} 260 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 6470 0 0 {name=l281 lab=RC}
-C {lab_pin.sym} 1100 6530 0 0 {name=l282 lab=VSS}
-T {CW6: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 6470 0 0 {name=l283 lab=SENSE}
-C {lab_pin.sym} 2000 6530 0 0 {name=l284 lab=VSS}
-T {CW7: estimated wire load} 2060 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6500 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 6470 0 0 {name=l285 lab=SC}
-C {lab_pin.sym} 2900 6530 0 0 {name=l286 lab=VSS}
-T {CW10: estimated wire load} 2960 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6800 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 6770 0 0 {name=l287 lab=PT}
-C {lab_pin.sym} 200 6830 0 0 {name=l288 lab=VSS}
-T {CW8: estimated wire load} 260 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6800 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 6770 0 0 {name=l289 lab=NSUM}
-C {lab_pin.sym} 1100 6830 0 0 {name=l290 lab=VSS}
-T {CW9: estimated wire load} 1160 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6800 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 2000 6770 0 0 {name=l291 lab=VCCG}
-C {lab_pin.sym} 2000 6830 0 0 {name=l292 lab=VSS}
-T {CW11: estimated wire load} 2060 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6800 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 6770 0 0 {name=l293 lab=OFFG}
-C {lab_pin.sym} 2900 6830 0 0 {name=l294 lab=VSS}
-T {CW12: estimated wire load} 2960 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 7100 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 7070 0 0 {name=l295 lab=PRX}
-C {lab_pin.sym} 200 7130 0 0 {name=l296 lab=VSS}
-T {CW13: estimated wire load} 260 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 7100 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 7070 0 0 {name=l297 lab=VCCB}
-C {lab_pin.sym} 1100 7130 0 0 {name=l298 lab=VSS}
-T {CW14: estimated wire load} 1160 7020 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2920 5570 0 0 {name=l253 lab=VCC}
+C {lab_pin.sym} 2920 5600 0 0 {name=l254 lab=VCC}
+T {MHD: load header: VCCG from VCC, ~2.3 ohm at ff, 85 C: 28 mV at 12 mA; ~20 nA leak when off} 2960 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 5900 0 0 {name=CMR model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 5870 0 0 {name=l255 lab=VCCG}
+C {lab_pin.sym} 200 5930 0 0 {name=l256 lab=OFFG}
+T {CMR: ~7.4 pF miller cap: VCCG rises ~12 V/us at 100 uA, so VBQ (with the quad base feeds ~25 ns) lags RC by < 0.25 V} 260 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5900 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5870 0 0 {name=l257 lab=VCCB}
+C {lab_pin.sym} 1080 5900 0 0 {name=l258 lab=OFFB}
+C {lab_pin.sym} 1120 5930 0 0 {name=l259 lab=VSS}
+C {lab_pin.sym} 1120 5900 0 0 {name=l260 lab=VSS}
+T {MXB: off: the bias rail to VSS (it floats with its header open)} 1160 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5900 0 0 {name=MXL l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5870 0 0 {name=l261 lab=VCCG}
+C {lab_pin.sym} 1980 5900 0 0 {name=l262 lab=OFFG}
+C {lab_pin.sym} 2020 5930 0 0 {name=l263 lab=VSS}
+C {lab_pin.sym} 2020 5900 0 0 {name=l264 lab=VSS}
+T {MXL: off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG} 2060 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5900 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 5870 0 0 {name=l265 lab=VA}
+C {lab_pin.sym} 2880 5900 0 0 {name=l266 lab=OFFB}
+C {lab_pin.sym} 2920 5930 0 0 {name=l267 lab=VSS}
+C {lab_pin.sym} 2920 5900 0 0 {name=l268 lab=VSS}
+T {MXA: off: VA to VSS (compensators off)} 2960 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 6200 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 6170 0 0 {name=l269 lab=VSNK}
+C {lab_pin.sym} 180 6200 0 0 {name=l270 lab=OFFB}
+C {lab_pin.sym} 220 6230 0 0 {name=l271 lab=VSS}
+C {lab_pin.sym} 220 6200 0 0 {name=l272 lab=VSS}
+T {MXV: off: VSNK to VSS (sinks off)} 260 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 6200 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 6170 0 0 {name=l273 lab=SC}
+C {lab_pin.sym} 1080 6200 0 0 {name=l274 lab=OFFB}
+C {lab_pin.sym} 1120 6230 0 0 {name=l275 lab=VSS}
+C {lab_pin.sym} 1120 6200 0 0 {name=l276 lab=VSS}
+T {MXC: off: sense collectors to VSS} 1160 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6200 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 6170 0 0 {name=l277 lab=NX}
+C {lab_pin.sym} 1980 6200 0 0 {name=l278 lab=OFFB}
+C {lab_pin.sym} 2020 6230 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 2020 6200 0 0 {name=l280 lab=VSS}
+T {MXG: off: bleed gate to VSS} 2060 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2900 6170 0 0 {name=l281 lab=VA}
+C {lab_pin.sym} 2900 6230 0 0 {name=l282 lab=VSS}
+T {CW1: estimated wire load} 2960 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 200 6470 0 0 {name=l283 lab=VSNK}
+C {lab_pin.sym} 200 6530 0 0 {name=l284 lab=VSS}
+T {CW2: estimated wire load} 260 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1100 6470 0 0 {name=l285 lab=VCQ}
+C {lab_pin.sym} 1100 6530 0 0 {name=l286 lab=VSS}
+T {CW3: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 6470 0 0 {name=l287 lab=VBQ}
+C {lab_pin.sym} 2000 6530 0 0 {name=l288 lab=VSS}
+T {CW4: estimated wire load} 2060 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6500 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2900 6470 0 0 {name=l289 lab=VBUF}
+C {lab_pin.sym} 2900 6530 0 0 {name=l290 lab=VSS}
+T {CW5: estimated wire load} 2960 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6800 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 6770 0 0 {name=l291 lab=RC}
+C {lab_pin.sym} 200 6830 0 0 {name=l292 lab=VSS}
+T {CW6: estimated wire load} 260 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6800 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 6770 0 0 {name=l293 lab=SENSE}
+C {lab_pin.sym} 1100 6830 0 0 {name=l294 lab=VSS}
+T {CW7: estimated wire load} 1160 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6800 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 6770 0 0 {name=l295 lab=SC}
+C {lab_pin.sym} 2000 6830 0 0 {name=l296 lab=VSS}
+T {CW10: estimated wire load} 2060 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6800 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2900 6770 0 0 {name=l297 lab=PT}
+C {lab_pin.sym} 2900 6830 0 0 {name=l298 lab=VSS}
+T {CW8: estimated wire load} 2960 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7100 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 7070 0 0 {name=l299 lab=NSUM}
+C {lab_pin.sym} 200 7130 0 0 {name=l300 lab=VSS}
+T {CW9: estimated wire load} 260 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 7100 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 1100 7070 0 0 {name=l301 lab=VCCG}
+C {lab_pin.sym} 1100 7130 0 0 {name=l302 lab=VSS}
+T {CW11: estimated wire load} 1160 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 7100 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 7070 0 0 {name=l303 lab=OFFG}
+C {lab_pin.sym} 2000 7130 0 0 {name=l304 lab=VSS}
+T {CW12: estimated wire load} 2060 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 7100 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2900 7070 0 0 {name=l305 lab=PRX}
+C {lab_pin.sym} 2900 7130 0 0 {name=l306 lab=VSS}
+T {CW13: estimated wire load} 2960 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7400 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 200 7370 0 0 {name=l307 lab=VCCB}
+C {lab_pin.sym} 200 7430 0 0 {name=l308 lab=VSS}
+T {CW14: estimated wire load} 260 7320 0 0 0.15 0.15 {}

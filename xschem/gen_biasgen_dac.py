@@ -165,9 +165,14 @@ DEV += [
     cap("CPR", "PRX", "VCC", "6u", "6u", "54 fF: PRX rides a VCC ramp up, so the macro stays off while the pull-up is slow"),
     mos("hvn", "MI1N", "ONH", "PRX", "VSS", "VSS", "1u", "0.5u", 1, "inverter: ONH = not PRX"),
     mos("hvp", "MI1P", "ONH", "PRX", "VCC", "VCC", "2u", "0.5u", 1, "inverter pull-up"),
+    # on, ONH, OFFB and OFFG would sit at a rail with VCC across their devices, and any ripple on
+    # them would cross the hv bar at 3.6 V; a standing current holds each some mV inside the rail
+    # (idle while off, as both ends then sit at one level)
+    res("rhigh", "RNH", "ONH", "VSS", "0.5u", "55u", "~165 kohm: 20 uA through MI1P holds ONH ~50 mV under VCC"),
     mos("hvn", "MI2N", "OFFB", "ONH", "VSS", "VSS", "4u", "0.5u", 1, "driver: OFFB = not ONH"),
     mos("hvp", "MI2P", "OFFB", "ONH", "VCC", "VCC", "2u", "2u", 1,
         "driver pull-up, weak: with COB the bias goes off ~100 ns after the load rail"),
+    mos("hvp", "MBU", "OFFB", "VSS", "VCC", "VCC", "2u", "8u", 1, "20 to 40 uA through MI2N holds OFFB ~15 mV over VSS"),
     cap("COB", "OFFB", "VSS", "45u", "45u", "3 pF: going off, the core current must outlive VCCG, or RC stands over a quad with no current"),
     mos("hvp", "MHB", "VCCB", "OFFB", "VCC", "VCC", "400u", "0.45u", 20,
         "bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner"),
@@ -176,6 +181,8 @@ DEV += [
     # slowest bias line) is up, so VCCG cannot rise before the core current can flow, and then at
     # that current / CMR
     mos("hvp", "MGP", "OFFG", "ONH", "VCC", "VCC", "8u", "0.5u", 2, "off: load header gate to VCC"),
+    mos("hvp", "MGU", "OFFG", "VSS", "VCC", "VCC", "1u", "8u", 1,
+        "10 to 20 uA through MGN3/MGN2 holds OFFG tens of mV over VSS against VCCG's ripple through CMR"),
     mos("hvn", "MGN3", "OFFG", "VCQ", "NGQ", "VSS", "20u", "0.5u", 2,
         "gate on VCQ: MGN2 leaves saturation, and the ramp waits, until VCQ ~1.2 V"),
     mos("hvn", "MGN2", "NGQ", "VSNK", "VSS", "VSS", "10u", "2u", 2,

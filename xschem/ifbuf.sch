@@ -7,7 +7,7 @@ E {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3 l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=VCC}
+C {lab_pin.sym} 20 -230 0 0 {name=l3 lab=VCCG}
 N 20 -200 100 -200 {lab=VSS}
 C {lab_pin.sym} 100 -200 0 0 {name=l5 lab=VSS}
 N 20 0 100 0 {lab=VSS}
@@ -72,7 +72,7 @@ N -300 -130 -300 -200 {lab=GP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -200 0 1 {name=M2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1300 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 1 {name=M4 l=1u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -230 0 1 {name=l68 lab=VCC}
+C {lab_pin.sym} 1280 -230 0 1 {name=l68 lab=VCCG}
 N 1280 -200 1200 -200 {lab=VSS}
 C {lab_pin.sym} 1200 -200 0 1 {name=l70 lab=VSS}
 N 1280 0 1200 0 {lab=VSS}
@@ -136,7 +136,8 @@ N 1600 -70 1600 0 {lab=QN}
 N 1600 -130 1600 -200 {lab=GN}
 T {m1 cascode 200/0.5 um, 20 fingers:
 vgs ~1.3 v at 3.5 ma, near vth, so the
-follower vce sits 0.5 to 0.9 v dc} 40 -300 0 0 0.15 0.15 {}
+follower vce sits 0.5 to 0.9 v dc; drain on
+vccg, so no vcc stands across it while off} 40 -300 0 0 0.15 0.15 {}
 T {q1 follower nx=8, 0.44 ma an emitter:
 half the re_int of nx=4, gain 0.94
 into 200 ohm || 2 pf} 40 20 0 0 0.15 0.15 {}
@@ -157,11 +158,10 @@ cfp and gp; c5 of the vbuf line} -560 250 0 0 0.15 0.15 {}
 T {side n as side p (q2, m2, m4, m10, m6, r2, c7, c2, c4, c9)} 900 300 0 0 0.15 0.15 {}
 T {ifbuf: if output buffers, two npn followers under hv cascodes over hv sinks from vbuf.
 each cascode gate gp/gn follows its own base through one hv pmos source follower under an rhigh
-pull-up from the switched rail vccg: with vccg and vbuf at 0 v the gates fall and the cascodes turn off.
+pull-up; drains and pull-ups hang from the switched rail vccg: with vccg and vbuf at 0 v nothing conducts.
 mos junction areas: the kit's sg13 mos subcircuits compute them from w and ng.} -620 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -50 230 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} -50 260 0 0 {name=l141 lab=VSS}
 C {iopin.sym} -420 420 0 1 {name=p5 lab=VBUF}
 C {iopin.sym} -420 460 0 1 {name=p6 lab=VCCG}
-C {iopin.sym} -420 500 0 1 {name=p7 lab=VCC}
-C {iopin.sym} -420 540 0 1 {name=p8 lab=VSS}
+C {iopin.sym} -420 500 0 1 {name=p8 lab=VSS}

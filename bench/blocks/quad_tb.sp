@@ -65,7 +65,7 @@ Rlon lons lon 25
 * --- the blocks
 xlo lop lon lobp lobn 0 lo_in
 xquad cp cn lobp lobn vbq qp qn rc vcc 0 quad
-xbuf qp qn ifp ifn vbuf vcc vcc 0 ifbuf
+xbuf qp qn ifp ifn vbuf vcc 0 ifbuf
 
 * --- load of the macro
 Rload ifp ifn 400

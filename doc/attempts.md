@@ -37,3 +37,33 @@ Second round (each a copy of the tree whose netlists were edited, no ideal sourc
 
 Built: 9 with VBQ = 0.75 V(RC) (between 9 and 11, for the hbt_vce margin), with the VCQ shunt regulator
 (doc/failures.md). Its figures are in README.md.
+
+## toggle_lv_mos_voltage and toggle_hv_mos_voltage at fast_hot (bars 1.32 V and 3.6 V)
+The wake bench (`signoff sim signoff/kaumix.toml wake --corner fast_hot`, extracted core, the other
+blocks schematic): EN 1, 0, 1, 0, 1 while converting, at 3.6 V, 85 C, with TRIM and TEST driven at
+vlogic = 1.32 V through 1 kohm. Each line: what was built, the largest lv and hv MOS terminal pair
+over the run, and where (the post's own line naming the device).
+
+1. As in 68959d9: 1.3292 V at biasgen MS3 drain-gate (the DAC sum node NSUM at -9 mV at 207 ns,
+   while the bias rail VCCB decays; TRIM3 at 1.3200 V) and 3.6220 V at ifbuf M2 drain-source (CFN at
+   -22 mV in the off state, the cascode's drain on VCC). TRIM3 itself reached 1.3226 V at 427 ns, as
+   the DAC switch's channel rose with NSUM on the wake.
+2. The cascodes' drains on VCCG (doc/failures.md; kept): 1.3292 V, the same place; 3.6169 V at
+   biasgen MPRC drain-bulk (PRX kicked 17 mV over VCC by EN's 1 ns edge through MPRC's gate-drain
+   capacitance while the 1u/8u pull-up holds PRX). Elsewhere on the same run: VCCG at -13 mV at
+   476 ns (the load header's Miller cap as OFFG starts to fall), OFFG at 3.605 V at 425 ns.
+3. As 2, on a copy of the tree, with the presence node's cap CPR 18u x 18u (from 6u x 6u) and the
+   load rail's off-state pull MXL 50u/0.5u (from 10u): 1.3292 V, the same place; 3.6031 V at biasgen
+   MGN3 drain-bulk (OFFG 3 mV over VCC at 464 ns, as ONH's edge reaches it through MGP); PRX 3.6016 V,
+   VCCG -2.7 mV. Wake 313 ns against 274 ns (MXL fights the header while OFFG ramps), so not kept.
+
+Reading: at fast_hot both bars equal a level that the bench itself holds on a terminal: TRIM and TEST
+sit at vlogic = 1.32 V on lv gates whose bulk is VSS, and VCC at 3.6 V is one terminal of every
+header and logic device whose other terminal is at VSS while off. The locked rows lv_mos_voltage and
+hv_mos_voltage are met there at exactly 1.32 and 3.60 V with no margin. Any transition then couples
+some charge onto a node that a MOS holds at a rail, and the pair crosses the bar by that much: each
+mend above only moves the largest crossing to the next node (22, 17, 3 mV over VCC). The lv crossing
+is bounded below by the TRIM pin's own rise as the DAC switch's channel follows NSUM on the wake
+(2.6 mV through the bench's 1 kohm), whatever NSUM does while off. Out of reach at fast_hot as the
+bars are written; the rows stay printed as unmet with their best figures (1.3292 V, 3.6169 V as kept;
+3.6031 V on attempt 3).

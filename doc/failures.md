@@ -245,3 +245,32 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
 - Fix: each fitted tau is refined within one grid step either side (kaumix/stability.py, with a test of
   three tails between grid points). On the same raw files: 47.0 to 47.8 dB at tt, 49.5 to 53.3 at
   slow_cold, 43.4 to 46.2 at fast_hot. A ring still fails as before (tests/test_stability.py).
+
+## ifbuf: the buffers' cascodes stood under VCC while off
+- Seen: wake bench at fast_hot (68959d9, extracted core, schematic leaves): the IFN cascode M2 at
+  3.622 V drain to source, its source CFN at -22 mV in the off state.
+- Cause: the cascodes' drains sat on VCC while the rest of the string was off; the IF outputs float
+  in the off state (the load is 400 ohm across them, with 2 pF to VSS) and drift a few tens of mV
+  below VSS with the LO present.
+- Fix: the cascodes' drains on the switched rail VCCG with their gate pull-ups: off, no buffer
+  device sees VCC, and ifbuf has no VCC pin. Wake bench at fast_hot afterwards: the worst hv pair
+  is elsewhere (doc/attempts.md); the IF gain at wake moved by -0.0015 dB.
+
+## wake: the settled gain taken while the output still climbed
+- Seen: CI run of 68959d9: toggle_gain 0.327 dB at slow_cold (5.75 dB after the first wake, 6.08 dB
+  after the second); the IF output there only appears ~300 ns after EN rises and still climbed when
+  the 400 ns on-window ended. wake_late at slow_cold likewise still climbed at its end (5.99 dB at
+  10.5 us against ~6.1 dB).
+- Cause: the wake benches left 400 and 500 ns after a wake, and the settling check asked only that
+  the last five windows (1 ns apart) agree.
+- Fix: settle_time asks that every window of the last 50 ns agree within a fifth of the band
+  (kaumix/modes.py, with a test of an output that creeps under a flat last 5 ns); the wake bench
+  leaves 800 ns after each wake (EN 420, 1220, 1320 ns; the run 2120 ns) and wake_late runs to 11 us.
+
+## model: the rest deck's operating point failed at one code
+- Seen: CI run of 68959d9: model_p1db_agreement and model_output_p1db had no value at slow_cold: the
+  model bench's rest deck (an .op at each TRIM code) ended in NaN at code 7 and at every code after it.
+- Cause: Newton's iterations from the power control's node set diverge at that one bias point; a
+  failed .op leaves NaN for the next.
+- Fix: `.options rshunt=1e12` in bench/model_rest.sp (1 Tohm from each node to VSS). The currents and
+  collector levels of the codes that had converged agree to six digits with it.

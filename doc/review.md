@@ -44,7 +44,7 @@ the test or run that covers it and its state now. Figures are from the CI signof
 | R24 | trim-only current in use; supply published at tt alone | the sense devices switched by TEST in the core; own rows supply_current (every corner) and supply_current_tt (convert.icc_ma) | 52.0 mW at tt on the convert bench before the power control (extracted core); the rows' figures are in the README |
 | R25 | the weak tag beside the carrier | belongs to the next step (desense bench) | open |
 | R26 | the IREF guard could hold the macro off for good | IREF sensed at the pin by a presence leg whose cascode gate is EN, ahead of every switch; nothing steers or shorts the pin; wake_late (IREF 10 us after a 1 us VCC ramp with EN high, row wake_iref_late); startup (VCC ramp with IREF present, row startup) | wake_late at tt: 200 ns after IREF arrives (schematic leaves, extracted core, an earlier cut of biasgen); startup at tt 0.00 dB; rows in the README |
-| R27 | live VCC strings pulled at the bottom | every string hangs from VCCB or VCCG; the standby bench prints every VCC lead from its own current (kaumix/modes.py, tests/test_modes.py) and refuses a resistor on VCC | see standby_current in the README |
+| R27 | live VCC strings pulled at the bottom | every string hangs from VCCB or VCCG (the buffers' cascode drains too); the standby bench prints every VCC lead from its own current (kaumix/modes.py, tests/test_modes.py) and refuses a resistor on VCC | see standby_current in the README |
 | R28 | the desense budget and the tag's spacing | belongs to the next step | open |
 | R29 | wake spent recharging what the off state discharged | IREF keeps flowing in its diode while off (its node held); wake bench, rows wake_time (1 us) and the stretch wake_time_aim (200 ns at tt) | 250 ns at tt, 215 ns at fast_hot on an earlier cut (wake bench); the rows' figures are in the README |
 | R30 | supply-current aims below the saving | own rows supply_current (19.5 mA every corner) and supply_current_tt (16.0 mA) | see the README |
