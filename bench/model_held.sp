@@ -9,6 +9,8 @@
 * collectors' level; a transient of stepped RF power (as in p1db) gives that level under drive, where
 * the active bias raises the core current.
 .include networks.inc
+* 1 Tohm from every node to VSS, as in model_rest.sp: without it the dc sweeps at slow_cold end in NaN
+.options rshunt=1e12
 .param code=8 test=0 iref=20u vlb=1.8 alob=0.3 pstart=-18 pstep=1.5 tstep=45n tramp=1n
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}

@@ -35,7 +35,10 @@ CODES = range(16)
 HELD_CM_A = [0.0, 0.5e-3, 1e-3, 1.5e-3, 2e-3, 2.5e-3, 3e-3, 3.5e-3]          # extra common-mode current drawn from the collectors
 HELD_SWEEP = (-6e-3, 6e-3, 0.1e-3)           # differential current into the collector node
 HELD_STEPS = dict(pstart=-18.0, pstep=1.5, steps=9, step_ns=45.0)
-P1DB_STEPS = dict(pstart=-24.0, pstep=2.0, steps=13, step_ns=60.0)
+P1DB_STEPS = dict(pstart=-24.0, pstep=2.0, steps=13, step_ns=60.0)    # bench/p1db.sp's steps (the transistors)
+# the model's own sweep: the same range in 0.25 dB steps. Its knee is sharper than the transistors':
+# read at 2 dB steps, its 1 dB point fell up to 0.74 dB low, an error of the reading, not of the model
+MODEL_STEPS = dict(pstart=-24.0, pstep=0.25, steps=97, step_ns=60.0)
 PARAMETERS = ["DT", "VT", "I8", "STEP", "VCM8", "RCM", "K", "RE", "TAU_D", "VK", "AK", "DVMAX", "KLO", "R", "TAU_C",
               "ABUF", "VA", "KS", "VFL", "P"]
 SV = ["kaumix_bias.sv", "kaumix_gm.sv", "kaumix_shift.sv", "kaumix_quad.sv", "kaumix_out.sv", "kaumix.sv",
@@ -257,7 +260,7 @@ def build(folder, params, tag="model"):
     return obj / "kaumix_tb"
 
 
-def simulate(exe, code=8, sweep=P1DB_STEPS, log=None):
+def simulate(exe, code=8, sweep=MODEL_STEPS, log=None):
     """(input powers, output powers, core current in mA) of one run of the built model."""
     args = [f"+pstart={sweep['pstart']:g}", f"+pstep={sweep['pstep']:g}", f"+steps={sweep['steps']}",
             f"+step_ns={sweep['step_ns']:g}", f"+plo={LO_DBM:g}", f"+trim={code}"]
@@ -272,7 +275,7 @@ def simulate(exe, code=8, sweep=P1DB_STEPS, log=None):
     return [v[f"step{k}_pin_dbm"] for k in range(sweep["steps"])], [v[f"step{k}_pout_dbm"] for k in range(sweep["steps"])], v["icore_ma"]
 
 
-def run_model(folder, params, code=8, sweep=P1DB_STEPS, tag="model"):
+def run_model(folder, params, code=8, sweep=MODEL_STEPS, tag="model"):
     """(input powers, output powers, core current in mA) of the Verilator model at these parameters."""
     return simulate(build(folder, params, tag), code, sweep, Path(folder) / f"{tag}_run.log")
 
@@ -320,9 +323,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="kaumix.model")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--code", type=int, default=8)
-    parser.add_argument("--pstart", type=float, default=P1DB_STEPS["pstart"])
-    parser.add_argument("--pstep", type=float, default=P1DB_STEPS["pstep"])
-    parser.add_argument("--steps", type=int, default=P1DB_STEPS["steps"])
+    parser.add_argument("--pstart", type=float, default=MODEL_STEPS["pstart"])
+    parser.add_argument("--pstep", type=float, default=MODEL_STEPS["pstep"])
+    parser.add_argument("--steps", type=int, default=MODEL_STEPS["steps"])
     parser.add_argument("--no-transistors", action="store_true", help="the model alone (records)")
     args = parser.parse_args(argv)
     env = os.environ
@@ -336,7 +339,7 @@ def main(argv=None):
         print("Error: model: no run folder (SIGNOFF_DIR or --dir)")
         return 1
     folder = Path(args.dir)
-    sweep = dict(P1DB_STEPS, pstart=args.pstart, pstep=args.pstep, steps=args.steps)
+    sweep = dict(MODEL_STEPS, pstart=args.pstart, pstep=args.pstep, steps=args.steps)
     running = None
     try:
         if not args.no_transistors:

@@ -93,3 +93,26 @@ def test_model_hard_clip_ceiling(built):
     assert outs[-1] == pytest.approx(square, abs=0.3)
     _, op, _ = figures.p1db(pins, outs)
     assert op < square
+
+
+def _rapp_fundamental(x, p):
+    """Fundamental amplitude, over the ceiling, of a sine of amplitude x (over the ceiling) through the Rapp law."""
+    t = np.linspace(0, 2 * np.pi, 20001)[:-1]
+    u = x * np.sin(t)
+    v = u / (1 + np.abs(u) ** (2 * p)) ** (1 / (2 * p))
+    return float(np.mean(v * np.sin(t)) * 2)
+
+
+def test_model_sweep_finds_the_rapp_1db_point(built):
+    # the clipped model (ceiling 0.5 V, P = 20) on the model's own sweep: its output 1 dB point is the
+    # Rapp law's, where the fundamental is 1 dB below linear (-4.06 dBm)
+    _, _, clipped = built
+    lo, hi = 0.5, 3.0
+    for _ in range(60):
+        x = (lo + hi) / 2
+        lo, hi = (x, hi) if _rapp_fundamental(x, 20.0) / x > 10 ** (-1 / 20) else (lo, x)
+    exact = 10 * math.log10((0.5 * _rapp_fundamental(lo, 20.0)) ** 2 / 800 / 1e-3)
+    pins, outs, _ = model.simulate(clipped, 8)
+    assert pins[1] - pins[0] <= 0.25
+    _, op, _ = figures.p1db(pins, outs)
+    assert op == pytest.approx(exact, abs=0.15)

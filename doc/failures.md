@@ -274,3 +274,22 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
   failed .op leaves NaN for the next.
 - Fix: `.options rshunt=1e12` in bench/model_rest.sp (1 Tohm from each node to VSS). The currents and
   collector levels of the codes that had converged agree to six digits with it.
+
+## model: the agreement read off a sharp knee at 2 dB steps
+- Seen: model bench at fast_hot (b2dda66, extracted core, schematic leaves): model_p1db_agreement
+  -1.015 dB against -1; -0.987 dB on 91e80ac, the same bench. A wider load header (4000 um) moved it
+  by -0.001 dB, so the header's drop was not the cause.
+- Cause: the model's compression is a knee: on the model's own run at fast_hot, its gain is within
+  0.01 dB of linear at -8 dBm and 2.85 dB down at -6 dBm. Read at the transistors' 2 dB steps, the 1 dB
+  point is interpolated across that knee: -2.74 dBm, where 1, 0.5 and 0.25 dB steps give -2.15,
+  -2.02 and -2.00 dBm (tt: -1.69 at 2 dB, -1.20 at 0.25 dB).
+- Fix: the model's sweep runs the transistors' range in 0.25 dB steps (kaumix/model.py, MODEL_STEPS;
+  a model run is a second); the transistors keep bench/p1db.sp's 2 dB steps, their curve being smooth.
+  The model's knee itself is unchanged: doc/model.md, "Limits of the model".
+
+## model: the held deck's dc sweeps ended in NaN at slow_cold
+- Seen: model bench at slow_cold (b2dda66): the held deck's .dc of the injected current at 0.25 to
+  1 mA of common-mode current found no operating point (gmin and source stepping failed, a NaN in
+  the HBTs' self-heating); four of the eight curves were missing and the bench stopped.
+- Cause: the same as the rest deck's NaN above, in the held deck, which had no rshunt.
+- Fix: `.options rshunt=1e12` in bench/model_held.sp as well.

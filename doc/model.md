@@ -49,10 +49,12 @@ simulations in its own run folder and fits them with `kaumix/fit.py`:
     1 dB of linear. DVMAX is the largest fall seen, and TAU_D is the time the level takes to cover
     1 - 1/e of one step.
 
-The Verilator model is then built with these parameters (`-G`) and swept like the transistors. The
-transistors' own compression, bench/p1db.sp at code 8 on the same cells, runs beside it in the same
-folder. The bench prints model_op1db_dbm, op1db_dbm and op1db_error_db (row model_p1db_agreement,
-+-1 dB), and every fitted parameter as param_NAME. It exits non-zero when a simulation, a fit or the
+The Verilator model is then built with these parameters (`-G`) and swept over the transistors' range,
+-24 to 0 dBm, in 0.25 dB steps of 60 ns; the transistors' bench takes 2 dB steps. The model's knee is
+sharper than the transistors' curve, and 2 dB steps read its 1 dB point up to 0.74 dB low
+(doc/failures.md). The transistors' own compression, bench/p1db.sp at code 8 on the same cells, runs
+beside it in the same folder. The bench prints model_op1db_dbm, op1db_dbm and op1db_error_db (row
+model_p1db_agreement, +-1 dB), and every fitted parameter as param_NAME. It exits non-zero when a simulation, a fit or the
 model fails.
 
 ## Agreement (CI run)
@@ -88,6 +90,13 @@ Limits of the model:
    fewer than two fall below 0.9 VA. The CI run's figures are in the table above: the same errors as
    fit 3, to 0.01 dB. Under the planted fault ifbuf_sink_dropped_zero, the same bench fits VA =
    0.23 to 0.28 V in place of 1.3 to 1.4 V (CI run's fault copy).
+
+5. As 4, with the ceiling's floor moving with the quad bases: in the macro they hang from VBQ (0.75 of
+   RC), so they follow the collectors' level; their slope against it over the 16 codes of the rest
+   deck is 0.45 to 0.47, and the floor VFL moved by that share of the level's fall. Errors +3.73 dB
+   (tt), +3.39 dB (slow_cold), +2.91 dB (fast_hot): the ceiling then stays at the buffers' VA past
+   the transistors' 1 dB point, so base tracking alone does not hold the mixer's window up. Not kept
+   (the bench at the three corners on a copy of the model, the tree of this change).
 
 Fit 4 meets the row at every corner, but only by 0.01 dB at fast_hot. A run of the output stage alone,
 with the LO running and an IF current forced into the collectors (a trial deck, not committed, tt),
