@@ -16,6 +16,7 @@ vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 .save v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.xcore.cp) v(xdut.xcore.cn) v(rfe_p)
 .control
-tran 10p 780n 0 10p
+* the run ends 1 ns past the last step: ending on its edge (780 ns) aborted at fast_hot, code 6
+tran 10p 781n 0 10p
 write p1db.raw
 .endc

@@ -56,6 +56,7 @@ NETLIST_KIND = {
     "convert": "E", "p1db": "E", "lo_iso": "E", "noise": "E", "vce": "E", "stability": "E", "iip3": "E",
     "convert_code8": "E", "p1db_code8": "E",
     "test_open": "E",
+    "standby": "E", "wake": "E", "wake_late": "E", "startup": "E",
     "compare": "S", "trim": "S",
     "model": "M",
 }

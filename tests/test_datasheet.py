@@ -349,6 +349,12 @@ def test_unknown_bench_fails(tmp_path):
         datasheet.table([("gain", "tt", 5.0, "dB")], datasheet.spec_rows(config))
 
 
+def test_every_bench_of_the_project_has_a_netlist_kind():
+    text = datasheet.table([], datasheet.spec_rows(datasheet.ROOT / "signoff" / "kaumix.toml"))
+    for row in ("standby_current", "wake_time", "wake_iref_late", "startup"):
+        assert f"| {row} |" in text and "not measured" in text
+
+
 def table_runs(root, convert_cells=EXTRACTED):
     for bench, cells in (("convert", convert_cells), ("trim", SCHEMATIC), ("vce", EXTRACTED), ("compare", SCHEMATIC)):
         folder = root / "spec" / bench / "tt"

@@ -293,3 +293,15 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
   the HBTs' self-heating); four of the eight curves were missing and the bench stopped.
 - Cause: the same as the rest deck's NaN above, in the held deck, which had no rshunt.
 - Fix: `.options rshunt=1e12` in bench/model_held.sp as well.
+
+## p1db: the run aborted on its last time point at fast_hot
+- Seen: CI run of 514f5d2, p1db at fast_hot, trimmed code 6: "Timestep too small; time = 7.8e-07"
+  at an HBT of the core, after the whole run had been written; the bench failed, and with it
+  output_p1db and gain_flat_under_drive. The same deck at code 8 (p1db_code8) and the other corners
+  passed.
+- Cause: the stop time fell on a step edge that the bench never uses (the RF source's expression
+  starts a fourteenth step's ramp at 780 ns), and the last time point there did not converge; the
+  solver's trouble was not traced further.
+- Fix: the transient runs to 781 ns (bench/p1db.sp); the post reads the same windows, each ending at
+  a step's end. p1db at fast_hot then gives -1.67 dBm (`signoff sim signoff/kaumix.toml p1db
+  --corner fast_hot`, extracted core, the other blocks schematic).
