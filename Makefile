@@ -105,7 +105,7 @@ layout-png: build/layout/core.gds
 # own compression beside it), then kaumix.records runs the model again on the parameters that each
 # run fitted.
 model-records: deps netlists layout
-	signoff sim signoff/kaumix.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/records/corners
+	signoff sim signoff/kaumix.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/records/corners
 	signoff sim signoff/kaumix.toml model --corner tt --at temp=-40,85 -j 2 --out build/records/temps
 	python3 -m kaumix.records --out doc/records --runs build/records/corners/spec/model/tt \
 	  build/records/corners/spec/model/slow_cold build/records/corners/spec/model/fast_hot \

@@ -408,7 +408,7 @@ def spec_rows(config):
 
 
 def _number(value):
-    text = f"{value:.3g}"
+    text = f"{value:.0f}" if 1e3 <= abs(value) < 1e6 else f"{value:.3g}"
     return "0" if text in ("-0", "0") else text
 
 

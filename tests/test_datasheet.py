@@ -349,6 +349,11 @@ def test_unknown_bench_fails(tmp_path):
         datasheet.table([("gain", "tt", 5.0, "dB")], datasheet.spec_rows(config))
 
 
+def test_numbers_keep_three_figures_and_whole_thousands():
+    assert [datasheet._number(v) for v in (1000.0, -1234.4, 999.4, 0.012345, -0.0, 2.5e6)] == \
+        ["1000", "-1234", "999", "0.0123", "0", "2.5e+06"]
+
+
 def test_every_bench_of_the_project_has_a_netlist_kind():
     text = datasheet.table([], datasheet.spec_rows(datasheet.ROOT / "signoff" / "kaumix.toml"))
     for row in ("standby_current", "wake_time", "wake_iref_late", "startup"):

@@ -40,16 +40,19 @@ other schematic is hand-written. The core is drawn by one KLayout script from th
 (`make layout`, writing build/layout/core.gds, never committed): the quad as a cross-quad with
 dummies, the Gm array common-centroid with the sense devices beside it, their two switches under the
 VSS bus, everything mirrored about the axis, the return paths to one substrate tie on it. 44,094 um2
-(`make layout`; the results below are from the CI run before the switches).
+(`make layout`; core.area_um2 in the CI run below).
 
 ![core layout](doc/core_layout.png)
 
 ## Results
 
-From the signoff run of CI (`bash .ci/run` on a clean clone of commit 91e80ac with an empty HOME,
-2026-12-24; figures in build/signoff/kaumix/spec/values.csv). Its last lines were **SIGNOFF PASS core**
+From the signoff run of CI (`bash .ci/run` on a clean clone of commit 6e539bd with an empty HOME,
+2026-12-25; figures in build/signoff/kaumix/spec/values.csv). Its last lines were **SIGNOFF PASS core**
 (signoff/core.toml: DRC with no error, LVS match, extraction, the core's own rows and its planted
-fault) and **SIGNOFF PASS kaumix** (signoff/kaumix.toml: every row below and both planted faults).
+fault) and **SIGNOFF OPEN kaumix** (signoff/kaumix.toml: every row below is met but the project's own
+toggle_lv_mos_voltage and toggle_hv_mos_voltage at fast_hot, which stand in signoff/pending, and all
+three planted faults are caught). Only SIGNOFF PASS is signed off: kaumix is not, while those two rows
+are open.
 
 How to read the table:
 - The netlist column:
@@ -63,66 +66,108 @@ How to read the table:
   - tt: tt, 3.3 V, 27 C.
   - slow_cold: ss, 3.0 V, -40 C, passives and HBTs wcs.
   - fast_hot: ff, 3.6 V, 85 C, bcs.
-- The hbt_vce rows run each process at 3.6 V, 85 C.
+- The hbt_vce rows run each process at 3.6 V, 85 C; the hbt_vce_cold rows at 3.6 V, -40 C;
+  standby_vce at 3.6 V, -40 and 85 C.
 - trimmed_current and untrimmed_spread give the range over -40, 27 and 85 C.
 - A range under tt in lo_if_isolation and trimmed_current_mismatch spans the 20 mismatch samples.
 - convert and p1db run at the trimmed code.
-- The rows after model_p1db_agreement are the project's own.
+- The rows after model_p1db_agreement are the project's own; those from hbt_vce_cold on are the
+  whole range and the power modes (doc/power.md, doc/datasheet.md section 6).
 
 The datasheet, doc/datasheet.md, has the same figures as minimum, typical and maximum, with its plots.
 
 | row | figure | bar | tt | slow_cold | fast_hot | netlist | state |
 |---|---|---|---|---|---|---|---|
 | function_tt | convert.gain_db [dB] | >= 3 | 5.87 | - | - | E | met |
-| function | convert.if_over_feedthrough_db [dB] | >= 20 | 61.9 | 62.1 | 61.6 | E | met |
-| conversion_gain | convert.gain_db [dB] | >= 3 | 5.87 | 6.13 | 5.46 | E | met |
-| output_p1db | p1db.op1db_dbm [dBm] | >= -3 | -1.14 | -1.84 | -1.61 | E | met |
-| p1db_over_resistive | compare.op1db_gain_db [dB] | >= 2 | 2.83 | - | - | S | met |
-| compare_gain_match | compare.gain_delta_db [dB] | +-0.5 | 0.0207 | - | - | S | met |
-| compare_current_match | compare.iq_delta_pct [%] | +-1 | -0.0645 | - | - | S | met |
-| trimmed_current | trim.icore_error_pct [%] | +-5 | -0.323 to -0.142 | -0.0413 to 1.54 | -0.82 to -0.22 | S | met |
-| untrimmed_spread | trim.icore_untrimmed_error_pct [%] | reported | -0.323 to -0.142 | -5.36 to -3.89 | 3.13 to 3.75 | S | reported |
-| lo_if_isolation | lo_iso.isolation_db [dB] | >= 30 | 39.6 to 78.7 | - | - | E | met |
-| noise_figure | noise.nf_ssb_est_db [dB] (estimate) | <= 15 | 11.2 | - | - | E | met |
-| supply_power | convert.pdc_mw [mW] | <= 66 | 58.6 | - | - | E | met |
-| iip3 | iip3.iip3_dbm [dBm] | >= -5 (stretch) | 5.92 | - | - | E | stretch, met |
-| hbt_vce | vce.vce_max_v [V] | <= 1.5 | 1.35 | 1.44 | 1.43 | E | met |
-| stability | stability.decay_db [dB] | >= 40 | 44.6 to 47 | 42.7 to 49.3 | 42.3 to 44.4 | E | met |
-| model_p1db_agreement | model.op1db_error_db [dB] | +-1 | -0.364 | 0.111 | -0.987 | M - E | met |
-| gain_code8 | convert_code8.gain_db [dB] | >= 3 (stretch) | 5.87 | 6.11 | 5.5 | E | stretch, met |
-| output_p1db_code8 | p1db_code8.op1db_dbm [dBm] | >= -3 (stretch) | -1.14 | -1.76 | -1.67 | E | stretch, met |
-| hbt_vce_code0 | vce.vce_max_v [V] | <= 1.5 | 1.36 | 1.45 | 1.43 | E | met |
-| hbt_vce_code15 | vce.vce_max_v [V] | <= 1.5 | 1.35 | 1.44 | 1.43 | E | met |
-| hbt_vce_iref_absent | vce.vce_max_v [V] | <= 1.5 | 1.4 | 1.42 | 1.38 | E | met |
+| function | convert.if_over_feedthrough_db [dB] | >= 20 | 62.2 | 62.4 | 61.9 | E | met |
+| conversion_gain | convert.gain_db [dB] | >= 3 | 5.87 | 6.13 | 5.45 | E | met |
+| output_p1db | p1db.op1db_dbm [dBm] | >= -3 | -1.21 | -2 | -1.67 | E | met |
+| p1db_over_resistive | compare.op1db_gain_db [dB] | >= 2 | 2.76 | - | - | S | met |
+| compare_gain_match | compare.gain_delta_db [dB] | -0.5 to 0.5 | 0.0255 | - | - | S | met |
+| compare_current_match | compare.iq_delta_pct [%] | -1 to 1 | 0.00244 | - | - | S | met |
+| trimmed_current | trim.icore_error_pct [%] | -5 to 5 | -0.535 to -0.305 | -0.404 to 1.25 | 1.04 to 1.61 | S | met |
+| untrimmed_spread | trim.icore_untrimmed_error_pct [%] | reported | -0.535 to -0.305 | -5.69 to -4.16 | 3.02 to 3.59 | S | reported |
+| lo_if_isolation | lo_iso.isolation_db [dB] | >= 30 | 37.3 to 64.2 | - | - | E | met |
+| noise_figure | noise.nf_ssb_est_db [dB] | <= 15 | 11.2 | - | - | E | met |
+| supply_power | convert.pdc_mw [mW] | <= 66 | 51.6 | - | - | E | met |
+| iip3 | iip3.iip3_dbm [dBm] | >= -5 | 5.95 | - | - | E | stretch, met |
+| hbt_vce | vce.vce_max_v [V] | <= 1.5 | 1.36 | 1.44 | 1.39 | E | met |
+| stability | stability.decay_db [dB] | >= 40 | 44.7 to 49.1 | 53.9 to 55.6 | 44.8 to 45.8 | E | met |
+| model_p1db_agreement | model.op1db_error_db [dB] | -1 to 1 | -0.00316 | 0.563 | -0.278 | M | met |
+| gain_code8 | convert_code8.gain_db [dB] | >= 3 | 5.87 | 6.11 | 5.49 | E | stretch, met |
+| output_p1db_code8 | p1db_code8.op1db_dbm [dBm] | >= -3 | -1.21 | -1.93 | -1.73 | E | stretch, met |
+| hbt_vce_code0 | vce.vce_max_v [V] | <= 1.5 | 1.36 | 1.45 | 1.38 | E | met |
+| hbt_vce_code15 | vce.vce_max_v [V] | <= 1.5 | 1.35 | 1.44 | 1.4 | E | met |
+| hbt_vce_iref_absent | standby.vce_max_v [V] | <= 1.5 | 0.596 | 0.626 | 0.56 | E | met |
 | lv_mos_voltage | convert.lvmos_max_v [V] | <= 1.32 | 1.2 | 1.08 | 1.32 | E | met |
-| hv_mos_voltage | convert.hvmos_max_v [V] | <= 3.6 | 3.3 | 3.03 | 3.6 | E | met |
-| output_p1db_fast_low_supply | p1db.op1db_dbm [dBm], fast_hot at 3.0 V | >= -3 | - | - | -2.3 | E | met |
-| qc_vce_under_drive | vce.vce_min_qc_on [V] | >= 0.6 | 0.821 | 0.893 | 0.75 | E | met |
-| trimmed_current_mismatch | trim.icore_error_pct [%], 20 samples | +-5 | -2.23 to 2.97 | - | - | S | met |
-| test_pin_default | test_open.sense_open_na [nA] | <= 100 | 0.000885 | 1.66e-06 | 0.0545 | E | met |
-| gain_flat_under_drive | p1db.gain_rise_db [dB] | <= 0.5 | 0 | 0 | 0.119 | E | met |
-| model_output_p1db | model.model_op1db_dbm [dBm] | >= -3 | -1.5 | -1.65 | -2.66 | M | met |
+| hv_mos_voltage | convert.hvmos_max_v [V] | <= 3.6 | 3.3 | 3 | 3.6 | E | met |
+| output_p1db_fast_low_supply | p1db.op1db_dbm [dBm] | >= -3 | - | - | -2.43 | E | met |
+| qc_vce_under_drive | vce.vce_min_qc_on [V] | >= 0.6 | 0.824 | 0.894 | 0.755 | E | met |
+| trimmed_current_mismatch | trim.icore_error_pct [%] | -5 to 5 | -1.96 to 3.39 | - | - | S | met |
+| test_pin_default | test_open.sense_open_na [nA] | <= 100 | 0.00081 | 1.11e-06 | 0.0523 | E | met |
+| gain_flat_under_drive | p1db.gain_rise_db [dB] | <= 0.5 | 0 | 0 | 0.136 | E | met |
+| model_output_p1db | model.model_op1db_dbm [dBm] | >= -3 | -1.22 | -1.36 | -2.01 | M | met |
+| hbt_vce_cold | vce.vce_max_v [V] | <= 1.5 | 1.41 | 1.47 | 1.38 | E | met |
+| hbt_vce_cold_code0 | vce.vce_max_v [V] | <= 1.5 | 1.42 | 1.48 | 1.38 | E | met |
+| hbt_vce_cold_code15 | vce.vce_max_v [V] | <= 1.5 | 1.41 | 1.47 | 1.38 | E | met |
+| hbt_vce_cold_iref_absent | standby.vce_max_v [V] | <= 1.5 | 0.557 | 0.566 | 0.543 | E | met |
+| standby_current | standby.standby_ua [uA] | <= 10 | 0.011 | 0.00903 | 0.0609 | E | met |
+| standby_current_iref_absent | standby.standby_ua [uA] | <= 10 | 0.0121 | 0.00802 | 0.063 | E | met |
+| standby_current_iref_absent_en | standby.standby_ua [uA] | <= 10 | 0.239 | 0.14 | 0.421 | E | met |
+| standby_vce | standby.vce_max_v [V] | <= 1.5 | 0.553 to 0.585 | 0.567 to 0.628 | 0.54 to 0.546 | E | met |
+| wake_time | wake.wake_time_ns [ns] | <= 1000 | 345 | 414 | 289 | E | met |
+| wake_time_aim | wake.wake_time_ns [ns] | <= 200 | 345 | - | - | E | stretch, missed |
+| toggle_gain | wake.toggle_gain_delta_db [dB] | -0.1 to 0.1 | -4.63e-05 | -4.14e-05 | -3.12e-05 | E | met |
+| toggle_vce | wake.vce_max_v [V] | <= 1.5 | 1.31 | 1.31 | 1.19 | E | met |
+| toggle_lv_mos_voltage | wake.lvmos_max_v [V] | <= 1.32 | 1.211 | 1.092 | 1.3294 | E | unmet (signoff/pending) |
+| toggle_hv_mos_voltage | wake.hvmos_max_v [V] | <= 3.6 | 3.320 | 3.022 | 3.6169 | E | unmet (signoff/pending) |
+| wake_iref_late | wake_late.wake_time_ns [ns] | <= 1000 | 422 | 485 | 368 | E | met |
+| startup | startup.startup_delta_db [dB] | -0.2 to 0.2 | -0.00198 | -0.0018 | -0.00244 | E | met |
+| startup_vce | startup.vce_max_v [V] | <= 1.5 | 1.12 | 1.2 | 1.05 | E | met |
+| supply_current | convert.icc_ma [mA] | <= 19.5 | 15.6 | 14 | 19 | E | met |
+| supply_current_tt | convert.icc_ma [mA] | <= 16 | 15.6 | - | - | E | met |
 
-Other figures: the drawn core is 41,167 um2 (core.area_um2, row at most 60,000) with 523 fF of wiring
-(core.wiring_fF); its own rule check (make layout-rules) finds the farthest N+ 6.3 um from a tie, no
-wide-line spacing violation and every mirrored return-path pair equal to 0.0000 ohm. Supply power at
-fast_hot (not a row) is 76 mW; doc/power.md says why it stays above the plan's 60 mW. The reference's
-output P1dB against its feed is in doc/feed_record.md (schematic), the block benches at the crossings
-in doc/crossings.md, with two block-bench conditions missed and listed there.
+Other figures: the drawn core is 44,094 um2 (core.area_um2, row at most 60,000) with 756 fF of
+wiring (core.wiring_fF); its own rule check (make layout-rules) finds the farthest N+ 11.3 um from a
+tie, no wide-line spacing violation and every mirrored return-path pair equal to 0.0000 ohm. Supply
+power at fast_hot (not a row) is 68.3 mW at 18.97 mA; doc/power.md says why it stays above the
+plan's 60 mW. The reference's output P1dB against its feed is in doc/feed_record.md (schematic), the
+block benches at the crossings in doc/crossings.md, with two block-bench conditions missed and
+listed there.
+
+Power modes (doc/power.md, doc/datasheet.md section 6):
+- Off: EN = 0 or IREF absent. IREF is sensed at the pin by a leg of its own mirror whose cascode gate
+  is EN, ahead of every switch, and nothing steers or shorts the pin: it keeps flowing in its diode
+  while off. A bias header (VCCB) feeds biasgen's own lines and switches at once; a load header
+  (VCCG) feeds RCM, the bleed's string and the buffers' shifts and cascode drains, and ramps only once
+  VSNK and VCQ are up, so the quad never stands under VCC with no current. The standby bench prints
+  every VCC lead from its own device current and refuses a resistor on VCC.
+- EN, last in the port order, is a static 1.2 V input to hv MOS gates, with a rhigh pull-down.
+- The planted fault header_gate_pullup_on_vccg (the load header's gate pull-up MGP on VCCG, the rail
+  it switches, in place of VCC, so that the header stays partly on while off) is caught by
+  standby_current: 2.6 to 4.9 mA.
 
 Notes on the model and the faults:
-- model_p1db_agreement holds at fast_hot with 0.01 dB to spare. The model compresses early there:
-  its ceiling comes from the held quad's DC curves (doc/model.md).
-- The planted fault ifbuf_sink_dropped_zero moves the model's fitted ceiling VA from 1.39 V to
-  0.24 V at tt. The model's output P1dB then falls to -10.3 to -12.4 dBm, and model_output_p1db
-  fails: caught.
-- trim_bits_reversed and gm_return_detour are caught as before.
+- The model is swept in 0.25 dB steps; read at the transistors' 2 dB steps, its sharp knee had put
+  model_p1db_agreement at -1.015 dB at fast_hot (doc/failures.md, doc/model.md).
+- The planted fault ifbuf_sink_dropped_zero moves the model's fitted ceiling and its output P1dB falls
+  to -10.1 to -12.4 dBm: model_output_p1db fails, caught.
+- trim_bits_reversed (trimmed_current, -7.5 % at slow_cold, 85 C) and gm_return_detour (core) are
+  caught as before.
 
 Not done:
-- The core's xschem leaves join their nets by labels, not by wires.
+- The core's xschem leaves and biasgen join their nets by labels, not by wires (biasgen is typed out
+  by its generator); ifbuf is drawn with wires.
+- toggle_lv_mos_voltage and toggle_hv_mos_voltage at fast_hot: 1.3294 V and 3.6169 V against 1.32 and
+  3.6 V. Both bars equal a level that the bench holds on a terminal (TRIM at 1.32 V, VCC at 3.6 V), so
+  any coupling on EN's edges crosses them by a few mV; three attempts in doc/attempts.md. They stand in
+  signoff/pending, out of reach as written.
+- wake_time_aim (stretch): 345 ns at tt against the 200 ns aim; wake_time's 1 us bar is met at
+  every corner.
+- The transition while IREF leaves with EN high is not a row (signoff/pending: iref_leaving_transient).
 
-CI's time: `make check` took 1049 s on this machine's 8 cores (about 18 minutes for `.ci/run`),
-against an aim of 30 minutes.
+CI's time: `make sim` took 66 s and `make check` 3827 s on this machine's 2 cores (about 66 minutes
+for `.ci/run`), against an aim of 30 minutes; a model-records run shared the cores for part of it.
 
 ## Commands
 
@@ -175,7 +220,7 @@ doc/crossings.md), `make test` (pytest only). The reference's feed record: `tool
 | model/ | the real-number SystemVerilog model, one module a file, and its compression bench kaumix_tb.sv (doc/model.md) |
 | bench/ | signoff's benches (plain ngspice decks) and their shared networks (networks.inc, macro.inc, held.inc, trim_rig.sp) |
 | bench/blocks/ | each block's own bench, run by tools/blocksim |
-| kaumix/ | measurement code: raw-file reader, tones over whole periods, compression, Vce windows, stability decay, noise estimate, trim search, trimmed-code runner, block-bench figures, the own layout rule check; the model bench (model.py), its fits (fit.py) and records (records.py); the datasheet's plots and table (datasheet.py) |
+| kaumix/ | measurement code: raw-file reader, tones over whole periods, compression, Vce windows, stability decay, noise estimate, trim search, trimmed-code runner, block-bench figures, the power modes' figures (modes.py: VCC leads, wake and settling times), the own layout rule check; the model bench (model.py), its fits (fit.py) and records (records.py); the datasheet's plots and table (datasheet.py) |
 | tests/ | pytest tests of kaumix/ and tools/feed_record.py; tests/cases/ (small layouts the rule tests write); tests/faults/ (planted faults) |
 | signoff/ | kaumix.toml (benches, own rows, the circuit fault), core.toml (the drawn core: DRC, LVS, extraction, its own rows, the layout fault), kaumix.limits.toml (locked copy), pending (open items) |
 | doc/ | datasheet.md and its plots (ds_*.png), model.md, records/ (the model's records), review.md (review table), failures.md, design_review.rst, attempts.md, feed_record.md, crossings.md, power.md, core_layout.png |
@@ -189,9 +234,9 @@ doc/crossings.md), `make test` (pytest only). The reference's feed record: `tool
   largest Vce of each HBT class, and the largest lv and hv MOS terminal voltages. It runs at the code
   that the production trim search finds at 27 C for that process and supply (kaumix.trimmed);
   convert_code8 is the same at code 8.
-- p1db: 13 power steps of 60 ns from -24 dBm (780 ns, 10 ps steps) in one transient, each step's output
-  from its last IF period, its settling from the period before, and its smallest quad Vce; trimmed
-  code, and p1db_code8 at code 8.
+- p1db: 13 power steps of 60 ns from -24 dBm (780 ns, 10 ps steps, the run ending 1 ns later) in one
+  transient, each step's output from its last IF period, its settling from the period before, and its
+  smallest quad Vce; trimmed code, and p1db_code8 at code 8.
 - compare: the core with its linearizer against the same core with resbias, each with its own biasgen,
   lo_in, ifbuf, networks and load, in one stepped transient.
 - trim: the production search (kaumix/trim.py) on V(SENSE) at 27 C whatever the corner (the log's
@@ -208,4 +253,16 @@ doc/crossings.md), `make test` (pytest only). The reference's feed record: `tool
   remainder is judged 20 ns on.
 - iip3 (stretch): tones at 900 and 910 MHz, -25 dBm each.
 - model: the real-number model's block runs (bench/model_rest.sp, bench/model_held.sp), its fits,
-  the Verilator model swept as p1db, and the transistors' p1db at code 8 beside it (doc/model.md).
+  the Verilator model swept over p1db's range in 0.25 dB steps, and the transistors' p1db at code 8
+  beside it (doc/model.md).
+- standby: the macro converting, then put off at 20 ns by EN, by IREF leaving, or both, with RF -3 dBm
+  and LO 0 dBm still present; the settled VCC current, every VCC lead from its own device current, and
+  every HBT's Vce and MOS terminal voltage while off; at the corner's own supply and at 3.6 V, -40 and
+  85 C.
+- wake: EN through 1 kohm with 1 ns edges, off at 20 ns, on at 420 ns, off again at 1220 ns and on at
+  1320 ns, while converting RF -30 dBm; the time until the 100 MHz output stays within 0.5 dB of its
+  settled value, the gain after each wake, and the largest Vce and MOS voltages over the run.
+- wake_late: VCC ramped in 1 us with EN high, IREF arriving 10 us later; the time from IREF until
+  the output has settled.
+- startup: VCC ramped from 0 in 1 us with EN, IREF and TRIM present; the settled output against a run
+  with VCC on from the start.

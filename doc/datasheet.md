@@ -3,8 +3,10 @@
 Kaumix: double-balanced downconversion mixer macro for the receive path of a UHF RFID reader, IHP SG13G2
 
 A reference manual for the macro. `make datasheet` makes its plots and its electrical-characteristics
-table from the sign-off run. Here that run is the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 91e80ac, empty HOME), whose last lines were SIGNOFF PASS core and
-SIGNOFF PASS kaumix.
+table from the sign-off run. Here that run is the CI run of 2026-12-25 (`bash .ci/run` on a clean
+clone of commit 6e539bd, empty HOME), whose last lines were SIGNOFF PASS core and SIGNOFF OPEN
+kaumix: every row is met except the project's own toggle_lv_mos_voltage and toggle_hv_mos_voltage
+at fast_hot, which stand in signoff/pending (section 6).
 
 ## 1 What the macro is
 
@@ -25,11 +27,15 @@ The macro has four blocks:
   - the switching quad, a cross-quad with 220 ohm loads a side under a 150 ohm common resistor.
 - **lo_in**: the LO termination (50 ohm) and the DC blocks onto the quad bases.
 - **biasgen**: the trimmed bias generator. It has a 4-bit current DAC on the external 20 uA
-  reference, a replica stack, the quad's base and collector references, a supply-tracking bleed, a
-  guard for an absent IREF and the sense mirror to the SENSE pin.
-- **ifbuf**: emitter-follower IF buffers under hv cascodes.
+  reference, a replica stack, the quad's base and collector references, a supply-tracking bleed and
+  the sense mirror to the SENSE pin. Its power control senses IREF at the pin and switches two
+  headers from EN and IREF's presence: the bias rail VCCB and the load rail VCCG (section 6).
+- **ifbuf**: emitter-follower IF buffers under hv cascodes. The cascode gates follow the follower
+  bases through one hv PMOS shift fed from VCCG, and the cascode drains hang from VCCG, so the
+  buffers draw nothing while off.
 
-Drawn core area: 41,167 um2 (core.area_um2, signoff/core.toml, the same CI run).
+Drawn core area: 44,094 um2, with 756 fF of wiring (core.area_um2 and core.wiring_fF,
+signoff/core.toml, the same CI run).
 
 ![core layout](core_layout.png)
 
@@ -46,7 +52,7 @@ The pin order of the top level `spice/kaumix.spice`:
 | VSS | supply | 0 V | ground. The core's return paths meet at one substrate tie. |
 | RFP, RFN | analog input | AC coupled on chip into the Gm bases. The DC level is set inside. | 900 MHz RF, differential, from 50 ohm through the off-chip L-match |
 | LOP, LON | analog input | 0 dBm available from 50 ohm differential. Terminated on chip (lo_in: 50 ohm rppd, 2 pF DC blocks). | 1 GHz LO, differential |
-| IFP, IFN | analog output | emitter-follower outputs, DC coupled into the load. Common-mode level 1.18 V at tt (an .op of the p1db deck's circuit at code 8, extracted core, cells of the same CI run). | 100 MHz IF, differential, into 400 ohm with 2 pF a side |
+| IFP, IFN | analog output | emitter-follower outputs, DC coupled into the load. Common-mode level 1.17 V at tt (an .op of the p1db deck's circuit at code 8, extracted core, cells of the same CI run). | 100 MHz IF, differential, into 400 ohm with 2 pF a side |
 | IREF | analog input (current) | 20 uA driven into the pin. Pin voltage 0.525 V at tt (the same .op). | the bias reference. With IREF absent (0 A) the macro is in its off state, the same as with EN = 0: both headers open (rows standby_current_iref_absent, standby_current_iref_absent_en, hbt_vce_iref_absent, hbt_vce_cold_iref_absent). The pin is sensed, never switched: a returning reference wakes the macro (row wake_iref_late). |
 | TRIM3..TRIM0 | digital input, static | 0 or the 1.2 V core's logic high. They drive lv MOS gates: drive them, and keep them at or below 1.32 V. | core-current trim code, TRIM3 the MSB. Code 8 is mid-scale. The DAC's units give -16 % at code 0 and +14 % at code 15 by design. |
 | TEST | digital input, static | 0 or the 1.2 V core's logic high. An internal pull-down (rhigh, about 300 kohm by design) reads an open pin as 0. | 1 routes the sense replica's current to SENSE (production trim). 0 in use. |
@@ -79,37 +85,56 @@ The sign-off corners:
 | parameter | row | min | typ (tt) | max | unit | conditions | bench | netlist | limit |
 |---|---|---|---|---|---|---|---|---|---|
 | Whole circuit converts at typical: power gain, 900 MHz available (-30 dBm) to 100 MHz in 400 ohm | function_tt | 5.87 | 5.87 | 5.87 | dB | tt only | convert | E | >= 3 |
-| Whole circuit converts at every corner: 100 MHz power in the load above the larger of the 900 MHz and 1 GHz powers there | function | 61.6 | 61.9 | 62.1 | dB | - | convert | E | >= 20 |
-| Power conversion gain, 900 MHz available input power (-30 dBm) to 100 MHz power in the 400 ohm load, extracted core | conversion_gain | 5.46 | 5.87 | 6.13 | dB | - | convert | E | >= 3 |
-| Output 1 dB compression point, 100 MHz power in the 400 ohm load, extracted core | output_p1db | -1.84 | -1.14 | -1.14 | dBm | - | p1db | E | >= -3 |
-| Output P1dB of the core with its active bias minus that of the same core with a plain resistive bias, schematic | p1db_over_resistive | 2.83 | 2.83 | 2.83 | dB | tt only | compare | S | >= 2 |
-| Small-signal gain of the active-bias core minus that of the resistive-bias core | compare_gain_match | 0.0207 | 0.0207 | 0.0207 | dB | tt only | compare | S | -0.5 to 0.5 |
-| Quiescent core current of the active-bias core against that of the resistive-bias core | compare_current_match | -0.0645 | -0.0645 | -0.0645 | % | tt only | compare | S | -1 to 1 |
-| Core current against 4.0 mA, code found on the sense pin at this process and supply at 27 C, held here | trimmed_current | -0.82 | -0.323 to -0.142 | 1.54 | % | temp=-40/27/85 | trim | S | -5 to 5 |
-| Core current against 4.0 mA at the mid-scale code 8, before trim (reported) | untrimmed_spread | -5.36 | -0.323 to -0.142 | 3.75 | % | temp=-40/27/85 | trim | S | reported (stretch) |
-| LO available power against 1 GHz power in the 400 ohm load, every one of 20 mismatch samples, extracted core | lo_if_isolation | 39.6 | 39.6 to 78.7 | 78.7 | dB | tt only; 20 mismatch samples | lo_iso | E | >= 30 |
+| Whole circuit converts at every corner: 100 MHz power in the load above the larger of the 900 MHz and 1 GHz powers there | function | 61.9 | 62.2 | 62.4 | dB | - | convert | E | >= 20 |
+| Power conversion gain, 900 MHz available input power (-30 dBm) to 100 MHz power in the 400 ohm load, extracted core | conversion_gain | 5.45 | 5.87 | 6.13 | dB | - | convert | E | >= 3 |
+| Output 1 dB compression point, 100 MHz power in the 400 ohm load, extracted core | output_p1db | -2 | -1.21 | -1.21 | dBm | - | p1db | E | >= -3 |
+| Output P1dB of the core with its active bias minus that of the same core with a plain resistive bias, schematic | p1db_over_resistive | 2.76 | 2.76 | 2.76 | dB | tt only | compare | S | >= 2 |
+| Small-signal gain of the active-bias core minus that of the resistive-bias core | compare_gain_match | 0.0255 | 0.0255 | 0.0255 | dB | tt only | compare | S | -0.5 to 0.5 |
+| Quiescent core current of the active-bias core against that of the resistive-bias core | compare_current_match | 0.00244 | 0.00244 | 0.00244 | % | tt only | compare | S | -1 to 1 |
+| Core current against 4.0 mA, code found on the sense pin at this process and supply at 27 C, held here | trimmed_current | -0.535 | -0.535 to -0.305 | 1.61 | % | temp=-40/27/85 | trim | S | -5 to 5 |
+| Core current against 4.0 mA at the mid-scale code 8, before trim (reported) | untrimmed_spread | -5.69 | -0.535 to -0.305 | 3.59 | % | temp=-40/27/85 | trim | S | reported (stretch) |
+| LO available power against 1 GHz power in the 400 ohm load, every one of 20 mismatch samples, extracted core | lo_if_isolation | 37.3 | 37.3 to 64.2 | 64.2 | dB | tt only; 20 mismatch samples | lo_iso | E | >= 30 |
 | SSB noise figure, an estimate from .noise at the quad's balanced and fully switched bias points | noise_figure | 11.2 | 11.2 | 11.2 | dB | tt only | noise | E | <= 15 |
-| Supply power with LO on, from a transient, transistors | supply_power | 58.6 | 58.6 | 58.6 | mW | tt only | convert | E | <= 66 |
-| Two-tone input third-order intercept point (stretch) | iip3 | 5.92 | 5.92 | 5.92 | dBm | tt only | iip3 | E | >= -5 (stretch) |
-| Largest collector-emitter voltage of any HBT, buffers and bias included, LO 0 dBm and RF -3 dBm, after start-up | hbt_vce | 1.35 | 1.35 | 1.44 | V | temp=85; vdd=3.6 | vce | E | <= 1.5 |
-| After current kicks at the RF, LO and IF pins, LO held at the balanced and fully switched points, every ring falls 40 dB within 20 ns | stability | 42.3 | 44.6 to 47 | 49.3 | dB | - | stability | E | >= 40 |
-| Output P1dB of the real-number model, its parameters from this corner's block simulations, minus the transistors' | model_p1db_agreement | -0.987 | -0.364 | 0.111 | dB | - | model | M | -1 to 1 |
-| Conversion gain at the mid-scale code 8 (reported beside the trimmed part's) | gain_code8 | 5.5 | 5.87 | 6.11 | dB | - | convert_code8 | E | >= 3 (stretch) |
-| Output P1dB at the mid-scale code 8 (reported beside the trimmed part's) | output_p1db_code8 | -1.76 | -1.14 | -1.14 | dBm | - | p1db_code8 | E | >= -3 (stretch) |
+| Supply power with LO on, from a transient, transistors | supply_power | 51.6 | 51.6 | 51.6 | mW | tt only | convert | E | <= 66 |
+| Two-tone input third-order intercept point (stretch) | iip3 | 5.95 | 5.95 | 5.95 | dBm | tt only | iip3 | E | >= -5 (stretch) |
+| Largest collector-emitter voltage of any HBT, buffers and bias included, LO 0 dBm and RF -3 dBm, after start-up | hbt_vce | 1.36 | 1.36 | 1.44 | V | temp=85; vdd=3.6 | vce | E | <= 1.5 |
+| After current kicks at the RF, LO and IF pins, LO held at the balanced and fully switched points, every ring falls 40 dB within 20 ns | stability | 44.7 | 44.7 to 49.1 | 55.6 | dB | - | stability | E | >= 40 |
+| Output P1dB of the real-number model, its parameters from this corner's block simulations, minus the transistors' | model_p1db_agreement | -0.278 | -0.00316 | 0.563 | dB | - | model | M | -1 to 1 |
+| Conversion gain at the mid-scale code 8 (reported beside the trimmed part's) | gain_code8 | 5.49 | 5.87 | 6.11 | dB | - | convert_code8 | E | >= 3 (stretch) |
+| Output P1dB at the mid-scale code 8 (reported beside the trimmed part's) | output_p1db_code8 | -1.93 | -1.21 | -1.21 | dBm | - | p1db_code8 | E | >= -3 (stretch) |
 | As hbt_vce, at TRIM code 0 (the reader's reset value, -16%) | hbt_vce_code0 | 1.36 | 1.36 | 1.45 | V | code=0; temp=85; vdd=3.6 | vce | E | <= 1.5 |
 | As hbt_vce, at TRIM code 15 (+14%) | hbt_vce_code15 | 1.35 | 1.35 | 1.44 | V | code=15; temp=85; vdd=3.6 | vce | E | <= 1.5 |
-| As hbt_vce with IREF absent (0 A), as the port table allows: the macro off, no overstress | hbt_vce_iref_absent | 1.38 | 1.4 | 1.42 | V | iref=0; temp=85; vdd=3.6 | vce | E | <= 1.5 |
+| Largest HBT Vce with IREF absent (it leaves at 20 ns, EN high), RF -3 dBm and LO 0 dBm present, at 3.6 V, 85 C: the macro off, no overstress (the standby bench: the off state's own operating point does not converge at every corner) | hbt_vce_iref_absent | 0.56 | 0.596 | 0.626 | V | enoff=0; irefoff=1; temp=85; vdd=3.6 | standby | E | <= 1.5 |
 | Largest voltage between any two terminals of any sg13_lv MOS over the convert run | lv_mos_voltage | 1.08 | 1.2 | 1.32 | V | - | convert | E | <= 1.32 |
-| Largest voltage between any two terminals of any sg13_hv MOS over the convert run | hv_mos_voltage | 3.03 | 3.3 | 3.6 | V | - | convert | E | <= 3.6 |
-| As output_p1db, at fast_hot's process, passives and temperature with VCC at 3.0 V | output_p1db_fast_low_supply | -2.3 | - | -2.3 | dBm | fast_hot only; vdd=3 | p1db | E | >= -3 |
-| Smallest compensator Vce while it conducts (25% of its average current or more), RF -3 dBm and LO 0 dBm, at the corner's own supply and temperature: a saturating compensator stops injecting | qc_vce_under_drive | 0.75 | 0.821 | 0.893 | V | - | vce | E | >= 0.6 |
-| Trimmed core current against 4.0 mA in each of 20 fixed-seed mismatch samples: the code found on the one sense replica, the current of both halves | trimmed_current_mismatch | -2.23 | -2.23 to 2.97 | 2.97 | % | tt only; 20 mismatch samples | trim | S | -5 to 5 |
-| Current out of SENSE into 25.0 kohm with the TEST pin left open: the pull-down inside biasgen keeps the sense replica off | test_pin_default | 1.66e-06 | 0.000885 | 0.0545 | nA | - | test_open | E | <= 100 |
-| Largest rise of the whole circuit's gain above its small-signal value below the output 1 dB point (the active bias must not expand the gain) | gain_flat_under_drive | 0 | 0 | 0.119 | dB | - | p1db | E | <= 0.5 |
-| Output P1dB of the real-number model at TRIM code 8, its parameters from this corner's block simulations: the model that the records use holds the specification's limit | model_output_p1db | -2.66 | -1.5 | -1.5 | dBm | - | model | M | >= -3 |
+| Largest voltage between any two terminals of any sg13_hv MOS over the convert run | hv_mos_voltage | 3 | 3.3 | 3.6 | V | - | convert | E | <= 3.6 |
+| As output_p1db, at fast_hot's process, passives and temperature with VCC at 3.0 V | output_p1db_fast_low_supply | -2.43 | - | -2.43 | dBm | fast_hot only; vdd=3 | p1db | E | >= -3 |
+| Smallest compensator Vce while it conducts (25% of its average current or more), RF -3 dBm and LO 0 dBm, at the corner's own supply and temperature: a saturating compensator stops injecting | qc_vce_under_drive | 0.755 | 0.824 | 0.894 | V | - | vce | E | >= 0.6 |
+| Trimmed core current against 4.0 mA in each of 20 fixed-seed mismatch samples: the code found on the one sense replica, the current of both halves | trimmed_current_mismatch | -1.96 | -1.96 to 3.39 | 3.39 | % | tt only; 20 mismatch samples | trim | S | -5 to 5 |
+| Current out of SENSE into 25.0 kohm with the TEST pin left open: the pull-down inside biasgen keeps the sense replica off | test_pin_default | 1.11e-06 | 0.00081 | 0.0523 | nA | - | test_open | E | <= 100 |
+| Largest rise of the whole circuit's gain above its small-signal value below the output 1 dB point (the active bias must not expand the gain) | gain_flat_under_drive | 0 | 0 | 0.136 | dB | - | p1db | E | <= 0.5 |
+| Output P1dB of the real-number model at TRIM code 8, its parameters from this corner's block simulations: the model that the records use holds the specification's limit | model_output_p1db | -2.01 | -1.22 | -1.22 | dBm | - | model | M | >= -3 |
+| As hbt_vce at 3.6 V and -40 C, where the HBTs' breakdown is lowest, each corner's process and passives | hbt_vce_cold | 1.38 | 1.41 | 1.47 | V | temp=-40; vdd=3.6 | vce | E | <= 1.5 |
+| As hbt_vce_cold at TRIM code 0 | hbt_vce_cold_code0 | 1.38 | 1.42 | 1.48 | V | code=0; temp=-40; vdd=3.6 | vce | E | <= 1.5 |
+| As hbt_vce_cold at TRIM code 15 | hbt_vce_cold_code15 | 1.38 | 1.41 | 1.47 | V | code=15; temp=-40; vdd=3.6 | vce | E | <= 1.5 |
+| As hbt_vce_iref_absent at -40 C | hbt_vce_cold_iref_absent | 0.543 | 0.557 | 0.566 | V | enoff=0; irefoff=1; temp=-40; vdd=3.6 | standby | E | <= 1.5 |
+| Average VCC current with EN = 0 and IREF driven, RF -3 dBm and LO 0 dBm present, from a transient | standby_current | 0.00903 | 0.011 | 0.0609 | uA | - | standby | E | <= 10 |
+| As standby_current with EN = 0 and IREF absent | standby_current_iref_absent | 0.00802 | 0.0121 | 0.063 | uA | irefoff=1 | standby | E | <= 10 |
+| As standby_current with EN = 1 and IREF absent: the same off state | standby_current_iref_absent_en | 0.14 | 0.239 | 0.421 | uA | enoff=0; irefoff=1 | standby | E | <= 10 |
+| Largest HBT Vce while off (EN = 0), RF -3 dBm and LO 0 dBm present, at 3.6 V, -40 and 85 C | standby_vce | 0.54 | 0.553 to 0.585 | 0.628 | V | temp=-40/85; vdd=3.6 | standby | E | <= 1.5 |
+| EN from 0 to 1 through 1 kohm with a 1 ns edge, LO 0 dBm and RF -30 dBm present: the time until the 100 MHz output stays within 0.5 dB of its settled value (the later of two wakes, after 400 ns and after 100 ns off) | wake_time | 289 | 345 | 414 | ns | - | wake | E | <= 1000 |
+| As wake_time, against the 200 ns aim at typical | wake_time_aim | 345 | 345 | 345 | ns | tt only | wake | E | <= 200 (stretch) |
+| EN toggled 1, 0, 1, 0, 1 while converting: the gain settled after the last wake minus that after the one before | toggle_gain | -4.63e-05 | -4.63e-05 | -3.12e-05 | dB | - | wake | E | -0.1 to 0.1 |
+| Largest HBT Vce over the whole EN toggling run (wakes and sleep included) | toggle_vce | 1.19 | 1.31 | 1.31 | V | - | wake | E | <= 1.5 |
+| Largest lv MOS terminal-pair voltage over the whole EN toggling run | toggle_lv_mos_voltage | 1.09 | 1.21 | 1.33 | V | - | wake | E | <= 1.32 |
+| Largest hv MOS terminal-pair voltage over the whole EN toggling run | toggle_hv_mos_voltage | 3.02 | 3.32 | 3.62 | V | - | wake | E | <= 3.6 |
+| IREF arriving 10 us after VCC (1 us ramp) and EN: the time after it arrives until the 100 MHz output stays within 0.5 dB of its settled value | wake_iref_late | 368 | 422 | 485 | ns | - | wake_late | E | <= 1000 |
+| VCC from 0 to the corner's supply in 1 us with EN, IREF and TRIM present: the settled IF output (RF -30 dBm) minus that of the same macro with VCC on from the start | startup | -0.00244 | -0.00198 | -0.0018 | dB | - | startup | E | -0.2 to 0.2 |
+| Largest HBT Vce over the start-up run | startup_vce | 1.05 | 1.12 | 1.2 | V | - | startup | E | <= 1.5 |
+| VCC current with EN = 1 and TEST = 0, converting at the trimmed code (convert, from the transient) | supply_current | 14 | 15.6 | 19 | mA | - | convert | E | <= 19.5 |
+| As supply_current at typical | supply_current_tt | 15.6 | 15.6 | 15.6 | mA | tt only | convert | E | <= 16 |
 
 The table is typed out by `python3 -m kaumix.datasheet --table` from the values.csv that
-`signoff run signoff/kaumix.toml` wrote in the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 91e80ac, empty HOME).
+`signoff run signoff/kaumix.toml` wrote in the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit 6e539bd, empty HOME).
 
 How to read the table:
 
@@ -152,10 +177,44 @@ The sign-off judges the current of the trimmed part at -40, 27 and 85 C (row tri
 also judges 20 fixed-seed mismatch samples at tt (row trimmed_current_mismatch). Both run on the
 schematic.
 
-Codes found at 27 C: tt 8, slow_cold 11, fast_hot 6 (the trim-temperature runs of `make datasheet`,
-schematic leaves, 2026-12-24).
+Codes found at 27 C: tt 8, slow_cold 11, fast_hot 7 (make datasheet's trim-temperature
+commands, schematic, 2026-12-25). With the extracted core, the benches that trim first (convert and p1db) find
+8, 11 and 6.
 
-## 6 Typical performance characteristics
+## 6 Power modes
+
+| state | EN | IREF | what runs | VCC current |
+|---|---|---|---|---|
+| on | 1 | 20 uA | every block | 15.65 mA at tt, 18.97 mA at fast_hot (rows supply_current_tt, supply_current) |
+| off | 0 | driven or absent | the power control only; both headers open | 0.011 uA at tt, at most 0.063 uA at any corner (standby_current, standby_current_iref_absent) |
+| off, waiting for IREF | 1 | absent | the power control and the presence node's pull-up | 0.24 uA at tt, at most 0.42 uA (standby_current_iref_absent_en) |
+
+- **Off state.** EN = 0 and an absent IREF give the same state. biasgen senses IREF at the pin, by
+  a leg of its own mirror whose cascode gate is EN; nothing switches, steers or shorts the pin, and
+  IREF keeps flowing in its diode while off. The bias header opens VCCB (biasgen's lines) and the load
+  header opens VCCG (RCM, the bleed, the buffers), and the rails and bias lines are pulled to VSS.
+  Every HBT's Vce stays at or below 0.63 V at 3.6 V, -40 and 85 C (standby_vce). The RF and LO may
+  stay on.
+- **Wake.** EN from 0 to 1 (through 1 kohm, 1 ns edge) with LO 0 dBm and RF -30 dBm present: the
+  100 MHz output stays within 0.5 dB of its settled value after 345 ns at tt, 414 ns at slow_cold and
+  289 ns at fast_hot (wake_time, at most 1 us; the 200 ns aim at tt is missed). VCCB comes up at
+  once; VCCG ramps only once VSNK and VCQ are up, so the quad never stands under VCC with no current.
+- **IREF late.** With VCC and EN up and IREF arriving 10 us later, the output settles 422 ns after
+  IREF at tt (wake_iref_late; 485 ns at slow_cold, 368 ns at fast_hot). A returning reference is
+  seen at the pin, ahead of every switch, so the off state cannot hold it out.
+- **Start-up.** VCC from 0 to its corner value in 1 us with EN high and IREF and TRIM present: the
+  settled output is within 0.003 dB of a run with VCC on from the start (startup, +-0.2 dB).
+- **Toggling.** EN 1, 0, 1, 0, 1 while converting gives the same gain within 0.0001 dB (toggle_gain)
+  and HBT Vce at most 1.31 V (toggle_vce). The largest MOS terminal voltages over that run are
+  1.211 V (lv) and 3.320 V (hv) at tt; at fast_hot, 1.3294 V and 3.6169 V cross the bars of 1.32 and
+  3.60 V by a few mV (rows toggle_lv_mos_voltage and toggle_hv_mos_voltage, unmet, in signoff/pending;
+  doc/attempts.md).
+
+The wake, IREF-late, start-up and toggle figures come from the wake, wake_late and startup benches,
+and the currents from the standby and convert benches, of the CI run named at the top (extracted core,
+the other blocks schematic).
+
+## 7 Typical performance characteristics
 
 `python3 -m kaumix.datasheet --runs build/signoff/kaumix --extra build/datasheet --out doc` makes
 these plots (`make datasheet`). Each plot checks the figures that it draws against the ones that its
@@ -167,7 +226,7 @@ folder.
 *Output power in the 400 ohm load and conversion gain against available RF input power, at tt,
 slow_cold and fast_hot. Each corner runs at its trimmed code, and circles mark each corner's output
 1 dB point. p1db bench (13 steps of 2 dB from -24 dBm, LO 0 dBm), extracted core with lo_in, ifbuf
-and biasgen as schematics. Run: the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 91e80ac, empty HOME), build/signoff/kaumix/spec/p1db/{tt,
+and biasgen as schematics. Run: the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit 6e539bd, empty HOME), build/signoff/kaumix/spec/p1db/{tt,
 slow_cold,fast_hot}.*
 
 ![active against resistive bias](ds_compare.png)
@@ -176,7 +235,7 @@ slow_cold,fast_hot}.*
 core with its active bias (linearizer), and the same core with a plain resistive bias (resbias).
 Circles mark both 1 dB points. Each side's step powers come from compare.raw over the last IF period
 of each step, and are checked against the compare post's 1 dB points. compare bench, schematic. Run:
-the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 91e80ac, empty HOME),
+the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit 6e539bd, empty HOME),
 build/signoff/kaumix/spec/compare/tt.*
 
 ![trim code](ds_trim_code.png)
@@ -190,16 +249,16 @@ fitted to block runs of the extracted core at tt, -40, 27 and 85 C; doc/records/
 *Core current of the trimmed part against temperature, at tt, slow_cold and fast_hot. The code is
 searched at 27 C and held, and the lines mark 4.0 mA and +-5 %. trim bench, schematic leaves:
 `signoff sim signoff/kaumix.toml trim --corner C --at temp=-40,-10,27,55,85 --samples 0 --out
-build/datasheet/trim_C` (`make datasheet`). Run: make datasheet on 2026-12-24.*
+build/datasheet/trim_C` (`make datasheet`). Run: make datasheet's trim commands, 2026-12-25.*
 
 ![IF spectrum](ds_if_spectrum.png)
 
 *The IF output spectrum: differential, dBm in 400 ohm, at every multiple of 100 MHz from 100 MHz to
 3 GHz (DC left out), over the last two 10 ns IF periods of the 60 ns run. RF 900 MHz at -30 dBm, LO
 1 GHz at 0 dBm, tt, trimmed code. convert bench, extracted core with lo_in, ifbuf and biasgen as
-schematics. Run: the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 91e80ac, empty HOME), build/signoff/kaumix/spec/convert/tt.*
+schematics. Run: the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit 6e539bd, empty HOME), build/signoff/kaumix/spec/convert/tt.*
 
-## 7 Model
+## 8 Model
 
 `model/` holds a real-number SystemVerilog model of the macro, run under Verilator. It takes RF and LO
 in and puts the IF into the 400 ohm load. It models the conversion gain, a Rapp compression law whose
@@ -210,7 +269,9 @@ In the CI run, the model's output P1dB minus the transistors' (extracted core, c
 
 | corner | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| error (dB) | -0.36 | +0.11 | -0.99 |
+| error (dB) | -0.00 | +0.56 | -0.28 |
 
-The row's limit is +-1 dB, so fast_hot is met with 0.01 dB to spare. Past the 1 dB point the model's
-output falls where the transistors' stays flat, so the model is pessimistic beyond compression.
+The row's limit is +-1 dB. The model is swept in 0.25 dB steps: its knee is sharper than the
+transistors' curve, and the transistors' 2 dB steps read it up to 0.74 dB low. Past the 1 dB point
+the model's output falls where the transistors' stays flat, so the model is pessimistic beyond
+compression.

@@ -54,18 +54,18 @@ The Verilator model is then built with these parameters (`-G`) and swept over th
 sharper than the transistors' curve, and 2 dB steps read its 1 dB point up to 0.74 dB low
 (doc/failures.md). The transistors' own compression, bench/p1db.sp at code 8 on the same cells, runs
 beside it in the same folder. The bench prints model_op1db_dbm, op1db_dbm and op1db_error_db (row
-model_p1db_agreement, +-1 dB), and every fitted parameter as param_NAME. It exits non-zero when a simulation, a fit or the
-model fails.
+model_p1db_agreement, +-1 dB), and every fitted parameter as param_NAME. It exits non-zero when a
+simulation, a fit or the model fails.
 
 ## Agreement (CI run)
-Figures from the model bench of the CI run (`bash .ci/run` on a clean clone of commit 91e80ac,
-2026-12-24), all at TRIM code 8. The model is compared with the whole circuit, core extracted.
+Figures from the model bench of the CI run named in README.md, all at TRIM code 8. The model is
+swept in 0.25 dB steps and compared with the whole circuit, core extracted, in 2 dB steps.
 
 | corner | model gain (dB) | transistors' gain (dB) | model OP1dB (dBm) | transistors' OP1dB (dBm) | error (dB) |
 |---|---|---|---|---|---|
-| tt | 6.05 | 5.86 | -1.50 | -1.14 | -0.36 |
-| slow_cold | 6.34 | 6.10 | -1.65 | -1.76 | +0.11 |
-| fast_hot | 5.57 | 5.49 | -2.66 | -1.67 | -0.99 |
+| tt | 6.05 | 5.86 | -1.22 | -1.21 | -0.00 |
+| slow_cold | 6.34 | 6.10 | -1.36 | -1.93 | +0.56 |
+| fast_hot | 5.56 | 5.48 | -2.01 | -1.73 | -0.28 |
 
 Limits of the model:
 - Past its 1 dB point, the model's output falls, as its ceiling follows the collectors' falling level.
@@ -84,13 +84,13 @@ Limits of the model:
    past the floor).
 3. As 2, with the quad held at the LO's half-cycle mean, the held transient in 1.5 dB steps up to
    -6 dBm, and levels past the floor left out. Errors -0.36 dB (tt), +0.13 dB (slow_cold), -0.99 dB
-   (fast_hot): met, with 0.01 dB to spare at fast_hot.
+   (fast_hot), read at 2 dB steps: met, with 0.01 dB to spare at fast_hot.
 4. As 3, with the small-signal slope of the DC curves taken from the .ac (so that a ceiling as low as
    the planted ifbuf fault's can be read), and the ceiling's line through the two lowest levels where
-   fewer than two fall below 0.9 VA. The CI run's figures are in the table above: the same errors as
-   fit 3, to 0.01 dB. Under the planted fault ifbuf_sink_dropped_zero, the same bench fits VA =
+   fewer than two fall below 0.9 VA. Read at 2 dB steps (CI run of 91e80ac): the same errors as fit 3,
+   to 0.01 dB; on the power control's circuit, -1.015 dB at fast_hot. Read at the model's own
+   0.25 dB steps, the figures in the table above. Kept. Under the planted fault ifbuf_sink_dropped_zero, the same bench fits VA =
    0.23 to 0.28 V in place of 1.3 to 1.4 V (CI run's fault copy).
-
 5. As 4, with the ceiling's floor moving with the quad bases: in the macro they hang from VBQ (0.75 of
    RC), so they follow the collectors' level; their slope against it over the 16 codes of the rest
    deck is 0.45 to 0.47, and the floor VFL moved by that share of the level's fall. Errors +3.73 dB
@@ -98,7 +98,9 @@ Limits of the model:
    the transistors' 1 dB point, so base tracking alone does not hold the mixer's window up. Not kept
    (the bench at the three corners on a copy of the model, the tree of this change).
 
-Fit 4 meets the row at every corner, but only by 0.01 dB at fast_hot. A run of the output stage alone,
+Fit 4 meets the row at every corner: the largest error is +0.56 dB at slow_cold, where the model
+compresses later than the transistors. Read at 2 dB steps it had met the row by only 0.01 dB at
+fast_hot, an artefact of the reading across the model's knee (doc/failures.md). A run of the output stage alone,
 with the LO running and an IF current forced into the collectors (a trial deck, not committed, tt),
 showed where the rest of the error lies. That output stage delivers 1.24 V of IF at a collector level
 of 1.25 V, where the mixer stops at 0.8 V. So the mixer's limit is the quad saturating while it

@@ -1,11 +1,20 @@
-# Supply power at fast_hot
+# Supply power and the off state
 
-The specification's row (supply_power) is at typical. The sense devices are now switched off with
-TEST = 0 (MS1, MS2 in the linearizer, in their emitter returns): 52.0 mW at tt against 66 mW, 68.9 mW at
-fast_hot (ff, 3.6 V, 85 C), from 58.6 and 76.1 mW before the switches (`signoff sim
-signoff/kaumix.toml convert --corner tt` and `--corner fast_hot`, extracted core with the other blocks
-schematic; the earlier figures from the CI run named in README.md and the same command on its tree).
-The plan aimed at 55 mW at 3.6 V; fast_hot is not brought under 60 mW, for the reasons below.
+The specification's row (supply_power) is at typical. The sense devices are switched off with
+TEST = 0 (MS1, MS2 in the linearizer, in their emitter returns). On the convert bench at the trimmed
+code (CI run named in README.md, extracted core with the other blocks schematic, the power control
+in place):
+
+| corner | VCC | code | supply current | supply power |
+|---|---|---|---|---|
+| tt | 3.3 V | 8 | 15.65 mA | 51.6 mW |
+| slow_cold | 3.0 V | 11 | 14.03 mA | 42.1 mW |
+| fast_hot | 3.6 V | 6 | 18.97 mA | 68.3 mW |
+
+The own rows hold the current: supply_current at most 19.5 mA at every corner, supply_current_tt at
+most 16.0 mA. Before the sense switches the same bench gave 58.6 mW at tt and 76.1 mW at fast_hot
+(CI run of 91e80ac). The plan aimed at 55 mW at 3.6 V; fast_hot is not brought under 60 mW, for the
+reasons below.
 
 Where the current goes at fast_hot, from one operating point of the macro in the trim rig at code 6 with
 zero-volt sources in each block's supply lead (a scratch copy of the top level, schematic, TEST = 0,
@@ -28,3 +37,27 @@ Why each stays:
   missed by 8.6 %.
   With TEST = 0 they are now switched off in their emitter returns, which saves those 2 mA.
 - The VCQ shunt regulator's source must cover both compensators at code 15 (1.14 mA) at every corner.
+
+## The off state
+
+EN = 0 or IREF absent opens both headers in biasgen: VCCB (biasgen's own lines) and VCCG (RCM, the
+bleed's string, the buffers' shifts and cascode drains). Every string hangs from one of them, so no
+string sits under VCC with its bottom pulled to VSS. What stays on VCC is the power control itself:
+the presence node's pull-up (on only while EN is high), two logic inverters held a few mV off their
+rails, and the two headers' leakage. IREF keeps flowing in its own diode while off, so a returning
+reference or a rising EN is seen at once.
+
+VCC current while off, from a transient with RF -3 dBm and LO 0 dBm present (standby bench, CI run
+named in README.md, extracted core with the other blocks schematic):
+
+| state | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|
+| EN = 0, IREF driven | 0.011 uA | 0.009 uA | 0.061 uA | standby_current |
+| EN = 0, IREF absent | 0.012 uA | 0.008 uA | 0.063 uA | standby_current_iref_absent |
+| EN = 1, IREF absent | 0.24 uA | 0.14 uA | 0.42 uA | standby_current_iref_absent_en |
+
+The bench also prints each VCC lead from its own device current. At tt with EN = 0, the largest are
+the load header's gate pull-up MGP (7.1 nA) and the driver MI2P (5.5 nA); at fast_hot the load
+header MHD leaks 21 nA. With EN = 1 and IREF absent the presence node's pull-up MPRU carries nearly
+all of it (0.23 uA at tt, 0.36 uA at fast_hot). Every HBT's Vce while off is at most 0.63 V at 3.6 V,
+-40 and 85 C (standby_vce).

@@ -1,8 +1,9 @@
 # Review table of the project
 
 Each finding of the design review of the plan (R1 to R12), each case of the second review of the plan
-(C1 to C4), each finding of the review of the first circuit (R13 to R20, doc/design_review.rst), with
-the test or run that covers it and its state now. Figures are from the CI signoff run named in README.md
+(C1 to C4), each finding of the review of the first circuit (R13 to R20, doc/design_review.rst) and
+of the third round (R21 to R30, the whole range and the power modes), with the test or run that
+covers it and its state now. Figures are from the CI signoff run named in README.md
 (the core extracted, capacitance only; the other blocks schematic) unless another run is named.
 
 | # | finding | test or run that covers it | state |
@@ -38,13 +39,13 @@ the test or run that covers it and its state now. Figures are from the CI signof
 | own | the plots' foot lines named a folder of one machine and ran past the picture's right edge | tests/test_datasheet.py: a foot from a path inside the project comes out relative, one outside is refused, a long foot wraps inside the saved figure, above the axes | fixed in kaumix/datasheet.py; doc/ds_*.png keep their old foot lines until they are remade from a CI run |
 | own | make sim stopped on a fresh clone (no build/netlist/core_lvs.spice) | .ci/run runs make sim on its clean clone, then make check; make sim on a fresh clone with an empty HOME | fixed: convert at tt on the extracted core, 5.87 dB |
 | own | the sense devices drew 2 mA in use (architecture, "Sense path off in use") | MS1/MS2 (lv NMOS, 1.07 ohm tt, 1.46 ohm at ss, 85 C) in their emitter returns on TEST, R5/R6 shortened by 1.04 ohm; convert at tt and fast_hot (rows supply_power, conversion_gain, lv_mos_voltage, hv_mos_voltage); trim at every corner (trimmed_current, trimmed_current_mismatch); vce at fast_hot (the open switches' sense devices under RF -3 dBm); test_open; core.toml (LVS, return paths sense_re and sense_switch_source) | met: 52.0 mW at tt (58.6 before), gain 5.872 dB, lv 1.2 V, hv 3.3 V; fast_hot 68.9 mW, lv 1.32 V, hv 3.6 V; trimmed -0.32 to 1.54 %, mismatch -2.50 to 3.59 % (schematic); switch drain at most 0.57 V under drive (extracted core) |
-| R21 | Vce judged only at 85 C; the followers reached 1.52 V (tt) and 1.57 V (ff) at 3.6 V, -40 C | vce at 3.6 V, -40 C at every corner's process with codes 0 and 15 (own rows hbt_vce_cold, hbt_vce_cold_code0, hbt_vce_cold_code15); IREF absent on the standby bench (hbt_vce_cold_iref_absent, hbt_vce_iref_absent); the followers' shift now one hv PMOS | followers 1.39 V worst at 3.6 V, -40 C and 1.42 V at 85 C (block runs of the vce bench, extracted core); the rows' figures are in the README from the CI run |
+| R21 | Vce judged only at 85 C; the followers reached 1.52 V (tt) and 1.57 V (ff) at 3.6 V, -40 C | vce at 3.6 V, -40 C at every corner's process with codes 0 and 15 (own rows hbt_vce_cold, hbt_vce_cold_code0, hbt_vce_cold_code15); IREF absent on the standby bench (hbt_vce_cold_iref_absent, hbt_vce_iref_absent); the followers' shift now one hv PMOS | met: every HBT at most 1.48 V at 3.6 V, -40 C (hbt_vce_cold 1.41 / 1.47 / 1.38 V at tt / slow_cold / fast_hot; code 0 up to 1.48 V, the quad at slow_cold), against the 1.45 V aim missed at slow_cold; IREF absent 0.54 to 0.63 V |
 | R22 | the model compresses by the wrong mechanism | belongs to the next step (model on the quad window) | open |
-| R23 | IREF absent was not off (30.9 mW at fast_hot) | one off state for EN = 0 and IREF absent: bias header VCCB and load header VCCG in biasgen; standby bench rows standby_current, standby_current_iref_absent, standby_current_iref_absent_en, standby_vce; planted fault header_gate_pullup_on_vccg | see the README's results (CI run) and signoff/pending |
-| R24 | trim-only current in use; supply published at tt alone | the sense devices switched by TEST in the core; own rows supply_current (every corner) and supply_current_tt (convert.icc_ma) | 52.0 mW at tt on the convert bench before the power control (extracted core); the rows' figures are in the README |
+| R23 | IREF absent was not off (30.9 mW at fast_hot) | one off state for EN = 0 and IREF absent: bias header VCCB and load header VCCG in biasgen; standby bench rows standby_current, standby_current_iref_absent, standby_current_iref_absent_en, standby_vce; planted fault header_gate_pullup_on_vccg | met: VCC current while off 0.011 uA at tt, at most 0.063 uA (EN = 0, IREF driven or absent) and 0.42 uA (EN = 1, IREF absent) at any corner; the planted fault is caught by standby_current (2.6 to 4.9 mA) |
+| R24 | trim-only current in use; supply published at tt alone | the sense devices switched by TEST in the core; own rows supply_current (every corner) and supply_current_tt (convert.icc_ma) | met: 15.65 mA (51.6 mW) at tt, 18.97 mA at fast_hot, 14.03 mA at slow_cold (doc/power.md) |
 | R25 | the weak tag beside the carrier | belongs to the next step (desense bench) | open |
-| R26 | the IREF guard could hold the macro off for good | IREF sensed at the pin by a presence leg whose cascode gate is EN, ahead of every switch; nothing steers or shorts the pin; wake_late (IREF 10 us after a 1 us VCC ramp with EN high, row wake_iref_late); startup (VCC ramp with IREF present, row startup) | wake_late at tt: 200 ns after IREF arrives (schematic leaves, extracted core, an earlier cut of biasgen); startup at tt 0.00 dB; rows in the README |
-| R27 | live VCC strings pulled at the bottom | every string hangs from VCCB or VCCG (the buffers' cascode drains too); the standby bench prints every VCC lead from its own current (kaumix/modes.py, tests/test_modes.py) and refuses a resistor on VCC | see standby_current in the README |
+| R26 | the IREF guard could hold the macro off for good | IREF sensed at the pin by a presence leg whose cascode gate is EN, ahead of every switch; nothing steers or shorts the pin; wake_late (IREF 10 us after a 1 us VCC ramp with EN high, row wake_iref_late); startup (VCC ramp with IREF present, row startup) | met: wake_iref_late 422 / 485 / 368 ns at tt / slow_cold / fast_hot; startup within 0.003 dB at every corner. Open: the transition while IREF leaves with EN high (signoff/pending, iref_leaving_transient) |
+| R27 | live VCC strings pulled at the bottom | every string hangs from VCCB or VCCG (the buffers' cascode drains too); the standby bench prints every VCC lead from its own current (kaumix/modes.py, tests/test_modes.py) and refuses a resistor on VCC | met: the standby bench's leads sum to the VCC current within 0.03 uA; the largest while off are the load header's gate pull-up (7 nA at tt) and its leakage (21 nA at fast_hot) |
 | R28 | the desense budget and the tag's spacing | belongs to the next step | open |
-| R29 | wake spent recharging what the off state discharged | IREF keeps flowing in its diode while off (its node held); wake bench, rows wake_time (1 us) and the stretch wake_time_aim (200 ns at tt) | 250 ns at tt, 215 ns at fast_hot on an earlier cut (wake bench); the rows' figures are in the README |
-| R30 | supply-current aims below the saving | own rows supply_current (19.5 mA every corner) and supply_current_tt (16.0 mA) | see the README |
+| R29 | wake spent recharging what the off state discharged | IREF keeps flowing in its diode while off (its node held); wake bench, rows wake_time (1 us) and the stretch wake_time_aim (200 ns at tt) | wake_time met: 345 / 414 / 289 ns at tt / slow_cold / fast_hot against 1 us; the 200 ns aim at tt missed (stretch). The toggle rows toggle_lv_mos_voltage and toggle_hv_mos_voltage are unmet at fast_hot by 9 and 17 mV (signoff/pending, doc/attempts.md) |
+| R30 | supply-current aims below the saving | own rows supply_current (19.5 mA every corner) and supply_current_tt (16.0 mA) | met: supply_current at most 18.97 mA (fast_hot), supply_current_tt 15.65 mA |

@@ -4,7 +4,7 @@ These come from `make model-records` (run on 2026-12-24), all from the model. It
 fitted by the model bench to block runs of the extracted core (lo_in, ifbuf and biasgen as
 schematics), at each corner and temperature:
 
-    signoff sim signoff/kaumix.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/records/corners
+    signoff sim signoff/kaumix.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/records/corners
     signoff sim signoff/kaumix.toml model --corner tt --at temp=-40,85 -j 2 --out build/records/temps
     python3 -m kaumix.records --out doc/records --runs build/records/corners/spec/model/tt ... (five run folders)
 
