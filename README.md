@@ -81,29 +81,29 @@ The datasheet, doc/datasheet.md, has the same figures as minimum, typical and ma
 | function_tt | convert.gain_db [dB] | >= 3 | 5.87 | - | - | E | met |
 | function | convert.if_over_feedthrough_db [dB] | >= 20 | 62.2 | 62.4 | 61.9 | E | met |
 | conversion_gain | convert.gain_db [dB] | >= 3 | 5.87 | 6.13 | 5.45 | E | met |
-| output_p1db | p1db.op1db_dbm [dBm] | >= -3 | -1.21 | -2 | -1.67 | E | met |
+| output_p1db | p1db.op1db_dbm [dBm] | >= -3 | -1.21 | -2.00 | -1.67 | E | met |
 | p1db_over_resistive | compare.op1db_gain_db [dB] | >= 2 | 2.76 | - | - | S | met |
 | compare_gain_match | compare.gain_delta_db [dB] | -0.5 to 0.5 | 0.0255 | - | - | S | met |
 | compare_current_match | compare.iq_delta_pct [%] | -1 to 1 | 0.00244 | - | - | S | met |
 | trimmed_current | trim.icore_error_pct [%] | -5 to 5 | -0.535 to -0.305 | -0.404 to 1.25 | 1.04 to 1.61 | S | met |
 | untrimmed_spread | trim.icore_untrimmed_error_pct [%] | reported | -0.535 to -0.305 | -5.69 to -4.16 | 3.02 to 3.59 | S | reported |
 | lo_if_isolation | lo_iso.isolation_db [dB] | >= 30 | 37.3 to 64.2 | - | - | E | met |
-| noise_figure | noise.nf_ssb_est_db [dB] | <= 15 | 11.2 | - | - | E | met |
+| noise_figure | noise.nf_ssb_est_db [dB] (estimate) | <= 15 | 11.2 | - | - | E | met |
 | supply_power | convert.pdc_mw [mW] | <= 66 | 51.6 | - | - | E | met |
 | iip3 | iip3.iip3_dbm [dBm] | >= -5 | 5.95 | - | - | E | stretch, met |
 | hbt_vce | vce.vce_max_v [V] | <= 1.5 | 1.36 | 1.44 | 1.39 | E | met |
 | stability | stability.decay_db [dB] | >= 40 | 44.7 to 49.1 | 53.9 to 55.6 | 44.8 to 45.8 | E | met |
-| model_p1db_agreement | model.op1db_error_db [dB] | -1 to 1 | -0.00316 | 0.563 | -0.278 | M | met |
+| model_p1db_agreement | model.op1db_error_db [dB] | -1 to 1 | -0.00316 | 0.563 | -0.278 | M - E | met |
 | gain_code8 | convert_code8.gain_db [dB] | >= 3 | 5.87 | 6.11 | 5.49 | E | stretch, met |
 | output_p1db_code8 | p1db_code8.op1db_dbm [dBm] | >= -3 | -1.21 | -1.93 | -1.73 | E | stretch, met |
 | hbt_vce_code0 | vce.vce_max_v [V] | <= 1.5 | 1.36 | 1.45 | 1.38 | E | met |
 | hbt_vce_code15 | vce.vce_max_v [V] | <= 1.5 | 1.35 | 1.44 | 1.4 | E | met |
 | hbt_vce_iref_absent | standby.vce_max_v [V] | <= 1.5 | 0.596 | 0.626 | 0.56 | E | met |
 | lv_mos_voltage | convert.lvmos_max_v [V] | <= 1.32 | 1.2 | 1.08 | 1.32 | E | met |
-| hv_mos_voltage | convert.hvmos_max_v [V] | <= 3.6 | 3.3 | 3 | 3.6 | E | met |
-| output_p1db_fast_low_supply | p1db.op1db_dbm [dBm] | >= -3 | - | - | -2.43 | E | met |
+| hv_mos_voltage | convert.hvmos_max_v [V] | <= 3.6 | 3.30 | 3.00 | 3.60 | E | met |
+| output_p1db_fast_low_supply | p1db.op1db_dbm [dBm], fast_hot at 3.0 V | >= -3 | - | - | -2.43 | E | met |
 | qc_vce_under_drive | vce.vce_min_qc_on [V] | >= 0.6 | 0.824 | 0.894 | 0.755 | E | met |
-| trimmed_current_mismatch | trim.icore_error_pct [%] | -5 to 5 | -1.96 to 3.39 | - | - | S | met |
+| trimmed_current_mismatch | trim.icore_error_pct [%], 20 samples | -5 to 5 | -1.96 to 3.39 | - | - | S | met |
 | test_pin_default | test_open.sense_open_na [nA] | <= 100 | 0.00081 | 1.11e-06 | 0.0523 | E | met |
 | gain_flat_under_drive | p1db.gain_rise_db [dB] | <= 0.5 | 0 | 0 | 0.136 | E | met |
 | model_output_p1db | model.model_op1db_dbm [dBm] | >= -3 | -1.22 | -1.36 | -2.01 | M | met |
@@ -124,8 +124,8 @@ The datasheet, doc/datasheet.md, has the same figures as minimum, typical and ma
 | wake_iref_late | wake_late.wake_time_ns [ns] | <= 1000 | 422 | 485 | 368 | E | met |
 | startup | startup.startup_delta_db [dB] | -0.2 to 0.2 | -0.00198 | -0.0018 | -0.00244 | E | met |
 | startup_vce | startup.vce_max_v [V] | <= 1.5 | 1.12 | 1.2 | 1.05 | E | met |
-| supply_current | convert.icc_ma [mA] | <= 19.5 | 15.6 | 14 | 19 | E | met |
-| supply_current_tt | convert.icc_ma [mA] | <= 16 | 15.6 | - | - | E | met |
+| supply_current | convert.icc_ma [mA] | <= 19.5 | 15.65 | 14.03 | 18.97 | E | met |
+| supply_current_tt | convert.icc_ma [mA] | <= 16 | 15.65 | - | - | E | met |
 
 Other figures: the drawn core is 44,094 um2 (core.area_um2, row at most 60,000) with 756 fF of
 wiring (core.wiring_fF); its own rule check (make layout-rules) finds the farthest N+ 11.3 um from a
