@@ -241,7 +241,7 @@ build/signoff/kaumix/spec/compare/tt.*
 ![trim code](ds_trim_code.png)
 
 *Output P1dB and core current against TRIM code 0 to 15 at -40, 27 and 85 C. Real-number model,
-from doc/records/model_code_temp.csv, which `make model-records` wrote on 2026-12-24 (its parameters
+from doc/records/model_code_temp.csv, which `make model-records` wrote on 2026-12-25 (its parameters
 fitted to block runs of the extracted core at tt, -40, 27 and 85 C; doc/records/README.md).*
 
 ![trimmed current against temperature](ds_trim_temp.png)
