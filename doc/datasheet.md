@@ -32,7 +32,7 @@ The macro has four blocks:
   headers from EN and IREF's presence: the bias rail VCCB and the load rail VCCG (section 6).
 - **ifbuf**: emitter-follower IF buffers under hv cascodes. The cascode gates follow the follower
   bases through one hv PMOS shift fed from VCCG, and the cascode drains hang from VCCG, so the
-  buffers draw nothing while off.
+  buffers draw only leakage while off.
 
 Drawn core area: 44,094 um2, with 756 fF of wiring (core.area_um2 and core.wiring_fF,
 signoff/core.toml, the same CI run).
@@ -177,8 +177,8 @@ The sign-off judges the current of the trimmed part at -40, 27 and 85 C (row tri
 also judges 20 fixed-seed mismatch samples at tt (row trimmed_current_mismatch). Both run on the
 schematic.
 
-Codes found at 27 C: tt 8, slow_cold 11, fast_hot 7 (make datasheet's trim-temperature
-commands, schematic, 2026-12-25). With the extracted core, the benches that trim first (convert and p1db) find
+Codes found at 27 C: tt 8, slow_cold 11, fast_hot 7 (make datasheet's trim-temperature commands,
+schematic, 2026-12-25). With the extracted core, the benches that trim first (convert and p1db) find
 8, 11 and 6.
 
 ## 6 Power modes
@@ -272,6 +272,6 @@ In the CI run, the model's output P1dB minus the transistors' (extracted core, c
 | error (dB) | -0.00 | +0.56 | -0.28 |
 
 The row's limit is +-1 dB. The model is swept in 0.25 dB steps: its knee is sharper than the
-transistors' curve, and the transistors' 2 dB steps read it up to 0.74 dB low. Past the 1 dB point
+transistors' curve, and read at the transistors' 2 dB steps its 1 dB point fell up to 0.74 dB low. Past the 1 dB point
 the model's output falls where the transistors' stays flat, so the model is pessimistic beyond
 compression.

@@ -43,9 +43,9 @@ Why each stays:
 EN = 0 or IREF absent opens both headers in biasgen: VCCB (biasgen's own lines) and VCCG (RCM, the
 bleed's string, the buffers' shifts and cascode drains). Every string hangs from one of them, so no
 string sits under VCC with its bottom pulled to VSS. What stays on VCC is the power control itself:
-the presence node's pull-up (on only while EN is high), two logic inverters held a few mV off their
-rails, and the two headers' leakage. IREF keeps flowing in its own diode while off, so a returning
-reference or a rising EN is seen at once.
+the presence node's pull-up (which carries current only while EN is high), two logic inverters held
+a few mV off their rails, and the two headers' leakage. IREF keeps flowing in its own diode while
+off, so a returning reference or a rising EN is seen at once.
 
 VCC current while off, from a transient with RF -3 dBm and LO 0 dBm present (standby bench, CI run
 named in README.md, extracted core with the other blocks schematic):
