@@ -149,7 +149,8 @@ Power modes (doc/power.md, doc/datasheet.md section 6):
 
 Notes on the model and the faults:
 - The model is swept in 0.25 dB steps; read at the transistors' 2 dB steps, its sharp knee had put
-  model_p1db_agreement at -1.015 dB at fast_hot (doc/failures.md, doc/model.md).
+  model_p1db_agreement at -1.015 dB at fast_hot (model bench on b2dda66; doc/failures.md,
+  doc/model.md).
 - The planted fault ifbuf_sink_dropped_zero moves the model's fitted ceiling and its output P1dB falls
   to -10.1 to -12.4 dBm: model_output_p1db fails, caught.
 - trim_bits_reversed (trimmed_current, -7.5 % at slow_cold, 85 C) and gm_return_detour (core) are

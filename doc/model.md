@@ -85,28 +85,29 @@ Limits of the model:
 3. As 2, with the quad held at the LO's half-cycle mean, the held transient in 1.5 dB steps up to
    -6 dBm, and levels past the floor left out. Errors -0.36 dB (tt), +0.13 dB (slow_cold), -0.99 dB
    (fast_hot), read at 2 dB steps: met, with 0.01 dB to spare at fast_hot.
-4. As 3, with the small-signal slope of the DC curves taken from the .ac (so that a ceiling as low as
-   the planted ifbuf fault's can be read), and the ceiling's line through the two lowest levels where
-   fewer than two fall below 0.9 VA. Read at 2 dB steps (CI run of 91e80ac): the same errors as fit 3,
-   to 0.01 dB; on the power control's circuit, -1.015 dB at fast_hot. Read at the model's own
-   0.25 dB steps, the figures in the table above. Kept. Under the planted fault ifbuf_sink_dropped_zero, the same bench fits VA =
-   0.23 to 0.28 V in place of 1.3 to 1.4 V (CI run's fault copy).
-5. As 4, with the ceiling's floor moving with the quad bases: in the macro they hang from VBQ (0.75 of
-   RC), so they follow the collectors' level; their slope against it over the 16 codes of the rest
-   deck is 0.45 to 0.47, and the floor VFL moved by that share of the level's fall. Errors +3.73 dB
-   (tt), +3.39 dB (slow_cold), +2.91 dB (fast_hot): the ceiling then stays at the buffers' VA past
-   the transistors' 1 dB point, so base tracking alone does not hold the mixer's window up. Not kept
-   (the bench at the three corners on a copy of the model, the tree of this change).
+4. As 3, with the small-signal slope of the DC curves taken from the .ac (so that a ceiling as low
+   as the planted ifbuf fault's can be read), and the ceiling's line through the two lowest levels
+   where fewer than two fall below 0.9 VA. Read at 2 dB steps (CI run of 91e80ac): the same errors
+   as fit 3, to 0.01 dB; on the power control's circuit, -1.015 dB at fast_hot (model bench on
+   b2dda66). Read at the model's own 0.25 dB steps, the figures in the table above. Kept. Under the
+   planted fault ifbuf_sink_dropped_zero, the same bench fits VA = 0.23 to 0.28 V in place of 1.3 to
+   1.4 V (CI run's fault copy).
+5. As 4, with the ceiling's floor moving with the quad bases: in the macro they hang from VBQ (0.75
+   of RC), so they follow the collectors' level; their slope against it over the 16 codes of the
+   rest deck is 0.45 to 0.47, and the floor VFL moved by that share of the level's fall. Errors
+   +3.73 dB (tt), +3.39 dB (slow_cold), +2.91 dB (fast_hot): the ceiling then stays at the buffers'
+   VA past the transistors' 1 dB point, so base tracking alone does not hold the mixer's window up.
+   Not kept (the bench at the three corners on a copy of the model, on b2dda66's tree).
 
 Fit 4 meets the row at every corner: the largest error is +0.56 dB at slow_cold, where the model
 compresses later than the transistors. Read at 2 dB steps it had met the row by only 0.01 dB at
-fast_hot, an artefact of the reading across the model's knee (doc/failures.md). A run of the output stage alone,
-with the LO running and an IF current forced into the collectors (a trial deck, not committed, tt),
-showed where the rest of the error lies. That output stage delivers 1.24 V of IF at a collector level
-of 1.25 V, where the mixer stops at 0.8 V. So the mixer's limit is the quad saturating while it
-carries the Gm's current, and a current forced at the collectors bypasses that. Measuring it would
-need a current injected at the quad's emitters, which are internal nets of the extracted core. It
-is not done.
+fast_hot, an artefact of the reading across the model's knee (doc/failures.md). A run of the output
+stage alone, with the LO running and an IF current forced into the collectors (a trial deck, not
+committed, tt), showed where the rest of the error lies. That output stage delivers 1.24 V of IF at
+a collector level of 1.25 V, where the mixer stops at 0.8 V. So the mixer's limit is the quad
+saturating while it carries the Gm's current, and a current forced at the collectors bypasses that.
+Measuring it would need a current injected at the quad's emitters, which are internal nets of the
+extracted core. It is not done.
 
 ## Records (make model-records)
 `make model-records` runs the model bench at the three corners, and at tt at -40 and 85 C (each run

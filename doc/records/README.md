@@ -1,8 +1,8 @@
 # Records of the real-number model
 
-These come from `make model-records` (run on 2026-12-25 on commit 6e539bd's tree), all from the model. Its parameters were
-fitted by the model bench to block runs of the extracted core (lo_in, ifbuf and biasgen as
-schematics), at each corner and temperature:
+These come from `make model-records` (run on 2026-12-25 on commit 6e539bd's tree), all from the
+model. Its parameters were fitted by the model bench to block runs of the extracted core (lo_in,
+ifbuf and biasgen as schematics), at each corner and temperature:
 
     signoff sim signoff/kaumix.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/records/corners
     signoff sim signoff/kaumix.toml model --corner tt --at temp=-40,85 -j 2 --out build/records/temps
@@ -46,6 +46,6 @@ How to read it:
 - At code 15 and 85 C the model puts the P1dB at -2.63 dBm, 0.37 dB above the specification's
   -3 dBm. That is a model figure. It was not checked on the transistors here, and no row judges it:
   the part ships trimmed near code 8.
-- The curve to +5 dBm is the model's. Past the 1 dB point the model's output falls (-5.2 dBm at +5 dBm
-  at tt), where the transistors' output stays flat near -1.2 dBm (p1db bench at tt, up to 0 dBm). The limits
-  are given in doc/model.md.
+- The curve to +5 dBm is the model's. Past the 1 dB point the model's output falls (-5.2 dBm at
+  +5 dBm at tt), where the transistors' output stays flat near -1.2 dBm (p1db bench at tt, up to
+  0 dBm). The limits are given in doc/model.md.
