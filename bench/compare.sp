@@ -9,7 +9,7 @@
 .param code=8 plo=0 pstart=-24 pstep=2 tstep=60n tramp=1n
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
-.param alo={sqrt(1e-3*pow(10, plo/10)*400)/2}
+.param alo={sqrt(1e-3*pow(10,plo/10)*400)/2}
 vcc vcc 0 {vdd}
 vt3 t3 0 {vlogic*b3}
 vt2 t2 0 {vlogic*b2}

@@ -8,7 +8,7 @@
 .include ../spice/kaumix.spice
 .param prf=-30 plo=0
 * EMF of each antiphase half for the available power: sqrt(P x 4 x 50 ohm x 2) / 2
-.param arf={sqrt(1e-3*pow(10, prf/10)*400)/2} alo={sqrt(1e-3*pow(10, plo/10)*400)/2}
+.param arf={sqrt(1e-3*pow(10,prf/10)*400)/2} alo={sqrt(1e-3*pow(10,plo/10)*400)/2}
 vrfp rfe_p 0 dc 0 sin(0 {arf} 900e6)
 vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6)
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9)

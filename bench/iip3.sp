@@ -6,7 +6,7 @@
 .include macro.inc
 .include ../spice/kaumix.spice
 .param prf=-25 plo=0
-.param arf={sqrt(1e-3*pow(10, prf/10)*400)/2} alo={sqrt(1e-3*pow(10, plo/10)*400)/2}
+.param arf={sqrt(1e-3*pow(10,prf/10)*400)/2} alo={sqrt(1e-3*pow(10,plo/10)*400)/2}
 * each half's EMF is the sum of the two tones (two sources in series)
 vrfp rfe_p rfm_p dc 0 sin(0 {arf} 900e6)
 vrfp2 rfm_p 0 dc 0 sin(0 {arf} 910e6)

@@ -6,7 +6,7 @@
 .include macro.inc
 .include ../spice/kaumix.spice
 .param plo=0
-.param alo={sqrt(1e-3*pow(10, plo/10)*400)/2}
+.param alo={sqrt(1e-3*pow(10,plo/10)*400)/2}
 vrfp rfe_p 0 dc 0
 vrfn rfe_n 0 dc 0
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9)

@@ -8,7 +8,7 @@
 .include macro.inc
 .include ../spice/kaumix.spice
 .param plo=0 pstart=-24 pstep=2 tstep=60n tramp=1n
-.param alo={sqrt(1e-3*pow(10, plo/10)*400)/2}
+.param alo={sqrt(1e-3*pow(10,plo/10)*400)/2}
 * available power of the step in progress, in dBm, ramped over tramp at each step's start
 brfp rfe_p 0 v={sqrt(1e-3*pow(10, (pstart + pstep*max(0, floor(time/tstep) - 1 + min(1, (time - floor(time/tstep)*tstep)/tramp)))/10)*400)/2*sin(2*3.14159265358979*900e6*time)}
 erfn rfe_n 0 rfe_p 0 -1
