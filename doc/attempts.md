@@ -67,3 +67,5 @@ is bounded below by the TRIM pin's own rise as the DAC switch's channel follows 
 (2.6 mV through the bench's 1 kohm), whatever NSUM does while off. Out of reach at fast_hot as the
 bars are written; the rows stay printed as unmet with their best figures (1.3292 V, 3.6169 V as kept;
 3.6031 V on attempt 3).
+Each attempt's record is a file of its own, doc/attempts/toggle_mos_1.md to _3.md, which both rows name
+as out_of_reach in signoff/kaumix.toml, so that they stay printed as unmet and may stand at a release.
