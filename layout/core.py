@@ -14,9 +14,10 @@ SIZES = {
     "qgm":  ("npn13G2", {"Nx": 1}),                  # gm and sense devices: four gm and two sense a side
     "re":   ("rppd", {"w": "10u", "l": "2.8u"}),     # half of re (20u x 2.8u, 40 ohm): two parallel halves a side, ABAB
     "rs":   ("rppd", {"w": "10u", "l": "2.76u"}),    # sense re, 80 ohm less the switch's 1.07: half re's width for half its emitters
-    "msw":  ("nmos", {"w": "560u", "l": "0.13u", "ng": 56}),  # sense switch on test, one a side: 1.07 ohm tt, 1.46 worst
+    "msw":  ("nmos", {"w": "560u", "l": "0.13u", "ng": 28}),  # sense switch on test, one a side: 1.07 ohm tt, 1.46 worst; 20u fingers
     "rtg":  ("rhigh", {"w": "0.5u", "l": "10u"}),   # 33 kohm gate feed from test: keeps the gates' rf off the pin
     "ties": ("ptap1", {"w": "28.8u", "l": "0.6u"}),  # latch-up tie between the bus and each switch (LU.b)
+    "tiew": ("ptap1", {"w": "0.6u", "l": "19.4u"}),  # latch-up ties down both sides of each switch (LU.b)
     "cin":  ("cmim", {"w": "60u", "l": "60u"}),      # rf dc block, 5.4 pF
     "qc":   ("npn13G2", {"Nx": 5}),                  # compensator: its emitter feeds the gm base
     "rva":  ("rhigh", {"w": "1u", "l": "0.69u"}),    # feed from va into the compensator base
@@ -201,26 +202,33 @@ for side, other in (("p", "n"), ("n", "p"), ("sp", None), ("sn", None)):
 # ---- sense switches, under the bus: the sense re's far terminal (Metal2) down to each switch's drains, its
 # sources up through the latch-up tie onto the bus, the gates on one Metal1 bar across the axis, fed from
 # test through an rhigh on the axis.
-# 56 fingers of 10u at a pitch of 0.51 um; finger k's diffusion strip at u from the centre, sources even.
-Y_SW, Y_GB = -2.6, -13.19            # top of the switches' active, the gate bar
+# 28 fingers of 20u at a pitch of 0.51 um; finger k's diffusion strip at u from the centre, sources even.
+# both strips widened to 0.3 um of Metal1 along the finger: the sources' strap is about 0.17 ohm a side,
+# under a fifth of the switch and 0.2 % of the sense re (the capacitance-only extraction cannot see it).
+# fewer, longer fingers than the first cut's 56 of 10u: the extracted netlist holds a device a finger.
+FL = 20.0                            # finger length
+Y_SW, Y_GB = -2.6, -2.6 - FL - 0.59  # top of the switches' active, the gate bar
 pitch, nf = 0.51, SIZES["msw"][1]["ng"]
 half_sw = (nf * pitch + 0.3) / 2
 strips = [0.15 + k * pitch - half_sw for k in range(nf + 1)]
 sw_drain, sw_source = {}, {}
 for s, side in ((-1, "p"), (1, "n")):
     xc = s * 29.0
-    put("msw", half_sw, 10.0, xc, Y_SW, fx=s > 0)
+    put("msw", half_sw, FL, xc, Y_SW, fx=s > 0)
     put("ties", 14.4, 0.3, xc, Y_SW + 1.6)
+    for side_x in (xc - half_sw - 1.6, xc + half_sw + 1.6):                   # side ties, their metal up into the top tie's
+        put("tiew", 0.3, 19.4, side_x, Y_SW + 0.6)
+        metal(1, side_x - 0.3, Y_SW - FL + 1.2, side_x + 0.3, Y_SW + 1.6)
     tie_m1 = metal(1, xc - 14.4, Y_SW + 1.47, xc + 14.4, 0)               # tie onto the bus
     for k, u in enumerate(strips):
         x = s * (29.0 - u)
         if k % 2 == 0:
-            metal(1, x - 0.08, Y_SW, x + 0.08, Y_SW + 1.47)                 # source up to the tie
+            metal(1, x - 0.15, Y_SW - FL, x + 0.15, Y_SW + 1.47)              # source widened, up to the tie
         else:
-            metal(1, x - 0.15, Y_SW - 10.0, x + 0.15, Y_SW)                # drain widened for its vias
-            for j in range(21):
-                rect(VIA[1], x - 0.095, Y_SW - 9.9 + j * 0.48, x + 0.095, Y_SW - 9.71 + j * 0.48)
-    sw_drain[side] = pya.DBox(*metal(2, xc - 14.0, Y_SW - 9.95, xc + 14.0, Y_SW - 0.05))
+            metal(1, x - 0.15, Y_SW - FL, x + 0.15, Y_SW)                     # drain widened for its vias
+            for j in range(int(FL / 0.48)):
+                rect(VIA[1], x - 0.095, Y_SW - FL + 0.1 + j * 0.48, x + 0.095, Y_SW - FL + 0.29 + j * 0.48)
+    sw_drain[side] = pya.DBox(*metal(2, xc - half_sw + 0.3, Y_SW - FL + 0.05, xc + half_sw - 0.3, Y_SW - 0.05))
     sw_source[side] = pya.DBox(xc - 14.4, Y_SW + 1.47, xc + 14.4, Y_SW + 1.73)
     # the sense re's far terminal: a via field under it, Metal2 down over the bus to the drains
     cx, lo, hi = re_pins["s" + side][0]
@@ -228,7 +236,7 @@ for s, side in ((-1, "p"), (1, "n")):
     vias(1, cx, (2.95 + lo.top) / 2, 9.2, lo.top - 2.95)
     metal(2, cx - 4.6, Y_SW - 0.05, cx + 4.6, lo.top)
     # gates: a poly bar under the fingers, contacts every other pitch
-    rect(POLY, xc - (half_sw - 0.34), Y_GB - 0.41, xc + (half_sw - 0.34), Y_SW - 10.18)
+    rect(POLY, xc - (half_sw - 0.34), Y_GB - 0.41, xc + (half_sw - 0.34), Y_SW - FL - 0.18)
     for u in strips[1::2]:
         rect(CONT, s * (29.0 - u) - 0.08, Y_GB - 0.08, s * (29.0 - u) + 0.08, Y_GB + 0.08)
 hline(1, Y_GB, -29.0 - half_sw + 0.3, 29.0 + half_sw - 0.3, 0.42)         # both gate bars, across the axis

@@ -169,12 +169,12 @@ N 1200 2850 1320 2850 {lab=SWP}
 C {lab_wire.sym} 1260 2850 0 0 {name=l231 lab=SWP}
 C {sg13g2_pr/cap_cpara.sym} 1320 2880 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1320 2910 0 0 {name=l241 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 2900 0 0 {name=MS1 l=0.13u w=560u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 2900 0 0 {name=MS1 l=0.13u w=560u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 2930 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 1200 2900 0 0 {name=l223 lab=VSS}
 T {C8: estimated wire load, SWP (switch drain)} 1360 2860 0 0 0.2 0.2 {}
 T {MS1: sense switch, on with TEST: 1.07 ohm tt, 1.46 ohm worst (ss, 1.08 V,
-85 C), 56 fingers of 10u/0.13u; off, it holds SWP at the emitters' level,
+85 C), 28 fingers of 20u/0.13u; off, it holds SWP at the emitters' level,
 under 1.32 V (lv rating)} 1240 2920 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 3200 0 0 {name=R6 w=10e-6 l=2.76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 3170 0 0 {name=l219 lab=SEN}
@@ -185,7 +185,7 @@ N 1200 3250 1320 3250 {lab=SWN}
 C {lab_wire.sym} 1260 3250 0 0 {name=l232 lab=SWN}
 C {sg13g2_pr/cap_cpara.sym} 1320 3280 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1320 3310 0 0 {name=l242 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 3300 0 0 {name=MS2 l=0.13u w=560u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 3300 0 0 {name=MS2 l=0.13u w=560u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 3330 0 0 {name=l225 lab=VSS}
 C {lab_pin.sym} 1200 3300 0 0 {name=l226 lab=VSS}
 T {C9: as C8, SWN} 1360 3260 0 0 0.2 0.2 {}
