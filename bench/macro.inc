@@ -4,13 +4,14 @@
 *   code (0..15) the TRIM code; test (0/1) TEST; en (0/1) EN; iref the reference current into IREF.
 *   Mode changes (times in s; the defaults lie past any run): EN toggles at ten1 to ten4 with a 1 ns
 *   edge; VCC ramps from 0 over tramp when ramp = 1; IREF steps from iref x i0 to iref x i1 at tiref
-*   (1 ns edge).
+*   and to iref x i2 at tiref2 (1 ns edges).
 .param code=8 test=0 en=1 iref=20u ten1=1 ten2=2 ten3=3 ten4=4 ramp=0 tramp=1u i0=1 i1=1 tiref=1
+.param i2=1 tiref2=2
 * TRIM bit k of the code: floor(code / 2^k) - 2 floor(code / 2^(k+1))
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
 vcc vcc 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
-iref 0 iref pwl(0 {iref*i0} {tiref} {iref*i0} {tiref+1n} {iref*i1})
+iref 0 iref pwl(0 {iref*i0} {tiref} {iref*i0} {tiref+1n} {iref*i1} {tiref2} {iref*i1} {tiref2+1n} {iref*i2})
 * TRIM and TEST from 0 / vlogic through 1 kohm (static pins: held at their level from the start)
 vt3 t3 0 {vlogic*b3}
 vt2 t2 0 {vlogic*b2}

@@ -1,5 +1,6 @@
 * startup: the whole macro as VCC ramps from 0 to the corner's supply in 1 us, with EN high and IREF
-* and TRIM present from the start, LO 0 dBm and RF -30 dBm available; the run ends at 1.4 us. A second
+* and TRIM present from the start, LO 0 dBm and RF -30 dBm available; the run ends at 1.2 us, 200 ns after
+* the ramp (the output has settled by the ramp's end at every corner: startup_settle_ns). A second
 * run of the same circuit with VCC on from the start (60 ns, as convert) gives the settled output that
 * the ramped run must reach.
 * Figures (kaumix.post startup): startup_delta_db, the ramped run's IF power over its last two IF
@@ -15,7 +16,7 @@ vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6)
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 .control
-tran 10p 1.4u 0 10p
+tran 10p 1.2u 0 10p
 write startup.raw
 alterparam ramp=0
 reset

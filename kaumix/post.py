@@ -12,6 +12,9 @@ from pathlib import Path
 from . import figures, modes, netlist, noise as noisemath, raw as rawfile, stability, trim
 
 IF, RF, LO, SUM = 100e6, 900e6, 1e9, 1.9e9
+# standby: the stress of a state is judged over its last 100 ns; its current has settled when the last
+# IF periods carry no more than 5 % or 2 nA above those before
+STRESS_SPAN, SETTLED_REL, SETTLED_ABS = 100e-9, 0.05, 2e-9
 
 
 def texts(folder):
@@ -94,17 +97,68 @@ def stress_lines(raw, devices, start, stop):
         print(f"* {kind} largest at {where}")
 
 
+def states(specs, stop):
+    """[(name, start, end)] of the standby bench's states from --state NAME:END_NS, in order: each
+    state spans from the one before it (the first from the run's start) to its end."""
+    found, start = [], 0.0
+    for spec in specs:
+        try:
+            name, end_ns = spec.split(":")
+            end = float(end_ns) * 1e-9
+        except ValueError:
+            raise figures.FigureError(f"--state {spec!r} is not NAME:END_NS") from None
+        if not name.isidentifier() or end <= start or end > stop * (1 + 1e-9):
+            raise figures.FigureError(f"--state {spec!r}: the states must end one after another, within the run")
+        found.append((name, start, end))
+        start = end
+    if not found:
+        raise figures.FigureError("standby: name at least one --state")
+    return found
+
+
+def settled_current(time, supply, end, span, name):
+    """(now, before): the average current out of the supply (its branch current is negative) over the span
+    before end and over the span before that. A falling tail is judged at an upper bound of where it
+    settles; a current that rises by more than 5 % or 2 nA was judged too early, and fails."""
+    now = -figures.spectrum.mean(time, supply, end - span, end)
+    before = -figures.spectrum.mean(time, supply, end - 2 * span, end - span)
+    if now - before > max(SETTLED_REL * abs(before), SETTLED_ABS):
+        raise figures.FigureError(f"state {name} had not settled by {end * 1e9:g} ns: its current rose from "
+                                  f"{before * 1e6:.4g} to {now * 1e6:.4g} uA over the last IF periods")
+    return now, before
+
+
 def standby(raw, devices, args, vdd):
-    """The off state: the average current from VCC, each VCC lead's share, and the devices' stress."""
-    stop = raw["time"][-1]
-    start = stop - args.periods / IF
-    total = -figures.spectrum.mean(raw["time"], figures.window(raw, f"i({args.supply})"), start, stop)
-    show("standby_ua", total * 1e6)
-    found = modes.leads(raw, devices, netlist.passives_on(texts(args.dir), args.supply), args.supply, start, stop)
-    for path, current in sorted(found.items()):
-        show(f"lead_{path.replace('.', '_')}_ua", current * 1e6)
-    show("leads_sum_ua", sum(found.values()) * 1e6)
-    stress_lines(raw, devices, args.from_ns * 1e-9 if args.from_ns is not None else start, stop)
+    """Each off state at the end of its span: the average current from VCC over the last IF periods, its
+    change from the periods before (a state that still moves was judged too early), each VCC lead's
+    share, and the devices' stress over the last 100 ns; then the stress over the whole run."""
+    time = raw["time"]
+    supply = figures.window(raw, f"i({args.supply})")
+    passives = netlist.passives_on(texts(args.dir), args.supply)
+    span = args.periods / IF
+    for name, begin, end in states(args.state, time[-1]):
+        if end - begin < 2 * span or end - begin < STRESS_SPAN:
+            raise figures.FigureError(f"state {name} lasts {(end - begin) * 1e9:g} ns: too short to be judged settled")
+        now, before = settled_current(time, supply, end, span, name)
+        show(f"standby_{name}_ua", now * 1e6)
+        show(f"standby_{name}_drift_ua", (now - before) * 1e6)
+        found = modes.leads(raw, devices, passives, args.supply, end - span, end)
+        for path, current in sorted(found.items()):
+            show(f"lead_{name}_{path.replace('.', '_')}_ua", current * 1e6)
+        show(f"leads_sum_{name}_ua", sum(found.values()) * 1e6)
+        classes = figures.vce_by_class(raw, devices, end - STRESS_SPAN, end)
+        for cls, (low, high) in sorted(classes.items()):
+            show(f"vce_max_{name}_{cls}", high)
+        show(f"vce_max_{name}_v", max(high for _, high in classes.values()))
+        for kind in ("lv_mos", "hv_mos"):
+            largest, where = figures.mos_largest(raw, devices, kind, end - STRESS_SPAN, end)
+            show(f"{kind.replace('_', '')}_max_{name}_v", largest)
+            print(f"* {name}: {kind} largest at {where}")
+    # from the first transition to the run's end, the transitions between the states included (reported)
+    since = args.transitions_from_ns * 1e-9
+    if not time[0] <= since < time[-1]:
+        raise figures.FigureError(f"--transitions-from-ns {args.transitions_from_ns:g} lies outside the run")
+    show("vce_max_run_v", max(high for _, high in figures.vce_by_class(raw, devices, since, time[-1]).values()))
 
 
 def wake(raw, devices, args, vdd):
@@ -294,7 +348,9 @@ def main(argv=None):
     parser.add_argument("--conducting", help="vce: also the smallest Vce of this HBT class while it conducts")
     parser.add_argument("--toggle-ns", help="wake: the edges RISE,FALL,RISE, or one EDGE, in ns")
     parser.add_argument("--band-db", type=float, default=0.5, help="wake, startup: the settling band, dB")
-    parser.add_argument("--from-ns", type=float, help="standby: judge the stress from this time on (default: the measured periods)")
+    parser.add_argument("--state", action="append", default=[], help="standby: NAME:END_NS of each off state, in order")
+    parser.add_argument("--transitions-from-ns", type=float, default=0.0,
+                        help="standby: vce_max_run_v from this time (the first transition) to the run's end")
     parser.add_argument("--ramp-ns", type=float, default=1000.0, help="startup: when the supply ramp ends, ns")
     args = parser.parse_args(argv)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
