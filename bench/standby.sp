@@ -9,11 +9,13 @@
 * its own saved current), vce_max_NAME_v with each HBT class's Vce, lvmos_max_NAME_v, hvmos_max_NAME_v;
 * and vce_max_run_v from the first transition on, the transitions included. The reference's leaving
 * is seen only as its node decays in its diode (~150 ns) and the bias goes ~150 ns after the load rail, so
-* the first state lasts 500 ns; the others settle within tens of ns and last 200 ns.
+* the first state lasts 460 ns; the others settle within tens of ns and last 150 ns. A state's current
+* may still be falling in a slow tail (the presence pull-up's, in the first state): it is then judged at
+* an upper bound of its settled value, and a current that still rises fails the run.
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice
-.param tc=60n tb=560n ta=760n te=960n prf=-3 plo=0
+.param tc=60n tb=520n ta=670n te=820n prf=-3 plo=0
 .param en=1 ten1={tb} i0=1 i1=0 tiref={tc} i2=1 tiref2={ta}
 .param arf={sqrt(1e-3*pow(10,prf/10)*400)/2} alo={sqrt(1e-3*pow(10,plo/10)*400)/2}
 vrfp rfe_p 0 dc 0 sin(0 {arf} 900e6)
@@ -26,6 +28,6 @@ vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 + @n.xdut.xbias.xmi2p.nsg13_hv_pmos[ids] @n.xdut.xbias.xmgp.nsg13_hv_pmos[ids]
 + @n.xdut.xbias.xmbu.nsg13_hv_pmos[ids] @n.xdut.xbias.xmgu.nsg13_hv_pmos[ids]
 .control
-tran 20p 960n 0 20p
+tran 20p 820n 0 20p
 write standby.raw
 .endc
