@@ -305,3 +305,14 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
 - Fix: the transient runs to 781 ns (bench/p1db.sp); the post reads the same windows, each ending at
   a step's end. p1db at fast_hot then gives -1.67 dBm (`signoff sim signoff/kaumix.toml p1db
   --corner fast_hot`, extracted core, the other blocks schematic).
+
+## standby: an off state judged on a current still falling
+- Seen: the standby bench of 00d520e judged the state EN = 1, IREF absent over 600 to 620 ns, 580 ns after
+  the reference left. Run as the sequenced bench's first state (tt, 3.6 V, -40 C, extracted core, the
+  other blocks schematic), the VCC current there still fell about 5 % every 20 ns (0.2029 to
+  0.1923 uA over the last two IF periods); nothing in the bench checked it.
+- Cause: the presence node's pull-up MPRU runs down a slow subthreshold tail as PRX approaches VCC;
+  the figure read was a point on that tail.
+- Fix: each state's current is compared with the IF periods before it (kaumix.post standby,
+  settled_current): a current still rising by more than 5 % or 2 nA fails the run, a falling one is
+  read as an upper bound of where it settles, and its drift is printed (standby_NAME_drift_ua).
