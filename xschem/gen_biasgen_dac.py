@@ -119,16 +119,31 @@ DEV += [
     res("rppd", "RB1", "RC", "VBQ", "1u", "13.66u", "~3.6 kohm: 0.62 V below RC at ~170 uA; quad Vce <= 1.45 V at 3.6 V, 85 C, ss, code 0, RF -3 dBm"),
     res("rppd", "RB2", "VBQ", "VSS", "1u", "42u", "~11 kohm: VBQ = 0.75 RC"),
     cap("CVBQ", "VBQ", "VSS", "58u", "58u", "5 pF: VBQ decoupling (LO common mode)"),
-    # supply-tracking bleed: I = 200 x ((VCC - VX)/R1 - I0), 0 at 3.0 V, ~3 mA at 3.6 V
-    res("rppd", "RBL1", "VCCG", "NX", "1u", "66u", "~17 kohm: sets the bleed slope, 5 mA/V"),
-    mos("hvn", "MI0", "NX", "VBUF", "VSS", "VSS", "13.5u", "1u", 1,
-        "offset sink I0 ~135 uA (VBUF x 1.35): bleed starts at VCC ~3.0 V"),
-    mos("hvn", "MBD", "NX", "NX", "NXS", "VSS", "1u", "0.5u", 1,
-        "bleed mirror input: 1 unit"),
-    res("rppd", "RBD", "NXS", "VSS", "0.5u", "7.7u", "~4 kohm: 200 x RBS, degenerated mirror"),
-    mos("hvn", "MBL", "RC", "NX", "NBS", "VSS", "200u", "0.5u", 20,
-        "bleed: 200 units, 0 to 3 mA, Vds >= 1.8 V"),
-    res("rppd", "RBS", "NBS", "VSS", "20u", "1.4u", "~20 ohm: 60 mV at 3 mA"),
+    # supply-tracking bleed: off up to VCC ~3.35 V, then ~7 mA/V, the same at every corner. RBL1 feeds
+    # the string NS-NX (a 2.65 Vbe stack) against a ptat offset sunk at NX; what is left is mirrored x200
+    # into RC. the stack's fall with temperature and the offset's rise cancel (ratios of rppd), so the
+    # knee holds within ~50 mV over process and temperature
+    res("rppd", "RBL1", "VCCG", "NS", "1u", "57.7u", "~15 kohm: the bleed's slope (x200); ~90 uA of offset at the knee"),
+    cap("CBL", "NS", "VSS", "26u", "26u", "1 pF: keeps RC's 1.8 GHz (through MBL's gate) off the stack"),
+    npn("QBM", "NS", "NBM", "NX", 1, "vbe multiplier, 1.65 Vbe: Vce <= 1.40 V at -40 C"),
+    res("rppd", "RBA", "NS", "NBM", "1u", "100u", "~26 kohm"),
+    res("rppd", "RBB", "NBM", "NX", "1u", "154u", "~40 kohm: ~20 uA across QBM's Vbe"),
+    npn("QBD", "NX", "NX", "NBD", 1, "mirror input: 1 emitter at up to ~15 uA, as each of QBL's"),
+    res("rppd", "RBD", "NBD", "VSS", "0.5u", "3.85u", "~2.1 kohm: 200 x RBS"),
+    *[npn(f"QBL{k}", "NC", "NX", "NBS", 10, "mirror output: 20 x Nx=10, 200 emitters" if k == 1 else "mirror output")
+      for k in range(1, 21)],
+    res("rppd", "RBS", "NBS", "VSS", "40u", "1.4u", "~11 ohm: 22 mV at 2 mA"),
+    mos("hvn", "MBL", "RC", "NS", "NC", "VSS", "200u", "0.5u", 20,
+        "cascode: holds QBL's collectors ~1 V under RC, 0 to 3 mA"),
+    res("rhigh", "RNC", "NC", "VSS", "0.5u", "100u",
+        "~270 kohm: a few uA through MBL, so NC is defined while the mirror is off (else no operating point at -40 C)"),
+    # ptat offset: a widlar source on a copy of the untrimmed reference; dVbe / RBW rises ~0.3 %/K
+    mos("hvp", "MBW", "NW", "PU", "VCCB", "VCCB", "10u", "2u", 1, "1 finger of the untrimmed master: 25 uA"),
+    npn("QBW", "NW", "NW", "VSS", 1, "widlar reference diode"),
+    *[npn(f"QBP{k}", "NX", "NW", "NWE", 8, "widlar output: 4 x Nx=8, ~90 uA at 27 C (77 to 104 uA, -40 to 85 C)" if k == 1 else "widlar output")
+      for k in range(1, 5)],
+    res("rppd", "RBW", "NWE", "VSS", "2u", "4.6u", "~600 ohm: dVbe ~58 mV over it at 27 C"),
+    wire("CW15", "NX", "30f", "estimated wire load: the mirror's 21 bases"), wire("CW16", "NC", "30f"),
     # sense: the four sense devices beside the Qgm (in gm_stage, on their bases) sink I_core/2 from SC
     mos("hvn", "MCS", "NPS", "VBQ", "SC", "VSS", "100u", "0.5u", 10,
         "cascode: SC ~1.0 V = VBQ - Vgs, like the Qgm collectors, at 2 mA"),

@@ -67,3 +67,48 @@ is bounded below by the TRIM pin's own rise as the DAC switch's channel follows 
 (2.6 mV through the bench's 1 kohm), whatever NSUM does while off. Out of reach at fast_hot as the
 bars are written; the rows stay printed as unmet with their best figures (1.3292 V, 3.6169 V as kept;
 3.6031 V on attempt 3).
+
+## supply_current_carrier and supply_current_carrier_tt (convert at RF -8 dBm, bars 19.5 and 16.0 mA)
+The convert deck at the trimmed code with RF -8 dBm available (bench convert_carrier; `signoff sim
+signoff/kaumix.toml convert_carrier --corner C`, extracted core, the other blocks schematic). What-if
+lines are copies of a run folder with biasgen's bleed lines replaced (build/, never committed). The
+rows that bind the bleed from the other side are the vce rows at 3.6 V and RF -3 dBm (quad Vce at
+code 0 at ss, 85 C and -40 C).
+
+0. As in 328127e (bleed I = 200 x ((VCCG - V(NX)) / 17 kohm - 135 uA), its offset a copy of IREF):
+   17.01 mA at tt (code 8), 20.67 mA at fast_hot (code 6); at -3 dBm 17.31 and 21.03 mA. The bleed
+   at 3.6 V is 1.2 mA at ss, -40 C, 2.6 mA at tt, -40 C and 4.3 mA at fast_hot, and 1.28 mA at tt,
+   3.3 V: its knee is IREF x RBL1, so it moves with the rppd corner (+-10 %, +-0.23 V of VCC) and the
+   hv NMOS threshold, and the corner that needs the least (fast_hot: quad 1.28 V at -3 dBm) gets the
+   most. At tt, 3.3 V, -8 dBm even no bleed at all leaves 15.91 mA: the row needs the bleed at 3.3 V
+   gone, not trimmed.
+1. The string referenced to RC (RBL1 from RC, 11.1 kohm, so that tt at -30 dBm keeps 1.26 mA), a
+   bleed that backs off as the core current rises: 16.43 mA at tt (bleed 0.59 mA), 18.88 mA at
+   fast_hot; quad 1.519 V at ss, 3.6 V, -40 C, code 0, RF -3 dBm (bleed 0.07 mA). Not kept: the vce
+   rows rely on RC falling under the drive, which is what the back-off undoes, and the loop gain that
+   tt needs (all of 1.26 mA gone by -8 dBm) takes the bleed off at -3 dBm too.
+2. A knee set by the circuit's own references, the same at every corner: the string from VCCG into
+   a stack of two HBT Vbe (the mirror input an HBT, x200 into 20 x Nx=10 under an hv cascode), a ptat
+   Widlar offset (dVbe / 560 ohm) on a copy of the untrimmed reference: 15.91 mA at tt (bleed 4 uA),
+   17.60 mA at fast_hot; quad 1.465 V at ss, -40 C, code 0, but 1.491 V at ss, 85 C, code 0 (bleed
+   45 uA). Not kept: the knee rose 2.4 mV/K (the Widlar's rise outweighs two Vbe), so the hot ss
+   corner lost its bleed.
+3. As 2 with the upper Vbe a 1.65 x Vbe multiplier (a 2.65 Vbe stack, whose fall cancels the Widlar's
+   rise: the knee moves +0.5 mV/K and +-50 mV with process), RBL1 15 kohm: 15.92 mA at tt, 18.76 mA
+   at fast_hot. The cascode's gate on the multiplier's base carried RC's 1.8 GHz into the
+   multiplier (doc/failures.md); with its gate on the string node and 1 pF there: quad 1.471 V at
+   ss, -40 C and 1.467 V at ss, 85 C, both at code 0. With a leak on the cascode's source
+   (doc/failures.md, no operating point at slow_cold): kept. Bleed at 3.6 V (biasgen alone, dc
+   sweep, 4 mA on RC): 1.72 mA at ss, -40 C, 0.75 mA at ss, 85 C, 2.50 mA at tt, -40 C, 2.35 mA at
+   ff, 85 C; 0.04 mA at tt, 3.3 V; none at 3.0 V. Signoff runs of the kept circuit:
+   - convert_carrier at -8 dBm: 15.92 mA at tt (code 8), 14.84 mA at slow_cold (code 11), 18.86 mA
+     at fast_hot (code 6); at -3 dBm 16.82, 14.68 and 20.25 mA.
+   - convert at -30 dBm: 14.46, 14.00 and 17.05 mA; gain 5.87, 6.13 and 5.47 dB.
+   - vce at 3.6 V, code 0: quad 1.468 V at ss, 85 C, 1.467 V at ss, -40 C, 1.427 V at tt, -40 C;
+     every vce row at fast_hot 1.392 V or less; qc_vce_under_drive 0.765 V at fast_hot.
+   - p1db: -2.00 dBm at slow_cold, -1.83 dBm at fast_hot at 3.0 V (from -2.43).
+
+Reading: with RCM fixed, the RCM current at 3.6 V and -3 dBm sets RC and so the quad's overdrive
+peak (0.03 to 0.04 V a mA at ss), so what the rows at -8 dBm can lose is what the hot and cold corners
+at 3.6 V do not need. That is a question of where the bleed's knee sits at each corner, not of its
+response to the drive.

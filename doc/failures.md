@@ -305,3 +305,29 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
 - Fix: the transient runs to 781 ns (bench/p1db.sp); the post reads the same windows, each ending at
   a step's end. p1db at fast_hot then gives -1.67 dBm (`signoff sim signoff/kaumix.toml p1db
   --corner fast_hot`, extracted core, the other blocks schematic).
+
+## biasgen: supply current over its bars under the reader's carrier
+- Seen: convert_carrier (RF -8 dBm, trimmed code): 17.01 mA at tt against 16.0, 20.67 mA at fast_hot
+  against 19.5; at -3 dBm 21.03 mA at fast_hot. At -30 dBm the same circuit met both rows.
+- Cause: the core current rises 1.6 to 2.0 mA under the carrier, on top of a supply-tracking bleed
+  whose knee was IREF x RBL1 above an hv NMOS Vgs: it moved with the rppd corner and the threshold,
+  giving fast_hot 4.3 mA at 3.6 V (where the quad had 0.2 V to spare) and tt 1.3 mA at 3.3 V, where
+  no row needs it.
+- Fix: a bleed whose knee is set by a 2.65 Vbe stack against a ptat offset (both ratios of rppd),
+  off up to ~3.35 V at every corner (doc/attempts.md): 15.92 mA at tt and 18.86 mA at fast_hot at
+  -8 dBm.
+
+## biasgen: the bleed's cascode carried RC's 1.8 GHz into its Vbe multiplier
+- Seen: what-if of the new bleed, convert at tt, -8 dBm: the multiplier QBM's Vce reached 1.41 V
+  in the measured periods against 1.29 V on average; 0.11 V of 1.8 GHz on its collector.
+- Cause: the cascode MBL's gate sat on the multiplier's base, a high-impedance node, and MBL's
+  gate-drain capacitance coupled RC's twice-RF ripple into it; QBM amplified it onto its collector.
+- Fix: MBL's gate on the string node NS, with 1 pF (CBL) to VSS there; QBM's Vce 1.29 V at tt.
+
+## biasgen: no operating point at slow_cold with the new bleed
+- Seen: p1db, p1db_code8 and convert at slow_cold (3.0 V, -40 C): "Transient op failed, timestep
+  too small" at the initial time point, every node NaN.
+- Cause: below the knee the mirror QBL carries nothing and MBL is in weak inversion, so the node
+  between them (NC) was held by leakage alone; at -40 C the solver lost it.
+- Fix: RNC (rhigh, ~270 kohm) from NC to VSS: a few uA through MBL define NC. The same runs then
+  converge (p1db at slow_cold -2.00 dBm).
