@@ -54,7 +54,7 @@ FOOT_PT, FOOT_MARGIN_PX = 6, 6
 # trim bench's cells are the core's leaves. verify_kinds holds a run's folders to this table.
 NETLIST_KIND = {
     "convert": "E", "p1db": "E", "lo_iso": "E", "noise": "E", "vce": "E", "stability": "E", "iip3": "E",
-    "convert_code8": "E", "p1db_code8": "E",
+    "convert_code8": "E", "p1db_code8": "E", "convert_carrier": "E",
     "test_open": "E",
     "standby": "E", "wake": "E", "wake_late": "E", "startup": "E",
     "compare": "S", "trim": "S",

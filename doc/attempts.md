@@ -106,7 +106,8 @@ code 0 at ss, 85 C and -40 C).
    - convert at -30 dBm: 14.46, 14.00 and 17.05 mA; gain 5.87, 6.13 and 5.47 dB.
    - vce at 3.6 V, code 0: quad 1.468 V at ss, 85 C, 1.467 V at ss, -40 C, 1.427 V at tt, -40 C;
      every vce row at fast_hot 1.392 V or less; qc_vce_under_drive 0.765 V at fast_hot.
-   - p1db: -2.00 dBm at slow_cold, -1.83 dBm at fast_hot at 3.0 V (from -2.43).
+   - p1db: -2.00 dBm at slow_cold, -1.83 dBm at fast_hot at 3.0 V (from -2.43), -1.09 dBm at
+     fast_hot (from -1.67; its gain rise below the 1 dB point 0.25 dB, from 0.14).
 
 Reading: with RCM fixed, the RCM current at 3.6 V and -3 dBm sets RC and so the quad's overdrive
 peak (0.03 to 0.04 V a mA at ss), so what the rows at -8 dBm can lose is what the hot and cold corners
