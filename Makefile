@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCH))
 
-.PHONY: all deps netlists sim iip3 code8 trim datasheet model-records check test clean layout layout-png layout-rules
+.PHONY: all deps netlists sim iip3 code8 supply-records trim datasheet model-records check test clean layout layout-png layout-rules
 all: netlists
 
 netlists: $(NETLISTS)
@@ -45,7 +45,13 @@ iip3: deps netlists layout
 # convert and p1db at code 8 at the three corners, into doc/records/code8.md.
 code8: deps netlists layout
 	signoff sim signoff/kaumix.toml convert_code8 p1db_code8 --corner tt,slow_cold,fast_hot -j 2 --out build/code8
-	python3 -m kaumix.code8 --runs build/code8/spec --out doc/records/code8.md --commit $$(git rev-parse --short HEAD)
+	python3 -m kaumix.record code8 --runs build/code8/spec --out doc/records/code8.md --commit $$(git rev-parse --short HEAD)
+
+# The supply at the specified drive (RF -3 dBm) at the three corners, for the datasheet (a record, outside CI;
+# CI holds the supply at -30 and -8 dBm): doc/records/supply_drive.md.
+supply-records: deps netlists layout
+	signoff sim signoff/kaumix.toml convert_carrier --corner tt,slow_cold,fast_hot -j 2 --out build/supply_drive
+	python3 -m kaumix.record supply_drive --runs build/supply_drive/spec --out doc/records/supply_drive.md --commit $$(git rev-parse --short HEAD)
 
 # The production trim at one corner's process and supply (make trim CORNER=slow_cold; typical by default):
 # the binary search of TRIM[3:0] on the SENSE voltage with TEST asserted at 27 C, in ngspice (kaumix/trim.py,

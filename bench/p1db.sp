@@ -3,7 +3,7 @@
 * ramps its amplitude over 1 ns, then settles; the last IF period of each step is measured, and the
 * period before it gives the step's settling. LO 0 dBm, TRIM code 8.
 * Figures (kaumix.post p1db): op1db_dbm, ip1db_dbm, gain_db (lowest step), and for each step its
-* output power, settling and the smallest quad Vce.
+* output power, settling, smallest quad Vce and supply current; with --carrier-dbm, icc_carrier_ma.
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice
@@ -14,7 +14,7 @@ brfp rfe_p 0 v={sqrt(1e-3*pow(10, (pstart + pstep*max(0, floor(time/tstep) - 1 +
 erfn rfe_n 0 rfe_p 0 -1
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
-.save v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.xcore.cp) v(xdut.xcore.cn) v(rfe_p)
+.save v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.xcore.cp) v(xdut.xcore.cn) v(rfe_p) i(vcc)
 .control
 * the run ends 1 ns past the last step: ending on its edge (780 ns) aborted at fast_hot, code 6
 tran 10p 781n 0 10p

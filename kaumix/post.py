@@ -224,17 +224,37 @@ def sweep(raw, args, plus, minus):
     return outs, settles
 
 
+def step_currents(raw, args):
+    """The average current from VCC over the last IF period of each power step, in mA."""
+    current = figures.window(raw, f"i({args.supply})")
+    ends = [(k + 1) * args.step_ns * 1e-9 for k in range(args.steps)]
+    return [-figures.spectrum.mean(raw["time"], current, end - 1 / IF, end) * 1e3 for end in ends]
+
+
+def at_step(pins, values, dbm):
+    """The value of the step whose available power is dbm; a power that no step holds is an error."""
+    for pin, value in zip(pins, values):
+        if abs(pin - dbm) < 1e-6:
+            return value
+    raise figures.FigureError(f"no power step is at {dbm:g} dBm (steps {pins[0]:g} to {pins[-1]:g} dBm)")
+
+
 def p1db(raw, devices, args, vdd):
     pins = steps(args)
     outs, settles = sweep(raw, args, args.plus, args.minus)
+    iccs = step_currents(raw, args)
     quads = [d for d in devices if d.kind == "hbt" and d.cell == "quad"]
-    for k, (pin, out, settle) in enumerate(zip(pins, outs, settles)):
+    for k, (pin, out, settle, icc) in enumerate(zip(pins, outs, settles, iccs)):
         end = (k + 1) * args.step_ns * 1e-9
         low = min(float(figures.terminal_voltage(raw, d, "c", "e")[figures.mask(raw, end - 2 / IF, end)].min()) for d in quads)
         print(f"step{k}_pin_dbm = {pin:.6g}")
         show(f"step{k}_pout_dbm", out)
         show(f"step{k}_settle_db", settle)
         show(f"step{k}_quad_vce_min_v", low)
+        show(f"step{k}_icc_ma", icc)
+    if args.carrier_dbm is not None:
+        # the supply under the reader's carrier: the step at that power, ramped up from the one before
+        show("icc_carrier_ma", at_step(pins, iccs, args.carrier_dbm))
     ip, op, gain = figures.p1db(pins, outs)
     show("gain_db", gain)
     show("ip1db_dbm", ip)
@@ -343,6 +363,7 @@ def main(argv=None):
     parser.add_argument("--step-db", type=float, default=2.0)
     parser.add_argument("--steps", type=int, default=13)
     parser.add_argument("--step-ns", type=float, default=60.0)
+    parser.add_argument("--carrier-dbm", type=float, help="p1db: also icc_carrier_ma, the supply current of the step at this power")
     parser.add_argument("--kick", action="append", default=[], help="NAME:NODE+:NODE-:TIME_NS")
     parser.add_argument("--within-ns", type=float, default=20.0)
     parser.add_argument("--conducting", help="vce: also the smallest Vce of this HBT class while it conducts")
