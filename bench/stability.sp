@@ -17,6 +17,8 @@ ik4 0 vbq pulse(0 1m 190n 50p 50p 100p 1)
 ik5 0 va pulse(0 1m 250n 50p 50p 100p 1)
 ik6 0 sense pulse(0 1m 310n 50p 50p 100p 1)
 .save v(rfp) v(lobp) v(ifp) v(ifn) v(vbq) v(va) v(sense)
+* 10 ps steps: gear damps the highest ring that the kicks excite (1.4 GHz, kaumix/stability.py RING_HZ)
+* by 0.26 dB in 20 ns, 1.9 dB at 20 ps (doc/timestep.md); tests/test_stability.py runs a tank there
 .control
 op
 let vq = v(vbq)

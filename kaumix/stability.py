@@ -15,6 +15,9 @@ import numpy as np
 TAUS = np.geomspace(0.3e-9, 10e-6, 28)
 STEP = 20e-12
 JUDGED = 10e-9
+# the highest ring that the kicks excite (doc/timestep.md: VBQ to the IF output, balanced hold, fast_hot,
+# Q 1.4); bench/stability.sp's step must read a ring there within 1 dB (tests/test_stability.py)
+RING_HZ = 1.4e9
 
 
 class DecayError(ValueError):

@@ -1,6 +1,14 @@
+import math
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from kaumix import raw as rawfile
 from kaumix import stability
 
 T = np.arange(-5e-9, 60e-9, 5e-12)
@@ -60,3 +68,73 @@ def test_tails_between_grid_taus_are_fitted_out():
     # not ringing; the coarse grid alone left a remainder that read near 40 dB
     tail = ON * (0.3 * np.exp(-TP / 4.1e-9) - 0.05 * np.exp(-TP / 13.7e-9) + 0.01 * np.exp(-TP / 61e-9))
     assert stability.decay_db(T, FAST + tail, 0) > 60
+
+
+# The bench's step against the highest ring that it must see: a parallel tank at stability.RING_HZ on a
+# DC level, kicked and run as bench/stability.sp runs (its tran line and first kick, signoff's options),
+# read by the same measurement, against the same measurement of the tank's exact response.
+ROOT = Path(__file__).resolve().parent.parent
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def seconds(word):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", word.lower())
+    assert match, f"{word!r} is not a time"
+    return float(match[1]) * UNITS[match[2]]
+
+
+def bench_settings():
+    text = (ROOT / "bench" / "stability.sp").read_text()
+    trans = re.findall(r"(?mi)^\s*tran\s+(.*?)\s*$", text)
+    assert len(trans) == 2 and len(set(trans)) == 1, f"the two runs' tran lines: {trans}"
+    tstep, _, tstart, tmax = trans[0].split()
+    assert seconds(tstart) == 0
+    kick = re.search(r"(?mi)^ik1\s+\S+\s+\S+\s+(pulse\(([^)]*)\))\s*$", text)
+    assert kick, "no kick ik1 in bench/stability.sp"
+    v1, v2, delay, rise, fall, width = (seconds(w) for w in kick[2].split()[:6])
+    options = tomllib.loads((ROOT / "signoff" / "kaumix.toml").read_text())["spice"]["options"]
+    return tstep, seconds(tmax), kick[1], (v2 - v1, delay, rise, width, fall), options
+
+
+def tank_response(time, f0, alpha, cap, kick):
+    """Exact voltage of a parallel RLC (L and R to AC ground) driven by the trapezoidal current kick:
+    the sum of its impulse responses, (1/C) Re[(1 + j alpha/wd) exp(p (t - tau))], over the kick's
+    samples tau before t."""
+    amp, delay, rise, width, fall = kick
+    wd = math.sqrt((2 * math.pi * f0) ** 2 - alpha ** 2)
+    p = complex(-alpha, wd)
+    dt = 0.05e-12
+    tau = np.arange(delay, delay + rise + width + fall, dt) + dt / 2
+    current = amp * np.interp(tau, np.cumsum([delay, rise, width, fall]), [0, 1, 1, 0])
+    held = np.concatenate([[0], np.cumsum(current * dt * np.exp(-p * tau))])[np.searchsorted(tau, time)]
+    return np.real((1 + 1j * alpha / wd) * np.exp(p * time) * held) / cap
+
+
+def test_bench_step_reads_the_highest_ring_within_1_db(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH: the bench's step cannot be checked"
+    tstep, tmax, pulse, kick, options = bench_settings()
+    delay = kick[1]
+    f0, level, cap, dc = stability.RING_HZ, 40.0, 1e-12, 2.0
+    alpha = level / (20 * math.log10(math.e)) / 20e-9      # the envelope falls 40 dB in 20 ns
+    w0 = 2 * math.pi * f0
+    stop = delay + 20e-9 + stability.JUDGED + 20e-9 + 1e-9
+    (tmp_path / "tank.sp").write_text("\n".join([
+        f"* tank at {f0:g} Hz, Q {w0 / (2 * alpha):.3g}", f".options {options}", f"vb b 0 dc {dc:g}",
+        f"lt b n {1 / (w0 ** 2 * cap):.9e}", f"rt b n {1 / (2 * alpha * cap):.9e}", f"ct n 0 {cap:g}",
+        f"ik 0 n {pulse}", ".control", f"tran {tstep} {stop:.6g} 0 {tmax:g}", "write tank.raw v(n)", ".endc",
+        ".end", ""]))
+    done = subprocess.run([ngspice, "-b", "tank.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
+                          stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?mi)^\s*error|too small", log), log
+    run = rawfile.read(tmp_path / "tank.raw")
+    time, volts = run["time"], run["v(n)"]
+    # the judged window ran at the bench's largest step, where gear's damping is the most
+    inside = (time[1:] > delay + 20e-9) & (time[1:] < delay + 20e-9 + stability.JUDGED)
+    assert np.median(np.diff(time)[inside]) == pytest.approx(tmax, rel=0.05)
+    exact_t = np.arange(0, stop, 1e-12)
+    exact = stability.decay_db(exact_t, dc + tank_response(exact_t, f0, alpha, cap, kick), delay)
+    # the measurement reads a pure ring at or below its envelope's fall (the safe side), by a few dB
+    assert level - 3 < exact <= level + 0.5
+    assert stability.decay_db(time, volts, delay) == pytest.approx(exact, abs=1.0)

@@ -305,3 +305,14 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
 - Fix: the transient runs to 781 ns (bench/p1db.sp); the post reads the same windows, each ending at
   a step's end. p1db at fast_hot then gives -1.67 dBm (`signoff sim signoff/kaumix.toml p1db
   --corner fast_hot`, extracted core, the other blocks schematic).
+
+## stability: a pure ring read below its envelope's fall
+- Seen: a parallel tank ringing at 1.0 to 1.5 GHz whose envelope falls 40 dB in 20 ns, read by
+  kaumix.stability.decay_db on its exact response (closed form, 1 ps): 38.3 dB at 1 GHz, 39.5 dB at
+  1.4 GHz, 39.5 dB at 1.5 GHz (up to 3.2 dB low for a 50 dB fall). A unit test that held the bench's
+  step to the envelope's value would have failed at any step.
+- Cause: the tail fit's constant takes up the mean of the ring's first, largest cycles and stands in
+  the judged window; the peak and the window's crest fall at different phases of the ring.
+- Fix: none in the measurement, which errs on the safe side (a ring reads less damped than it is).
+  tests/test_stability.py judges the step against the same measurement of the tank's exact response
+  (doc/timestep.md) and asks that response to read between 3 dB under and 0.5 dB over its envelope.
