@@ -73,6 +73,6 @@ xres_buf qp_res qn_res ifp_res ifn_res vbuf_res vccg_res 0 ifbuf
 + @q.xact_quad.xq1.qnpn13g2[ic] @q.xact_quad.xq2.qnpn13g2[ic] @q.xact_quad.xq3.qnpn13g2[ic] @q.xact_quad.xq4.qnpn13g2[ic]
 + @q.xres_quad.xq1.qnpn13g2[ic] @q.xres_quad.xq2.qnpn13g2[ic] @q.xres_quad.xq3.qnpn13g2[ic] @q.xres_quad.xq4.qnpn13g2[ic]
 .control
-tran 10p 780n 0 10p
+tran 20p 780n 0 20p
 write compare.raw
 .endc

@@ -16,6 +16,6 @@ vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 .save v(ifp) v(ifn)
 .control
-tran 10p 160n 0 10p
+tran 20p 160n 0 20p
 write iip3.raw
 .endc

@@ -13,6 +13,6 @@ vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 .save v(ifp) v(ifn)
 .control
-tran 5p 60n 0 5p
+tran 10p 60n 0 10p
 write lo_iso.raw
 .endc

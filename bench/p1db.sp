@@ -1,5 +1,5 @@
 * p1db: output 1 dB compression of the whole Kaumix macro, RF power stepped in one transient.
-* 13 steps from -24 dBm available, 2 dB apart, 60 ns each (780 ns in all, steps <= 10 ps): each step
+* 13 steps from -24 dBm available, 2 dB apart, 60 ns each (780 ns in all, steps <= 20 ps): each step
 * ramps its amplitude over 1 ns, then settles; the last IF period of each step is measured, and the
 * period before it gives the step's settling. LO 0 dBm, TRIM code 8.
 * Figures (kaumix.post p1db): op1db_dbm, ip1db_dbm, gain_db (lowest step), and for each step its
@@ -17,6 +17,6 @@ vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 .save v(ifp) v(ifn) v(xdut.qp) v(xdut.qn) v(xdut.xcore.cp) v(xdut.xcore.cn) v(rfe_p)
 .control
 * the run ends 1 ns past the last step: ending on its edge (780 ns) aborted at fast_hot, code 6
-tran 10p 781n 0 10p
+tran 20p 781n 0 20p
 write p1db.raw
 .endc

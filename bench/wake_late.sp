@@ -6,7 +6,7 @@
 * state may hold the reference off, nor the reference hold the off state.
 * Figures (kaumix.post wake --toggle-ns 10000): wake_time_ns, the time after IREF arrives until the
 * 100 MHz output stays within 0.5 dB of its settled value; wake_gain_db; the stress over the run.
-* the step is bounded at 1 ns so that the 10 us of waiting costs little; once the tones are on the
+* the step is bounded at 2 ns so that the 10 us of waiting costs little; once the tones are on the
 * truncation-error control sets it (the settled gain agrees with convert's at 10 ps steps).
 .include networks.inc
 .include macro.inc
@@ -18,6 +18,6 @@ vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6 {ttone})
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9 {ttone})
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9 {ttone})
 .control
-tran 10p 11u 0 1n
+tran 10p 11u 0 2n
 write wake_late.raw
 .endc

@@ -101,6 +101,8 @@ def held_tran_deck(header, cells, vlb, alob):
     s = HELD_STEPS
     body = _body("model_held.sp") + [STEPPED, f".param vlb={vlb:.6g} alob={alob:.6g} pstart={s['pstart']:g} "
                                                f"pstep={s['pstep']:g} tstep={s['step_ns']:g}n"]
+    # 20 ps: at 40 ps the run costs no less (the tone's truncation error sets its step) and the fitted
+    # VK and TAU_D move by up to 5 % (doc/timestep.md)
     c = [f"tran 20p {s['steps'] * s['step_ns']:g}n 0 20p", "write held.raw v(qp) v(qn)"]
     return _deck("model held: the quad held switched, stepped RF", header, cells, body, c)
 
