@@ -3,11 +3,12 @@ takes to settle after a wake, and the start-up's settled output against a supply
 start."""
 
 import math
+import re
 
 import numpy as np
 
 from . import figures, spectrum
-from .netlist import MOS
+from .netlist import MOS, lines, vector
 
 IF = 100e6
 
@@ -63,12 +64,14 @@ def period_powers_dbm(raw, plus, minus, ends, ohms, period=1 / IF):
 HOLD = 50e-9  # the span at the run's end over which the output must already stand still
 
 
-def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD):
+def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD, trend=False):
     """The time from from_time until the power stays within band_db of its settled value, the mean of
     the last three windows; the windows end at ends (rising). Every window ending in the last hold
     seconds (five at least) must agree with it within a fifth of the band, else the run ended before it
-    settled. An output inside the band from the first window is an error where it must move (a wake),
-    else a time of 0 (a start-up already settled)."""
+    settled; with trend, so must the trend of those windows, carried on for as long again as the run
+    has taken since from_time (a tail too slow to move much within the hold). An output inside the band
+    from the first window is an error where it must move (a wake), else a time of 0 (a start-up already
+    settled)."""
     ends, powers = np.asarray(ends, float), np.asarray(powers_dbm, float)
     if ends.size < 6 or ends.size != powers.size:
         raise figures.FigureError("a settling needs six windows at least, each with its power")
@@ -83,6 +86,11 @@ def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD)
     if float(np.abs(tail - settled).max()) > band_db / 5:
         raise figures.FigureError(f"the output had not settled by the run's end: its last windows span "
                                   f"{tail.max() - tail.min():.3f} dB")
+    late = ends >= ends[-1] - hold * (1 - 1e-9)
+    drift = abs(float(np.polyfit(ends[late] - ends[-1], powers[late], 1)[0])) * (ends[-1] - from_time)
+    if trend and drift > band_db / 5:
+        raise figures.FigureError(f"the output had not settled by the run's end: it still drifts {drift:.3f} dB "
+                                  f"over {(ends[-1] - from_time) * 1e9:.0f} ns at its last rate")
     outside = np.nonzero(np.abs(powers - settled) > band_db)[0]
     if outside.size == 0:
         if must_move:
@@ -92,9 +100,53 @@ def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD)
     return float(ends[k + 1] - from_time), settled
 
 
+UP = 0.95  # a bias line is up once within 5 % of its value at the span's end
+
+
+def lowest_once_biased(raw, node, bias, begin, end):
+    """The lowest voltage of node over [begin, end] from the time the bias node first comes within 5 % of
+    its value at end (from begin where bias is None): a line that the bias feeds should be up by then,
+    and what it loses after that is taken by a load."""
+    inside = figures.mask(raw, begin, end)
+    time, volts = raw["time"][inside], figures.window(raw, vector(node))[inside]
+    start = 0
+    if bias is not None:
+        line = figures.window(raw, vector(bias))[inside]
+        final = float(line[-1])
+        if not final > 0:
+            raise figures.FigureError(f"{bias} ends the wake at {final:g} V: it never came up")
+        up = np.nonzero(line >= UP * final)[0]
+        start = int(up[0])
+    if time[start] >= time[-1]:
+        raise figures.FigureError(f"{bias} is up only at the end of the wake")
+    return float(volts[start:].min())
+
+
 def wake_windows(edge, stop, step=1e-9, period=1 / IF):
     """Ends of sliding IF-period windows from one period after the edge to stop, step apart."""
     count = int(math.floor((stop - edge - period) / step + 1e-6)) + 1
     if count < 6:
         raise figures.FigureError(f"{stop - edge:g} s after the edge is too short to see a settling")
     return edge + period + step * np.arange(count)
+
+
+PARAM = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+
+
+def deck_param(text, name):
+    """The value of a deck's .param as ngspice takes it, the last assignment in the text (signoff adds a
+    run's conditions as .param lines after the deck's own), or None where none names it."""
+    found = None
+    for line in lines(text):
+        words = line.split(None, 1)
+        if words[0].lower() != ".param" or len(words) < 2:
+            continue
+        for key, value in PARAM.findall(words[1]):
+            if key.lower() == name.lower():
+                found = value
+    if found is None:
+        return None
+    try:
+        return float(found)
+    except ValueError:
+        raise figures.FigureError(f".param {name}={found} is not a number") from None

@@ -111,7 +111,9 @@ def wake(raw, devices, args, vdd):
     """EN rises, falls and rises again (--toggle-ns RISE,FALL,RISE), or the macro wakes once at one edge
     (--toggle-ns EDGE: EN or IREF arriving): the time after each rise until the IF output stays within
     the band (0.5 dB) of its settled value (sliding whole IF periods, 1 ns apart), the gain settled after
-    each, and the stress over the whole run."""
+    each, the lowest voltage of the --vcq node during each once the --bias node is up, and the stress over
+    the whole run. Each wake must have stood still at its end, its trend included (modes.settle_time).
+    The RF power is the run's own (its deck's last prf); a --prf that differs from it is an error."""
     try:
         edges = [float(x) * 1e-9 for x in args.toggle_ns.split(",")]
     except (AttributeError, ValueError):
@@ -119,19 +121,30 @@ def wake(raw, devices, args, vdd):
     stop = raw["time"][-1]
     if len(edges) not in (1, 3) or any(b <= a for a, b in zip(edges, edges[1:] + [stop])):
         raise figures.FigureError("the edges must rise (and fall and rise again) one after another before the run ends")
+    prf = modes.deck_param(texts(args.dir)[1], "prf")
+    if prf is None:
+        raise figures.FigureError("the run's deck sets no prf: its RF power is unknown")
+    if args.prf is not None and abs(args.prf - prf) > 1e-9:
+        raise figures.FigureError(f"--prf {args.prf:g} dBm, but the run drives {prf:g} dBm")
     spans = [("wake", edges[0], stop)] if len(edges) == 1 else [("wake", edges[0], edges[1]), ("rewake", edges[2], stop)]
-    times, gains = [], []
+    times, gains, lows = [], [], []
     for name, begin, end in spans:
         ends = modes.wake_windows(begin, end)
         took, settled = modes.settle_time(ends, modes.period_powers_dbm(raw, args.plus, args.minus, ends, args.load),
-                                          args.band_db, begin)
+                                          args.band_db, begin, trend=True)
         show(f"{name}_time_ns", took * 1e9)
-        show(f"{name}_gain_db", settled - args.prf)
+        show(f"{name}_gain_db", settled - prf)
         times.append(took)
-        gains.append(settled - args.prf)
+        gains.append(settled - prf)
+        if args.vcq:
+            low = modes.lowest_once_biased(raw, args.vcq.lower(), args.bias.lower() if args.bias else None, begin, end)
+            show(f"{name}_vcq_min_v", low)
+            lows.append(low)
     show("wake_time_ns", max(times) * 1e9)
     if len(gains) == 2:
         show("toggle_gain_delta_db", gains[1] - gains[0])
+    if lows:
+        show("vcq_min_v", min(lows))
     stress_lines(raw, devices, raw["time"][0], stop)
 
 
@@ -281,7 +294,7 @@ def main(argv=None):
     parser.add_argument("--plus", default="ifp")
     parser.add_argument("--minus", default="ifn")
     parser.add_argument("--load", type=float, default=400.0, help="differential load, ohm")
-    parser.add_argument("--prf", type=float, default=-30.0, help="RF available power, dBm (a tone)")
+    parser.add_argument("--prf", type=float, help="RF available power, dBm (a tone; default -30, wake: the run's own)")
     parser.add_argument("--plo", type=float, default=0.0, help="LO available power, dBm")
     parser.add_argument("--supply", default="vcc")
     parser.add_argument("--periods", type=int, default=2, help="IF periods at the run's end that are measured")
@@ -294,9 +307,13 @@ def main(argv=None):
     parser.add_argument("--conducting", help="vce: also the smallest Vce of this HBT class while it conducts")
     parser.add_argument("--toggle-ns", help="wake: the edges RISE,FALL,RISE, or one EDGE, in ns")
     parser.add_argument("--band-db", type=float, default=0.5, help="wake, startup: the settling band, dB")
+    parser.add_argument("--vcq", help="wake: the node whose lowest voltage during each wake is printed (VCQ)")
+    parser.add_argument("--bias", help="wake: --vcq is judged from when this node is up (VA; default: from the edge)")
     parser.add_argument("--from-ns", type=float, help="standby: judge the stress from this time on (default: the measured periods)")
     parser.add_argument("--ramp-ns", type=float, default=1000.0, help="startup: when the supply ramp ends, ns")
     args = parser.parse_args(argv)
+    if args.prf is None and args.bench != "wake":
+        args.prf = -30.0
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
         if args.bench == "noise":

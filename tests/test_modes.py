@@ -83,6 +83,20 @@ def test_settle_time_known_answer_and_refusals():
         modes.settle_time(fine, creeping, 0.5, 0.0)
     with pytest.raises(figures.FigureError, match="five at least"):
         modes.settle_time(ends, powers, 0.5, 0.5e-7, hold=30e-9)
+    # a slow tail (tau 400 ns, 0.3 dB left at the end): its last 50 ns move 0.036 dB, inside a fifth of
+    # the band, but carried on for the 200 ns that the run took it drifts 0.15 dB: refused; the same
+    # tail with 0.05 dB left passes and reads the time at the band's edge
+    slow = -20.0 - 0.3 * np.exp(-(fine - fine[-1]) / 400e-9)
+    slow[:20] = -30.0
+    with pytest.raises(figures.FigureError, match="drifts"):
+        modes.settle_time(fine, slow, 0.5, 0.0, trend=True)
+    assert modes.settle_time(fine, slow, 0.5, 0.0)[0] == pytest.approx(fine[20])
+    gentle = -20.0 - 0.05 * np.exp(-(fine - fine[-1]) / 400e-9)
+    gentle[:20] = -30.0
+    assert modes.settle_time(fine, gentle, 0.5, 0.0, trend=True)[0] == pytest.approx(fine[20])
+    # falling instead of rising: refused the same
+    with pytest.raises(figures.FigureError, match="drifts"):
+        modes.settle_time(fine, -40.0 - slow, 0.5, 0.0, trend=True)
     garbled = powers.copy()
     garbled[3] = math.nan
     with pytest.raises(figures.FigureError):
@@ -109,7 +123,9 @@ xm2 o g vss vss sg13_lv_nmos w=1u l=1u ng=1
 xq1 vcc g o vss npn13G2 Nx=1
 .ends
 """
-RUN = "* wake\nxa vcc 0 biasgen\n.control\ntran 10p 300n\n.endc\n"
+RUN = "* wake\n.param en=1 prf=-30 plo=0\nxa vcc 0 biasgen\n.control\ntran 10p 300n\n.endc\n"
+# signoff adds a run's conditions as .param lines at the deck's end: the last one is the run's
+RUN_CARRIER = RUN + ".param vdd=3.6\n.param prf=-3.0\n"
 
 
 def test_wake_post_times_the_ramp_and_compares_the_gains(tmp_path, capsys):
@@ -122,19 +138,67 @@ def test_wake_post_times_the_ramp_and_compares_the_gains(tmp_path, capsys):
     amp = np.where(time >= 150e-9, 1e-4, amp)
     amp = np.where(time >= 220e-9, 0.1, amp)
     tone = amp * np.sin(2 * math.pi * 1e8 * time)
+    # VA rises over 20 ns after each rise and is 0 while off. VCQ is low (0.3 V) for the first 10 ns of
+    # each wake, before VA is up; once VA is up it sags to 0.9 V after the first rise and to 0.7 V after
+    # the second. Off (from just after the fall at 150 ns to the rise at 160 ns) is in neither wake.
+    def lines(first, second):
+        va = 1.8 * np.clip((time - 20e-9) / 20e-9, 0, 1)
+        va = np.where(time >= 151e-9, 1.8 * np.clip((time - 160e-9) / 20e-9, 0, 1), va)
+        dip = lambda at, low: np.where(np.abs(time - at) < 5e-9, 1.9 - low, 0.0)
+        early = (np.abs(time - 25e-9) <= 5e-9) | (np.abs(time - 165e-9) <= 5e-9)
+        vcq = np.where(early, 0.3, 1.9 - dip(50e-9, first) - dip(190e-9, second))
+        return va, np.where((time >= 151e-9) & (time < 160e-9), 0.5, vcq)
+    va, vcq = lines(0.9, 0.7)
     vectors = {"time": time, "v(ifp)": tone / 2, "v(ifn)": -tone / 2, "v(vcc)": np.full_like(time, 3.3),
-               "v(xa.o)": np.zeros_like(time), "v(xa.g)": np.zeros_like(time)}
+               "v(xa.o)": np.zeros_like(time), "v(xa.g)": np.zeros_like(time), "v(vcq)": vcq, "v(va)": va}
     write_raw(tmp_path / "wake.raw", vectors)
-    assert post.main(["wake", "--dir", str(tmp_path), "--prf", "-30", "--toggle-ns", "20,150,160"]) == 0
-    out = capsys.readouterr().out
+    options = ["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160"]
+    assert post.main(options + ["--prf", "-30", "--vcq", "VCQ", "--bias", "VA"]) == 0
+    out = "\n" + capsys.readouterr().out
     value = lambda name: float(out.split(f"\n{name} = ")[1].split()[0])
-    out = "\n" + out
     assert 60 <= value("wake_time_ns") <= 71
     # rewake: the amplitude arrives 60 ns after the second rise as well
     assert 60 <= value("rewake_time_ns") <= 71
     assert value("toggle_gain_delta_db") == pytest.approx(-6.02, abs=0.02)
     # 0.2 V differential in 400 ohm: 10 log10(0.2^2 / 2 / 400 / 1e-3) = -13.01 dBm, gain +16.99 dB
     assert value("wake_gain_db") == pytest.approx(16.99, abs=0.02)
+    assert value("wake_vcq_min_v") == pytest.approx(0.9)
+    assert value("rewake_vcq_min_v") == pytest.approx(0.7)
+    assert value("vcq_min_v") == pytest.approx(0.7)
+    # the sags in the other order: each wake keeps its own, the lowest is the first's
+    vectors["v(va)"], vectors["v(vcq)"] = lines(0.7, 0.9)
+    write_raw(tmp_path / "wake.raw", vectors)
+    assert post.main(options + ["--vcq", "vcq", "--bias", "va"]) == 0
+    out = "\n" + capsys.readouterr().out
+    assert value("wake_vcq_min_v") == pytest.approx(0.7)
+    assert value("rewake_vcq_min_v") == pytest.approx(0.9)
+    assert value("vcq_min_v") == pytest.approx(0.7)
+    # judged from the edge, VCQ's low start counts
+    assert post.main(options + ["--vcq", "vcq"]) == 0
+    out = "\n" + capsys.readouterr().out
+    assert value("wake_vcq_min_v") == pytest.approx(0.3)
+    # a bias line that never comes up in the second wake: refused
+    vectors["v(va)"] = np.where(time >= 151e-9, 0.0, vectors["v(va)"])
+    write_raw(tmp_path / "wake.raw", vectors)
+    assert post.main(options + ["--vcq", "vcq", "--bias", "va"]) == 1
+    assert "never came up" in capsys.readouterr().out
+    vectors["v(va)"], vectors["v(vcq)"] = lines(0.9, 0.7)
+    write_raw(tmp_path / "wake.raw", vectors)
+    # the run at RF -3 dBm (signoff's .param at the deck's end): the same output is 27 dB less gain
+    (tmp_path / "run.sp").write_text(RUN_CARRIER)
+    assert post.main(["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160"]) == 0
+    out = "\n" + capsys.readouterr().out
+    assert value("wake_gain_db") == pytest.approx(16.99 - 27, abs=0.02)
+    assert "vcq_min_v" not in out
+    # a post told another power than the run's, a run with no prf, or a VCQ node it did not save: refused
+    assert post.main(["wake", "--dir", str(tmp_path), "--prf", "-30", "--toggle-ns", "20,150,160"]) == 1
+    assert post.main(["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160", "--vcq", "xa.vcq"]) == 1
+    assert post.main(["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160", "--vcq", "vcq", "--bias", "xa.va"]) == 1
+    (tmp_path / "run.sp").write_text(RUN.replace("prf=-30 ", ""))
+    assert post.main(["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160"]) == 1
+    (tmp_path / "run.sp").write_text(RUN.replace("prf=-30", "prf={p}"))
+    assert post.main(["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160"]) == 1
+    assert "Error" in capsys.readouterr().out
 
 
 def test_wake_post_fails_on_garbled_edges_or_missing_run(tmp_path, capsys):
@@ -165,3 +229,23 @@ def test_wake_post_single_edge(tmp_path, capsys):
     took = float(out.split("\nwake_time_ns = ")[1].split()[0])
     assert 100 <= took <= 111
     assert "toggle_gain_delta_db" not in out
+
+
+def test_wake_post_refuses_a_wake_that_still_creeps(tmp_path, capsys):
+    """The output arrives 60 ns after each rise, then climbs 2 % per 100 ns: 0.09 dB over the last 50 ns
+    of the first wake, inside a fifth of the band, but 0.2 dB when carried on for the 130 ns it ran: the
+    run ended too early. Flat after arriving, the same run passes."""
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.sp").write_text(RUN)
+    time = np.arange(0, 300e-9 + 1e-13, 50e-12)
+    for creep, verdict in ((0.2e6, 1), (0.0, 0)):
+        amp = np.where(time < 80e-9, 0.01, 0.2 * (1 + creep * (time - 80e-9)))
+        amp = np.where(time >= 150e-9, 1e-4, amp)
+        amp = np.where(time >= 220e-9, 0.1, amp)
+        tone = amp * np.sin(2 * math.pi * 1e8 * time)
+        zeros = np.zeros_like(time)
+        write_raw(tmp_path / "wake.raw", {"time": time, "v(ifp)": tone / 2, "v(ifn)": -tone / 2, "v(vcc)": zeros + 3.3,
+                                          "v(xa.o)": zeros, "v(xa.g)": zeros})
+        assert post.main(["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160"]) == verdict
+    out = capsys.readouterr().out
+    assert "drifts" in out
