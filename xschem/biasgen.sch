@@ -238,292 +238,297 @@ C {sg13g2_pr/rppd.sym} 2900 2900 0 0 {name=RB2 w=1e-6 l=42e-6 model=rppd body=VS
 C {lab_pin.sym} 2900 2870 0 0 {name=l133 lab=VBQ}
 C {lab_pin.sym} 2900 2930 0 0 {name=l134 lab=VSS}
 T {RB2: ~11 kohm: VBQ = 0.75 RC} 2960 2820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=CVBQ model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=CVBQ model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 3170 0 0 {name=l135 lab=VBQ}
 C {lab_pin.sym} 200 3230 0 0 {name=l136 lab=VSS}
-T {CVBQ: 5 pF: VBQ decoupling (LO common mode)} 260 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 3200 0 0 {name=RBL1 w=1e-6 l=66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 3170 0 0 {name=l137 lab=VCCG}
-C {lab_pin.sym} 1100 3230 0 0 {name=l138 lab=NX}
-T {RBL1: ~17 kohm: sets the bleed slope, 5 mA/V} 1160 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3200 0 0 {name=MI0 l=1u w=13.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3170 0 0 {name=l139 lab=NX}
-C {lab_pin.sym} 1980 3200 0 0 {name=l140 lab=VBUF}
-C {lab_pin.sym} 2020 3230 0 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 2020 3200 0 0 {name=l142 lab=VSS}
-T {MI0: offset sink I0 ~135 uA (VBUF x 1.35): bleed starts at VCC ~3.0 V} 2060 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 3200 0 0 {name=MBD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 3170 0 0 {name=l143 lab=NX}
-C {lab_pin.sym} 2880 3200 0 0 {name=l144 lab=NX}
-C {lab_pin.sym} 2920 3230 0 0 {name=l145 lab=NXS}
-C {lab_pin.sym} 2920 3200 0 0 {name=l146 lab=VSS}
-T {MBD: bleed mirror input: 1 unit} 2960 3120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 3500 0 0 {name=RBD w=0.5e-6 l=7.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 3470 0 0 {name=l147 lab=NXS}
-C {lab_pin.sym} 200 3530 0 0 {name=l148 lab=VSS}
-T {RBD: ~4 kohm: 200 x RBS, degenerated mirror} 260 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 3500 0 0 {name=MBL l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 3470 0 0 {name=l149 lab=RC}
-C {lab_pin.sym} 1080 3500 0 0 {name=l150 lab=NX}
-C {lab_pin.sym} 1120 3530 0 0 {name=l151 lab=NBS}
-C {lab_pin.sym} 1120 3500 0 0 {name=l152 lab=VSS}
-T {MBL: bleed: 200 units, 0 to 3 mA, Vds >= 1.8 V} 1160 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 3500 0 0 {name=RBS w=20e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 3470 0 0 {name=l153 lab=NBS}
-C {lab_pin.sym} 2000 3530 0 0 {name=l154 lab=VSS}
-T {RBS: ~20 ohm: 60 mV at 3 mA} 2060 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 3500 0 0 {name=MCS l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 3470 0 0 {name=l155 lab=NPS}
-C {lab_pin.sym} 2880 3500 0 0 {name=l156 lab=VBQ}
-C {lab_pin.sym} 2920 3530 0 0 {name=l157 lab=SC}
-C {lab_pin.sym} 2920 3500 0 0 {name=l158 lab=VSS}
-T {MCS: cascode: SC ~1.0 V = VBQ - Vgs, like the Qgm collectors, at 2 mA} 2960 3420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 3800 0 0 {name=MPSD l=2u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3830 0 0 {name=l159 lab=NPS}
-C {lab_pin.sym} 180 3800 0 0 {name=l160 lab=NPS}
-C {lab_pin.sym} 220 3770 0 0 {name=l161 lab=VCCB}
-C {lab_pin.sym} 220 3800 0 0 {name=l162 lab=VCCB}
-T {MPSD: sense mirror input: 100 fingers of 10u/2u, 20 uA each: the sense devices' 2 mA} 260 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3800 0 0 {name=MPSO l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 3830 0 0 {name=l163 lab=NSM}
-C {lab_pin.sym} 1080 3800 0 0 {name=l164 lab=NPS}
-C {lab_pin.sym} 1120 3770 0 0 {name=l165 lab=VCCB}
-C {lab_pin.sym} 1120 3800 0 0 {name=l166 lab=VCCB}
-T {MPSO: sense mirror output: 1 finger = (I_core/2)/100, 20 uA} 1160 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 3800 0 0 {name=MPW1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 3830 0 0 {name=l167 lab=SENSE}
-C {lab_pin.sym} 1980 3800 0 0 {name=l168 lab=TN}
-C {lab_pin.sym} 2020 3770 0 0 {name=l169 lab=NSM}
-C {lab_pin.sym} 2020 3800 0 0 {name=l170 lab=VCCB}
-T {MPW1: TEST=1: routes the 20 uA to SENSE} 2060 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 3800 0 0 {name=MPW2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 3830 0 0 {name=l171 lab=VSS}
-C {lab_pin.sym} 2880 3800 0 0 {name=l172 lab=TP}
-C {lab_pin.sym} 2920 3770 0 0 {name=l173 lab=NSM}
-C {lab_pin.sym} 2920 3800 0 0 {name=l174 lab=VCCB}
-T {MPW2: TEST=0: dumps the 20 uA to VSS; SENSE off} 2960 3720 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 200 4100 0 0 {name=RTD w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 4070 0 0 {name=l175 lab=TEST}
-C {lab_pin.sym} 200 4130 0 0 {name=l176 lab=VSS}
-T {RTD: ~300 kohm pull-down: TEST left open reads 0 (sense off); 4 uA at 1.2 V} 260 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4100 0 0 {name=MT1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 4070 0 0 {name=l177 lab=TN}
-C {lab_pin.sym} 1080 4100 0 0 {name=l178 lab=TEST}
-C {lab_pin.sym} 1120 4130 0 0 {name=l179 lab=VSS}
-C {lab_pin.sym} 1120 4100 0 0 {name=l180 lab=VSS}
-T {MT1: TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C} 1160 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2000 4100 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 4070 0 0 {name=l181 lab=VCCB}
-C {lab_pin.sym} 2000 4130 0 0 {name=l182 lab=TN}
-T {RT1: ~300 kohm pull-up} 2060 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 4100 0 0 {name=CTN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 4070 0 0 {name=l183 lab=TN}
-C {lab_pin.sym} 2900 4130 0 0 {name=l184 lab=VCCB}
-T {CTN: 0.6 pF: holds TN on VCCB against what the sense mirror couples in} 2960 4020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 4400 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 4370 0 0 {name=l185 lab=TP}
-C {lab_pin.sym} 180 4400 0 0 {name=l186 lab=TN}
-C {lab_pin.sym} 220 4430 0 0 {name=l187 lab=VSS}
-C {lab_pin.sym} 220 4400 0 0 {name=l188 lab=VSS}
-T {MT2: second inverter: TP = not TN} 260 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1100 4400 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 4370 0 0 {name=l189 lab=VCCB}
-C {lab_pin.sym} 1100 4430 0 0 {name=l190 lab=TP}
-T {RT2: ~300 kohm pull-up} 1160 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 2000 4400 0 0 {name=REN w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 4370 0 0 {name=l191 lab=EN}
-C {lab_pin.sym} 2000 4430 0 0 {name=l192 lab=VSS}
-T {REN: ~300 kohm pull-down: EN left open reads 0 (off); 4 uA at 1.2 V} 2060 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 4400 0 0 {name=MPR l=4.0u w=12.5u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 4370 0 0 {name=l193 lab=NPR}
-C {lab_pin.sym} 2880 4400 0 0 {name=l194 lab=IREF}
-C {lab_pin.sym} 2920 4430 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 2920 4400 0 0 {name=l196 lab=VSS}
-T {MPR: presence leg: 25 units mirrored from the IREF diode, up to 50 uA; nothing without IREF} 2960 4320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 4700 0 0 {name=MPRC l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 4670 0 0 {name=l197 lab=PRX}
-C {lab_pin.sym} 180 4700 0 0 {name=l198 lab=EN}
-C {lab_pin.sym} 220 4730 0 0 {name=l199 lab=NPR}
-C {lab_pin.sym} 220 4700 0 0 {name=l200 lab=VSS}
-T {MPRC: presence cascode, gate on EN: EN = 0 opens the leg; NPR <= EN - Vth keeps MPR under 1.32 V} 260 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 4700 0 0 {name=MPRU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 4730 0 0 {name=l201 lab=PRX}
-C {lab_pin.sym} 1080 4700 0 0 {name=l202 lab=VSS}
-C {lab_pin.sym} 1120 4670 0 0 {name=l203 lab=VCC}
-C {lab_pin.sym} 1120 4700 0 0 {name=l204 lab=VCC}
+T {CVBQ: 2.5 pF: VBQ decoupling (LO common mode); with CVBT sets the divider's time constant, ~30 ns} 260 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 3200 0 0 {name=CVBT model=cap_cmim w=71.6e-6 l=71.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 3170 0 0 {name=l137 lab=VBQ}
+C {lab_pin.sym} 1100 3230 0 0 {name=l138 lab=RC}
+T {CVBT: 7.7 pF = CVBQ x RB2/RB1: VBQ = 0.75 RC at every frequency (without it VBQ lagged the ramp by 0.12 V); bottom plate on RC} 1160 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 3200 0 0 {name=RBL1 w=1e-6 l=66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 3170 0 0 {name=l139 lab=VCCG}
+C {lab_pin.sym} 2000 3230 0 0 {name=l140 lab=NX}
+T {RBL1: ~17 kohm: sets the bleed slope, 5 mA/V} 2060 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 3200 0 0 {name=MI0 l=1u w=13.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 3170 0 0 {name=l141 lab=NX}
+C {lab_pin.sym} 2880 3200 0 0 {name=l142 lab=VBUF}
+C {lab_pin.sym} 2920 3230 0 0 {name=l143 lab=VSS}
+C {lab_pin.sym} 2920 3200 0 0 {name=l144 lab=VSS}
+T {MI0: offset sink I0 ~135 uA (VBUF x 1.35): bleed starts at VCC ~3.0 V} 2960 3120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3500 0 0 {name=MBD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3470 0 0 {name=l145 lab=NX}
+C {lab_pin.sym} 180 3500 0 0 {name=l146 lab=NX}
+C {lab_pin.sym} 220 3530 0 0 {name=l147 lab=NXS}
+C {lab_pin.sym} 220 3500 0 0 {name=l148 lab=VSS}
+T {MBD: bleed mirror input: 1 unit} 260 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 3500 0 0 {name=RBD w=0.5e-6 l=7.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 3470 0 0 {name=l149 lab=NXS}
+C {lab_pin.sym} 1100 3530 0 0 {name=l150 lab=VSS}
+T {RBD: ~4 kohm: 200 x RBS, degenerated mirror} 1160 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3500 0 0 {name=MBL l=0.5u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3470 0 0 {name=l151 lab=RC}
+C {lab_pin.sym} 1980 3500 0 0 {name=l152 lab=NX}
+C {lab_pin.sym} 2020 3530 0 0 {name=l153 lab=NBS}
+C {lab_pin.sym} 2020 3500 0 0 {name=l154 lab=VSS}
+T {MBL: bleed: 200 units, 0 to 3 mA, Vds >= 1.8 V} 2060 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2900 3500 0 0 {name=RBS w=20e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 3470 0 0 {name=l155 lab=NBS}
+C {lab_pin.sym} 2900 3530 0 0 {name=l156 lab=VSS}
+T {RBS: ~20 ohm: 60 mV at 3 mA} 2960 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3800 0 0 {name=MCS l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 3770 0 0 {name=l157 lab=NPS}
+C {lab_pin.sym} 180 3800 0 0 {name=l158 lab=VBQ}
+C {lab_pin.sym} 220 3830 0 0 {name=l159 lab=SC}
+C {lab_pin.sym} 220 3800 0 0 {name=l160 lab=VSS}
+T {MCS: cascode: SC ~1.0 V = VBQ - Vgs, like the Qgm collectors, at 2 mA} 260 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 3800 0 0 {name=MPSD l=2u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 3830 0 0 {name=l161 lab=NPS}
+C {lab_pin.sym} 1080 3800 0 0 {name=l162 lab=NPS}
+C {lab_pin.sym} 1120 3770 0 0 {name=l163 lab=VCCB}
+C {lab_pin.sym} 1120 3800 0 0 {name=l164 lab=VCCB}
+T {MPSD: sense mirror input: 100 fingers of 10u/2u, 20 uA each: the sense devices' 2 mA} 1160 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 3800 0 0 {name=MPSO l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 3830 0 0 {name=l165 lab=NSM}
+C {lab_pin.sym} 1980 3800 0 0 {name=l166 lab=NPS}
+C {lab_pin.sym} 2020 3770 0 0 {name=l167 lab=VCCB}
+C {lab_pin.sym} 2020 3800 0 0 {name=l168 lab=VCCB}
+T {MPSO: sense mirror output: 1 finger = (I_core/2)/100, 20 uA} 2060 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 3800 0 0 {name=MPW1 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 3830 0 0 {name=l169 lab=SENSE}
+C {lab_pin.sym} 2880 3800 0 0 {name=l170 lab=TN}
+C {lab_pin.sym} 2920 3770 0 0 {name=l171 lab=NSM}
+C {lab_pin.sym} 2920 3800 0 0 {name=l172 lab=VCCB}
+T {MPW1: TEST=1: routes the 20 uA to SENSE} 2960 3720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 4100 0 0 {name=MPW2 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 4130 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 180 4100 0 0 {name=l174 lab=TP}
+C {lab_pin.sym} 220 4070 0 0 {name=l175 lab=NSM}
+C {lab_pin.sym} 220 4100 0 0 {name=l176 lab=VCCB}
+T {MPW2: TEST=0: dumps the 20 uA to VSS; SENSE off} 260 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1100 4100 0 0 {name=RTD w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 4070 0 0 {name=l177 lab=TEST}
+C {lab_pin.sym} 1100 4130 0 0 {name=l178 lab=VSS}
+T {RTD: ~300 kohm pull-down: TEST left open reads 0 (sense off); 4 uA at 1.2 V} 1160 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4100 0 0 {name=MT1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4070 0 0 {name=l179 lab=TN}
+C {lab_pin.sym} 1980 4100 0 0 {name=l180 lab=TEST}
+C {lab_pin.sym} 2020 4130 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 2020 4100 0 0 {name=l182 lab=VSS}
+T {MT1: TEST input: 1.08 V gate beats the 12 uA pull-up at ss, -40 C} 2060 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2900 4100 0 0 {name=RT1 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4070 0 0 {name=l183 lab=VCCB}
+C {lab_pin.sym} 2900 4130 0 0 {name=l184 lab=TN}
+T {RT1: ~300 kohm pull-up} 2960 4020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 4400 0 0 {name=CTN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 4370 0 0 {name=l185 lab=TN}
+C {lab_pin.sym} 200 4430 0 0 {name=l186 lab=VCCB}
+T {CTN: 0.6 pF: holds TN on VCCB against what the sense mirror couples in} 260 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4400 0 0 {name=MT2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4370 0 0 {name=l187 lab=TP}
+C {lab_pin.sym} 1080 4400 0 0 {name=l188 lab=TN}
+C {lab_pin.sym} 1120 4430 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 1120 4400 0 0 {name=l190 lab=VSS}
+T {MT2: second inverter: TP = not TN} 1160 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2000 4400 0 0 {name=RT2 w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4370 0 0 {name=l191 lab=VCCB}
+C {lab_pin.sym} 2000 4430 0 0 {name=l192 lab=TP}
+T {RT2: ~300 kohm pull-up} 2060 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2900 4400 0 0 {name=REN w=0.5e-6 l=100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 4370 0 0 {name=l193 lab=EN}
+C {lab_pin.sym} 2900 4430 0 0 {name=l194 lab=VSS}
+T {REN: ~300 kohm pull-down: EN left open reads 0 (off); 4 uA at 1.2 V} 2960 4320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4700 0 0 {name=MPR l=4.0u w=12.5u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4670 0 0 {name=l195 lab=NPR}
+C {lab_pin.sym} 180 4700 0 0 {name=l196 lab=IREF}
+C {lab_pin.sym} 220 4730 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 220 4700 0 0 {name=l198 lab=VSS}
+T {MPR: presence leg: 25 units mirrored from the IREF diode, up to 50 uA; nothing without IREF} 260 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4700 0 0 {name=MPRC l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4670 0 0 {name=l199 lab=PRX}
+C {lab_pin.sym} 1080 4700 0 0 {name=l200 lab=EN}
+C {lab_pin.sym} 1120 4730 0 0 {name=l201 lab=NPR}
+C {lab_pin.sym} 1120 4700 0 0 {name=l202 lab=VSS}
+T {MPRC: presence cascode, gate on EN: EN = 0 opens the leg; NPR <= EN - Vth keeps MPR under 1.32 V} 1160 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 4700 0 0 {name=MPRU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 4730 0 0 {name=l203 lab=PRX}
+C {lab_pin.sym} 1980 4700 0 0 {name=l204 lab=VSS}
+C {lab_pin.sym} 2020 4670 0 0 {name=l205 lab=VCC}
+C {lab_pin.sym} 2020 4700 0 0 {name=l206 lab=VCC}
 T {MPRU: pull-up, 5 to 15 uA (on only): PRX = VCC (off) unless EN and IREF both pull it down; nothing when off.
-        strong enough that a leaving reference turns the macro off in ~30 ns, before the bias has gone} 1160 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 4700 0 0 {name=CPR model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 4670 0 0 {name=l205 lab=PRX}
-C {lab_pin.sym} 2000 4730 0 0 {name=l206 lab=VCC}
-T {CPR: 54 fF: PRX rides a VCC ramp up, so the macro stays off while the pull-up is slow} 2060 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 4700 0 0 {name=MI1N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 4670 0 0 {name=l207 lab=ONH}
-C {lab_pin.sym} 2880 4700 0 0 {name=l208 lab=PRX}
-C {lab_pin.sym} 2920 4730 0 0 {name=l209 lab=VSS}
-C {lab_pin.sym} 2920 4700 0 0 {name=l210 lab=VSS}
-T {MI1N: inverter: ONH = not PRX} 2960 4620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 5000 0 0 {name=MI1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5030 0 0 {name=l211 lab=ONH}
-C {lab_pin.sym} 180 5000 0 0 {name=l212 lab=PRX}
-C {lab_pin.sym} 220 4970 0 0 {name=l213 lab=VCC}
-C {lab_pin.sym} 220 5000 0 0 {name=l214 lab=VCC}
-T {MI1P: inverter pull-up} 260 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1100 5000 0 0 {name=RNH w=0.5e-6 l=55e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 4970 0 0 {name=l215 lab=ONH}
-C {lab_pin.sym} 1100 5030 0 0 {name=l216 lab=VSS}
-T {RNH: ~165 kohm: 20 uA through MI1P holds ONH ~50 mV under VCC} 1160 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5000 0 0 {name=MI2N l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4970 0 0 {name=l217 lab=OFFB}
-C {lab_pin.sym} 1980 5000 0 0 {name=l218 lab=ONH}
-C {lab_pin.sym} 2020 5030 0 0 {name=l219 lab=VSS}
-C {lab_pin.sym} 2020 5000 0 0 {name=l220 lab=VSS}
-T {MI2N: driver: OFFB = not ONH} 2060 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5000 0 0 {name=MI2P l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 5030 0 0 {name=l221 lab=OFFB}
-C {lab_pin.sym} 2880 5000 0 0 {name=l222 lab=ONH}
-C {lab_pin.sym} 2920 4970 0 0 {name=l223 lab=VCC}
-C {lab_pin.sym} 2920 5000 0 0 {name=l224 lab=VCC}
-T {MI2P: driver pull-up, weak: with COB the bias goes off ~100 ns after the load rail} 2960 4920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 5300 0 0 {name=MBU l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5330 0 0 {name=l225 lab=OFFB}
-C {lab_pin.sym} 180 5300 0 0 {name=l226 lab=VSS}
-C {lab_pin.sym} 220 5270 0 0 {name=l227 lab=VCC}
-C {lab_pin.sym} 220 5300 0 0 {name=l228 lab=VCC}
-T {MBU: 20 to 40 uA through MI2N holds OFFB ~15 mV over VSS} 260 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 5300 0 0 {name=COB model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 5270 0 0 {name=l229 lab=OFFB}
-C {lab_pin.sym} 1100 5330 0 0 {name=l230 lab=VSS}
-T {COB: 3 pF: going off, the core current must outlive VCCG, or RC stands over a quad with no current} 1160 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5300 0 0 {name=MHB l=0.45u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 5330 0 0 {name=l231 lab=VCCB}
-C {lab_pin.sym} 1980 5300 0 0 {name=l232 lab=OFFB}
-C {lab_pin.sym} 2020 5270 0 0 {name=l233 lab=VCC}
-C {lab_pin.sym} 2020 5300 0 0 {name=l234 lab=VCC}
-T {MHB: bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner} 2060 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5300 0 0 {name=MGP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 5330 0 0 {name=l235 lab=OFFG}
-C {lab_pin.sym} 2880 5300 0 0 {name=l236 lab=ONH}
-C {lab_pin.sym} 2920 5270 0 0 {name=l237 lab=VCC}
-C {lab_pin.sym} 2920 5300 0 0 {name=l238 lab=VCC}
-T {MGP: off: load header gate to VCC} 2960 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 5600 0 0 {name=MGU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5630 0 0 {name=l239 lab=OFFG}
-C {lab_pin.sym} 180 5600 0 0 {name=l240 lab=VSS}
-C {lab_pin.sym} 220 5570 0 0 {name=l241 lab=VCC}
-C {lab_pin.sym} 220 5600 0 0 {name=l242 lab=VCC}
-T {MGU: 10 to 20 uA through MGN3/MGN2 holds OFFG tens of mV over VSS against VCCG's ripple through CMR} 260 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5600 0 0 {name=MGN3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 5570 0 0 {name=l243 lab=OFFG}
-C {lab_pin.sym} 1080 5600 0 0 {name=l244 lab=VCQ}
-C {lab_pin.sym} 1120 5630 0 0 {name=l245 lab=NGQ}
-C {lab_pin.sym} 1120 5600 0 0 {name=l246 lab=VSS}
-T {MGN3: gate on VCQ: MGN2 leaves saturation, and the ramp waits, until VCQ ~1.2 V} 1160 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5600 0 0 {name=MGN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 5570 0 0 {name=l247 lab=NGQ}
-C {lab_pin.sym} 1980 5600 0 0 {name=l248 lab=VSNK}
-C {lab_pin.sym} 2020 5630 0 0 {name=l249 lab=VSS}
-C {lab_pin.sym} 2020 5600 0 0 {name=l250 lab=VSS}
-T {MGN2: pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up} 2060 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5600 0 0 {name=MHD l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 5630 0 0 {name=l251 lab=VCCG}
-C {lab_pin.sym} 2880 5600 0 0 {name=l252 lab=OFFG}
-C {lab_pin.sym} 2920 5570 0 0 {name=l253 lab=VCC}
-C {lab_pin.sym} 2920 5600 0 0 {name=l254 lab=VCC}
-T {MHD: load header: VCCG from VCC, ~2.3 ohm at ff, 85 C: 28 mV at 12 mA; ~20 nA leak when off} 2960 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 5900 0 0 {name=CMR model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 5870 0 0 {name=l255 lab=VCCG}
-C {lab_pin.sym} 200 5930 0 0 {name=l256 lab=OFFG}
-T {CMR: ~7.4 pF miller cap: VCCG rises ~12 V/us at 100 uA, so VBQ (with the quad base feeds ~25 ns) lags RC by < 0.25 V} 260 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5900 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 5870 0 0 {name=l257 lab=VCCB}
-C {lab_pin.sym} 1080 5900 0 0 {name=l258 lab=OFFB}
-C {lab_pin.sym} 1120 5930 0 0 {name=l259 lab=VSS}
-C {lab_pin.sym} 1120 5900 0 0 {name=l260 lab=VSS}
-T {MXB: off: the bias rail to VSS (it floats with its header open)} 1160 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5900 0 0 {name=MXL l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 5870 0 0 {name=l261 lab=VCCG}
-C {lab_pin.sym} 1980 5900 0 0 {name=l262 lab=OFFG}
-C {lab_pin.sym} 2020 5930 0 0 {name=l263 lab=VSS}
-C {lab_pin.sym} 2020 5900 0 0 {name=l264 lab=VSS}
-T {MXL: off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG} 2060 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5900 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 5870 0 0 {name=l265 lab=VA}
-C {lab_pin.sym} 2880 5900 0 0 {name=l266 lab=OFFB}
-C {lab_pin.sym} 2920 5930 0 0 {name=l267 lab=VSS}
-C {lab_pin.sym} 2920 5900 0 0 {name=l268 lab=VSS}
-T {MXA: off: VA to VSS (compensators off)} 2960 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 6200 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 6170 0 0 {name=l269 lab=VSNK}
-C {lab_pin.sym} 180 6200 0 0 {name=l270 lab=OFFB}
-C {lab_pin.sym} 220 6230 0 0 {name=l271 lab=VSS}
-C {lab_pin.sym} 220 6200 0 0 {name=l272 lab=VSS}
-T {MXV: off: VSNK to VSS (sinks off)} 260 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 6200 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 6170 0 0 {name=l273 lab=SC}
-C {lab_pin.sym} 1080 6200 0 0 {name=l274 lab=OFFB}
-C {lab_pin.sym} 1120 6230 0 0 {name=l275 lab=VSS}
-C {lab_pin.sym} 1120 6200 0 0 {name=l276 lab=VSS}
-T {MXC: off: sense collectors to VSS} 1160 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6200 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 6170 0 0 {name=l277 lab=NX}
-C {lab_pin.sym} 1980 6200 0 0 {name=l278 lab=OFFB}
-C {lab_pin.sym} 2020 6230 0 0 {name=l279 lab=VSS}
-C {lab_pin.sym} 2020 6200 0 0 {name=l280 lab=VSS}
-T {MXG: off: bleed gate to VSS} 2060 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2900 6170 0 0 {name=l281 lab=VA}
-C {lab_pin.sym} 2900 6230 0 0 {name=l282 lab=VSS}
-T {CW1: estimated wire load} 2960 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 200 6470 0 0 {name=l283 lab=VSNK}
+        strong enough that a leaving reference turns the macro off in ~30 ns, before the bias has gone} 2060 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 4700 0 0 {name=CPR model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 4670 0 0 {name=l207 lab=PRX}
+C {lab_pin.sym} 2900 4730 0 0 {name=l208 lab=VCC}
+T {CPR: 54 fF: PRX rides a VCC ramp up, so the macro stays off while the pull-up is slow} 2960 4620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 5000 0 0 {name=MI1N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4970 0 0 {name=l209 lab=ONH}
+C {lab_pin.sym} 180 5000 0 0 {name=l210 lab=PRX}
+C {lab_pin.sym} 220 5030 0 0 {name=l211 lab=VSS}
+C {lab_pin.sym} 220 5000 0 0 {name=l212 lab=VSS}
+T {MI1N: inverter: ONH = not PRX} 260 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 5000 0 0 {name=MI1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 5030 0 0 {name=l213 lab=ONH}
+C {lab_pin.sym} 1080 5000 0 0 {name=l214 lab=PRX}
+C {lab_pin.sym} 1120 4970 0 0 {name=l215 lab=VCC}
+C {lab_pin.sym} 1120 5000 0 0 {name=l216 lab=VCC}
+T {MI1P: inverter pull-up} 1160 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2000 5000 0 0 {name=RNH w=0.5e-6 l=55e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 4970 0 0 {name=l217 lab=ONH}
+C {lab_pin.sym} 2000 5030 0 0 {name=l218 lab=VSS}
+T {RNH: ~165 kohm: 20 uA through MI1P holds ONH ~50 mV under VCC} 2060 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5000 0 0 {name=MI2N l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 4970 0 0 {name=l219 lab=OFFB}
+C {lab_pin.sym} 2880 5000 0 0 {name=l220 lab=ONH}
+C {lab_pin.sym} 2920 5030 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 2920 5000 0 0 {name=l222 lab=VSS}
+T {MI2N: driver: OFFB = not ONH} 2960 4920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5300 0 0 {name=MI2P l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5330 0 0 {name=l223 lab=OFFB}
+C {lab_pin.sym} 180 5300 0 0 {name=l224 lab=ONH}
+C {lab_pin.sym} 220 5270 0 0 {name=l225 lab=VCC}
+C {lab_pin.sym} 220 5300 0 0 {name=l226 lab=VCC}
+T {MI2P: driver pull-up, weak: with COB the bias goes off ~100 ns after the load rail} 260 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 5300 0 0 {name=MBU l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 5330 0 0 {name=l227 lab=OFFB}
+C {lab_pin.sym} 1080 5300 0 0 {name=l228 lab=VSS}
+C {lab_pin.sym} 1120 5270 0 0 {name=l229 lab=VCC}
+C {lab_pin.sym} 1120 5300 0 0 {name=l230 lab=VCC}
+T {MBU: 20 to 40 uA through MI2N holds OFFB ~15 mV over VSS} 1160 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 5300 0 0 {name=COB model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 5270 0 0 {name=l231 lab=OFFB}
+C {lab_pin.sym} 2000 5330 0 0 {name=l232 lab=VSS}
+T {COB: 3 pF: going off, the core current must outlive VCCG, or RC stands over a quad with no current} 2060 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5300 0 0 {name=MHB l=0.45u w=400u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5330 0 0 {name=l233 lab=VCCB}
+C {lab_pin.sym} 2880 5300 0 0 {name=l234 lab=OFFB}
+C {lab_pin.sym} 2920 5270 0 0 {name=l235 lab=VCC}
+C {lab_pin.sym} 2920 5300 0 0 {name=l236 lab=VCC}
+T {MHB: bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner} 2960 5220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5600 0 0 {name=MGP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5630 0 0 {name=l237 lab=OFFG}
+C {lab_pin.sym} 180 5600 0 0 {name=l238 lab=ONH}
+C {lab_pin.sym} 220 5570 0 0 {name=l239 lab=VCC}
+C {lab_pin.sym} 220 5600 0 0 {name=l240 lab=VCC}
+T {MGP: off: load header gate to VCC} 260 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 5600 0 0 {name=MGU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 5630 0 0 {name=l241 lab=OFFG}
+C {lab_pin.sym} 1080 5600 0 0 {name=l242 lab=VSS}
+C {lab_pin.sym} 1120 5570 0 0 {name=l243 lab=VCC}
+C {lab_pin.sym} 1120 5600 0 0 {name=l244 lab=VCC}
+T {MGU: 10 to 20 uA through MGN3/MGN2 holds OFFG tens of mV over VSS against VCCG's ripple through CMR} 1160 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5600 0 0 {name=MGN3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5570 0 0 {name=l245 lab=OFFG}
+C {lab_pin.sym} 1980 5600 0 0 {name=l246 lab=VA}
+C {lab_pin.sym} 2020 5630 0 0 {name=l247 lab=NGQ}
+C {lab_pin.sym} 2020 5600 0 0 {name=l248 lab=VSS}
+T {MGN3: gate on VA, which the core cannot load: MGN2 leaves saturation, and the ramp waits, until VA ~1.2 V} 2060 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5600 0 0 {name=MGN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 5570 0 0 {name=l249 lab=NGQ}
+C {lab_pin.sym} 2880 5600 0 0 {name=l250 lab=VSNK}
+C {lab_pin.sym} 2920 5630 0 0 {name=l251 lab=VSS}
+C {lab_pin.sym} 2920 5600 0 0 {name=l252 lab=VSS}
+T {MGN2: pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up} 2960 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5900 0 0 {name=MHD l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5930 0 0 {name=l253 lab=VCCG}
+C {lab_pin.sym} 180 5900 0 0 {name=l254 lab=OFFG}
+C {lab_pin.sym} 220 5870 0 0 {name=l255 lab=VCC}
+C {lab_pin.sym} 220 5900 0 0 {name=l256 lab=VCC}
+T {MHD: load header: VCCG from VCC, 39 mV at slow_cold, 42 mV there and 46 mV at ss, 3.6 V, -40 C under the carrier (runs); ~20 nA leak when off} 260 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 5900 0 0 {name=CMR model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 5870 0 0 {name=l257 lab=VCCG}
+C {lab_pin.sym} 1100 5930 0 0 {name=l258 lab=OFFG}
+T {CMR: ~7.4 pF miller cap: VCCG rises ~10 V/us at 100 uA; the quad bases follow VBQ ~12 ns behind, and at
+        twice the slope the quad reaches 1.54 V (ss, 3.6 V, -40 C, RF -3 dBm)} 1160 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5900 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5870 0 0 {name=l259 lab=VCCB}
+C {lab_pin.sym} 1980 5900 0 0 {name=l260 lab=OFFB}
+C {lab_pin.sym} 2020 5930 0 0 {name=l261 lab=VSS}
+C {lab_pin.sym} 2020 5900 0 0 {name=l262 lab=VSS}
+T {MXB: off: the bias rail to VSS (it floats with its header open)} 2060 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5900 0 0 {name=MXL l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 5870 0 0 {name=l263 lab=VCCG}
+C {lab_pin.sym} 2880 5900 0 0 {name=l264 lab=OFFG}
+C {lab_pin.sym} 2920 5930 0 0 {name=l265 lab=VSS}
+C {lab_pin.sym} 2920 5900 0 0 {name=l266 lab=VSS}
+T {MXL: off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG} 2960 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 6200 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 6170 0 0 {name=l267 lab=VA}
+C {lab_pin.sym} 180 6200 0 0 {name=l268 lab=OFFB}
+C {lab_pin.sym} 220 6230 0 0 {name=l269 lab=VSS}
+C {lab_pin.sym} 220 6200 0 0 {name=l270 lab=VSS}
+T {MXA: off: VA to VSS (compensators off)} 260 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 6200 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 6170 0 0 {name=l271 lab=VSNK}
+C {lab_pin.sym} 1080 6200 0 0 {name=l272 lab=OFFB}
+C {lab_pin.sym} 1120 6230 0 0 {name=l273 lab=VSS}
+C {lab_pin.sym} 1120 6200 0 0 {name=l274 lab=VSS}
+T {MXV: off: VSNK to VSS (sinks off)} 1160 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6200 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 6170 0 0 {name=l275 lab=SC}
+C {lab_pin.sym} 1980 6200 0 0 {name=l276 lab=OFFB}
+C {lab_pin.sym} 2020 6230 0 0 {name=l277 lab=VSS}
+C {lab_pin.sym} 2020 6200 0 0 {name=l278 lab=VSS}
+T {MXC: off: sense collectors to VSS} 2060 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 6200 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 6170 0 0 {name=l279 lab=NX}
+C {lab_pin.sym} 2880 6200 0 0 {name=l280 lab=OFFB}
+C {lab_pin.sym} 2920 6230 0 0 {name=l281 lab=VSS}
+C {lab_pin.sym} 2920 6200 0 0 {name=l282 lab=VSS}
+T {MXG: off: bleed gate to VSS} 2960 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 6470 0 0 {name=l283 lab=VA}
 C {lab_pin.sym} 200 6530 0 0 {name=l284 lab=VSS}
-T {CW2: estimated wire load} 260 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 6470 0 0 {name=l285 lab=VCQ}
+T {CW1: estimated wire load} 260 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1100 6470 0 0 {name=l285 lab=VSNK}
 C {lab_pin.sym} 1100 6530 0 0 {name=l286 lab=VSS}
-T {CW3: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 6470 0 0 {name=l287 lab=VBQ}
+T {CW2: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 6470 0 0 {name=l287 lab=VCQ}
 C {lab_pin.sym} 2000 6530 0 0 {name=l288 lab=VSS}
-T {CW4: estimated wire load} 2060 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6500 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2900 6470 0 0 {name=l289 lab=VBUF}
+T {CW3: estimated wire load} 2060 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6500 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 6470 0 0 {name=l289 lab=VBQ}
 C {lab_pin.sym} 2900 6530 0 0 {name=l290 lab=VSS}
-T {CW5: estimated wire load} 2960 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6800 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 6770 0 0 {name=l291 lab=RC}
+T {CW4: estimated wire load} 2960 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6800 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 200 6770 0 0 {name=l291 lab=VBUF}
 C {lab_pin.sym} 200 6830 0 0 {name=l292 lab=VSS}
-T {CW6: estimated wire load} 260 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6800 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 6770 0 0 {name=l293 lab=SENSE}
+T {CW5: estimated wire load} 260 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6800 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1100 6770 0 0 {name=l293 lab=RC}
 C {lab_pin.sym} 1100 6830 0 0 {name=l294 lab=VSS}
-T {CW7: estimated wire load} 1160 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6800 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 6770 0 0 {name=l295 lab=SC}
+T {CW6: estimated wire load} 1160 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6800 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 6770 0 0 {name=l295 lab=SENSE}
 C {lab_pin.sym} 2000 6830 0 0 {name=l296 lab=VSS}
-T {CW10: estimated wire load} 2060 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6800 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2900 6770 0 0 {name=l297 lab=PT}
+T {CW7: estimated wire load} 2060 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6800 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 6770 0 0 {name=l297 lab=SC}
 C {lab_pin.sym} 2900 6830 0 0 {name=l298 lab=VSS}
-T {CW8: estimated wire load} 2960 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 7100 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 7070 0 0 {name=l299 lab=NSUM}
+T {CW10: estimated wire load} 2960 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7100 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 7070 0 0 {name=l299 lab=PT}
 C {lab_pin.sym} 200 7130 0 0 {name=l300 lab=VSS}
-T {CW9: estimated wire load} 260 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 7100 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1100 7070 0 0 {name=l301 lab=VCCG}
+T {CW8: estimated wire load} 260 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 7100 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 7070 0 0 {name=l301 lab=NSUM}
 C {lab_pin.sym} 1100 7130 0 0 {name=l302 lab=VSS}
-T {CW11: estimated wire load} 1160 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 7100 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 7070 0 0 {name=l303 lab=OFFG}
+T {CW9: estimated wire load} 1160 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 7100 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 2000 7070 0 0 {name=l303 lab=VCCG}
 C {lab_pin.sym} 2000 7130 0 0 {name=l304 lab=VSS}
-T {CW12: estimated wire load} 2060 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 7100 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2900 7070 0 0 {name=l305 lab=PRX}
+T {CW11: estimated wire load} 2060 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 7100 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 7070 0 0 {name=l305 lab=OFFG}
 C {lab_pin.sym} 2900 7130 0 0 {name=l306 lab=VSS}
-T {CW13: estimated wire load} 2960 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 7400 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 200 7370 0 0 {name=l307 lab=VCCB}
+T {CW12: estimated wire load} 2960 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7400 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 7370 0 0 {name=l307 lab=PRX}
 C {lab_pin.sym} 200 7430 0 0 {name=l308 lab=VSS}
-T {CW14: estimated wire load} 260 7320 0 0 0.15 0.15 {}
+T {CW13: estimated wire load} 260 7320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 7400 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1100 7370 0 0 {name=l309 lab=VCCB}
+C {lab_pin.sym} 1100 7430 0 0 {name=l310 lab=VSS}
+T {CW14: estimated wire load} 1160 7320 0 0 0.15 0.15 {}

@@ -115,10 +115,13 @@ DEV += [
     res("rppd", "RZB", "NZB", "NZE", "1u", "65u", "~17 kohm: 50 uA divider at Vbe ~0.85 V"),
     npn("QZD", "NZE", "NZE", "VSS", 1, "diode under QZ: lifts its emitter one Vbe, so QZ Vce < 1.2 V"),
     cap("CVCQ", "VCQ", "VSS", "82u", "82u", "10 pF: VCQ decoupling (Qc collectors), the shunt loop's only pole"),
-    # VBQ: rppd divider hung from RC (follows the load drop and the rppd corner)
+    # VBQ: rppd divider hung from RC (follows the load drop and the rppd corner), compensated so that it
+    # follows RC through the load rail's ramp and supply steps as well
     res("rppd", "RB1", "RC", "VBQ", "1u", "13.66u", "~3.6 kohm: 0.62 V below RC at ~170 uA; quad Vce <= 1.45 V at 3.6 V, 85 C, ss, code 0, RF -3 dBm"),
     res("rppd", "RB2", "VBQ", "VSS", "1u", "42u", "~11 kohm: VBQ = 0.75 RC"),
-    cap("CVBQ", "VBQ", "VSS", "58u", "58u", "5 pF: VBQ decoupling (LO common mode)"),
+    cap("CVBQ", "VBQ", "VSS", "40.8u", "40.8u", "2.5 pF: VBQ decoupling (LO common mode); with CVBT sets the divider's time constant, ~30 ns"),
+    cap("CVBT", "VBQ", "RC", "71.6u", "71.6u",
+        "7.7 pF = CVBQ x RB2/RB1: VBQ = 0.75 RC at every frequency (without it VBQ lagged the ramp by 0.12 V); bottom plate on RC"),
     # supply-tracking bleed: I = 200 x ((VCC - VX)/R1 - I0), 0 at 3.0 V, ~3 mA at 3.6 V
     res("rppd", "RBL1", "VCCG", "NX", "1u", "66u", "~17 kohm: sets the bleed slope, 5 mA/V"),
     mos("hvn", "MI0", "NX", "VBUF", "VSS", "VSS", "13.5u", "1u", 1,
@@ -177,20 +180,21 @@ DEV += [
     mos("hvp", "MHB", "VCCB", "OFFB", "VCC", "VCC", "400u", "0.45u", 20,
         "bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner"),
     # the load header's gate: pulled up at once when off; pulled down when on only by a copy of the
-    # sinks' bias (VSNK, held at VSS while off) and only once VCQ (the compensators' collectors, the
-    # slowest bias line) is up, so VCCG cannot rise before the core current can flow, and then at
-    # that current / CMR
+    # sinks' bias (VSNK, held at VSS while off) and only once VA (the compensators' bases, from the
+    # replica stack) is up, so VCCG cannot rise before the core current can flow, and then at that
+    # current / CMR. not VCQ: with VCCG low the carrier saturates the Gm, which drags VCQ down
+    # through the compensators, and a ramp gated by VCQ stalls
     mos("hvp", "MGP", "OFFG", "ONH", "VCC", "VCC", "8u", "0.5u", 2, "off: load header gate to VCC"),
     mos("hvp", "MGU", "OFFG", "VSS", "VCC", "VCC", "1u", "8u", 1,
         "10 to 20 uA through MGN3/MGN2 holds OFFG tens of mV over VSS against VCCG's ripple through CMR"),
-    mos("hvn", "MGN3", "OFFG", "VCQ", "NGQ", "VSS", "20u", "0.5u", 2,
-        "gate on VCQ: MGN2 leaves saturation, and the ramp waits, until VCQ ~1.2 V"),
+    mos("hvn", "MGN3", "OFFG", "VA", "NGQ", "VSS", "20u", "0.5u", 2,
+        "gate on VA, which the core cannot load: MGN2 leaves saturation, and the ramp waits, until VA ~1.2 V"),
     mos("hvn", "MGN2", "NGQ", "VSNK", "VSS", "VSS", "10u", "2u", 2,
         "pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up"),
     mos("hvp", "MHD", "VCCG", "OFFG", "VCC", "VCC", "2000u", "0.45u", 100,
-        "load header: VCCG from VCC, ~2.3 ohm at ff, 85 C: 28 mV at 12 mA; ~20 nA leak when off"),
+        "load header: VCCG from VCC, 39 mV at slow_cold, 42 mV there and 46 mV at ss, 3.6 V, -40 C under the carrier (runs); ~20 nA leak when off"),
     cap("CMR", "VCCG", "OFFG", "70u", "70u",
-        "~7.4 pF miller cap: VCCG rises ~12 V/us at 100 uA, so VBQ (with the quad base feeds ~25 ns) lags RC by < 0.25 V"),
+        "~7.4 pF miller cap: VCCG rises ~10 V/us at 100 uA; the quad bases follow VBQ ~12 ns behind, and at\n        twice the slope the quad reaches 1.54 V (ss, 3.6 V, -40 C, RF -3 dBm)"),
     # off: the bias lines that a leaky PMOS or a floating node could lift are pulled to VSS (their
     # feeds hang from the switched rails, so the pulls draw nothing)
     mos("hvn", "MXB", "VCCB", "OFFB", "VSS", "VSS", "2u", "2u", 1, "off: the bias rail to VSS (it floats with its header open)"),
