@@ -62,16 +62,17 @@ def period_powers_dbm(raw, plus, minus, ends, ohms, period=1 / IF):
 
 
 HOLD = 50e-9  # the span at the run's end over which the output must already stand still
+REACH = 4 * HOLD  # how far that span's trend is carried on: past the slowest bias network (~0.13 us)
 
 
-def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD, trend=False):
+def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD, trend=False, reach=REACH):
     """The time from from_time until the power stays within band_db of its settled value, the mean of
     the last three windows; the windows end at ends (rising). Every window ending in the last hold
     seconds (five at least) must agree with it within a fifth of the band, else the run ended before it
-    settled; with trend, so must the trend of those windows, carried on for as long again as the run
-    has taken since from_time (a tail too slow to move much within the hold). An output inside the band
-    from the first window is an error where it must move (a wake), else a time of 0 (a start-up already
-    settled)."""
+    settled; with trend, so must those windows' trend carried on for reach seconds, so that a tail too
+    slow to move much within the hold (time constants up to reach) fails the run rather than shifting the
+    settled value. An output inside the band from the first window is an error where it must move (a
+    wake), else a time of 0 (a start-up already settled)."""
     ends, powers = np.asarray(ends, float), np.asarray(powers_dbm, float)
     if ends.size < 6 or ends.size != powers.size:
         raise figures.FigureError("a settling needs six windows at least, each with its power")
@@ -87,10 +88,10 @@ def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD,
         raise figures.FigureError(f"the output had not settled by the run's end: its last windows span "
                                   f"{tail.max() - tail.min():.3f} dB")
     late = ends >= ends[-1] - hold * (1 - 1e-9)
-    drift = abs(float(np.polyfit(ends[late] - ends[-1], powers[late], 1)[0])) * (ends[-1] - from_time)
+    drift = abs(float(np.polyfit(ends[late] - ends[-1], powers[late], 1)[0])) * reach
     if trend and drift > band_db / 5:
         raise figures.FigureError(f"the output had not settled by the run's end: it still drifts {drift:.3f} dB "
-                                  f"over {(ends[-1] - from_time) * 1e9:.0f} ns at its last rate")
+                                  f"in {reach * 1e9:.0f} ns at its last rate")
     outside = np.nonzero(np.abs(powers - settled) > band_db)[0]
     if outside.size == 0:
         if must_move:

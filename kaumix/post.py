@@ -112,7 +112,7 @@ def wake(raw, devices, args, vdd):
     (--toggle-ns EDGE: EN or IREF arriving): the time after each rise until the IF output stays within
     the band (0.5 dB) of its settled value (sliding whole IF periods, 1 ns apart), the gain settled after
     each, the lowest voltage of the --vcq node during each once the --bias node is up, and the stress over
-    the whole run. Each wake must have stood still at its end, its trend included (modes.settle_time).
+    the whole run. Each wake must stand still at its end, its trend too (modes.settle_time).
     The RF power is the run's own (its deck's last prf); a --prf that differs from it is an error."""
     try:
         edges = [float(x) * 1e-9 for x in args.toggle_ns.split(",")]

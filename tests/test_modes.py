@@ -84,8 +84,8 @@ def test_settle_time_known_answer_and_refusals():
     with pytest.raises(figures.FigureError, match="five at least"):
         modes.settle_time(ends, powers, 0.5, 0.5e-7, hold=30e-9)
     # a slow tail (tau 400 ns, 0.3 dB left at the end): its last 50 ns move 0.036 dB, inside a fifth of
-    # the band, but carried on for the 200 ns that the run took it drifts 0.15 dB: refused; the same
-    # tail with 0.05 dB left passes and reads the time at the band's edge
+    # the band, but carried on for 200 ns it drifts 0.15 dB: refused; the same tail with 0.05 dB left
+    # passes and reads the time at the band's edge
     slow = -20.0 - 0.3 * np.exp(-(fine - fine[-1]) / 400e-9)
     slow[:20] = -30.0
     with pytest.raises(figures.FigureError, match="drifts"):
@@ -233,8 +233,8 @@ def test_wake_post_single_edge(tmp_path, capsys):
 
 def test_wake_post_refuses_a_wake_that_still_creeps(tmp_path, capsys):
     """The output arrives 60 ns after each rise, then climbs 2 % per 100 ns: 0.09 dB over the last 50 ns
-    of the first wake, inside a fifth of the band, but 0.2 dB when carried on for the 130 ns it ran: the
-    run ended too early. Flat after arriving, the same run passes."""
+    of the first wake, inside a fifth of the band, but 0.34 dB when carried on for 200 ns: the run ended
+    too early. Flat after arriving, the same run passes."""
     (tmp_path / "cells.spice").write_text(CELLS)
     (tmp_path / "run.sp").write_text(RUN)
     time = np.arange(0, 300e-9 + 1e-13, 50e-12)
