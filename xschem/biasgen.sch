@@ -458,77 +458,84 @@ C {lab_pin.sym} 180 6200 0 0 {name=l268 lab=OFFB}
 C {lab_pin.sym} 220 6230 0 0 {name=l269 lab=VSS}
 C {lab_pin.sym} 220 6200 0 0 {name=l270 lab=VSS}
 T {MXA: off: VA to VSS (compensators off)} 260 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 6200 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 6170 0 0 {name=l271 lab=VSNK}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 6200 0 0 {name=MXQ l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 6170 0 0 {name=l271 lab=VCQ}
 C {lab_pin.sym} 1080 6200 0 0 {name=l272 lab=OFFB}
 C {lab_pin.sym} 1120 6230 0 0 {name=l273 lab=VSS}
 C {lab_pin.sym} 1120 6200 0 0 {name=l274 lab=VSS}
-T {MXV: off: VSNK to VSS (sinks off)} 1160 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6200 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 6170 0 0 {name=l275 lab=SC}
+T {MXQ: off: VCQ to VSS with VA, beating MPQ's 1.5 mA: a wake must not find the compensators' collectors up before
+        their bases, or the carrier swings their emitters below VSS (Qc 1.80 V at tt, 3.6 V, -40 C after 100 ns off)} 1160 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6200 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 6170 0 0 {name=l275 lab=VSNK}
 C {lab_pin.sym} 1980 6200 0 0 {name=l276 lab=OFFB}
 C {lab_pin.sym} 2020 6230 0 0 {name=l277 lab=VSS}
 C {lab_pin.sym} 2020 6200 0 0 {name=l278 lab=VSS}
-T {MXC: off: sense collectors to VSS} 2060 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 6200 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 6170 0 0 {name=l279 lab=NX}
+T {MXV: off: VSNK to VSS (sinks off)} 2060 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 6200 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 6170 0 0 {name=l279 lab=SC}
 C {lab_pin.sym} 2880 6200 0 0 {name=l280 lab=OFFB}
 C {lab_pin.sym} 2920 6230 0 0 {name=l281 lab=VSS}
 C {lab_pin.sym} 2920 6200 0 0 {name=l282 lab=VSS}
-T {MXG: off: bleed gate to VSS} 2960 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 6470 0 0 {name=l283 lab=VA}
-C {lab_pin.sym} 200 6530 0 0 {name=l284 lab=VSS}
-T {CW1: estimated wire load} 260 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 6470 0 0 {name=l285 lab=VSNK}
-C {lab_pin.sym} 1100 6530 0 0 {name=l286 lab=VSS}
-T {CW2: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 6470 0 0 {name=l287 lab=VCQ}
-C {lab_pin.sym} 2000 6530 0 0 {name=l288 lab=VSS}
-T {CW3: estimated wire load} 2060 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6500 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 6470 0 0 {name=l289 lab=VBQ}
-C {lab_pin.sym} 2900 6530 0 0 {name=l290 lab=VSS}
-T {CW4: estimated wire load} 2960 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6800 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 200 6770 0 0 {name=l291 lab=VBUF}
-C {lab_pin.sym} 200 6830 0 0 {name=l292 lab=VSS}
-T {CW5: estimated wire load} 260 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6800 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 6770 0 0 {name=l293 lab=RC}
-C {lab_pin.sym} 1100 6830 0 0 {name=l294 lab=VSS}
-T {CW6: estimated wire load} 1160 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6800 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 6770 0 0 {name=l295 lab=SENSE}
-C {lab_pin.sym} 2000 6830 0 0 {name=l296 lab=VSS}
-T {CW7: estimated wire load} 2060 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6800 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 6770 0 0 {name=l297 lab=SC}
-C {lab_pin.sym} 2900 6830 0 0 {name=l298 lab=VSS}
-T {CW10: estimated wire load} 2960 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 7100 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 7070 0 0 {name=l299 lab=PT}
-C {lab_pin.sym} 200 7130 0 0 {name=l300 lab=VSS}
-T {CW8: estimated wire load} 260 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 7100 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 7070 0 0 {name=l301 lab=NSUM}
-C {lab_pin.sym} 1100 7130 0 0 {name=l302 lab=VSS}
-T {CW9: estimated wire load} 1160 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 7100 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 2000 7070 0 0 {name=l303 lab=VCCG}
-C {lab_pin.sym} 2000 7130 0 0 {name=l304 lab=VSS}
-T {CW11: estimated wire load} 2060 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 7100 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 7070 0 0 {name=l305 lab=OFFG}
-C {lab_pin.sym} 2900 7130 0 0 {name=l306 lab=VSS}
-T {CW12: estimated wire load} 2960 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 7400 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 7370 0 0 {name=l307 lab=PRX}
-C {lab_pin.sym} 200 7430 0 0 {name=l308 lab=VSS}
-T {CW13: estimated wire load} 260 7320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 7400 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 7370 0 0 {name=l309 lab=VCCB}
-C {lab_pin.sym} 1100 7430 0 0 {name=l310 lab=VSS}
-T {CW14: estimated wire load} 1160 7320 0 0 0.15 0.15 {}
+T {MXC: off: sense collectors to VSS} 2960 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 6500 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 6470 0 0 {name=l283 lab=NX}
+C {lab_pin.sym} 180 6500 0 0 {name=l284 lab=OFFB}
+C {lab_pin.sym} 220 6530 0 0 {name=l285 lab=VSS}
+C {lab_pin.sym} 220 6500 0 0 {name=l286 lab=VSS}
+T {MXG: off: bleed gate to VSS} 260 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 6470 0 0 {name=l287 lab=VA}
+C {lab_pin.sym} 1100 6530 0 0 {name=l288 lab=VSS}
+T {CW1: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2000 6470 0 0 {name=l289 lab=VSNK}
+C {lab_pin.sym} 2000 6530 0 0 {name=l290 lab=VSS}
+T {CW2: estimated wire load} 2060 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6500 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 6470 0 0 {name=l291 lab=VCQ}
+C {lab_pin.sym} 2900 6530 0 0 {name=l292 lab=VSS}
+T {CW3: estimated wire load} 2960 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6800 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 6770 0 0 {name=l293 lab=VBQ}
+C {lab_pin.sym} 200 6830 0 0 {name=l294 lab=VSS}
+T {CW4: estimated wire load} 260 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6800 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1100 6770 0 0 {name=l295 lab=VBUF}
+C {lab_pin.sym} 1100 6830 0 0 {name=l296 lab=VSS}
+T {CW5: estimated wire load} 1160 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6800 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 6770 0 0 {name=l297 lab=RC}
+C {lab_pin.sym} 2000 6830 0 0 {name=l298 lab=VSS}
+T {CW6: estimated wire load} 2060 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6800 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2900 6770 0 0 {name=l299 lab=SENSE}
+C {lab_pin.sym} 2900 6830 0 0 {name=l300 lab=VSS}
+T {CW7: estimated wire load} 2960 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7100 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 7070 0 0 {name=l301 lab=SC}
+C {lab_pin.sym} 200 7130 0 0 {name=l302 lab=VSS}
+T {CW10: estimated wire load} 260 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 7100 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 7070 0 0 {name=l303 lab=PT}
+C {lab_pin.sym} 1100 7130 0 0 {name=l304 lab=VSS}
+T {CW8: estimated wire load} 1160 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 7100 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 7070 0 0 {name=l305 lab=NSUM}
+C {lab_pin.sym} 2000 7130 0 0 {name=l306 lab=VSS}
+T {CW9: estimated wire load} 2060 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 7100 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 2900 7070 0 0 {name=l307 lab=VCCG}
+C {lab_pin.sym} 2900 7130 0 0 {name=l308 lab=VSS}
+T {CW11: estimated wire load} 2960 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7400 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 7370 0 0 {name=l309 lab=OFFG}
+C {lab_pin.sym} 200 7430 0 0 {name=l310 lab=VSS}
+T {CW12: estimated wire load} 260 7320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 7400 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 7370 0 0 {name=l311 lab=PRX}
+C {lab_pin.sym} 1100 7430 0 0 {name=l312 lab=VSS}
+T {CW13: estimated wire load} 1160 7320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 7400 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2000 7370 0 0 {name=l313 lab=VCCB}
+C {lab_pin.sym} 2000 7430 0 0 {name=l314 lab=VSS}
+T {CW14: estimated wire load} 2060 7320 0 0 0.15 0.15 {}

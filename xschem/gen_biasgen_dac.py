@@ -201,6 +201,8 @@ DEV += [
     mos("hvn", "MXL", "VCCG", "OFFG", "VSS", "VSS", "10u", "0.5u", 1,
         "off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG"),
     mos("hvn", "MXA", "VA", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: VA to VSS (compensators off)"),
+    mos("hvn", "MXQ", "VCQ", "OFFB", "VSS", "VSS", "8u", "0.5u", 1,
+        "off: VCQ to VSS with VA, beating MPQ's 1.5 mA: a wake must not find the compensators' collectors up before\n        their bases, or the carrier swings their emitters below VSS (Qc 1.80 V at tt, 3.6 V, -40 C after 100 ns off)"),
     mos("hvn", "MXV", "VSNK", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: VSNK to VSS (sinks off)"),
     mos("hvn", "MXC", "SC", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: sense collectors to VSS"),
     mos("hvn", "MXG", "NX", "OFFB", "VSS", "VSS", "2u", "0.5u", 1, "off: bleed gate to VSS"),
