@@ -405,137 +405,149 @@ C {lab_pin.sym} 2880 5300 0 0 {name=l234 lab=OFFB}
 C {lab_pin.sym} 2920 5270 0 0 {name=l235 lab=VCC}
 C {lab_pin.sym} 2920 5300 0 0 {name=l236 lab=VCC}
 T {MHB: bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner} 2960 5220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 5600 0 0 {name=MGP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5630 0 0 {name=l237 lab=OFFG}
-C {lab_pin.sym} 180 5600 0 0 {name=l238 lab=ONH}
-C {lab_pin.sym} 220 5570 0 0 {name=l239 lab=VCC}
-C {lab_pin.sym} 220 5600 0 0 {name=l240 lab=VCC}
-T {MGP: off: load header gate to VCC} 260 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 5600 0 0 {name=MGU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 5630 0 0 {name=l241 lab=OFFG}
-C {lab_pin.sym} 1080 5600 0 0 {name=l242 lab=VSS}
-C {lab_pin.sym} 1120 5570 0 0 {name=l243 lab=VCC}
-C {lab_pin.sym} 1120 5600 0 0 {name=l244 lab=VCC}
-T {MGU: 10 to 20 uA through MGN3/MGN2 holds OFFG tens of mV over VSS against VCCG's ripple through CMR} 1160 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5600 0 0 {name=MGN3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 5570 0 0 {name=l245 lab=OFFG}
-C {lab_pin.sym} 1980 5600 0 0 {name=l246 lab=VA}
-C {lab_pin.sym} 2020 5630 0 0 {name=l247 lab=NGQ}
-C {lab_pin.sym} 2020 5600 0 0 {name=l248 lab=VSS}
-T {MGN3: gate on VA, which the core cannot load: MGN2 leaves saturation, and the ramp waits, until VA ~1.2 V} 2060 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5600 0 0 {name=MGN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 5570 0 0 {name=l249 lab=NGQ}
-C {lab_pin.sym} 2880 5600 0 0 {name=l250 lab=VSNK}
-C {lab_pin.sym} 2920 5630 0 0 {name=l251 lab=VSS}
-C {lab_pin.sym} 2920 5600 0 0 {name=l252 lab=VSS}
-T {MGN2: pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up} 2960 5520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 5900 0 0 {name=MHD l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5930 0 0 {name=l253 lab=VCCG}
-C {lab_pin.sym} 180 5900 0 0 {name=l254 lab=OFFG}
-C {lab_pin.sym} 220 5870 0 0 {name=l255 lab=VCC}
-C {lab_pin.sym} 220 5900 0 0 {name=l256 lab=VCC}
-T {MHD: load header: VCCG from VCC, 39 mV at slow_cold, 42 mV there and 46 mV at ss, 3.6 V, -40 C under the carrier (runs); ~20 nA leak when off} 260 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 5900 0 0 {name=CMR model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 5870 0 0 {name=l257 lab=VCCG}
-C {lab_pin.sym} 1100 5930 0 0 {name=l258 lab=OFFG}
+C {sg13g2_pr/cap_cmim.sym} 200 5600 0 0 {name=CVCB1 model=cap_cmim w=66.7e-6 l=66.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 5570 0 0 {name=l237 lab=VCCB}
+C {lab_pin.sym} 200 5630 0 0 {name=l238 lab=VSS}
+T {CVCB1: 6.7 pF of 20: VCCB's fall ~25 ns; the lv DAC nodes 50 mV under VSS at most} 260 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 5600 0 0 {name=CVCB2 model=cap_cmim w=66.7e-6 l=66.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 5570 0 0 {name=l239 lab=VCCB}
+C {lab_pin.sym} 1100 5630 0 0 {name=l240 lab=VSS}
+T {CVCB2: 6.7 pF of 20} 1160 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 5600 0 0 {name=CVCB3 model=cap_cmim w=66.7e-6 l=66.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 5570 0 0 {name=l241 lab=VCCB}
+C {lab_pin.sym} 2000 5630 0 0 {name=l242 lab=VSS}
+T {CVCB3: 6.7 pF of 20} 2060 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5600 0 0 {name=MGP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5630 0 0 {name=l243 lab=OFFG}
+C {lab_pin.sym} 2880 5600 0 0 {name=l244 lab=ONH}
+C {lab_pin.sym} 2920 5570 0 0 {name=l245 lab=VCC}
+C {lab_pin.sym} 2920 5600 0 0 {name=l246 lab=VCC}
+T {MGP: off: load header gate to VCC} 2960 5520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 5900 0 0 {name=MGU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 5930 0 0 {name=l247 lab=OFFG}
+C {lab_pin.sym} 180 5900 0 0 {name=l248 lab=VSS}
+C {lab_pin.sym} 220 5870 0 0 {name=l249 lab=VCC}
+C {lab_pin.sym} 220 5900 0 0 {name=l250 lab=VCC}
+T {MGU: 10 to 20 uA through MGN3/MGN2 holds OFFG tens of mV over VSS against VCCG's ripple through CMR} 260 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5900 0 0 {name=MGN3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5870 0 0 {name=l251 lab=OFFG}
+C {lab_pin.sym} 1080 5900 0 0 {name=l252 lab=VA}
+C {lab_pin.sym} 1120 5930 0 0 {name=l253 lab=NGQ}
+C {lab_pin.sym} 1120 5900 0 0 {name=l254 lab=VSS}
+T {MGN3: gate on VA, which the core cannot load: MGN2 leaves saturation, and the ramp waits, until VA ~1.2 V} 1160 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5900 0 0 {name=MGN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5870 0 0 {name=l255 lab=NGQ}
+C {lab_pin.sym} 1980 5900 0 0 {name=l256 lab=VSNK}
+C {lab_pin.sym} 2020 5930 0 0 {name=l257 lab=VSS}
+C {lab_pin.sym} 2020 5900 0 0 {name=l258 lab=VSS}
+T {MGN2: pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up} 2060 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 5900 0 0 {name=MHD l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 5930 0 0 {name=l259 lab=VCCG}
+C {lab_pin.sym} 2880 5900 0 0 {name=l260 lab=OFFG}
+C {lab_pin.sym} 2920 5870 0 0 {name=l261 lab=VCC}
+C {lab_pin.sym} 2920 5900 0 0 {name=l262 lab=VCC}
+T {MHD: load header: VCCG from VCC, 39 mV at slow_cold, 42 mV there and 46 mV at ss, 3.6 V, -40 C under the carrier (runs); ~20 nA leak when off} 2960 5820 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 6200 0 0 {name=CMR model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 6170 0 0 {name=l263 lab=VCCG}
+C {lab_pin.sym} 200 6230 0 0 {name=l264 lab=OFFG}
 T {CMR: ~7.4 pF miller cap: VCCG rises ~10 V/us at 100 uA; the quad bases follow VBQ ~12 ns behind, and at
-        twice the slope the quad reaches 1.54 V (ss, 3.6 V, -40 C, RF -3 dBm)} 1160 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 5900 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 5870 0 0 {name=l259 lab=VCCB}
-C {lab_pin.sym} 1980 5900 0 0 {name=l260 lab=OFFB}
-C {lab_pin.sym} 2020 5930 0 0 {name=l261 lab=VSS}
-C {lab_pin.sym} 2020 5900 0 0 {name=l262 lab=VSS}
-T {MXB: off: the bias rail to VSS (it floats with its header open)} 2060 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5900 0 0 {name=MXL l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 5870 0 0 {name=l263 lab=VCCG}
-C {lab_pin.sym} 2880 5900 0 0 {name=l264 lab=OFFG}
-C {lab_pin.sym} 2920 5930 0 0 {name=l265 lab=VSS}
-C {lab_pin.sym} 2920 5900 0 0 {name=l266 lab=VSS}
-T {MXL: off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG} 2960 5820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 6200 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 6170 0 0 {name=l267 lab=VA}
-C {lab_pin.sym} 180 6200 0 0 {name=l268 lab=OFFB}
-C {lab_pin.sym} 220 6230 0 0 {name=l269 lab=VSS}
-C {lab_pin.sym} 220 6200 0 0 {name=l270 lab=VSS}
-T {MXA: off: VA to VSS (compensators off)} 260 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 6200 0 0 {name=MXQ l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 6170 0 0 {name=l271 lab=VCQ}
-C {lab_pin.sym} 1080 6200 0 0 {name=l272 lab=OFFB}
-C {lab_pin.sym} 1120 6230 0 0 {name=l273 lab=VSS}
-C {lab_pin.sym} 1120 6200 0 0 {name=l274 lab=VSS}
+        twice the slope the quad reaches 1.54 V (ss, 3.6 V, -40 C, RF -3 dBm)} 260 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 6200 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 6170 0 0 {name=l265 lab=VCCB}
+C {lab_pin.sym} 1080 6200 0 0 {name=l266 lab=OFFB}
+C {lab_pin.sym} 1120 6230 0 0 {name=l267 lab=VSS}
+C {lab_pin.sym} 1120 6200 0 0 {name=l268 lab=VSS}
+T {MXB: off: the bias rail to VSS (it floats with its header open)} 1160 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6200 0 0 {name=MXL l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 6170 0 0 {name=l269 lab=VCCG}
+C {lab_pin.sym} 1980 6200 0 0 {name=l270 lab=OFFG}
+C {lab_pin.sym} 2020 6230 0 0 {name=l271 lab=VSS}
+C {lab_pin.sym} 2020 6200 0 0 {name=l272 lab=VSS}
+T {MXL: off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG} 2060 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 6200 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 6170 0 0 {name=l273 lab=VA}
+C {lab_pin.sym} 2880 6200 0 0 {name=l274 lab=OFFB}
+C {lab_pin.sym} 2920 6230 0 0 {name=l275 lab=VSS}
+C {lab_pin.sym} 2920 6200 0 0 {name=l276 lab=VSS}
+T {MXA: off: VA to VSS (compensators off)} 2960 6120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 6500 0 0 {name=MXQ l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 6470 0 0 {name=l277 lab=VCQ}
+C {lab_pin.sym} 180 6500 0 0 {name=l278 lab=OFFB}
+C {lab_pin.sym} 220 6530 0 0 {name=l279 lab=VSS}
+C {lab_pin.sym} 220 6500 0 0 {name=l280 lab=VSS}
 T {MXQ: off: VCQ to VSS with VA, beating MPQ's 1.5 mA: a wake must not find the compensators' collectors up before
-        their bases, or the carrier swings their emitters below VSS (Qc 1.80 V at tt, 3.6 V, -40 C after 100 ns off)} 1160 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6200 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 6170 0 0 {name=l275 lab=VSNK}
-C {lab_pin.sym} 1980 6200 0 0 {name=l276 lab=OFFB}
-C {lab_pin.sym} 2020 6230 0 0 {name=l277 lab=VSS}
-C {lab_pin.sym} 2020 6200 0 0 {name=l278 lab=VSS}
-T {MXV: off: VSNK to VSS (sinks off)} 2060 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 6200 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 6170 0 0 {name=l279 lab=SC}
-C {lab_pin.sym} 2880 6200 0 0 {name=l280 lab=OFFB}
-C {lab_pin.sym} 2920 6230 0 0 {name=l281 lab=VSS}
-C {lab_pin.sym} 2920 6200 0 0 {name=l282 lab=VSS}
-T {MXC: off: sense collectors to VSS} 2960 6120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 6500 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 6470 0 0 {name=l283 lab=NX}
-C {lab_pin.sym} 180 6500 0 0 {name=l284 lab=OFFB}
-C {lab_pin.sym} 220 6530 0 0 {name=l285 lab=VSS}
-C {lab_pin.sym} 220 6500 0 0 {name=l286 lab=VSS}
-T {MXG: off: bleed gate to VSS} 260 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 6470 0 0 {name=l287 lab=VA}
-C {lab_pin.sym} 1100 6530 0 0 {name=l288 lab=VSS}
-T {CW1: estimated wire load} 1160 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6500 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2000 6470 0 0 {name=l289 lab=VSNK}
-C {lab_pin.sym} 2000 6530 0 0 {name=l290 lab=VSS}
-T {CW2: estimated wire load} 2060 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6500 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 6470 0 0 {name=l291 lab=VCQ}
-C {lab_pin.sym} 2900 6530 0 0 {name=l292 lab=VSS}
-T {CW3: estimated wire load} 2960 6420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 6800 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 6770 0 0 {name=l293 lab=VBQ}
+        their bases, or the carrier swings their emitters below VSS (Qc 1.80 V at tt, 3.6 V, -40 C after 100 ns off)} 260 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 6500 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 6470 0 0 {name=l281 lab=VSNK}
+C {lab_pin.sym} 1080 6500 0 0 {name=l282 lab=OFFB}
+C {lab_pin.sym} 1120 6530 0 0 {name=l283 lab=VSS}
+C {lab_pin.sym} 1120 6500 0 0 {name=l284 lab=VSS}
+T {MXV: off: VSNK to VSS (sinks off)} 1160 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 6500 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 6470 0 0 {name=l285 lab=SC}
+C {lab_pin.sym} 1980 6500 0 0 {name=l286 lab=OFFB}
+C {lab_pin.sym} 2020 6530 0 0 {name=l287 lab=VSS}
+C {lab_pin.sym} 2020 6500 0 0 {name=l288 lab=VSS}
+T {MXC: off: sense collectors to VSS} 2060 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 6500 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 6470 0 0 {name=l289 lab=NX}
+C {lab_pin.sym} 2880 6500 0 0 {name=l290 lab=OFFB}
+C {lab_pin.sym} 2920 6530 0 0 {name=l291 lab=VSS}
+C {lab_pin.sym} 2920 6500 0 0 {name=l292 lab=VSS}
+T {MXG: off: bleed gate to VSS} 2960 6420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 6800 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 6770 0 0 {name=l293 lab=VA}
 C {lab_pin.sym} 200 6830 0 0 {name=l294 lab=VSS}
-T {CW4: estimated wire load} 260 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 6800 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1100 6770 0 0 {name=l295 lab=VBUF}
+T {CW1: estimated wire load} 260 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 6800 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1100 6770 0 0 {name=l295 lab=VSNK}
 C {lab_pin.sym} 1100 6830 0 0 {name=l296 lab=VSS}
-T {CW5: estimated wire load} 1160 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 6800 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 6770 0 0 {name=l297 lab=RC}
+T {CW2: estimated wire load} 1160 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6800 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 6770 0 0 {name=l297 lab=VCQ}
 C {lab_pin.sym} 2000 6830 0 0 {name=l298 lab=VSS}
-T {CW6: estimated wire load} 2060 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 6800 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2900 6770 0 0 {name=l299 lab=SENSE}
+T {CW3: estimated wire load} 2060 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 6800 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 6770 0 0 {name=l299 lab=VBQ}
 C {lab_pin.sym} 2900 6830 0 0 {name=l300 lab=VSS}
-T {CW7: estimated wire load} 2960 6720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 7100 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 7070 0 0 {name=l301 lab=SC}
+T {CW4: estimated wire load} 2960 6720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7100 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 200 7070 0 0 {name=l301 lab=VBUF}
 C {lab_pin.sym} 200 7130 0 0 {name=l302 lab=VSS}
-T {CW10: estimated wire load} 260 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 7100 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 7070 0 0 {name=l303 lab=PT}
+T {CW5: estimated wire load} 260 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 7100 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1100 7070 0 0 {name=l303 lab=RC}
 C {lab_pin.sym} 1100 7130 0 0 {name=l304 lab=VSS}
-T {CW8: estimated wire load} 1160 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 7100 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 7070 0 0 {name=l305 lab=NSUM}
+T {CW6: estimated wire load} 1160 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 7100 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 7070 0 0 {name=l305 lab=SENSE}
 C {lab_pin.sym} 2000 7130 0 0 {name=l306 lab=VSS}
-T {CW9: estimated wire load} 2060 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 7100 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 2900 7070 0 0 {name=l307 lab=VCCG}
+T {CW7: estimated wire load} 2060 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 7100 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 7070 0 0 {name=l307 lab=SC}
 C {lab_pin.sym} 2900 7130 0 0 {name=l308 lab=VSS}
-T {CW11: estimated wire load} 2960 7020 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 7400 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 7370 0 0 {name=l309 lab=OFFG}
+T {CW10: estimated wire load} 2960 7020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7400 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 7370 0 0 {name=l309 lab=PT}
 C {lab_pin.sym} 200 7430 0 0 {name=l310 lab=VSS}
-T {CW12: estimated wire load} 260 7320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 7400 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 7370 0 0 {name=l311 lab=PRX}
+T {CW8: estimated wire load} 260 7320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 7400 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 7370 0 0 {name=l311 lab=NSUM}
 C {lab_pin.sym} 1100 7430 0 0 {name=l312 lab=VSS}
-T {CW13: estimated wire load} 1160 7320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 7400 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2000 7370 0 0 {name=l313 lab=VCCB}
+T {CW9: estimated wire load} 1160 7320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 7400 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 2000 7370 0 0 {name=l313 lab=VCCG}
 C {lab_pin.sym} 2000 7430 0 0 {name=l314 lab=VSS}
-T {CW14: estimated wire load} 2060 7320 0 0 0.15 0.15 {}
+T {CW11: estimated wire load} 2060 7320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 7400 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 7370 0 0 {name=l315 lab=OFFG}
+C {lab_pin.sym} 2900 7430 0 0 {name=l316 lab=VSS}
+T {CW12: estimated wire load} 2960 7320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 7700 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 7670 0 0 {name=l317 lab=PRX}
+C {lab_pin.sym} 200 7730 0 0 {name=l318 lab=VSS}
+T {CW13: estimated wire load} 260 7620 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 7700 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1100 7670 0 0 {name=l319 lab=VCCB}
+C {lab_pin.sym} 1100 7730 0 0 {name=l320 lab=VSS}
+T {CW14: estimated wire load} 1160 7620 0 0 0.15 0.15 {}

@@ -179,6 +179,11 @@ DEV += [
     cap("COB", "OFFB", "VSS", "45u", "45u", "3 pF: going off, the core current must outlive VCCG, or RC stands over a quad with no current"),
     mos("hvp", "MHB", "VCCB", "OFFB", "VCC", "VCC", "400u", "0.45u", 20,
         "bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner"),
+    # VCCB's fall as the bias header opens couples the masters' gates and the DAC's lv nodes below VSS;
+    # VCQ's charge once slowed it through MPQ, and MXQ now drains that, so VCCB holds its own
+    cap("CVCB1", "VCCB", "VSS", "66.7u", "66.7u", "6.7 pF of 20: VCCB's fall ~25 ns; the lv DAC nodes 50 mV under VSS at most"),
+    cap("CVCB2", "VCCB", "VSS", "66.7u", "66.7u", "6.7 pF of 20"),
+    cap("CVCB3", "VCCB", "VSS", "66.7u", "66.7u", "6.7 pF of 20"),
     # the load header's gate: pulled up at once when off; pulled down when on only by a copy of the
     # sinks' bias (VSNK, held at VSS while off) and only once VA (the compensators' bases, from the
     # replica stack) is up, so VCCG cannot rise before the core current can flow, and then at that

@@ -305,3 +305,61 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
 - Fix: the transient runs to 781 ns (bench/p1db.sp); the post reads the same windows, each ending at
   a step's end. p1db at fast_hot then gives -1.67 dBm (`signoff sim signoff/kaumix.toml p1db
   --corner fast_hot`, extracted core, the other blocks schematic).
+
+## biasgen: the load rail's ramp stalled on VCQ under the carrier
+- Seen: wake bench at ss, res, cap and HBT wcs, 3.6 V, -40 C, RF -3 dBm (328127e, extracted core,
+  other blocks schematic): VA, VSNK and VCQ were up 60 ns after EN rose with VCCG still at 0; VCQ then
+  fell from 1.94 to 0.95 V and stayed there ~500 ns, VCCG crept from 0.12 to 1.53 V over 400 ns and
+  passed 3.0 V only 800 ns after EN, as EN fell again; the second wake had not settled at the run's
+  end and the post refused it.
+- Cause: with VCCG low the carrier drives the Gm into saturation; its base current comes from the
+  compensators, which saturate and drag VCQ down, and the ramp's pull-down MGN3 had its gate on VCQ:
+  the ramp waited on a line that only the ramp could free.
+- Fix: MGN3's gate on VA (the replica stack), which the core cannot load. VCQ still dips to 0.95 V
+  while the Gm is saturated (the wake bench prints it, vcq_min_v), but the ramp runs through it:
+  VCCG passes 3.0 V ~470 ns after EN, the wake 493 ns at the same conditions.
+
+## biasgen: VBQ lagged the load rail's ramp and the quad passed 1.5 V
+- Seen: the same run: quad Q1 and Q4 at 1.539 V about 800 ns after EN, VBQ 0.12 V and the quad bases
+  0.20 V under 0.75 V(RC) while VCCG rose at ~9 V/us.
+- Cause: VBQ's divider (RB1, RB2) had only CVBQ (5 pF) to VSS, a ~15 ns low-pass behind a ramp of RC,
+  and the quad's base feeds (rhigh into the LO coupling caps) add ~12 ns of their own at slow_cold.
+- Fix: CVBT = CVBQ x RB2/RB1 across RB1 (7.7 pF, CVBQ 2.5 pF): VBQ follows RC at every frequency
+  and the bases ~12 ns behind it; in the same wake the quad peaks at 1.469 V, 11 mV over its
+  settled value. Tried first, on the same wake and on the carrier arriving at a macro that is on
+  (vce bench, ss, 3.6 V, -40 C): 30 pF on 2 pF, a lead that covers the base feeds too, kept the wake
+  under its settled value but took the carrier's onset to 1.514 V (RC dips for ~10 ns as the core
+  current surges, VBQ follows the dip and the bases lag its recovery; 1.481 V uncompensated);
+  15.5 pF on 5 pF met both (1.462 and 1.461 V) but gave currents into VBQ a 62 ns time constant, so
+  the 60 ns vce bench read its quad 17 mV under the settled value. The 2.5 and 7.7 pF pair keeps the
+  ratio at ~30 ns (onset 1.458 V).
+
+## biasgen: a short sleep left VCQ up, and the carrier took the compensators to 1.80 V
+- Seen: wake bench under the carrier at tt, 3.6 V, -40 C (E, db4f38b): compensators at 1.80 V 24 ns
+  after EN rose again following 100 ns off (the row toggle_vce_carrier); 1.37 V as the macro went off.
+- Cause: nothing pulled VCQ down while off, so it kept ~1 V through a short sleep and charged back at
+  ~65 V/us while VA rose from VSS at ~40 V/us; the compensators sat off under ~1.9 V while the
+  carrier, on their emitters through the ballasts, swung those below VSS. After 400 ns off VCQ had
+  decayed and the first wake was safe (0.9 V).
+- Fix: MXQ pulls VCQ to VSS with VA (gate OFFB), so every wake starts as the first: the compensators
+  at most 0.98 V through that sleep and wake (short deck of the same conditions).
+
+## biasgen: a faster load-rail ramp takes the quad over 1.5 V
+- Seen: what-if with MGN2 twice as wide (the ramp ~19 V/us), ss, 3.6 V, -40 C, RF -3 dBm: the wake
+  270 ns instead of 493, the quad 1.545 V while VCCG rose.
+- Cause: the quad's bases follow VBQ through their rhigh feeds ~12 ns behind whatever drives it, so
+  the ramp's slope sets how far the quad's emitters lag its collectors.
+- Fix: the ramp kept at ~10 V/us (CMR's comment names the hazard). A mirror of the header's gate
+  drive that speeds only the gate's fall after the ramp gained 25 to 50 ns of settling and cost the
+  quad 4 mV, and was left out.
+
+## wake: under the carrier the wake settles on the followers' cascode gates
+- Seen: wake bench under the carrier at slow_cold (E): the output is within 0.5 dB 455 ns after EN,
+  then climbs another 0.13 dB over ~150 ns; at -30 dBm it is within 0.02 dB of its end 45 ns after
+  it enters the band. The settling check with the 50 ns hold alone passed a run ending 550 ns after EN
+  that read the settled gain 0.04 dB low.
+- Cause: compressed by the carrier, the output follows the followers' headroom, and their cascode
+  gates (ifbuf R1/C6, ~0.1 us at slow_cold) rise after VCCG has.
+- Fix: the settling check also carries the last 50 ns' trend on for 200 ns (past that time
+  constant), and each wake runs 660 ns (the slowest passes from 605 ns); the bench is 1840 ns long
+  instead of 2120.
