@@ -589,137 +589,149 @@ C {lab_pin.sym} 180 8000 0 0 {name=l352 lab=OFFB}
 C {lab_pin.sym} 220 7970 0 0 {name=l353 lab=VCC}
 C {lab_pin.sym} 220 8000 0 0 {name=l354 lab=VCC}
 T {MHB: bias header: 2.4 mA (4.4 mA with TEST = 1) at ~12 ohm, under 60 mV at its worst corner} 260 7920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 8000 0 0 {name=MGP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 8030 0 0 {name=l355 lab=OFFG}
-C {lab_pin.sym} 1080 8000 0 0 {name=l356 lab=ONH}
-C {lab_pin.sym} 1120 7970 0 0 {name=l357 lab=VCC}
-C {lab_pin.sym} 1120 8000 0 0 {name=l358 lab=VCC}
-T {MGP: off: load header gate to VCC} 1160 7920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 8000 0 0 {name=MGU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 8030 0 0 {name=l359 lab=OFFG}
-C {lab_pin.sym} 1980 8000 0 0 {name=l360 lab=VSS}
-C {lab_pin.sym} 2020 7970 0 0 {name=l361 lab=VCC}
-C {lab_pin.sym} 2020 8000 0 0 {name=l362 lab=VCC}
-T {MGU: 10 to 20 uA through MGN3/MGN2 holds OFFG tens of mV over VSS against VCCG's ripple through CMR} 2060 7920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 8000 0 0 {name=MGN3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 7970 0 0 {name=l363 lab=OFFG}
-C {lab_pin.sym} 2880 8000 0 0 {name=l364 lab=VA}
-C {lab_pin.sym} 2920 8030 0 0 {name=l365 lab=NGQ}
-C {lab_pin.sym} 2920 8000 0 0 {name=l366 lab=VSS}
-T {MGN3: gate on VA, which the core cannot load: MGN2 leaves saturation, and the ramp waits, until VA ~1.2 V} 2960 7920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 8300 0 0 {name=MGN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 8270 0 0 {name=l367 lab=NGQ}
-C {lab_pin.sym} 180 8300 0 0 {name=l368 lab=VSNK}
-C {lab_pin.sym} 220 8330 0 0 {name=l369 lab=VSS}
-C {lab_pin.sym} 220 8300 0 0 {name=l370 lab=VSS}
-T {MGN2: pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up} 260 8220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 8300 0 0 {name=MHD l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 8330 0 0 {name=l371 lab=VCCG}
-C {lab_pin.sym} 1080 8300 0 0 {name=l372 lab=OFFG}
-C {lab_pin.sym} 1120 8270 0 0 {name=l373 lab=VCC}
-C {lab_pin.sym} 1120 8300 0 0 {name=l374 lab=VCC}
-T {MHD: load header: VCCG from VCC, 39 mV at slow_cold, 42 mV there and 46 mV at ss, 3.6 V, -40 C under the carrier (runs); ~20 nA leak when off} 1160 8220 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 8300 0 0 {name=CMR model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 8270 0 0 {name=l375 lab=VCCG}
-C {lab_pin.sym} 2000 8330 0 0 {name=l376 lab=OFFG}
+C {sg13g2_pr/cap_cmim.sym} 1100 8000 0 0 {name=CVCB1 model=cap_cmim w=66.7e-6 l=66.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 7970 0 0 {name=l355 lab=VCCB}
+C {lab_pin.sym} 1100 8030 0 0 {name=l356 lab=VSS}
+T {CVCB1: 6.7 pF of 20: VCCB's fall ~25 ns; the lv DAC nodes 50 mV under VSS at most} 1160 7920 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 8000 0 0 {name=CVCB2 model=cap_cmim w=66.7e-6 l=66.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 7970 0 0 {name=l357 lab=VCCB}
+C {lab_pin.sym} 2000 8030 0 0 {name=l358 lab=VSS}
+T {CVCB2: 6.7 pF of 20} 2060 7920 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 8000 0 0 {name=CVCB3 model=cap_cmim w=66.7e-6 l=66.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 7970 0 0 {name=l359 lab=VCCB}
+C {lab_pin.sym} 2900 8030 0 0 {name=l360 lab=VSS}
+T {CVCB3: 6.7 pF of 20} 2960 7920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 8300 0 0 {name=MGP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 8330 0 0 {name=l361 lab=OFFG}
+C {lab_pin.sym} 180 8300 0 0 {name=l362 lab=ONH}
+C {lab_pin.sym} 220 8270 0 0 {name=l363 lab=VCC}
+C {lab_pin.sym} 220 8300 0 0 {name=l364 lab=VCC}
+T {MGP: off: load header gate to VCC} 260 8220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 8300 0 0 {name=MGU l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 8330 0 0 {name=l365 lab=OFFG}
+C {lab_pin.sym} 1080 8300 0 0 {name=l366 lab=VSS}
+C {lab_pin.sym} 1120 8270 0 0 {name=l367 lab=VCC}
+C {lab_pin.sym} 1120 8300 0 0 {name=l368 lab=VCC}
+T {MGU: 10 to 20 uA through MGN3/MGN2 holds OFFG tens of mV over VSS against VCCG's ripple through CMR} 1160 8220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 8300 0 0 {name=MGN3 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 8270 0 0 {name=l369 lab=OFFG}
+C {lab_pin.sym} 1980 8300 0 0 {name=l370 lab=VA}
+C {lab_pin.sym} 2020 8330 0 0 {name=l371 lab=NGQ}
+C {lab_pin.sym} 2020 8300 0 0 {name=l372 lab=VSS}
+T {MGN3: gate on VA, which the core cannot load: MGN2 leaves saturation, and the ramp waits, until VA ~1.2 V} 2060 8220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 8300 0 0 {name=MGN2 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 8270 0 0 {name=l373 lab=NGQ}
+C {lab_pin.sym} 2880 8300 0 0 {name=l374 lab=VSNK}
+C {lab_pin.sym} 2920 8330 0 0 {name=l375 lab=VSS}
+C {lab_pin.sym} 2920 8300 0 0 {name=l376 lab=VSS}
+T {MGN2: pull-down from VSNK: a copy of MNS, 100 uA at code 8; nothing until the bias is up} 2960 8220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 8600 0 0 {name=MHD l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 8630 0 0 {name=l377 lab=VCCG}
+C {lab_pin.sym} 180 8600 0 0 {name=l378 lab=OFFG}
+C {lab_pin.sym} 220 8570 0 0 {name=l379 lab=VCC}
+C {lab_pin.sym} 220 8600 0 0 {name=l380 lab=VCC}
+T {MHD: load header: VCCG from VCC, 39 mV at slow_cold, 42 mV there and 46 mV at ss, 3.6 V, -40 C under the carrier (runs); ~20 nA leak when off} 260 8520 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 8600 0 0 {name=CMR model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 8570 0 0 {name=l381 lab=VCCG}
+C {lab_pin.sym} 1100 8630 0 0 {name=l382 lab=OFFG}
 T {CMR: ~7.4 pF miller cap: VCCG rises ~10 V/us at 100 uA; the quad bases follow VBQ ~12 ns behind, and at
-        twice the slope the quad reaches 1.54 V (ss, 3.6 V, -40 C, RF -3 dBm)} 2060 8220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 8300 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 8270 0 0 {name=l377 lab=VCCB}
-C {lab_pin.sym} 2880 8300 0 0 {name=l378 lab=OFFB}
-C {lab_pin.sym} 2920 8330 0 0 {name=l379 lab=VSS}
-C {lab_pin.sym} 2920 8300 0 0 {name=l380 lab=VSS}
-T {MXB: off: the bias rail to VSS (it floats with its header open)} 2960 8220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 8600 0 0 {name=MXL l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 8570 0 0 {name=l381 lab=VCCG}
-C {lab_pin.sym} 180 8600 0 0 {name=l382 lab=OFFG}
-C {lab_pin.sym} 220 8630 0 0 {name=l383 lab=VSS}
-C {lab_pin.sym} 220 8600 0 0 {name=l384 lab=VSS}
-T {MXL: off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG} 260 8520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 8600 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 8570 0 0 {name=l385 lab=VA}
-C {lab_pin.sym} 1080 8600 0 0 {name=l386 lab=OFFB}
-C {lab_pin.sym} 1120 8630 0 0 {name=l387 lab=VSS}
-C {lab_pin.sym} 1120 8600 0 0 {name=l388 lab=VSS}
-T {MXA: off: VA to VSS (compensators off)} 1160 8520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 8600 0 0 {name=MXQ l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 8570 0 0 {name=l389 lab=VCQ}
-C {lab_pin.sym} 1980 8600 0 0 {name=l390 lab=OFFB}
-C {lab_pin.sym} 2020 8630 0 0 {name=l391 lab=VSS}
-C {lab_pin.sym} 2020 8600 0 0 {name=l392 lab=VSS}
+        twice the slope the quad reaches 1.54 V (ss, 3.6 V, -40 C, RF -3 dBm)} 1160 8520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 8600 0 0 {name=MXB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 8570 0 0 {name=l383 lab=VCCB}
+C {lab_pin.sym} 1980 8600 0 0 {name=l384 lab=OFFB}
+C {lab_pin.sym} 2020 8630 0 0 {name=l385 lab=VSS}
+C {lab_pin.sym} 2020 8600 0 0 {name=l386 lab=VSS}
+T {MXB: off: the bias rail to VSS (it floats with its header open)} 2060 8520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 8600 0 0 {name=MXL l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 8570 0 0 {name=l387 lab=VCCG}
+C {lab_pin.sym} 2880 8600 0 0 {name=l388 lab=OFFG}
+C {lab_pin.sym} 2920 8630 0 0 {name=l389 lab=VSS}
+C {lab_pin.sym} 2920 8600 0 0 {name=l390 lab=VSS}
+T {MXL: off: the load rail to VSS at once, before the bias goes; on its gate's ramp it only slows VCCG} 2960 8520 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 8900 0 0 {name=MXA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 8870 0 0 {name=l391 lab=VA}
+C {lab_pin.sym} 180 8900 0 0 {name=l392 lab=OFFB}
+C {lab_pin.sym} 220 8930 0 0 {name=l393 lab=VSS}
+C {lab_pin.sym} 220 8900 0 0 {name=l394 lab=VSS}
+T {MXA: off: VA to VSS (compensators off)} 260 8820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 8900 0 0 {name=MXQ l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 8870 0 0 {name=l395 lab=VCQ}
+C {lab_pin.sym} 1080 8900 0 0 {name=l396 lab=OFFB}
+C {lab_pin.sym} 1120 8930 0 0 {name=l397 lab=VSS}
+C {lab_pin.sym} 1120 8900 0 0 {name=l398 lab=VSS}
 T {MXQ: off: VCQ to VSS with VA, beating MPQ's 1.5 mA: a wake must not find the compensators' collectors up before
-        their bases, or the carrier swings their emitters below VSS (Qc 1.80 V at tt, 3.6 V, -40 C after 100 ns off)} 2060 8520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 8600 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 8570 0 0 {name=l393 lab=VSNK}
-C {lab_pin.sym} 2880 8600 0 0 {name=l394 lab=OFFB}
-C {lab_pin.sym} 2920 8630 0 0 {name=l395 lab=VSS}
-C {lab_pin.sym} 2920 8600 0 0 {name=l396 lab=VSS}
-T {MXV: off: VSNK to VSS (sinks off)} 2960 8520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 8900 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 8870 0 0 {name=l397 lab=SC}
-C {lab_pin.sym} 180 8900 0 0 {name=l398 lab=OFFB}
-C {lab_pin.sym} 220 8930 0 0 {name=l399 lab=VSS}
-C {lab_pin.sym} 220 8900 0 0 {name=l400 lab=VSS}
-T {MXC: off: sense collectors to VSS} 260 8820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 8900 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 8870 0 0 {name=l401 lab=NX}
-C {lab_pin.sym} 1080 8900 0 0 {name=l402 lab=OFFB}
-C {lab_pin.sym} 1120 8930 0 0 {name=l403 lab=VSS}
-C {lab_pin.sym} 1120 8900 0 0 {name=l404 lab=VSS}
-T {MXG: off: bleed gate to VSS} 1160 8820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 8900 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 8870 0 0 {name=l405 lab=VA}
-C {lab_pin.sym} 2000 8930 0 0 {name=l406 lab=VSS}
-T {CW1: estimated wire load} 2060 8820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 8900 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2900 8870 0 0 {name=l407 lab=VSNK}
-C {lab_pin.sym} 2900 8930 0 0 {name=l408 lab=VSS}
-T {CW2: estimated wire load} 2960 8820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 9200 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 200 9170 0 0 {name=l409 lab=VCQ}
-C {lab_pin.sym} 200 9230 0 0 {name=l410 lab=VSS}
-T {CW3: estimated wire load} 260 9120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 9200 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 9170 0 0 {name=l411 lab=VBQ}
+        their bases, or the carrier swings their emitters below VSS (Qc 1.80 V at tt, 3.6 V, -40 C after 100 ns off)} 1160 8820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 8900 0 0 {name=MXV l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 8870 0 0 {name=l399 lab=VSNK}
+C {lab_pin.sym} 1980 8900 0 0 {name=l400 lab=OFFB}
+C {lab_pin.sym} 2020 8930 0 0 {name=l401 lab=VSS}
+C {lab_pin.sym} 2020 8900 0 0 {name=l402 lab=VSS}
+T {MXV: off: VSNK to VSS (sinks off)} 2060 8820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 8900 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 8870 0 0 {name=l403 lab=SC}
+C {lab_pin.sym} 2880 8900 0 0 {name=l404 lab=OFFB}
+C {lab_pin.sym} 2920 8930 0 0 {name=l405 lab=VSS}
+C {lab_pin.sym} 2920 8900 0 0 {name=l406 lab=VSS}
+T {MXC: off: sense collectors to VSS} 2960 8820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 9200 0 0 {name=MXG l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 9170 0 0 {name=l407 lab=NX}
+C {lab_pin.sym} 180 9200 0 0 {name=l408 lab=OFFB}
+C {lab_pin.sym} 220 9230 0 0 {name=l409 lab=VSS}
+C {lab_pin.sym} 220 9200 0 0 {name=l410 lab=VSS}
+T {MXG: off: bleed gate to VSS} 260 9120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 9200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 9170 0 0 {name=l411 lab=VA}
 C {lab_pin.sym} 1100 9230 0 0 {name=l412 lab=VSS}
-T {CW4: estimated wire load} 1160 9120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 9200 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2000 9170 0 0 {name=l413 lab=VBUF}
+T {CW1: estimated wire load} 1160 9120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 9200 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2000 9170 0 0 {name=l413 lab=VSNK}
 C {lab_pin.sym} 2000 9230 0 0 {name=l414 lab=VSS}
-T {CW5: estimated wire load} 2060 9120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 9200 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2900 9170 0 0 {name=l415 lab=RC}
+T {CW2: estimated wire load} 2060 9120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 9200 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2900 9170 0 0 {name=l415 lab=VCQ}
 C {lab_pin.sym} 2900 9230 0 0 {name=l416 lab=VSS}
-T {CW6: estimated wire load} 2960 9120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 9500 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 9470 0 0 {name=l417 lab=SENSE}
+T {CW3: estimated wire load} 2960 9120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 9500 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 9470 0 0 {name=l417 lab=VBQ}
 C {lab_pin.sym} 200 9530 0 0 {name=l418 lab=VSS}
-T {CW7: estimated wire load} 260 9420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 9500 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 9470 0 0 {name=l419 lab=SC}
+T {CW4: estimated wire load} 260 9420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 9500 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1100 9470 0 0 {name=l419 lab=VBUF}
 C {lab_pin.sym} 1100 9530 0 0 {name=l420 lab=VSS}
-T {CW10: estimated wire load} 1160 9420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 9500 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 9470 0 0 {name=l421 lab=PT}
+T {CW5: estimated wire load} 1160 9420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 9500 0 0 {name=CW6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2000 9470 0 0 {name=l421 lab=RC}
 C {lab_pin.sym} 2000 9530 0 0 {name=l422 lab=VSS}
-T {CW8: estimated wire load} 2060 9420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 9500 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2900 9470 0 0 {name=l423 lab=NSUM}
+T {CW6: estimated wire load} 2060 9420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 9500 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2900 9470 0 0 {name=l423 lab=SENSE}
 C {lab_pin.sym} 2900 9530 0 0 {name=l424 lab=VSS}
-T {CW9: estimated wire load} 2960 9420 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 9800 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 200 9770 0 0 {name=l425 lab=VCCG}
+T {CW7: estimated wire load} 2960 9420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 9800 0 0 {name=CW10 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 9770 0 0 {name=l425 lab=SC}
 C {lab_pin.sym} 200 9830 0 0 {name=l426 lab=VSS}
-T {CW11: estimated wire load} 260 9720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 9800 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1100 9770 0 0 {name=l427 lab=OFFG}
+T {CW10: estimated wire load} 260 9720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 9800 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1100 9770 0 0 {name=l427 lab=PT}
 C {lab_pin.sym} 1100 9830 0 0 {name=l428 lab=VSS}
-T {CW12: estimated wire load} 1160 9720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 9800 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2000 9770 0 0 {name=l429 lab=PRX}
+T {CW8: estimated wire load} 1160 9720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 9800 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 9770 0 0 {name=l429 lab=NSUM}
 C {lab_pin.sym} 2000 9830 0 0 {name=l430 lab=VSS}
-T {CW13: estimated wire load} 2060 9720 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2900 9800 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2900 9770 0 0 {name=l431 lab=VCCB}
+T {CW9: estimated wire load} 2060 9720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2900 9800 0 0 {name=CW11 model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 2900 9770 0 0 {name=l431 lab=VCCG}
 C {lab_pin.sym} 2900 9830 0 0 {name=l432 lab=VSS}
-T {CW14: estimated wire load} 2960 9720 0 0 0.15 0.15 {}
+T {CW11: estimated wire load} 2960 9720 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 10100 0 0 {name=CW12 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 200 10070 0 0 {name=l433 lab=OFFG}
+C {lab_pin.sym} 200 10130 0 0 {name=l434 lab=VSS}
+T {CW12: estimated wire load} 260 10020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 10100 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1100 10070 0 0 {name=l435 lab=PRX}
+C {lab_pin.sym} 1100 10130 0 0 {name=l436 lab=VSS}
+T {CW13: estimated wire load} 1160 10020 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 10100 0 0 {name=CW14 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 2000 10070 0 0 {name=l437 lab=VCCB}
+C {lab_pin.sym} 2000 10130 0 0 {name=l438 lab=VSS}
+T {CW14: estimated wire load} 2060 10020 0 0 0.15 0.15 {}
