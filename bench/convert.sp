@@ -16,7 +16,7 @@ vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6)
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 * the core is extracted flat: its devices keep their leaf as a prefix (xquad/xq1: xquad_xq1)
-.save all @q.xdut.xcore.xquad_xq1.qnpn13g2[ic] @q.xdut.xcore.xquad_xq2.qnpn13g2[ic]
+.save nointernals @q.xdut.xcore.xquad_xq1.qnpn13g2[ic] @q.xdut.xcore.xquad_xq2.qnpn13g2[ic]
 + @q.xdut.xcore.xquad_xq3.qnpn13g2[ic] @q.xdut.xcore.xquad_xq4.qnpn13g2[ic]
 .control
 tran 5p 60n 0 5p

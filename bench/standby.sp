@@ -25,7 +25,7 @@ vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6)
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
 * the VCC leads: the headers and the power control's logic (biasgen)
-.save all @n.xdut.xbias.xmhd.nsg13_hv_pmos[ids] @n.xdut.xbias.xmhb.nsg13_hv_pmos[ids]
+.save nointernals @n.xdut.xbias.xmhd.nsg13_hv_pmos[ids] @n.xdut.xbias.xmhb.nsg13_hv_pmos[ids]
 + @n.xdut.xbias.xmpru.nsg13_hv_pmos[ids] @n.xdut.xbias.xmi1p.nsg13_hv_pmos[ids]
 + @n.xdut.xbias.xmi2p.nsg13_hv_pmos[ids] @n.xdut.xbias.xmgp.nsg13_hv_pmos[ids]
 + @n.xdut.xbias.xmbu.nsg13_hv_pmos[ids] @n.xdut.xbias.xmgu.nsg13_hv_pmos[ids]

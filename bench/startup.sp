@@ -17,6 +17,8 @@ vrfp rfe_p 0 dc 0 sin(0 {arf} 900e6)
 vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6)
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9)
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9)
+* node voltages and branch currents: the models' internal nodes are not figures
+.save nointernals
 .control
 tran 10p 1.2u 0 10p
 write startup.raw

@@ -19,6 +19,8 @@ vrfp rfe_p 0 dc 0 sin(0 {arf} 900e6 {ttone})
 vrfn rfe_n 0 dc 0 sin(0 {-arf} 900e6 {ttone})
 vlop loe_p 0 dc 0 sin(0 {alo} 1e9 {ttone})
 vlon loe_n 0 dc 0 sin(0 {-alo} 1e9 {ttone})
+* node voltages and branch currents: the models' internal nodes are not figures
+.save nointernals
 .control
 tran 10p 10.65u 0 2n
 write wake_late.raw
