@@ -5,8 +5,6 @@
 * Figures (kaumix.post compare): op1db_gain_db (active minus resistive), gain_delta_db (small-signal,
 * lowest step), iq_delta_pct (quiescent core current, the quad's collector currents, over the
 * last two IF periods of the lowest step), and each side's figures.
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .param code=8 plo=0 pstart=-24 pstep=2 tstep=60n tramp=1n
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}

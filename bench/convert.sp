@@ -3,8 +3,6 @@
 * Figures (kaumix.post convert, over the last two IF periods of a 60 ns run): gain_db,
 * if_over_feedthrough_db, pdc_mw, icore_ma (the quad's collector currents: the current in the
 * loads), vce_min/max of each HBT class, vce_max_v, lvmos_max_v, hvmos_max_v.
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice

@@ -2,8 +2,6 @@
 * each -25 dBm available (IF 100 and 90 MHz, IM3 at 110 and 80 MHz), LO 0 dBm, TRIM code 8.
 * One 100 ns period of the 10 MHz grid is measured after 60 ns of settling.
 * Figures (kaumix.post iip3): iip3_dbm = Pin + (Pout - PIM3) / 2, with the larger IM3 tone.
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice

@@ -2,8 +2,6 @@
 * LO 0 dBm available, RF source present but off, TRIM code 8; the 1 GHz power in the 400 ohm
 * load over the last two IF periods of a 60 ns run.
 * Figures (kaumix.post lo_iso): isolation_db = LO available power - 1 GHz power in the load.
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice

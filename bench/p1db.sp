@@ -4,8 +4,6 @@
 * period before it gives the step's settling. LO 0 dBm, TRIM code 8.
 * Figures (kaumix.post p1db): op1db_dbm, ip1db_dbm, gain_db (lowest step), and for each step its
 * output power, settling, smallest quad Vce and supply current; with --carrier-dbm, icc_carrier_ma.
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice

@@ -4,8 +4,6 @@
 * kaumix.post stability fits and removes only non-oscillating exponential tails (bias settling) and
 * judges what is left at every frequency, 20 ns after each kick, at the kicked node and at the IF
 * output (kaumix/stability.py). Figure: decay_db, the smallest of all.
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .include held.inc
 .include ../spice/kaumix.spice

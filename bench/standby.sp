@@ -12,8 +12,6 @@
 * the first state lasts 460 ns; the others settle within tens of ns and last 150 ns. A state's current
 * may still be falling in a slow tail (the presence pull-up's, in the first state): it is then judged at
 * an upper bound of its settled value, and a current that still rises fails the run.
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice

@@ -6,8 +6,6 @@
 * Figures (kaumix.post startup): startup_delta_db, the ramped run's IF power over its last two IF
 * periods minus the steady run's; startup_settle_ns, the time after the ramp until the output stays
 * within 0.2 dB of its settled value; the largest Vce and MOS voltages over the ramped run.
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice

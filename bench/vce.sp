@@ -4,8 +4,6 @@
 * 0 and 15 and -40 C (IREF absent is the off state: the standby bench).
 * Figures (kaumix.post vce): vce_max_v, vce_min/max of each HBT class, and vce_min_qc_on, the
 * compensators' smallest Vce while they conduct (a saturating compensator stops injecting).
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice

@@ -10,8 +10,7 @@
 * within 0.5 dB of its settled value; the gain settled after each wake and their difference
 * (toggle_gain_delta_db); VCQ's lowest during each wake once VA is up (vcq_min_v); the largest Vce
 * and MOS voltages over the whole run.
-* the peaks need the 10 ps step; KLU solves each step as Sparse does (to nV) in less time.
-.option klu
+* the peaks need the 10 ps step.
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice

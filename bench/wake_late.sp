@@ -8,8 +8,6 @@
 * 100 MHz output stays within 0.5 dB of its settled value; wake_gain_db; the stress over the run.
 * the step is bounded at 2 ns so that the 10 us of waiting costs little; once the tones are on the
 * truncation-error control sets it (the settled gain agrees with convert's at 10 ps steps).
-* KLU solves each step as Sparse does (the figures equal to 6 digits) in less time
-.option klu
 .include networks.inc
 .include macro.inc
 .include ../spice/kaumix.spice

@@ -411,3 +411,15 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
 - Fix: the settling check also carries the last 50 ns' trend on for 200 ns (past that time
   constant), and each wake runs 660 ns (the slowest passes from 605 ns); the bench is 1840 ns long
   instead of 2120.
+
+## benches: under KLU the operating point found no solution at some codes and corners
+- Seen: convert and p1db at slow_cold, trimmed code 11 (E, a06858d): dynamic and true gmin stepping,
+  source stepping and the transient operating point all failed (singular matrices at RT2's internal
+  node, then "timestep too small"); codes 8, 10 and 12 converged. Seeding more of biasgen's nodes moved
+  the failures to other runs (wake, standby and vce at slow_cold, stability at tt, lo_iso samples): in
+  a sweep of every bench's first 0.1 ns, 3 to 9 of 123 runs failed, different ones with each seed.
+- Cause: the transient decks had been moved to KLU for its ~7 % less time a run. KLU's factorisation
+  meets near-singular matrices on the way to the operating point (gmin stepping from a cold start)
+  that Sparse, ngspice's default, pivots through; the figures of runs that converged were the same.
+- Fix: KLU dropped from every deck; under Sparse every failing case converges by direct Newton, and
+  the sweep of every bench at the three corners finds every operating point.
