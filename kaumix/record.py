@@ -1,6 +1,7 @@
 """Records of reported figures that run outside CI, each from the run folders of one `signoff sim` of
-its benches at the three corners (a make target): it reads the figures that kaumix.post printed in
-each folder's post.log and writes one markdown table.
+its benches at the three corners (a make target): it reads the figures printed in each folder, by
+kaumix.post into post.log for a deck, or by the bench's command into command.log, and writes one
+markdown table.
 
   code8          make code8:          convert and p1db at the mid-scale TRIM code 8
   supply_drive   make supply-records: the supply at the specified drive, RF -3 dBm
@@ -43,11 +44,11 @@ class RecordError(ValueError):
 
 
 def read(runs, bench, corner, names):
-    path = Path(runs) / bench / corner / "post.log"
-    try:
-        text = path.read_text(errors="replace")
-    except OSError:
-        raise RecordError(f"{path} is missing: run its make target") from None
+    folder = Path(runs) / bench / corner
+    path = next((folder / log for log in ("post.log", "command.log") if (folder / log).is_file()), None)
+    if path is None:
+        raise RecordError(f"{folder} has neither post.log nor command.log: run its make target")
+    text = path.read_text(errors="replace")
     if "Error" in text:
         raise RecordError(f"{path}: the post failed: {text.strip().splitlines()[-1]}")
     try:
