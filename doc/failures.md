@@ -423,3 +423,13 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
   that Sparse, ngspice's default, pivots through; the figures of runs that converged were the same.
 - Fix: KLU dropped from every deck; under Sparse every failing case converges by direct Newton, and
   the sweep of every bench at the three corners finds every operating point.
+
+## vce: 60 ns read the quad's peak 10 mV low
+- Seen: the vce bench at slow_cold, 3.6 V, -40 C (E, ac56f81), run at its 60 ns and at twice that:
+  the largest Vce (the quad) 1.4445 V against 1.4550 V at code 0, 1.4425 against 1.4524 V at code 8;
+  at 180 and 240 ns 1.4561 and 1.4562 V (code 0). The buffers' largest Vce still rose 57 mV from 60 to
+  120 ns (1.108 to 1.165 V) and 23 mV more by 240 ns.
+- Cause: the bias networks follow the current that the drive draws over tens of ns (the followers'
+  cascode gates, ~0.1 us at slow_cold), so the level under which the peaks ride was still moving.
+- Fix: the bench runs 120 ns (the quad within 1.1 mV of its 240 ns figure); the rows hbt_vce,
+  hbt_vce_cold and their code and IREF variants judge that run.
