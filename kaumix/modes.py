@@ -65,6 +65,10 @@ HOLD = 50e-9  # the span at the run's end over which the output must already sta
 REACH = 4 * HOLD  # how far that span's trend is carried on: past the slowest bias network (~0.13 us)
 
 
+class NotSettled(figures.FigureError):
+    """The output still moved at the run's end."""
+
+
 def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD, trend=False, reach=REACH):
     """The time from from_time until the power stays within band_db of its settled value, the mean of
     the last three windows; the windows end at ends (rising). Every window ending in the last hold
@@ -85,12 +89,12 @@ def settle_time(ends, powers_dbm, band_db, from_time, must_move=True, hold=HOLD,
     if tail.size < 5:
         raise figures.FigureError(f"the last {hold * 1e9:g} ns hold {tail.size} windows, not five at least")
     if float(np.abs(tail - settled).max()) > band_db / 5:
-        raise figures.FigureError(f"the output had not settled by the run's end: its last windows span "
+        raise NotSettled(f"the output had not settled by the run's end: its last windows span "
                                   f"{tail.max() - tail.min():.3f} dB")
     late = ends >= ends[-1] - hold * (1 - 1e-9)
     drift = abs(float(np.polyfit(ends[late] - ends[-1], powers[late], 1)[0])) * reach
     if trend and drift > band_db / 5:
-        raise figures.FigureError(f"the output had not settled by the run's end: it still drifts {drift:.3f} dB "
+        raise NotSettled(f"the output had not settled by the run's end: it still drifts {drift:.3f} dB "
                                   f"in {reach * 1e9:.0f} ns at its last rate")
     outside = np.nonzero(np.abs(powers - settled) > band_db)[0]
     if outside.size == 0:

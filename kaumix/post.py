@@ -166,7 +166,8 @@ def wake(raw, devices, args, vdd):
     (--toggle-ns EDGE: EN or IREF arriving): the time after each rise until the IF output stays within
     the band (0.5 dB) of its settled value (sliding whole IF periods, 1 ns apart), the gain settled after
     each, the lowest voltage of the --vcq node during each once the --bias node is up, and the stress over
-    the whole run. Each wake must stand still at its end, its trend too (modes.settle_time).
+    the whole run. Each wake must stand still at its end, its trend too (modes.settle_time): where one
+    does not, no wake time and no toggle gain are printed (their rows then fail), and the rest is.
     The RF power is the run's own (its deck's last prf); a --prf that differs from it is an error."""
     try:
         edges = [float(x) * 1e-9 for x in args.toggle_ns.split(",")]
@@ -181,22 +182,31 @@ def wake(raw, devices, args, vdd):
     if args.prf is not None and abs(args.prf - prf) > 1e-9:
         raise figures.FigureError(f"--prf {args.prf:g} dBm, but the run drives {prf:g} dBm")
     spans = [("wake", edges[0], stop)] if len(edges) == 1 else [("wake", edges[0], edges[1]), ("rewake", edges[2], stop)]
-    times, gains, lows = [], [], []
+    times, gains, lows, unsettled = [], [], [], []
     for name, begin, end in spans:
         ends = modes.wake_windows(begin, end)
-        took, settled = modes.settle_time(ends, modes.period_powers_dbm(raw, args.plus, args.minus, ends, args.load),
-                                          args.band_db, begin, trend=True)
-        show(f"{name}_time_ns", took * 1e9)
-        show(f"{name}_gain_db", settled - prf)
-        times.append(took)
-        gains.append(settled - prf)
+        try:
+            took, settled = modes.settle_time(ends, modes.period_powers_dbm(raw, args.plus, args.minus, ends, args.load),
+                                              args.band_db, begin, trend=True)
+        except modes.NotSettled as late:
+            # no time and no gain for a wake still moving at its end; VCQ and the stress are still judged
+            unsettled.append(f"{name}: {late}")
+        else:
+            show(f"{name}_time_ns", took * 1e9)
+            show(f"{name}_gain_db", settled - prf)
+            times.append(took)
+            gains.append(settled - prf)
         if args.vcq:
             low = modes.lowest_once_biased(raw, args.vcq.lower(), args.bias.lower() if args.bias else None, begin, end)
             show(f"{name}_vcq_min_v", low)
             lows.append(low)
-    show("wake_time_ns", max(times) * 1e9)
-    if len(gains) == 2:
-        show("toggle_gain_delta_db", gains[1] - gains[0])
+    if unsettled:
+        for line in unsettled:
+            print(f"* {line}: wake_time_ns and toggle_gain_delta_db are not printed, so their rows fail")
+    else:
+        show("wake_time_ns", max(times) * 1e9)
+        if len(gains) == 2:
+            show("toggle_gain_delta_db", gains[1] - gains[0])
     if lows:
         show("vcq_min_v", min(lows))
     stress_lines(raw, devices, raw["time"][0], stop)

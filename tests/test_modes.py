@@ -234,11 +234,11 @@ def test_wake_post_single_edge(tmp_path, capsys):
 def test_wake_post_refuses_a_wake_that_still_creeps(tmp_path, capsys):
     """The output arrives 60 ns after each rise, then climbs 2 % per 100 ns: 0.09 dB over the last 50 ns
     of the first wake, inside a fifth of the band, but 0.34 dB when carried on for 200 ns: the run ended
-    too early. Flat after arriving, the same run passes."""
+    too early, and no wake time is printed. Flat after arriving, the same run gives one."""
     (tmp_path / "cells.spice").write_text(CELLS)
     (tmp_path / "run.sp").write_text(RUN)
     time = np.arange(0, 300e-9 + 1e-13, 50e-12)
-    for creep, verdict in ((0.2e6, 1), (0.0, 0)):
+    for creep, printed in ((0.2e6, False), (0.0, True)):
         amp = np.where(time < 80e-9, 0.01, 0.2 * (1 + creep * (time - 80e-9)))
         amp = np.where(time >= 150e-9, 1e-4, amp)
         amp = np.where(time >= 220e-9, 0.1, amp)
@@ -246,6 +246,9 @@ def test_wake_post_refuses_a_wake_that_still_creeps(tmp_path, capsys):
         zeros = np.zeros_like(time)
         write_raw(tmp_path / "wake.raw", {"time": time, "v(ifp)": tone / 2, "v(ifn)": -tone / 2, "v(vcc)": zeros + 3.3,
                                           "v(xa.o)": zeros, "v(xa.g)": zeros})
-        assert post.main(["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160"]) == verdict
-    out = capsys.readouterr().out
-    assert "drifts" in out
+        assert post.main(["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160"]) == 0
+        out = "\n" + capsys.readouterr().out
+        # a creeping wake gives no time and no toggle gain (their rows fail); the stress is still printed
+        assert ("\nwake_time_ns = " in out) == printed and ("\ntoggle_gain_delta_db = " in out) == printed
+        assert ("drifts" in out) != printed
+        assert "vce_max_v = " in out
