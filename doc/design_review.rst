@@ -126,3 +126,49 @@ IREF keeps flowing in its diode while off. The wake is now set by the order the 
 R22, R25, R28
 -------------
 Open: they belong to the next step (the model on the quad window, the desense bench).
+
+Fourth review: the power modes as landed, the CI budget and the quadrature pair
+================================================================================
+
+Findings R31 to R38 of the fourth round, with what covers each here. R32, R34 and R35 are about the
+quadrature pair, which is not built yet: they stay open. Figures name their runs; the rows' figures
+from the CI run are in README.md.
+
+R31. CI's budget
+----------------
+Each run now lasts as long as its figures need: the standby bench's three off states in sequence in
+one run per condition (9 runs in place of 21), start-up ending 200 ns after its ramp, wake_late
+650 ns after IREF with a 2 ns bound while it waits, the wake 1840 ns. A time-step study of the level
+figures (doc/timestep.md) took p1db, compare and iip3 to 20 ps and lo_iso to 10 ps; peaks and decays
+kept their steps. The code-8 stretch rows left CI for ``make code8`` (doc/records/code8.md), and the
+supply under the carrier is read off p1db's -8 dBm step, with no run of its own. Each run's CPU time
+is in doc/ci_cost.md from the CI run named in README.md: @@CI2@@. The 60 minutes on 2 cores are not
+met; signoff/pending holds ``ci_budget`` with the figure, and doc/ci_cost.md the levers left.
+
+R33. A time-step study must not see through rings or read peaks low
+-------------------------------------------------------------------
+The study covers level figures only; vce, standby, wake, startup and the stress lines of convert
+keep their steps. The stability bench keeps 10 ps, set by the highest ring it must see (1.4 GHz,
+kaumix/stability.py), and tests/test_stability.py runs a tank of known Q at that frequency through
+the bench's settings and decay measurement, within 1 dB of its analytic decay.
+
+R36, R37. The wake under the carrier
+------------------------------------
+VBQ's divider is compensated (CVBT 7.7 pF across RB1 on CVBQ 2.5 pF), so VBQ follows 0.75 V(RC)
+through the load rail's ramp; the ramp is gated by VA (MGN3's gate), a node that the core cannot
+load; MXQ pulls VCQ to VSS with VA while off, so every wake starts as the first. The wake bench runs
+the reader's carrier (RF -3 dBm) in rows ``toggle_vce_carrier`` (3.6 V, -40 and 85 C, every
+process), ``wake_time_carrier`` (each corner's own supply) and ``wake_time_carrier_high_supply``,
+and prints VCQ's lowest value during each wake: wake_time_carrier 428 / 458 / 364 ns at tt / slow_cold / fast_hot; at 3.6 V, -40 and 85 C 424 to 508 ns at tt and fast_hot, while at slow_cold, 3.6 V the output still moves at the end of each 660 ns wake and wake_time_carrier_high_supply has no value there (signoff/pending); toggle_vce_carrier at most 1.498 V (the quad, slow_cold, -40 C), VCQ's lowest 0.70 V (fast_hot).
+
+R38. The supply with the carrier present
+----------------------------------------
+Rows ``supply_current_carrier`` (19.5 mA, every corner) and ``supply_current_carrier_tt`` (16.0 mA)
+judge the supply at a -8 dBm carrier, from p1db's step at that power; ``supply_current`` and
+``supply_current_tt`` keep judging it at -30 dBm. The bleed now sits on a supply knee of about
+3.35 V (doc/power.md), which gave the margin at fast_hot. The datasheet gives the supply at -30 dBm
+(CI), -8 dBm (CI) and -3 dBm (doc/records/supply_drive.md): at -30 dBm 14.46 / 14.00 / 17.05 mA, at -8 dBm 15.92 / 14.84 / 18.86 mA, at -3 dBm 16.82 / 14.65 / 20.25 mA at tt / slow_cold / fast_hot.
+
+R32, R34, R35
+-------------
+Open: they belong to the quadrature pair (kaumix_iq), not built yet.

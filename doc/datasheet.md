@@ -4,9 +4,9 @@ Kaumix: double-balanced downconversion mixer macro for the receive path of a UHF
 
 A reference manual for the macro. `make datasheet` makes its plots and its electrical-characteristics
 table from the sign-off run. Here that run is the CI run of 2026-12-25 (`bash .ci/run` on a clean
-clone of commit 6e539bd, empty HOME), whose last lines were SIGNOFF PASS core and SIGNOFF OPEN
-kaumix: every row is met except the project's own toggle_lv_mos_voltage and toggle_hv_mos_voltage
-at fast_hot, which stand in signoff/pending (section 6).
+clone of commit dac9b14, empty HOME), whose last lines were SIGNOFF PASS core and SIGNOFF OPEN kaumix: every row is met except
+those in signoff/pending, the project's own toggle_lv_mos_voltage and toggle_hv_mos_voltage at
+fast_hot and wake_time_carrier_high_supply at slow_cold, 3.6 V (section 6).
 
 ## 1 What the macro is
 
@@ -34,7 +34,7 @@ The macro has four blocks:
   bases through one hv PMOS shift fed from VCCG, and the cascode drains hang from VCCG, so the
   buffers draw only leakage while off.
 
-Drawn core area: 44,094 um2, with 756 fF of wiring (core.area_um2 and core.wiring_fF,
+Drawn core area: 46,346 um2, with 809 fF of wiring (core.area_um2 and core.wiring_fF,
 signoff/core.toml, the same CI run).
 
 ![core layout](core_layout.png)
@@ -52,7 +52,7 @@ The pin order of the top level `spice/kaumix.spice`:
 | VSS | supply | 0 V | ground. The core's return paths meet at one substrate tie. |
 | RFP, RFN | analog input | AC coupled on chip into the Gm bases. The DC level is set inside. | 900 MHz RF, differential, from 50 ohm through the off-chip L-match |
 | LOP, LON | analog input | 0 dBm available from 50 ohm differential. Terminated on chip (lo_in: 50 ohm rppd, 2 pF DC blocks). | 1 GHz LO, differential |
-| IFP, IFN | analog output | emitter-follower outputs, DC coupled into the load. Common-mode level 1.17 V at tt (an .op of the p1db deck's circuit at code 8, extracted core, cells of the same CI run). | 100 MHz IF, differential, into 400 ohm with 2 pF a side |
+| IFP, IFN | analog output | emitter-follower outputs, DC coupled into the load. Common-mode level 1.17 V at tt (an .op of the p1db deck's circuit at code 8, extracted core, on 6e539bd's tree: before the present bleed). | 100 MHz IF, differential, into 400 ohm with 2 pF a side |
 | IREF | analog input (current) | 20 uA driven into the pin. Pin voltage 0.525 V at tt (the same .op). | the bias reference. With IREF absent (0 A) the macro is in its off state, the same as with EN = 0: both headers open (rows standby_current_iref_absent, standby_current_iref_absent_en, hbt_vce_iref_absent, hbt_vce_cold_iref_absent). The pin is sensed, never switched: a returning reference wakes the macro (row wake_iref_late). |
 | TRIM3..TRIM0 | digital input, static | 0 or the 1.2 V core's logic high. They drive lv MOS gates: drive them, and keep them at or below 1.32 V. | core-current trim code, TRIM3 the MSB. Code 8 is mid-scale. The DAC's units give -16 % at code 0 and +14 % at code 15 by design. |
 | TEST | digital input, static | 0 or the 1.2 V core's logic high. An internal pull-down (rhigh, about 300 kohm by design) reads an open pin as 0. | 1 routes the sense replica's current to SENSE (production trim). 0 in use. |
@@ -85,56 +85,62 @@ The sign-off corners:
 | parameter | row | min | typ (tt) | max | unit | conditions | bench | netlist | limit |
 |---|---|---|---|---|---|---|---|---|---|
 | Whole circuit converts at typical: power gain, 900 MHz available (-30 dBm) to 100 MHz in 400 ohm | function_tt | 5.87 | 5.87 | 5.87 | dB | tt only | convert | E | >= 3 |
-| Whole circuit converts at every corner: 100 MHz power in the load above the larger of the 900 MHz and 1 GHz powers there | function | 61.9 | 62.2 | 62.4 | dB | - | convert | E | >= 20 |
-| Power conversion gain, 900 MHz available input power (-30 dBm) to 100 MHz power in the 400 ohm load, extracted core | conversion_gain | 5.45 | 5.87 | 6.13 | dB | - | convert | E | >= 3 |
-| Output 1 dB compression point, 100 MHz power in the 400 ohm load, extracted core | output_p1db | -2 | -1.21 | -1.21 | dBm | - | p1db | E | >= -3 |
-| Output P1dB of the core with its active bias minus that of the same core with a plain resistive bias, schematic | p1db_over_resistive | 2.76 | 2.76 | 2.76 | dB | tt only | compare | S | >= 2 |
-| Small-signal gain of the active-bias core minus that of the resistive-bias core | compare_gain_match | 0.0255 | 0.0255 | 0.0255 | dB | tt only | compare | S | -0.5 to 0.5 |
-| Quiescent core current of the active-bias core against that of the resistive-bias core | compare_current_match | 0.00244 | 0.00244 | 0.00244 | % | tt only | compare | S | -1 to 1 |
-| Core current against 4.0 mA, code found on the sense pin at this process and supply at 27 C, held here | trimmed_current | -0.535 | -0.535 to -0.305 | 1.61 | % | temp=-40/27/85 | trim | S | -5 to 5 |
-| Core current against 4.0 mA at the mid-scale code 8, before trim (reported) | untrimmed_spread | -5.69 | -0.535 to -0.305 | 3.59 | % | temp=-40/27/85 | trim | S | reported (stretch) |
-| LO available power against 1 GHz power in the 400 ohm load, every one of 20 mismatch samples, extracted core | lo_if_isolation | 37.3 | 37.3 to 64.2 | 64.2 | dB | tt only; 20 mismatch samples | lo_iso | E | >= 30 |
+| Whole circuit converts at every corner: 100 MHz power in the load above the larger of the 900 MHz and 1 GHz powers there | function | 62 | 62.2 | 62.4 | dB | - | convert | E | >= 20 |
+| Power conversion gain, 900 MHz available input power (-30 dBm) to 100 MHz power in the 400 ohm load, extracted core | conversion_gain | 5.47 | 5.87 | 6.13 | dB | - | convert | E | >= 3 |
+| Output 1 dB compression point, 100 MHz power in the 400 ohm load, extracted core | output_p1db | -2.02 | -0.737 | -0.737 | dBm | - | p1db | E | >= -3 |
+| Output P1dB of the core with its active bias minus that of the same core with a plain resistive bias, schematic | p1db_over_resistive | 3.11 | 3.11 | 3.11 | dB | tt only | compare | S | >= 2 |
+| Small-signal gain of the active-bias core minus that of the resistive-bias core | compare_gain_match | 0.0256 | 0.0256 | 0.0256 | dB | tt only | compare | S | -0.5 to 0.5 |
+| Quiescent core current of the active-bias core against that of the resistive-bias core | compare_current_match | 0.0153 | 0.0153 | 0.0153 | % | tt only | compare | S | -1 to 1 |
+| Core current against 4.0 mA, code found on the sense pin at this process and supply at 27 C, held here | trimmed_current | -0.403 | -0.0219 to 0.267 | 1.25 | % | temp=-40/27/85 | trim | S | -5 to 5 |
+| Core current against 4.0 mA at the mid-scale code 8, before trim (reported) | untrimmed_spread | -5.69 | -0.0219 to 0.267 | 4.54 | % | temp=-40/27/85 | trim | S | reported (stretch) |
+| LO available power against 1 GHz power in the 400 ohm load, every one of 20 mismatch samples, extracted core | lo_if_isolation | 40.2 | 40.2 to 65.7 | 65.7 | dB | tt only; 20 mismatch samples | lo_iso | E | >= 30 |
 | SSB noise figure, an estimate from .noise at the quad's balanced and fully switched bias points | noise_figure | 11.2 | 11.2 | 11.2 | dB | tt only | noise | E | <= 15 |
-| Supply power with LO on, from a transient, transistors | supply_power | 51.6 | 51.6 | 51.6 | mW | tt only | convert | E | <= 66 |
-| Two-tone input third-order intercept point (stretch) | iip3 | 5.95 | 5.95 | 5.95 | dBm | tt only | iip3 | E | >= -5 (stretch) |
-| Largest collector-emitter voltage of any HBT, buffers and bias included, LO 0 dBm and RF -3 dBm, after start-up | hbt_vce | 1.36 | 1.36 | 1.44 | V | temp=85; vdd=3.6 | vce | E | <= 1.5 |
-| After current kicks at the RF, LO and IF pins, LO held at the balanced and fully switched points, every ring falls 40 dB within 20 ns | stability | 44.7 | 44.7 to 49.1 | 55.6 | dB | - | stability | E | >= 40 |
-| Output P1dB of the real-number model, its parameters from this corner's block simulations, minus the transistors' | model_p1db_agreement | -0.278 | -0.00316 | 0.563 | dB | - | model | M | -1 to 1 |
-| Conversion gain at the mid-scale code 8 (reported beside the trimmed part's) | gain_code8 | 5.49 | 5.87 | 6.11 | dB | - | convert_code8 | E | >= 3 (stretch) |
-| Output P1dB at the mid-scale code 8 (reported beside the trimmed part's) | output_p1db_code8 | -1.93 | -1.21 | -1.21 | dBm | - | p1db_code8 | E | >= -3 (stretch) |
-| As hbt_vce, at TRIM code 0 (the reader's reset value, -16%) | hbt_vce_code0 | 1.36 | 1.36 | 1.45 | V | code=0; temp=85; vdd=3.6 | vce | E | <= 1.5 |
-| As hbt_vce, at TRIM code 15 (+14%) | hbt_vce_code15 | 1.35 | 1.35 | 1.44 | V | code=15; temp=85; vdd=3.6 | vce | E | <= 1.5 |
-| Largest HBT Vce with IREF absent (it leaves at 20 ns, EN high), RF -3 dBm and LO 0 dBm present, at 3.6 V, 85 C: the macro off, no overstress (the standby bench: the off state's own operating point does not converge at every corner) | hbt_vce_iref_absent | 0.56 | 0.596 | 0.626 | V | enoff=0; irefoff=1; temp=85; vdd=3.6 | standby | E | <= 1.5 |
+| Supply power with LO on, from a transient, transistors | supply_power | 47.7 | 47.7 | 47.7 | mW | tt only | convert | E | <= 66 |
+| Two-tone input third-order intercept point (stretch) | iip3 | 5.87 | 5.87 | 5.87 | dBm | tt only | iip3 | E | >= -5 (stretch) |
+| Largest collector-emitter voltage of any HBT, buffers and bias included, LO 0 dBm and RF -3 dBm, after start-up | hbt_vce | 1.39 | 1.39 | 1.46 | V | temp=85; vdd=3.6 | vce | E | <= 1.5 |
+| After current kicks at the RF, LO and IF pins, LO held at the balanced and fully switched points, every ring falls 40 dB within 20 ns | stability | 46.2 | 46.5 to 61.3 | 62.1 | dB | - | stability | E | >= 40 |
+| Output P1dB of the real-number model, its parameters from this corner's block simulations, minus the transistors' | model_p1db_agreement | -0.554 | -0.171 | 0.581 | dB | - | model | M | -1 to 1 |
+| As hbt_vce, at TRIM code 0 (the reader's reset value, -16%) | hbt_vce_code0 | 1.39 | 1.4 | 1.46 | V | code=0; temp=85; vdd=3.6 | vce | E | <= 1.5 |
+| As hbt_vce, at TRIM code 15 (+14%) | hbt_vce_code15 | 1.39 | 1.39 | 1.45 | V | code=15; temp=85; vdd=3.6 | vce | E | <= 1.5 |
+| Largest HBT Vce with IREF absent and EN high (the reference leaves at 20 ns while on), RF -3 dBm and LO 0 dBm present, at 3.6 V, 85 C: the macro off, no overstress (the standby bench's first state, judged settled) | hbt_vce_iref_absent | 0.514 | 0.539 | 0.552 | V | temp=85; vdd=3.6 | standby | E | <= 1.5 |
 | Largest voltage between any two terminals of any sg13_lv MOS over the convert run | lv_mos_voltage | 1.08 | 1.2 | 1.32 | V | - | convert | E | <= 1.32 |
 | Largest voltage between any two terminals of any sg13_hv MOS over the convert run | hv_mos_voltage | 3 | 3.3 | 3.6 | V | - | convert | E | <= 3.6 |
-| As output_p1db, at fast_hot's process, passives and temperature with VCC at 3.0 V | output_p1db_fast_low_supply | -2.43 | - | -2.43 | dBm | fast_hot only; vdd=3 | p1db | E | >= -3 |
-| Smallest compensator Vce while it conducts (25% of its average current or more), RF -3 dBm and LO 0 dBm, at the corner's own supply and temperature: a saturating compensator stops injecting | qc_vce_under_drive | 0.755 | 0.824 | 0.894 | V | - | vce | E | >= 0.6 |
-| Trimmed core current against 4.0 mA in each of 20 fixed-seed mismatch samples: the code found on the one sense replica, the current of both halves | trimmed_current_mismatch | -1.96 | -1.96 to 3.39 | 3.39 | % | tt only; 20 mismatch samples | trim | S | -5 to 5 |
-| Current out of SENSE into 25.0 kohm with the TEST pin left open: the pull-down inside biasgen keeps the sense replica off | test_pin_default | 1.11e-06 | 0.00081 | 0.0523 | nA | - | test_open | E | <= 100 |
-| Largest rise of the whole circuit's gain above its small-signal value below the output 1 dB point (the active bias must not expand the gain) | gain_flat_under_drive | 0 | 0 | 0.136 | dB | - | p1db | E | <= 0.5 |
-| Output P1dB of the real-number model at TRIM code 8, its parameters from this corner's block simulations: the model that the records use holds the specification's limit | model_output_p1db | -2.01 | -1.22 | -1.22 | dBm | - | model | M | >= -3 |
-| As hbt_vce at 3.6 V and -40 C, where the HBTs' breakdown is lowest, each corner's process and passives | hbt_vce_cold | 1.38 | 1.41 | 1.47 | V | temp=-40; vdd=3.6 | vce | E | <= 1.5 |
-| As hbt_vce_cold at TRIM code 0 | hbt_vce_cold_code0 | 1.38 | 1.42 | 1.48 | V | code=0; temp=-40; vdd=3.6 | vce | E | <= 1.5 |
-| As hbt_vce_cold at TRIM code 15 | hbt_vce_cold_code15 | 1.38 | 1.41 | 1.47 | V | code=15; temp=-40; vdd=3.6 | vce | E | <= 1.5 |
-| As hbt_vce_iref_absent at -40 C | hbt_vce_cold_iref_absent | 0.543 | 0.557 | 0.566 | V | enoff=0; irefoff=1; temp=-40; vdd=3.6 | standby | E | <= 1.5 |
-| Average VCC current with EN = 0 and IREF driven, RF -3 dBm and LO 0 dBm present, from a transient | standby_current | 0.00903 | 0.011 | 0.0609 | uA | - | standby | E | <= 10 |
-| As standby_current with EN = 0 and IREF absent | standby_current_iref_absent | 0.00802 | 0.0121 | 0.063 | uA | irefoff=1 | standby | E | <= 10 |
-| As standby_current with EN = 1 and IREF absent: the same off state | standby_current_iref_absent_en | 0.14 | 0.239 | 0.421 | uA | enoff=0; irefoff=1 | standby | E | <= 10 |
-| Largest HBT Vce while off (EN = 0), RF -3 dBm and LO 0 dBm present, at 3.6 V, -40 and 85 C | standby_vce | 0.54 | 0.553 to 0.585 | 0.628 | V | temp=-40/85; vdd=3.6 | standby | E | <= 1.5 |
-| EN from 0 to 1 through 1 kohm with a 1 ns edge, LO 0 dBm and RF -30 dBm present: the time until the 100 MHz output stays within 0.5 dB of its settled value (the later of two wakes, after 400 ns and after 100 ns off) | wake_time | 289 | 345 | 414 | ns | - | wake | E | <= 1000 |
-| As wake_time, against the 200 ns aim at typical | wake_time_aim | 345 | 345 | 345 | ns | tt only | wake | E | <= 200 (stretch) |
-| EN toggled 1, 0, 1, 0, 1 while converting: the gain settled after the last wake minus that after the one before | toggle_gain | -4.63e-05 | -4.63e-05 | -3.12e-05 | dB | - | wake | E | -0.1 to 0.1 |
-| Largest HBT Vce over the whole EN toggling run (wakes and sleep included) | toggle_vce | 1.19 | 1.31 | 1.31 | V | - | wake | E | <= 1.5 |
-| Largest lv MOS terminal-pair voltage over the whole EN toggling run | toggle_lv_mos_voltage | 1.09 | 1.21 | 1.33 | V | - | wake | E | <= 1.32 |
+| As output_p1db, at fast_hot's process, passives and temperature with VCC at 3.0 V | output_p1db_fast_low_supply | -1.82 | - | -1.82 | dBm | fast_hot only; vdd=3 | p1db | E | >= -3 |
+| Smallest compensator Vce while it conducts (25% of its average current or more), RF -3 dBm and LO 0 dBm, at the corner's own supply and temperature: a saturating compensator stops injecting | qc_vce_under_drive | 0.766 | 0.831 | 0.894 | V | - | vce | E | >= 0.6 |
+| Trimmed core current against 4.0 mA in each of 20 fixed-seed mismatch samples: the code found on the one sense replica, the current of both halves | trimmed_current_mismatch | -1.39 | -1.39 to 3.25 | 3.25 | % | tt only; 20 mismatch samples | trim | S | -5 to 5 |
+| Current out of SENSE into 25.0 kohm with the TEST pin left open: the pull-down inside biasgen keeps the sense replica off | test_pin_default | 1.1e-06 | 0.000809 | 0.0523 | nA | - | test_open | E | <= 100 |
+| Largest rise of the whole circuit's gain above its small-signal value below the output 1 dB point (the active bias must not expand the gain) | gain_flat_under_drive | 0 | 0.0468 | 0.286 | dB | - | p1db | E | <= 0.5 |
+| Output P1dB of the real-number model at TRIM code 8, its parameters from this corner's block simulations: the model that the records use holds the specification's limit | model_output_p1db | -1.64 | -0.907 | -0.907 | dBm | - | model | M | >= -3 |
+| As hbt_vce at 3.6 V and -40 C, where the HBTs' breakdown is lowest, each corner's process and passives | hbt_vce_cold | 1.39 | 1.4 | 1.45 | V | temp=-40; vdd=3.6 | vce | E | <= 1.5 |
+| As hbt_vce_cold at TRIM code 0 | hbt_vce_cold_code0 | 1.39 | 1.41 | 1.46 | V | code=0; temp=-40; vdd=3.6 | vce | E | <= 1.5 |
+| As hbt_vce_cold at TRIM code 15 | hbt_vce_cold_code15 | 1.39 | 1.4 | 1.45 | V | code=15; temp=-40; vdd=3.6 | vce | E | <= 1.5 |
+| As hbt_vce_iref_absent at -40 C | hbt_vce_cold_iref_absent | 0.411 | 0.412 | 0.421 | V | temp=-40; vdd=3.6 | standby | E | <= 1.5 |
+| Average VCC current with EN = 0 and IREF driven, RF -3 dBm and LO 0 dBm present, from a transient (the standby bench's last state) | standby_current | 0.00884 | 0.0112 | 0.0601 | uA | - | standby | E | <= 10 |
+| As standby_current with EN = 0 and IREF absent | standby_current_iref_absent | 0.0583 | 0.0611 | 0.0968 | uA | - | standby | E | <= 10 |
+| As standby_current with EN = 1 and IREF absent: the same off state | standby_current_iref_absent_en | 0.502 | 0.528 | 0.605 | uA | - | standby | E | <= 10 |
+| Largest HBT Vce while off (EN = 0), RF -3 dBm and LO 0 dBm present, at 3.6 V, -40 and 85 C | standby_vce | 0.424 | 0.428 to 0.466 | 0.479 | V | temp=-40/85; vdd=3.6 | standby | E | <= 1.5 |
+| EN from 0 to 1 through 1 kohm with a 1 ns edge, LO 0 dBm and RF -30 dBm present: the time until the 100 MHz output stays within 0.5 dB of its settled value (the later of two wakes, after 400 ns and after 100 ns off) | wake_time | 288 | 341 | 406 | ns | - | wake | E | <= 1000 |
+| As wake_time, against the 200 ns aim at typical | wake_time_aim | 341 | 341 | 341 | ns | tt only | wake | E | <= 200 (stretch) |
+| EN toggled 1, 0, 1, 0, 1 while converting: the gain settled after the last wake minus that after the one before | toggle_gain | 4.58e-05 | 6.19e-05 | 0.000279 | dB | - | wake | E | -0.1 to 0.1 |
+| Largest HBT Vce over the whole EN toggling run (wakes and sleep included) | toggle_vce | 1.29 | 1.29 | 1.4 | V | - | wake | E | <= 1.5 |
+| Largest lv MOS terminal-pair voltage over the whole EN toggling run | toggle_lv_mos_voltage | 1.13 | 1.26 | 1.39 | V | - | wake | E | <= 1.32 |
 | Largest hv MOS terminal-pair voltage over the whole EN toggling run | toggle_hv_mos_voltage | 3.02 | 3.32 | 3.62 | V | - | wake | E | <= 3.6 |
-| IREF arriving 10 us after VCC (1 us ramp) and EN: the time after it arrives until the 100 MHz output stays within 0.5 dB of its settled value | wake_iref_late | 368 | 422 | 485 | ns | - | wake_late | E | <= 1000 |
-| VCC from 0 to the corner's supply in 1 us with EN, IREF and TRIM present: the settled IF output (RF -30 dBm) minus that of the same macro with VCC on from the start | startup | -0.00244 | -0.00198 | -0.0018 | dB | - | startup | E | -0.2 to 0.2 |
-| Largest HBT Vce over the start-up run | startup_vce | 1.05 | 1.12 | 1.2 | V | - | startup | E | <= 1.5 |
-| VCC current with EN = 1 and TEST = 0, converting at the trimmed code (convert, from the transient) | supply_current | 14 | 15.6 | 19 | mA | - | convert | E | <= 19.5 |
-| As supply_current at typical | supply_current_tt | 15.6 | 15.6 | 15.6 | mA | tt only | convert | E | <= 16 |
+| As toggle_vce with the reader's carrier present (RF -3 dBm), at 3.6 V, -40 and 85 C, each corner's process and passives | toggle_vce_carrier | 1.4 | 1.45 to 1.46 | 1.5 | V | prf=-3; temp=-40/85; vdd=3.6 | wake | E | <= 1.5 |
+| As wake_time with the reader's carrier present (RF -3 dBm), at the corner's own supply and temperature | wake_time_carrier | 364 | 428 | 458 | ns | prf=-3 | wake | E | <= 1000 |
+| As wake_time_carrier at 3.6 V, -40 and 85 C (the runs of toggle_vce_carrier) | wake_time_carrier_high_supply | not measured | - | - | ns | - | wake | E | <= 1000 |
+| IREF arriving 10 us after VCC (1 us ramp) and EN: the time after it arrives until the 100 MHz output stays within 0.5 dB of its settled value | wake_iref_late | 346 | 395 | 455 | ns | - | wake_late | E | <= 1000 |
+| VCC from 0 to the corner's supply in 1 us with EN, IREF and TRIM present: the settled IF output (RF -30 dBm) minus that of the same macro with VCC on from the start | startup | -0.00266 | -0.00197 | -0.00186 | dB | - | startup | E | -0.2 to 0.2 |
+| Largest HBT Vce over the start-up run | startup_vce | 1.29 | 1.29 | 1.4 | V | - | startup | E | <= 1.5 |
+| VCC current with EN = 1 and TEST = 0, converting at the trimmed code (convert, from the transient) | supply_current | 14 | 14.5 | 17 | mA | - | convert | E | <= 19.5 |
+| As supply_current at typical | supply_current_tt | 14.5 | 14.5 | 14.5 | mA | tt only | convert | E | <= 16 |
+| VCC current with the reader's carrier at RF -8 dBm available (the p1db bench's -8 dBm step), EN = 1, TEST = 0, at the trimmed code: the average core current rises under drive | supply_current_carrier | 14.8 | 15.9 | 18.9 | mA | - | p1db | E | <= 19.5 |
+| As supply_current_carrier at typical | supply_current_carrier_tt | 15.9 | 15.9 | 15.9 | mA | tt only | p1db | E | <= 16 |
 
 The table is typed out by `python3 -m kaumix.datasheet --table` from the values.csv that
-`signoff run signoff/kaumix.toml` wrote in the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit 6e539bd, empty HOME).
+`signoff run signoff/kaumix.toml` wrote in the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit dac9b14, empty HOME).
+wake_time_carrier_high_supply has no value at slow_cold, 3.6 V (section 6), so signoff wrote no value
+for the row: at tt and fast_hot its runs gave 424 to 508 ns and 364 to 443 ns (the wake bench's post
+logs of the same run). toggle_vce_carrier's maximum is 1.498 V (the quad, slow_cold, -40 C).
 
 How to read the table:
 
@@ -177,42 +183,59 @@ The sign-off judges the current of the trimmed part at -40, 27 and 85 C (row tri
 also judges 20 fixed-seed mismatch samples at tt (row trimmed_current_mismatch). Both run on the
 schematic.
 
-Codes found at 27 C: tt 8, slow_cold 11, fast_hot 7 (make datasheet's trim-temperature commands,
-schematic, 2026-12-25). With the extracted core, the benches that trim first (convert and p1db) find
-8, 11 and 6.
+Codes found at 27 C: tt 8, slow_cold 11, fast_hot 6 (make datasheet's trim-temperature commands,
+schematic, on dac9b14's tree). With the extracted core, the benches that trim first (convert and
+p1db) find 8, 11 and 6 as well (7 at fast_hot's process at 3.0 V).
 
 ## 6 Power modes
 
 | state | EN | IREF | what runs | VCC current |
 |---|---|---|---|---|
-| on | 1 | 20 uA | every block | 15.65 mA at tt, 18.97 mA at fast_hot (rows supply_current_tt, supply_current) |
-| off | 0 | driven or absent | the power control only; both headers open | 0.011 uA at tt, at most 0.063 uA at any corner (standby_current, standby_current_iref_absent) |
-| off, waiting for IREF | 1 | absent | the power control and the presence node's pull-up | 0.24 uA at tt, at most 0.42 uA (standby_current_iref_absent_en) |
+| on, RF -30 dBm | 1 | 20 uA | every block | 14.46 mA at tt; 14.00 to 17.05 mA over the corners (rows supply_current_tt, supply_current) |
+| on, carrier -8 dBm | 1 | 20 uA | every block | 15.92 mA at tt; 14.84 to 18.86 mA (supply_current_carrier_tt, supply_current_carrier) |
+| on, carrier -3 dBm (the specified drive) | 1 | 20 uA | every block | 16.82 mA at tt; 14.65 to 20.25 mA (reported, doc/records/supply_drive.md) |
+| off | 0 | driven or absent | the power control only; both headers open | 0.011 uA at tt, at most 0.097 uA at any corner (standby_current, standby_current_iref_absent) |
+| off, waiting for IREF | 1 | absent | the power control and the presence node's pull-up | 0.53 uA at tt, at most 0.61 uA (standby_current_iref_absent_en) |
+
+Supply current, min / typ / max over the three corners at the trimmed code:
+
+| RF available | min | typ (tt) | max | source |
+|---|---|---|---|---|
+| -30 dBm | 14.00 mA (slow_cold) | 14.46 mA | 17.05 mA (fast_hot) | convert, CI run |
+| -8 dBm | 14.84 mA (slow_cold) | 15.92 mA | 18.86 mA (fast_hot) | p1db's -8 dBm step, CI run |
+| -3 dBm | 14.65 mA (slow_cold) | 16.82 mA | 20.25 mA (fast_hot) | make supply-records on ac56f81's tree (the same circuit) |
 
 - **Off state.** EN = 0 and an absent IREF give the same state. biasgen senses IREF at the pin, by
   a leg of its own mirror whose cascode gate is EN; nothing switches, steers or shorts the pin, and
   IREF keeps flowing in its diode while off. The bias header opens VCCB (biasgen's lines) and the load
-  header opens VCCG (RCM, the bleed, the buffers), and the rails and bias lines are pulled to VSS.
-  Every HBT's Vce stays at or below 0.63 V at 3.6 V, -40 and 85 C (standby_vce). The RF and LO may
-  stay on.
-- **Wake.** EN from 0 to 1 (through 1 kohm, 1 ns edge) with LO 0 dBm and RF -30 dBm present: the
-  100 MHz output stays within 0.5 dB of its settled value after 345 ns at tt, 414 ns at slow_cold and
-  289 ns at fast_hot (wake_time, at most 1 us; the 200 ns aim at tt is missed). VCCB comes up at
-  once; VCCG ramps only once VSNK and VCQ are up, so the quad never stands under VCC with no current.
-- **IREF late.** With VCC and EN up and IREF arriving 10 us later, the output settles 422 ns after
-  IREF at tt (wake_iref_late; 485 ns at slow_cold, 368 ns at fast_hot). A returning reference is
+  header opens VCCG (RCM, the bleed, the buffers), and the rails and bias lines are pulled to VSS,
+  VCQ too. Every HBT's Vce stays at or below 0.48 V at 3.6 V, -40 and 85 C (standby_vce). The RF and
+  LO may stay on; the benches judge the off state with RF -3 dBm present.
+- **Wake.** EN from 0 to 1 (through 1 kohm, 1 ns edge) with LO 0 dBm present: at RF -30 dBm the
+  100 MHz output stays within 0.5 dB of its settled value after 341 ns at tt, 406 ns at slow_cold and
+  288 ns at fast_hot (wake_time, at most 1 us; the 200 ns aim at tt is missed); under the reader's
+  carrier (RF -3 dBm) after 428, 458 and 364 ns at each corner's own supply (wake_time_carrier), and
+  424 to 508 ns at 3.6 V, -40 and 85 C at tt and fast_hot (wake_time_carrier_high_supply). At
+  slow_cold, 3.6 V under the carrier the output is still moving 660 ns after EN (it rises past its
+  final level and falls 0.3 dB by 600 ns at -40 C), so that row has no value there (signoff/pending).
+  VCCB comes up at once; VCCG ramps once VA is up, and VBQ follows 0.75 V(RC) through the ramp, so
+  the quad never stands under VCC with no current: under the carrier every HBT stays at or under
+  1.498 V at 3.6 V, -40 and 85 C (toggle_vce_carrier), and VCQ's lowest during a wake is 0.70 V.
+- **IREF late.** With VCC and EN up and IREF arriving 10 us later, the output settles 395 ns after
+  IREF at tt (wake_iref_late; 455 ns at slow_cold, 346 ns at fast_hot). A returning reference is
   seen at the pin, ahead of every switch, so the off state cannot hold it out.
 - **Start-up.** VCC from 0 to its corner value in 1 us with EN high and IREF and TRIM present: the
   settled output is within 0.003 dB of a run with VCC on from the start (startup, +-0.2 dB).
-- **Toggling.** EN 1, 0, 1, 0, 1 while converting gives the same gain within 0.0001 dB (toggle_gain)
-  and HBT Vce at most 1.31 V (toggle_vce). The largest MOS terminal voltages over that run are
-  1.211 V (lv) and 3.320 V (hv) at tt; at fast_hot, 1.3294 V and 3.6169 V cross the bars of 1.32 and
-  3.60 V by a few mV (rows toggle_lv_mos_voltage and toggle_hv_mos_voltage, unmet, in signoff/pending;
-  doc/attempts.md).
+- **Toggling.** EN 1, 0, 1, 0, 1 while converting gives the same gain within 0.001 dB (toggle_gain)
+  and HBT Vce at most 1.40 V at RF -30 dBm (toggle_vce). The largest MOS terminal voltages over that
+  run are 1.26 V (lv) and 3.32 V (hv) at tt; at fast_hot, 1.39 V and 3.617 V cross the bars of 1.32
+  and 3.60 V (rows toggle_lv_mos_voltage and toggle_hv_mos_voltage, unmet, in signoff/pending;
+  doc/attempts.md). The lv figure is the DAC's sum node falling to -72 mV as the bias rail decays,
+  under a switch whose gate TRIM holds at 1.32 V.
 
 The wake, IREF-late, start-up and toggle figures come from the wake, wake_late and startup benches,
-and the currents from the standby and convert benches, of the CI run named at the top (extracted core,
-the other blocks schematic).
+and the currents from the standby, convert and p1db benches, of the CI run named at the top (extracted
+core, the other blocks schematic).
 
 ## 7 Typical performance characteristics
 

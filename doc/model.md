@@ -63,15 +63,18 @@ swept in 0.25 dB steps and compared with the whole circuit, core extracted, in 2
 
 | corner | model gain (dB) | transistors' gain (dB) | model OP1dB (dBm) | transistors' OP1dB (dBm) | error (dB) |
 |---|---|---|---|---|---|
-| tt | 6.05 | 5.86 | -1.22 | -1.21 | -0.00 |
-| slow_cold | 6.34 | 6.10 | -1.36 | -1.93 | +0.56 |
-| fast_hot | 5.56 | 5.48 | -2.01 | -1.73 | -0.28 |
+| tt | 6.06 | 5.85 | -0.91 | -0.74 | -0.17 |
+| slow_cold | 6.34 | 6.09 | -1.36 | -1.94 | +0.58 |
+| fast_hot | 5.58 | 5.48 | -1.64 | -1.09 | -0.55 |
+
+At tt, 85 C, which no row judges, the model reads 1.18 dB under the transistors (make model-records,
+doc/records/README.md): outside the row's +-1 dB, the open finding R22.
 
 Limits of the model:
-- Past its 1 dB point, the model's output falls, as its ceiling follows the collectors' falling level.
-  The transistors' output stays flat there: in the mixer the quad saturates only at the LO's peaks,
-  which holds the level up.
-- So the curve to +5 dBm (doc/records/model_compression.csv) is pessimistic beyond the 1 dB point.
+- Past its 1 dB point the model's output falls at slow_cold and fast_hot, as its ceiling follows the
+  collectors' falling level, and rises slowly at tt. The transistors' output stays flat there: in the
+  mixer the quad saturates only at the LO's peaks, which holds the level up.
+- So the curve to +5 dBm (doc/records/model_compression.csv) is not to be read beyond the 1 dB point.
 - The Gm stage is linear in the model. In the held run, its 900 MHz output stays within 1 dB of
   linear up to the steps where the collectors bottom out (held_linear_steps).
 
@@ -99,7 +102,7 @@ Limits of the model:
    VA past the transistors' 1 dB point, so base tracking alone does not hold the mixer's window up.
    Not kept (the bench at the three corners on a copy of the model, on b2dda66's tree).
 
-Fit 4 meets the row at every corner: the largest error is +0.56 dB at slow_cold, where the model
+Fit 4 meets the row at every corner: the largest error is +0.58 dB at slow_cold, where the model
 compresses later than the transistors. Read at 2 dB steps it had met the row by only 0.01 dB at
 fast_hot, an artefact of the reading across the model's knee (doc/failures.md). A run of the output
 stage alone, with the LO running and an IF current forced into the collectors (a trial deck, not

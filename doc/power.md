@@ -7,18 +7,40 @@ in place):
 
 | corner | VCC | code | supply current | supply power |
 |---|---|---|---|---|
-| tt | 3.3 V | 8 | 15.65 mA | 51.6 mW |
-| slow_cold | 3.0 V | 11 | 14.03 mA | 42.1 mW |
-| fast_hot | 3.6 V | 6 | 18.97 mA | 68.3 mW |
+| tt | 3.3 V | 8 | 14.46 mA | 47.7 mW |
+| slow_cold | 3.0 V | 11 | 14.00 mA | 42.0 mW |
+| fast_hot | 3.6 V | 6 | 17.05 mA | 61.4 mW |
 
 The own rows hold the current: supply_current at most 19.5 mA at every corner, supply_current_tt at
-most 16.0 mA. Before the sense switches the same bench gave 58.6 mW at tt and 76.1 mW at fast_hot
-(CI run of 91e80ac). The plan aimed at 55 mW at 3.6 V; fast_hot is not brought under 60 mW, for the
-reasons below.
+most 16.0 mA. With the reader's carrier present the supply rises as the drive pulls the active bias
+and the bleed follows the load node:
+
+| corner | RF -30 dBm (convert, CI) | RF -8 dBm (p1db's step, CI) | RF -3 dBm (doc/records/supply_drive.md) |
+|---|---|---|---|
+| tt | 14.46 mA | 15.92 mA | 16.82 mA (55.5 mW) |
+| slow_cold | 14.00 mA | 14.84 mA | 14.65 mA (44.0 mW) |
+| fast_hot | 17.05 mA | 18.86 mA | 20.25 mA (72.9 mW) |
+
+supply_current_carrier holds the -8 dBm figure to 19.5 mA at every corner and supply_current_carrier_tt
+to 16.0 mA at tt (0.08 mA to spare); -8 dBm is the largest carrier that the reader hears a tag beside.
+At -3 dBm, the specified drive, fast_hot draws 20.25 mA, which the datasheet publishes as its maximum;
+no row judges it. Before the sense switches the convert bench gave 58.6 mW at tt and 76.1 mW at
+fast_hot (CI run of 91e80ac).
+
+## The bleed
+
+The supply-tracking bleed (biasgen: RBL1, the stack QBM/QBD, the mirror QBL1..20, the cascode MBL)
+pulls current from RC only above a knee of about 3.35 V of VCC, then about 7 mA/V, the same at every
+corner: RBL1 feeds a 2.65-Vbe stack against a PTAT offset (a Widlar source, QBW and QBP1..4 on RBW,
+from a copy of the untrimmed reference) sunk at its foot, and what is left is mirrored x200 into RC.
+The stack's fall with temperature and the offset's rise cancel as ratios of rppd, so the knee holds
+within about 50 mV over process and temperature. Below the knee it draws next to nothing; at 3.6 V
+it holds RC, and with it the quad's Vce. The earlier bleed, 4.6 mA at 3.6 V, was the lever for the
+carrier's margin; doc/attempts.md gives it and the attempts that led here.
 
 Where the current goes at fast_hot, from one operating point of the macro in the trim rig at code 6 with
 zero-volt sources in each block's supply lead (a scratch copy of the top level, schematic, TEST = 0,
-before the sense switches; biasgen's lead now carries 2 mA less):
+before the sense switches and the present bleed; biasgen's lead now carries 2 mA less):
 
 | lead | current | what it feeds |
 |---|---|---|
@@ -48,16 +70,21 @@ a few mV off their rails, and the two headers' leakage. IREF keeps flowing in it
 off, so a returning reference or a rising EN is seen at once.
 
 VCC current while off, from a transient with RF -3 dBm and LO 0 dBm present (standby bench, CI run
-named in README.md, extracted core with the other blocks schematic):
+named in README.md, extracted core with the other blocks schematic). The bench runs the states in
+sequence, one run per condition: the macro converts for 60 ns, IREF leaves with EN high (judged at
+520 ns), EN falls (670 ns), IREF returns with EN still low (820 ns); each state's current is the mean
+over its last two IF periods, and a current still rising fails the run:
 
 | state | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| EN = 0, IREF driven | 0.011 uA | 0.009 uA | 0.061 uA | standby_current |
-| EN = 0, IREF absent | 0.012 uA | 0.008 uA | 0.063 uA | standby_current_iref_absent |
-| EN = 1, IREF absent | 0.24 uA | 0.14 uA | 0.42 uA | standby_current_iref_absent_en |
+| EN = 0, IREF driven | 0.011 uA | 0.009 uA | 0.060 uA | standby_current |
+| EN = 0, IREF absent | 0.061 uA | 0.058 uA | 0.097 uA | standby_current_iref_absent |
+| EN = 1, IREF absent | 0.53 uA | 0.50 uA | 0.61 uA | standby_current_iref_absent_en |
 
-The bench also prints each VCC lead from its own device current. At tt with EN = 0, the largest are
-the load header's gate pull-up MGP (7.1 nA) and the driver MI2P (5.5 nA); at fast_hot the load
-header MHD leaks 21 nA. With EN = 1 and IREF absent the presence node's pull-up MPRU carries nearly
-all of it (0.23 uA at tt, 0.36 uA at fast_hot). Every HBT's Vce while off is at most 0.63 V at 3.6 V,
--40 and 85 C (standby_vce).
+The bench also prints each VCC lead from its own device current. At tt with EN = 0 and IREF driven,
+the largest are the driver MI2P (6.3 nA) and the load header's gate pull-up MGP (6.2 nA); at fast_hot
+the load header MHD leaks 21 nA. With EN = 1 and IREF absent, MI2P (0.26 uA at tt, still falling at
+the state's end, so judged at an upper bound) and the presence node's pull-up MPRU (0.11 uA at tt,
+0.21 uA at fast_hot) carry most of it. Every HBT's Vce while off is at most 0.48 V at 3.6 V, -40 and
+85 C (standby_vce); over the transitions the largest HBT Vce is 1.49 V, at fast_hot, 3.6 V, 85 C
+(vce_max_run_v; not a row, signoff/pending: iref_leaving_transient).
