@@ -4,7 +4,7 @@ started, after a line 'Command exited with non-zero status N' where ngspice fail
 
 usage: python3 -m kaumix.cicost LOG [--root CLONE] [--limit 900] > doc/ci_cost.md
 A run is one folder spec/BENCH/POINT (a command bench may start several simulations in it, and in its
-subfolders); runs outside spec/ (a planted fault's copy) are grouped under their own folder. It prints one
+subfolders); a planted fault's copy is a bench of its own, 'BENCH (fault NAME)'. It prints one
 markdown table and exits 1 where a single simulation took more CPU than the limit."""
 
 import argparse
@@ -43,12 +43,19 @@ def read(text):
 
 
 def run_of(folder):
-    """(bench, point) of a simulation's folder: the two names after 'spec', else ('-', the folder's tail)."""
+    """(bench, point) of a simulation's folder: the two names after 'spec', else ('-', the folder's tail).
+    A planted fault's copy (.../faults/NAME/.../spec/BENCH/POINT) is a bench of its own, 'BENCH (fault NAME)',
+    so that it is not added to the run it copies."""
     parts = Path(folder).parts
     if "spec" in parts:
         k = len(parts) - 1 - parts[::-1].index("spec")
         if len(parts) > k + 2:
-            return parts[k + 1], parts[k + 2]
+            bench = parts[k + 1]
+            if "faults" in parts[:k]:
+                f = parts.index("faults")
+                if f + 1 < k:
+                    bench = f"{bench} (fault {parts[f + 1]})"
+            return bench, parts[k + 2]
     return "-", "/".join(parts[-3:])
 
 

@@ -42,3 +42,10 @@ def test_garbled_empty_or_missing_log_fails(tmp_path):
     with pytest.raises(cicost.CostError):
         cicost.read("\n")
     assert cicost.main([str(tmp_path / "none.log")]) == 1
+
+
+def test_a_planted_faults_copy_is_not_added_to_the_run_it_copies():
+    main = cicost.run_of("/c/build/signoff/kaumix/spec/standby/tt")
+    fault = cicost.run_of("/c/build/signoff/kaumix/faults/header_gate_pullup_on_vccg/run/spec/standby/tt")
+    assert main == ("standby", "tt")
+    assert fault == ("standby (fault header_gate_pullup_on_vccg)", "tt")
