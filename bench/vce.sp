@@ -1,8 +1,9 @@
 * vce: the largest collector-emitter voltage of every HBT of the whole macro (core, replicas, sense
 * replica, buffers), LO 0 dBm and RF -3 dBm available, after start-up: a 120 ns run judged over its
 * last two IF periods (the bias networks follow the drive's current rise over tens of ns: at 60 ns the
-* quad's peak read 10 mV low at slow_cold, 3.6 V, -40 C; at 120 ns it is within 1.1 mV of 240 ns's). The locked row runs it at 3.6 V, 85 C; the project's own rows add TRIM codes
-* 0 and 15 and -40 C (IREF absent is the off state: the standby bench).
+* quad's peak read 10 mV low at slow_cold, 3.6 V, -40 C; at 120 ns it is within 1.1 mV of 240 ns's).
+* The locked row runs it at 3.6 V, 85 C; the project's own rows add TRIM codes 0 and 15 and -40 C
+* (IREF absent is the off state: the standby bench).
 * Figures (kaumix.post vce): vce_max_v, vce_min/max of each HBT class, and vce_min_qc_on, the
 * compensators' smallest Vce while they conduct (a saturating compensator stops injecting).
 .include networks.inc

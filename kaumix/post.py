@@ -192,19 +192,23 @@ def wake(raw, devices, args, vdd):
             # no time and no gain for a wake still moving at its end; VCQ and the stress are still judged
             unsettled.append(f"{name}: {late}")
         else:
-            show(f"{name}_time_ns", took * 1e9)
-            show(f"{name}_gain_db", settled - prf)
-            times.append(took)
+            times.append((name, took))
             gains.append(settled - prf)
         if args.vcq:
             low = modes.lowest_once_biased(raw, args.vcq.lower(), args.bias.lower() if args.bias else None, begin, end)
             show(f"{name}_vcq_min_v", low)
             lows.append(low)
     if unsettled:
+        # the first span's own figure is named wake_time_ns as well, so none of the spans' figures is printed
+        for name, took in times:
+            print(f"* {name}: settled {took * 1e9:.0f} ns after its edge")
         for line in unsettled:
             print(f"* {line}: wake_time_ns and toggle_gain_delta_db are not printed, so their rows fail")
     else:
-        show("wake_time_ns", max(times) * 1e9)
+        for (name, took), gain in zip(times, gains):
+            show(f"{name}_time_ns", took * 1e9)
+            show(f"{name}_gain_db", gain)
+        show("wake_time_ns", max(took for _, took in times) * 1e9)
         if len(gains) == 2:
             show("toggle_gain_delta_db", gains[1] - gains[0])
     if lows:

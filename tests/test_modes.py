@@ -252,3 +252,13 @@ def test_wake_post_refuses_a_wake_that_still_creeps(tmp_path, capsys):
         assert ("\nwake_time_ns = " in out) == printed and ("\ntoggle_gain_delta_db = " in out) == printed
         assert ("drifts" in out) != printed
         assert "vce_max_v = " in out
+    # only the second wake creeps: the first's time is not printed either, under the name the row reads
+    amp = np.where(time < 80e-9, 0.01, 0.2)
+    amp = np.where(time >= 150e-9, 1e-4, amp)
+    amp = np.where(time >= 220e-9, 0.1 * (1 + 0.2e6 * (time - 220e-9)), amp)
+    tone = amp * np.sin(2 * math.pi * 1e8 * time)
+    write_raw(tmp_path / "wake.raw", {"time": time, "v(ifp)": tone / 2, "v(ifn)": -tone / 2, "v(vcc)": zeros + 3.3,
+                                      "v(xa.o)": zeros, "v(xa.g)": zeros})
+    assert post.main(["wake", "--dir", str(tmp_path), "--toggle-ns", "20,150,160"]) == 0
+    out = "\n" + capsys.readouterr().out
+    assert "\nwake_time_ns = " not in out and "\nrewake_time_ns = " not in out and "* wake: settled" in out
