@@ -182,7 +182,7 @@ Not done:
   the largest HBT Vce over the transitions is 1.49 V, at fast_hot, 3.6 V, 85 C).
 - CI's budget (signoff/pending: ci_budget): see below.
 
-CI's time: @@CITIME@@
+CI's time: `.ci/run` on a clean clone of 37ea578 on 2 cores (`taskset -c 0,1`, empty HOME) took 2 h 34 min (make sim 46 s, make check 9,201 s) against the 60-minute budget, its simulations 16,752 s of CPU, the largest single one 756 s (under 900); that run's kaumix verdict was FAIL on the wake at slow_cold, 3.6 V, which dac9b14 put in signoff/pending without changing a simulation. The CI run of dac9b14 named above took 59 min 47 s on 6 cores. Each run's CPU time is in doc/ci_cost.md, taken as "Each run's CPU time" under Commands says, with the levers used and those left; the 2-core budget is not met (signoff/pending: ci_budget). Other cores of the machine ran a second CI for most of the 2-core run. d0b5ca3 changed the wake post after that run for a wake still moving at its end; re-run on the run's 15 wake and wake_late folders it printed every row's figure unchanged.
 
 ## Commands
 

@@ -50,7 +50,7 @@ and its state now. Figures are from the CI signoff run named in README.md
 | R28 | the desense budget and the tag's spacing | belongs to the next step | open |
 | R29 | wake spent recharging what the off state discharged | IREF keeps flowing in its diode while off (its node held); wake bench, rows wake_time (1 us) and the stretch wake_time_aim (200 ns at tt) | wake_time met: 345 / 414 / 289 ns at tt / slow_cold / fast_hot against 1 us; the 200 ns aim at tt missed (stretch). The toggle rows toggle_lv_mos_voltage and toggle_hv_mos_voltage are unmet at fast_hot by 9 and 17 mV (signoff/pending, doc/attempts.md) |
 | R30 | supply-current aims below the saving | own rows supply_current (19.5 mA every corner) and supply_current_tt (16.0 mA) | met: supply_current at most 18.97 mA (fast_hot), supply_current_tt 15.65 mA |
-| R31 | CI cannot fit its budget | runs only as long as their figures need (standby 9 runs in sequence, start-up and wake_late shortened, wake 1840 ns); the time-step study (doc/timestep.md); code-8 rows in make code8; the supply under the carrier from p1db's step; each run's CPU time in doc/ci_cost.md from the CI run | @@R31@@ |
+| R31 | CI cannot fit its budget | runs only as long as their figures need (standby 9 runs in sequence, start-up and wake_late shortened, wake 1840 ns); the time-step study (doc/timestep.md); code-8 rows in make code8; the supply under the carrier from p1db's step; each run's CPU time in doc/ci_cost.md from the CI run | open: 2 h 34 min on 2 cores against 60 (16,752 s of CPU, half of it the wake bench; no run over 900 s); signoff/pending ci_budget; the levers left in doc/ci_cost.md |
 | R32 | the pair's off state | belongs to the quadrature pair (rows iq_standby_current, iq_standby_vce) | open: the pair is not built |
 | R33 | a time-step study that cannot see rings or reads peaks low | the study covers level figures only (doc/timestep.md); stability keeps 10 ps, set by its 1.4 GHz ring; tests/test_stability.py runs a tank of known Q at that frequency through the bench's settings and decay measurement | covered: the tank's decay within 1 dB of its analytic value (pytest) |
 | R34 | I/Q phase in mismatch at low LO drive | belongs to the quadrature pair (row iq_phase_error_mismatch) | open: the pair is not built |
