@@ -13,7 +13,8 @@ pulls the pair's base-emitter voltage down). A trimmed bias generator (4-bit cur
 
 ```
             off-chip                 |                        Kaumix macro
- 50R diff --L-match(Q=30)--pad--RFP--|-C--+  gm_stage: Qgm 4 x Nx=1 a side, Re 40 ohm rppd to VSS (no tail)
+ 50R diff --L-match(Q=30)--pad--RFP--|-C--+  gm_stage: Qgm 4 x Nx=1 a side, Re 40 ohm rppd to VSS (no
+ tail)
  RFN ------------------------------- |-C--+        ^ each base fed through a 200 ohm ballast by
                                      |    linearizer: Qc Nx=5 at 0.5 mA, base node on 5 pF, 1.2k rhigh from VA;
                                      |          the trim's four sense devices on the Qc emitters -> SC,
@@ -24,8 +25,10 @@ pulls the pair's base-emitter voltage down). A trimmed bias generator (4-bit cur
                                IFP/N |<-- ifbuf: Nx=8 followers under hv cascodes whose gates follow
                                      |          the follower bases (one hv PMOS shift fed from VCCG); 3.5 mA sinks
  IREF 20uA, TRIM[3:0], TEST ---------|--> biasgen: lv DAC (42 + 1/2/4/8 units), hv mirrors, replica stack
- SENSE (25k to VSS on the tester) <--|    -> VA, VSNK; VCQ shunt regulator; VBQ = 0.75 V(RC); supply-tracking
- EN (1.2 V logic, pulled down) ------|    bleed on RC; VBUF; sense mirror SC -> SENSE when TEST = 1; TEST and
+ SENSE (25k to VSS on the tester) <--|    -> VA, VSNK; VCQ shunt regulator; VBQ = 0.75 V(RC);
+ supply-tracking
+ EN (1.2 V logic, pulled down) ------|    bleed on RC; VBUF; sense mirror SC -> SENSE when TEST = 1;
+ TEST and
                                      |    EN pull-downs. Power control: IREF's presence sensed at the pin
                                      |    (a leg cascoded by EN) -> bias header VCCB (biasgen's own lines, at
                                      |    once) and load header VCCG (RCM, bleed, buffer strings: ramped once
@@ -49,7 +52,11 @@ core.area_um2 in the CI run below).
 
 From the signoff run of CI (`bash .ci/run` on a clean clone of commit dac9b14 with an empty HOME,
 2026-12-25, on 6 of this machine's cores; figures in build/signoff/kaumix/spec/values.csv). Its last
-lines were **SIGNOFF PASS core** (signoff/core.toml: DRC with no error, LVS match, extraction, the core's own rows and its planted fault) and **SIGNOFF OPEN kaumix** (signoff/kaumix.toml: every row below is met but the three in signoff/pending, toggle_lv_mos_voltage and toggle_hv_mos_voltage at fast_hot and wake_time_carrier_high_supply at slow_cold, 3.6 V; all three planted faults are caught). Only SIGNOFF PASS is signed off: kaumix is not, while the rows in
+lines were **SIGNOFF PASS core** (signoff/core.toml: DRC with no error, LVS match, extraction, the
+core's own rows and its planted fault) and **SIGNOFF OPEN kaumix** (signoff/kaumix.toml: every row
+below is met but the three in signoff/pending, toggle_lv_mos_voltage and toggle_hv_mos_voltage at
+fast_hot and wake_time_carrier_high_supply at slow_cold, 3.6 V; all three planted faults are caught).
+Only SIGNOFF PASS is signed off: kaumix is not, while the rows in
 signoff/pending are open. CI's time on 2 cores was taken in a run of its own (below, and
 doc/ci_cost.md).
 
@@ -71,8 +78,8 @@ How to read the table:
 - A range under tt in lo_if_isolation and trimmed_current_mismatch spans the 20 mismatch samples.
 - convert and p1db run at the trimmed code.
 - The rows after model_p1db_agreement are the project's own; those from hbt_vce_cold on are the
-  whole range and the power modes (doc/power.md, doc/datasheet.md section 6), the last eight the
-  modes under the reader's carrier (RF -3 dBm on the wake bench, -8 dBm for the supply).
+  whole range and the power modes (doc/power.md, doc/datasheet.md section 6); the five *_carrier rows
+  judge the modes under the reader's carrier (RF -3 dBm on the wake bench, -8 dBm for the supply).
 
 The datasheet, doc/datasheet.md, has the same figures as minimum, typical and maximum, with its plots.
 
@@ -149,7 +156,9 @@ Power modes (doc/power.md, doc/datasheet.md section 6):
   stall the ramp. VBQ's divider is compensated (CVBT = CVBQ x RB2/RB1), so VBQ follows 0.75 V(RC)
   through the ramp, and MXQ pulls VCQ to VSS while off, so every wake starts as the first. The
   standby bench prints every VCC lead from its own device current and refuses a resistor on VCC.
-- Under the reader's carrier (RF -3 dBm) the wake takes 428, 458 and 364 ns at tt, slow_cold and fast_hot at their own supply (wake_time_carrier), 424 to 508 ns at 3.6 V at tt and fast_hot, and every HBT stays at or under
+- Under the reader's carrier (RF -3 dBm) the wake takes 428, 458 and 364 ns at tt, slow_cold and
+  fast_hot at their own supply (wake_time_carrier), 424 to 508 ns at 3.6 V at tt and fast_hot, and
+  every HBT stays at or under
   1.498 V at 3.6 V, -40 and 85 C (toggle_vce_carrier; the quad at slow_cold, -40 C, 2 mV under the
   bar). At slow_cold, 3.6 V the output is still moving at the end of each 660 ns wake, so
   wake_time_carrier_high_supply has no value there (signoff/pending).
@@ -182,7 +191,15 @@ Not done:
   the largest HBT Vce over the transitions is 1.49 V, at fast_hot, 3.6 V, 85 C).
 - CI's budget (signoff/pending: ci_budget): see below.
 
-CI's time: `.ci/run` on a clean clone of 37ea578 on 2 cores (`taskset -c 0,1`, empty HOME) took 2 h 34 min (make sim 46 s, make check 9,201 s) against the 60-minute budget, its simulations 16,752 s of CPU, the largest single one 756 s (under 900); that run's kaumix verdict was FAIL on the wake at slow_cold, 3.6 V, which dac9b14 put in signoff/pending without changing a simulation. The CI run of dac9b14 named above took 59 min 47 s on 6 cores. Each run's CPU time is in doc/ci_cost.md, taken as "Each run's CPU time" under Commands says, with the levers used and those left; the 2-core budget is not met (signoff/pending: ci_budget). Other cores of the machine ran a second CI for most of the 2-core run. d0b5ca3 changed the wake post after that run for a wake still moving at its end; re-run on the run's 15 wake and wake_late folders it printed every row's figure unchanged.
+CI's time: `.ci/run` on a clean clone of 37ea578 on 2 cores (`taskset -c 0,1`, empty HOME) took 2 h 34
+min (make sim 46 s, make check 9,201 s) against the 60-minute budget, its simulations 16,752 s of CPU,
+the largest single one 756 s (under 900); that run's kaumix verdict was FAIL on the wake at slow_cold,
+3.6 V, which dac9b14 put in signoff/pending without changing a simulation. The CI run of dac9b14 named
+above took 59 min 47 s on 6 cores. Each run's CPU time is in doc/ci_cost.md, taken as "Each run's CPU
+time" under Commands says, with the levers used and those left; the 2-core budget is not met
+(signoff/pending: ci_budget). Other cores of the machine ran a second CI for most of the 2-core run.
+d0b5ca3 changed the wake post after that run for a wake still moving at its end; re-run on the run's 15
+wake and wake_late folders it printed every row's figure unchanged.
 
 ## Commands
 
@@ -229,7 +246,8 @@ doc/crossings.md), `make test` (pytest only). The reference's feed record: `tool
   is the verdict, and only `SIGNOFF PASS` on that last line is signed off; `SIGNOFF OPEN` means that all
   that failed stands in `signoff/pending`.
 - ngspice (one thread a run), xschem, KLayout (its Python module too), Verilator (the real-number
-  model), the IHP SG13G2 kit (ihp-sg13g2 0.3.0), Python 3 with numpy, pytest and matplotlib; signoff runs Magic and netgen for LVS and
+  model), the IHP SG13G2 kit (ihp-sg13g2 0.3.0), Python 3 with numpy, pytest and matplotlib; signoff
+  runs Magic and netgen for LVS and
   extraction itself.
 
 ## Layout of the repository
