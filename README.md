@@ -13,8 +13,7 @@ pulls the pair's base-emitter voltage down). A trimmed bias generator (4-bit cur
 
 ```
             off-chip                 |                        Kaumix macro
- 50R diff --L-match(Q=30)--pad--RFP--|-C--+  gm_stage: Qgm 4 x Nx=1 a side, Re 40 ohm rppd to VSS (no
- tail)
+ 50R diff --L-match(Q=30)--pad--RFP--|-C--+  gm_stage: Qgm 4 x Nx=1 a side, Re 40 ohm rppd to VSS (no tail)
  RFN ------------------------------- |-C--+        ^ each base fed through a 200 ohm ballast by
                                      |    linearizer: Qc Nx=5 at 0.5 mA, base node on 5 pF, 1.2k rhigh from VA;
                                      |          the trim's four sense devices on the Qc emitters -> SC,
@@ -25,10 +24,8 @@ pulls the pair's base-emitter voltage down). A trimmed bias generator (4-bit cur
                                IFP/N |<-- ifbuf: Nx=8 followers under hv cascodes whose gates follow
                                      |          the follower bases (one hv PMOS shift fed from VCCG); 3.5 mA sinks
  IREF 20uA, TRIM[3:0], TEST ---------|--> biasgen: lv DAC (42 + 1/2/4/8 units), hv mirrors, replica stack
- SENSE (25k to VSS on the tester) <--|    -> VA, VSNK; VCQ shunt regulator; VBQ = 0.75 V(RC);
- supply-tracking
- EN (1.2 V logic, pulled down) ------|    bleed on RC; VBUF; sense mirror SC -> SENSE when TEST = 1;
- TEST and
+ SENSE (25k to VSS on the tester) <--|    -> VA, VSNK; VCQ shunt regulator; VBQ = 0.75 V(RC); supply-tracking
+ EN (1.2 V logic, pulled down) ------|    bleed on RC; VBUF; sense mirror SC -> SENSE when TEST = 1; TEST and
                                      |    EN pull-downs. Power control: IREF's presence sensed at the pin
                                      |    (a leg cascoded by EN) -> bias header VCCB (biasgen's own lines, at
                                      |    once) and load header VCCG (RCM, bleed, buffer strings: ramped once
