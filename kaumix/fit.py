@@ -151,21 +151,38 @@ def rapp_ceiling(y1db, p):
 
 
 def ceiling(levels, vsats, share=0.9):
-    """(VA, KS, VFL) of vsat = min(VA, KS (level - VFL)): a fixed ceiling, and below it one that falls
-    with the level. VA is the largest vsat; the line is fitted to the points under share VA, or to the
-    two lowest levels where fewer fall that far."""
+    """(VA, KS, VFL, KH, VH) of vsat = min(VA, KS (level - VFL), KH (VH - level)): a fixed ceiling, one
+    that falls with the level below the levels of the largest vsat, and one that falls as the level
+    rises above them. VA is the largest vsat. Each side's line is fitted to its points under share VA,
+    or, where fewer fall that far, to the two farthest out of its points and the peak's. With no level
+    above the peak's, no ceiling was seen there: KH = VH = 0."""
     lv, vs = np.asarray(levels, float), np.asarray(vsats, float)
     _finite("ceiling", lv, vs)
     if lv.size != vs.size or lv.size < 3:
         raise FitError("ceiling: three levels at least, a vsat for each")
     top = float(vs.max())
-    low = vs < share * top
-    if np.count_nonzero(low) < 2:
-        low = np.argsort(lv)[:2]
-    ks, vfl = line(lv[low], vs[low])
+    peak = np.nonzero(np.isclose(vs, top, rtol=1e-9, atol=0))[0]
+    fits = []
+    for side, at in ((lv < lv[peak].min(), lv[peak].min()), (lv > lv[peak].max(), lv[peak].max())):
+        if not side.any():
+            fits.append(None)
+            continue
+        points = np.nonzero(side & (vs < share * top))[0]
+        if points.size < 2:
+            points = np.append(np.nonzero(side)[0], peak[lv[peak] == at][0])
+            points = points[np.argsort(np.abs(lv[points] - at))[::-1][:2]]
+        fits.append(line(lv[points], vs[points]))
+    if fits[0] is None:
+        raise FitError("ceiling: no level below the largest ceiling's")
+    ks, vfl = fits[0]
     if ks <= 0:
-        raise FitError("ceiling: the ceiling must fall with the level")
-    return top, ks, vfl
+        raise FitError("ceiling: the ceiling must fall with the level below its peak")
+    if fits[1] is None:
+        return top, ks, vfl, 0.0, 0.0
+    slope, vh = fits[1]
+    if slope >= 0:
+        raise FitError("ceiling: the ceiling must fall as the level rises above its peak")
+    return top, ks, vfl, -slope, vh
 
 
 def line(x, y):

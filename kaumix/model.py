@@ -40,7 +40,7 @@ P1DB_STEPS = dict(pstart=-24.0, pstep=2.0, steps=13, step_ns=60.0)    # bench/p1
 # read at 2 dB steps, its 1 dB point fell up to 0.74 dB low, an error of the reading, not of the model
 MODEL_STEPS = dict(pstart=-24.0, pstep=0.25, steps=97, step_ns=60.0)
 PARAMETERS = ["DT", "VT", "I8", "STEP", "VCM8", "RCM", "K", "RE", "TAU_D", "VK", "AK", "DVMAX", "KLO", "R", "TAU_C",
-              "ABUF", "VA", "KS", "VFL", "P"]
+              "ABUF", "VA", "KS", "VFL", "KH", "VH", "P"]
 SV = ["kaumix_bias.sv", "kaumix_gm.sv", "kaumix_shift.sv", "kaumix_quad.sv", "kaumix_out.sv", "kaumix.sv",
       "kaumix_tb.sv"]
 
@@ -220,7 +220,7 @@ def parameters(rest_log, held_log, folder, raw, temp_c):
         except fit.PastFloor:
             break
         cms.append(h[f"vcm_k{k}"])
-    va, ks, vfl = fit.ceiling(cms, vsats)
+    va, ks, vfl, kh, vh = fit.ceiling(cms, vsats)
     t, steps = held_steps(raw, HELD_STEPS)
     a = np.array([s[0] for s in steps])
     drop = h["vcm0"] - np.array([s[1] for s in steps])
@@ -239,7 +239,8 @@ def parameters(rest_log, held_log, folder, raw, temp_c):
     tau_d = fit.settling(periods + 0.5 / RF, level, begin + 0.5e-9)
     p = {"DT": 10e-12, "VT": vt, "I8": i8, "STEP": step, "VCM8": h["vcm0"], "RCM": -slope, "K": k_gm, "RE": r_e,
          "TAU_D": tau_d, "VK": vk, "AK": ak, "DVMAX": float(drop.max()), "KLO": r["klo"], "R": r_c, "TAU_C": tau_c,
-         "ABUF": abuf, "VA": va, "KS": ks, "VFL": vfl, "P": p_out}
+         "ABUF": abuf, "VA": va, "KS": ks, "VFL": vfl, "KH": kh, "VH": vh,
+         "P": p_out}
     notes = {"dac_departure_pct": dac_dev * 100, "vlb_v": r["vlb"], "gm8_ms": gm8 * 1e3, "gm15_ms": gm15 * 1e3,
              "held_linear_steps": first_bad, "held_levels_used": len(cms)}
     return p, notes

@@ -9,7 +9,8 @@ module kaumix #(
     parameter real K = 1.0, parameter real RE = 40.0,
     parameter real TAU_D = 6e-9, parameter real VK = 0.01, parameter real AK = 0.1, parameter real DVMAX = 0.8,
     parameter real KLO = 0.5, parameter real R = 440.0, parameter real TAU_C = 0.7e-9,
-    parameter real ABUF = 0.94, parameter real VA = 1.3, parameter real KS = 2.0, parameter real VFL = 1.3, parameter real P = 2.0
+    parameter real ABUF = 0.94, parameter real VA = 1.3, parameter real KS = 2.0, parameter real VFL = 1.3, parameter real KH = 0.0,
+    parameter real VH = 3.0, parameter real P = 2.0
 ) (
     input  logic       clk,
     input  logic [3:0] trim,
@@ -25,5 +26,5 @@ module kaumix #(
   kaumix_shift #(.DT(DT), .TAU(TAU_D), .VK(VK), .AK(AK), .DVMAX(DVMAX)) shift (.clk, .v_rf, .dv);
   kaumix_quad #(.DT(DT), .KLO(KLO), .VT(VT), .R(R), .TAU(TAU_C)) quad (.clk, .i_rf, .v_lo, .v_c);
   assign v_cm = v_cm0 - dv;
-  kaumix_out #(.ABUF(ABUF), .VA(VA), .KS(KS), .VFL(VFL), .P(P)) out (.v_c, .v_cm, .v_if);
+  kaumix_out #(.ABUF(ABUF), .VA(VA), .KS(KS), .VFL(VFL), .KH(KH), .VH(VH), .P(P)) out (.v_c, .v_cm, .v_if);
 endmodule

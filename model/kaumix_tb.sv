@@ -10,7 +10,8 @@ module kaumix_tb #(
     parameter real K = 1.0, parameter real RE = 40.0,
     parameter real TAU_D = 6e-9, parameter real VK = 0.01, parameter real AK = 0.1, parameter real DVMAX = 0.8,
     parameter real KLO = 0.5, parameter real R = 440.0, parameter real TAU_C = 0.7e-9,
-    parameter real ABUF = 0.94, parameter real VA = 1.3, parameter real KS = 2.0, parameter real VFL = 1.3, parameter real P = 2.0
+    parameter real ABUF = 0.94, parameter real VA = 1.3, parameter real KS = 2.0, parameter real VFL = 1.3, parameter real KH = 0.0,
+    parameter real VH = 3.0, parameter real P = 2.0
 );
   localparam real PI = 3.14159265358979;
   localparam real F_RF = 900e6, F_LO = 1e9, F_IF = 100e6, LOAD = 400.0;
@@ -21,7 +22,7 @@ module kaumix_tb #(
 
   kaumix #(.DT(DT), .VT(VT), .I8(I8), .STEP(STEP), .VCM8(VCM8), .RCM(RCM), .K(K), .RE(RE), .TAU_D(TAU_D),
            .VK(VK), .AK(AK), .DVMAX(DVMAX), .KLO(KLO), .R(R), .TAU_C(TAU_C), .ABUF(ABUF), .VA(VA), .KS(KS),
-           .VFL(VFL), .P(P)) dut (.clk, .trim, .v_rf, .v_lo, .v_if, .i_core);
+           .VFL(VFL), .KH(KH), .VH(VH), .P(P)) dut (.clk, .trim, .v_rf, .v_lo, .v_if, .i_core);
 
   // differential emf of a 50 ohm source of this available power: p = a^2 / (8 * 50)
   function automatic real emf(input real dbm);

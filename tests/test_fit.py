@@ -100,18 +100,41 @@ def test_compression_without_compression_fails():
 def test_ceiling_known_knee():
     levels = np.linspace(2.0, 1.2, 9)
     vsats = np.minimum(1.5, 2.0 * (levels - 0.9))
-    va, ks, vfl = fit.ceiling(levels, vsats)
+    va, ks, vfl, kh, vh = fit.ceiling(levels, vsats)
     assert va == pytest.approx(1.5)
     assert ks == pytest.approx(2.0, rel=1e-6)
     assert vfl == pytest.approx(0.9, rel=1e-6)
+    # no level above the flat top: no ceiling seen there
+    assert (kh, vh) == (0.0, 0.0)
     # the same points in the other order
-    assert fit.ceiling(levels[::-1], vsats[::-1]) == pytest.approx((va, ks, vfl), rel=1e-6)
+    assert fit.ceiling(levels[::-1], vsats[::-1]) == pytest.approx((va, ks, vfl, kh, vh), rel=1e-6)
+
+
+def test_ceiling_known_tent():
+    # a ceiling that falls on both sides of its top: 3 V/V below, 2.5 V/V above
+    levels = np.linspace(2.2, 1.2, 11)
+    vsats = np.minimum.reduce([np.full(11, 1.5), 3.0 * (levels - 1.0), 2.5 * (2.7 - levels)])
+    va, ks, vfl, kh, vh = fit.ceiling(levels, vsats)
+    assert va == pytest.approx(1.5)
+    assert (ks, vfl) == pytest.approx((3.0, 1.0), rel=1e-6)
+    assert (kh, vh) == pytest.approx((2.5, 2.7), rel=1e-6)
+    assert fit.ceiling(levels[::-1], vsats[::-1]) == pytest.approx((va, ks, vfl, kh, vh), rel=1e-6)
+    # the sides' slopes unequal the other way round: not swapped
+    vsats = np.minimum.reduce([np.full(11, 1.5), 2.5 * (levels - 1.0), 3.0 * (2.6 - levels)])
+    assert fit.ceiling(levels, vsats)[1:] == pytest.approx((2.5, 1.0, 3.0, 2.6), rel=1e-6)
+
+
+def test_ceiling_one_level_above_the_peak_lines_up_with_the_peak():
+    va, ks, vfl, kh, vh = fit.ceiling([2.1, 2.0, 1.8, 1.6], [1.2, 1.4, 1.0, 0.6])
+    assert (va, ks, vfl) == pytest.approx((1.4, 2.0, 1.3))
+    assert (kh, vh) == pytest.approx((2.0, 2.7))
 
 
 def test_ceiling_barely_falling_uses_lowest_two_levels():
-    va, ks, vfl = fit.ceiling([2.0, 1.8, 1.6], [1.5, 1.5, 1.45])
+    va, ks, vfl, kh, vh = fit.ceiling([2.0, 1.8, 1.6], [1.5, 1.5, 1.45])
     assert (va, ks) == pytest.approx((1.5, 0.25))
     assert vfl == pytest.approx(1.6 - 1.45 / 0.25)
+    assert (kh, vh) == (0.0, 0.0)
 
 
 def test_ceiling_flat_or_rising_fails():
@@ -119,6 +142,11 @@ def test_ceiling_flat_or_rising_fails():
         fit.ceiling([2.0, 1.8, 1.6], [1.5, 1.5, 1.5])
     with pytest.raises(fit.FitError):
         fit.ceiling([2.0, 1.8, 1.6, 1.4], [1.5, 0.5, 0.9, 1.2])
+    # the peak at the lowest level: no side below it
+    with pytest.raises(fit.FitError):
+        fit.ceiling([2.0, 1.8, 1.6], [1.0, 1.2, 1.4])
+    with pytest.raises(fit.FitError):
+        fit.ceiling([2.0, 1.8, 1.6], [1.0, np.nan, 1.4])
 
 
 def test_shift_known_bessel_law():

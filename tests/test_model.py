@@ -58,11 +58,14 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     linear = dict(params, VA=100.0, KS=1e3, DVMAX=1e-6)
     clipped = dict(params, VA=0.5, KS=1e3, DVMAX=1e-6, P=20.0)
-    return params, model.build(folder, linear, "linear"), model.build(folder, clipped, "clipped")
+    # the same 0.5 V clip, set by the ceiling above the collectors' level alone
+    headroom = dict(params, VA=100.0, KS=1e3, DVMAX=1e-6, P=20.0, KH=2.0, VH=params["VCM8"] + 0.25)
+    return (params, model.build(folder, linear, "linear"), model.build(folder, clipped, "clipped"),
+            model.build(folder, headroom, "headroom"))
 
 
 def test_model_small_signal_gain_is_its_equation(built):
-    p, linear, _ = built
+    p, linear, *_ = built
     pins, outs, icore = model.simulate(linear, 8, dict(pstart=-30.0, pstep=1.0, steps=3, step_ns=40.0))
     g_m = p["K"] / (p["VT"] / (p["I8"] / 2) + p["RE"])
     a_lo = p["KLO"] * model.emf(0.0) / (2 * p["VT"])
@@ -76,7 +79,7 @@ def test_model_small_signal_gain_is_its_equation(built):
 
 
 def test_model_trim_raises_current_and_gain(built):
-    p, linear, _ = built
+    p, linear, *_ = built
     sweep = dict(pstart=-30.0, pstep=1.0, steps=3, step_ns=40.0)
     _, low, i_low = model.simulate(linear, 0, sweep)
     _, high, i_high = model.simulate(linear, 15, sweep)
@@ -86,13 +89,14 @@ def test_model_trim_raises_current_and_gain(built):
 
 
 def test_model_hard_clip_ceiling(built):
-    _, _, clipped = built
-    pins, outs, _ = model.simulate(clipped, 8, dict(pstart=-24.0, pstep=3.0, steps=12, step_ns=40.0))
+    _, _, clipped, headroom = built
     # a sine far past a hard clip at 0.5 V: a square wave of 0.5 V, fundamental 4/pi x 0.5
     square = 10 * math.log10((4 / math.pi * 0.5) ** 2 / 800 / 1e-3)
-    assert outs[-1] == pytest.approx(square, abs=0.3)
-    _, op, _ = figures.p1db(pins, outs)
-    assert op < square
+    for exe in (clipped, headroom):
+        pins, outs, _ = model.simulate(exe, 8, dict(pstart=-24.0, pstep=3.0, steps=12, step_ns=40.0))
+        assert outs[-1] == pytest.approx(square, abs=0.3)
+        _, op, _ = figures.p1db(pins, outs)
+        assert op < square
 
 
 def _rapp_fundamental(x, p):
@@ -106,7 +110,7 @@ def _rapp_fundamental(x, p):
 def test_model_sweep_finds_the_rapp_1db_point(built):
     # the clipped model (ceiling 0.5 V, P = 20) on the model's own sweep: its output 1 dB point is the
     # Rapp law's, where the fundamental is 1 dB below linear (-4.06 dBm)
-    _, _, clipped = built
+    _, _, clipped, _ = built
     lo, hi = 0.5, 3.0
     for _ in range(60):
         x = (lo + hi) / 2
