@@ -123,9 +123,14 @@ IREF keeps flowing in its diode while off. The wake is now set by the order the 
 (bias, then a ~12 V/us ramp that VBQ can follow): rows ``wake_time`` (1 us) and the stretch row
 ``wake_time_aim`` (200 ns at tt).
 
-R22, R25, R28
--------------
-Open: they belong to the next step (the model on the quad window, the desense bench).
+R22
+---
+The model's ceiling falls on both sides of the collectors' level: row ``model_p1db_agreement_hot``
+(tt, 85 C), -0.44 dB.
+
+R25, R28
+--------
+Open: they belong to the next step (the desense bench).
 
 Fourth review: the power modes as landed, the CI budget and the quadrature pair
 ================================================================================

@@ -264,7 +264,7 @@ build/signoff/kaumix/spec/compare/tt.*
 ![trim code](ds_trim_code.png)
 
 *Output P1dB and core current against TRIM code 0 to 15 at -40, 27 and 85 C. Real-number model,
-from doc/records/model_code_temp.csv, which `make model-records` wrote on 2026-12-25 (its parameters
+from doc/records/model_code_temp.csv, which `make model-records` wrote on 2026-12-26 (its parameters
 fitted to block runs of the extracted core at tt, -40, 27 and 85 C; doc/records/README.md).*
 
 ![trimmed current against temperature](ds_trim_temp.png)
@@ -285,16 +285,18 @@ schematics. Run: the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of co
 
 `model/` holds a real-number SystemVerilog model of the macro, run under Verilator. It takes RF and LO
 in and puts the IF into the 400 ohm load. It models the conversion gain, a Rapp compression law whose
-ceiling follows the active bias's pull on the collectors, and the core current against TRIM code.
-Its parameters come from block runs at each corner; doc/model.md gives its equations and fits.
+ceiling peaks at one level of the quad collectors and falls on either side of it (the followers'
+headroom above, the sinks' floor below) as the active bias pulls that level down, and the core current against TRIM
+code. Its parameters come from block runs at each corner; doc/model.md gives its equations and fits.
 
-In the CI run, the model's output P1dB minus the transistors' (extracted core, code 8) is:
+The model's output P1dB minus the transistors' (extracted core, code 8), from `make model-records`
+on the tree of commit 144182c (2026-12-26, doc/records/README.md):
 
-| corner | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| error (dB) | -0.00 | +0.56 | -0.28 |
+| where | tt | slow_cold | fast_hot | tt, -40 C | tt, 85 C |
+|---|---|---|---|---|---|
+| error (dB) | -0.16 | +0.58 | -0.55 | +0.11 | -0.44 |
 
-The row's limit is +-1 dB. The model is swept in 0.25 dB steps: its knee is sharper than the
-transistors' curve, and read at the transistors' 2 dB steps its 1 dB point fell up to 0.74 dB low. Past the 1 dB point
-the model's output falls where the transistors' stays flat, so the model is pessimistic beyond
-compression.
+The limit is +-1 dB (rows model_p1db_agreement at the corners and model_p1db_agreement_hot at tt,
+85 C). The model is swept in 0.25 dB steps: its knee is sharper than the transistors' curve. Past the
+1 dB point the model's output falls where the transistors' stays flat, so the model is pessimistic
+beyond compression.

@@ -433,3 +433,13 @@ the fitted ceiling VA from 1.39 V to 0.24 V at tt (model bench, tt, on a patched
   cascode gates, ~0.1 us at slow_cold), so the level under which the peaks ride was still moving.
 - Fix: the bench runs 120 ns (the quad within 1.1 mV of its 240 ns figure); the rows hbt_vce,
   hbt_vce_cold and their code and IREF variants judge that run.
+
+## model: the ceiling's line drawn across both sides of its top
+- Seen: model bench at tt, 85 C (make model-records, ac56f81): model OP1dB -2.19 dBm against the
+  transistors' -1.01 dBm, -1.18 dB against +-1 dB.
+- Cause: the held deck's ceilings rise, then fall, as the collectors' level falls. At rest a rising
+  collector's follower saturates (its collector CFP stops when GP reaches VCCG); lower, the floor.
+  One line through every level under 0.9 VA took points from both sides (0.84 V/V at tt, 85 C, 3.70
+  on the floor's side alone), so the ceiling sat under its top as soon as the level moved.
+- Fix: the ceiling is a tent, each side's line fitted to its own levels (doc/model.md, fit 6):
+  -0.44 dB at tt, 85 C.

@@ -10,16 +10,22 @@ goes out as the voltage across the 400 ohm load. One clock tick is one time step
 | kaumix_gm.sv | degenerated Gm pair, input network included | g_m = K / (VT / (I_core / 2) + RE); i_rf = g_m v_rf |
 | kaumix_shift.sv | RF-coupled active bias under drive | TAU_D d(ms)/dt = v_rf^2 - ms; a = sqrt(2 ms); dv = DVMAX tanh(VK (I0(a / AK) - 1) / DVMAX) |
 | kaumix_quad.sv | switching quad and its collector node | s = tanh(KLO v_lo / (2 VT)); TAU_C dv_c/dt = R i_rf s - v_c |
-| kaumix_out.sv | IF buffers into the load, with their clipping | vsat = min(VA, KS (V_cm0 - dv - VFL)); u = ABUF v_c; v_if = u / (1 + abs(u / vsat)^(2P))^(1/(2P)) |
+| kaumix_out.sv | IF buffers into the load, with their clipping | V_cm = V_cm0 - dv; vsat = min(VA, KS (V_cm - VFL), KH (VH - V_cm)); u = ABUF v_c; v_if = u / (1 + abs(u / vsat)^(2P))^(1/(2P)) |
 | kaumix.sv | the macro: the five above, wired | |
 | kaumix_tb.sv | compression bench, the model's counterpart of bench/p1db.sp | steps of available RF power; 100 MHz power over each step's last IF period |
 
 The compression curve is a memoryless AM-AM law, the Rapp law, applied at the output. The active bias
 is what makes its ceiling move. As the drive rises, the compensators rectify the RF and raise the core
-current. That pulls the quad collectors' level down through RL and RCM, and once the level falls far
-enough the buffers' sinks (and then the quad) bottom out. The ceiling is therefore the buffers'
-class-A limit VA, or lower, a line in the collectors' level. I0 is the modified Bessel function, which
-is the mean current of a junction driven by a sine.
+current, which pulls the quad collectors' level down through RL and RCM. The ceiling is a tent in that
+level, under the buffers' class-A limit VA:
+- above its top (KH, VH), a rising collector's follower saturates: its collector (CFP, CFN) follows
+  the quad collector through a PMOS and an NMOS follower, and stops rising when the node between
+  them (GP, GN, pulled up from VCCG by R1, R2) reaches VCCG. At the level at rest the followers already sit there (at tt,
+  85 C the followers' collector-emitter voltage is 0.41 V at rest, and a collector raised 0.47 V
+  leaves it 0.08 V: an .op of bench/model_held.sp with +-3 mA injected, a trial run not committed).
+- below its top (KS, VFL), the floor: the buffers' sinks and then the quad bottom out.
+So the first pull of the active bias raises the ceiling, and a stronger one brings it down.
+I0 is the modified Bessel function, which is the mean current of a junction driven by a sine.
 
 ## Where the parameters come from
 `kaumix/model.py` is signoff's command bench `model` (cells core, lo_in, ifbuf, biasgen). It runs the
@@ -42,8 +48,12 @@ simulations in its own run folder and fits them with `kaumix/fit.py`:
     collectors, gives the IF output's transfer curve at eight collector levels. Its smoothness P is
     fitted on the curve at the collectors' own level. At each level, the output where the curve has
     fallen 1 dB below the small-signal line (the worse polarity) gives that level's vsat, and those
-    give VA, KS and VFL. A level whose curve is compressed from zero is past the floor: it and the
-    levels below it are left out, and counted (held_levels_used).
+    give the ceiling. A level whose curve is compressed from zero is past the floor: it and the
+    levels below it are left out, and counted (held_levels_used). VA is the largest vsat. The floor's
+    line (KS, VFL) is fitted to the levels below the largest vsat's where vsat is under 0.9 VA, or to
+    the two lowest where fewer fall that far; the headroom's line (KH, VH) likewise to the levels above
+    it (with a single level above, through it and the top). With no level above the top's, KH = 0 and
+    no ceiling stands above the level.
   - A transient of stepped RF power (-18 to -6 dBm in 1.5 dB steps of 45 ns) gives the collectors'
     level under drive. VK and AK are fitted on the steps in which the Gm's 900 MHz output stays within
     1 dB of linear. DVMAX is the largest fall seen, and TAU_D is the time the level takes to cover
@@ -57,23 +67,30 @@ beside it in the same folder. The bench prints model_op1db_dbm, op1db_dbm and op
 model_p1db_agreement, +-1 dB), and every fitted parameter as param_NAME. It exits non-zero when a
 simulation, a fit or the model fails.
 
-## Agreement (CI run)
-Figures from the model bench of the CI run named in README.md, all at TRIM code 8. The model is
-swept in 0.25 dB steps and compared with the whole circuit, core extracted, in 2 dB steps.
+## Agreement
+Figures from `make model-records` on the tree of commit 144182c (2026-12-26), all at TRIM code 8:
+each model bench run fits the model and runs the transistors beside it (core extracted, lo_in, ifbuf
+and biasgen schematic). The model is swept in 0.25 dB steps, the transistors in 2 dB steps. The rows
+model_p1db_agreement (the three corners) and model_p1db_agreement_hot (tt, 85 C) hold the error to
++-1 dB; the CI run judges them on the same benches.
 
-| corner | model gain (dB) | transistors' gain (dB) | model OP1dB (dBm) | transistors' OP1dB (dBm) | error (dB) |
+| where | model gain (dB) | transistors' gain (dB) | model OP1dB (dBm) | transistors' OP1dB (dBm) | error (dB) |
 |---|---|---|---|---|---|
-| tt | 6.06 | 5.85 | -0.91 | -0.74 | -0.17 |
+| tt, 27 C | 6.06 | 5.85 | -0.90 | -0.74 | -0.16 |
+| tt, -40 C | 6.45 | 6.23 | -0.51 | -0.62 | +0.11 |
+| tt, 85 C | 5.62 | 5.48 | -1.45 | -1.01 | -0.44 |
 | slow_cold | 6.34 | 6.09 | -1.36 | -1.94 | +0.58 |
+| slow_cold's settings at 85 C | 5.48 | 5.33 | -1.88 | -2.32 | +0.44 |
 | fast_hot | 5.58 | 5.48 | -1.64 | -1.09 | -0.55 |
 
-At tt, 85 C, which no row judges, the model reads 1.18 dB under the transistors (make model-records,
-doc/records/README.md): outside the row's +-1 dB, the open finding R22.
+slow_cold's settings at 85 C ran because `signoff sim` runs the hot row's temperature at every corner
+that it is given; no row judges that case.
 
 Limits of the model:
-- Past its 1 dB point the model's output falls at slow_cold and fast_hot, as its ceiling follows the
-  collectors' falling level, and rises slowly at tt. The transistors' output stays flat there: in the
-  mixer the quad saturates only at the LO's peaks, which holds the level up.
+- Past its 1 dB point the model's output falls by 1 to 6 dB within 2 dB more drive and then stays
+  flat (-2.0 to -7.4 dBm at +5 dBm), as the floor's side of its ceiling follows the collectors'
+  falling level. The transistors' output stays flat there: in the mixer the quad saturates only at
+  the LO's peaks, which holds the level up.
 - So the curve to +5 dBm (doc/records/model_compression.csv) is not to be read beyond the 1 dB point.
 - The Gm stage is linear in the model. In the held run, its 900 MHz output stays within 1 dB of
   linear up to the steps where the collectors bottom out (held_linear_steps).
@@ -92,25 +109,24 @@ Limits of the model:
    as the planted ifbuf fault's can be read), and the ceiling's line through the two lowest levels
    where fewer than two fall below 0.9 VA. Read at 2 dB steps (CI run of 91e80ac): the same errors
    as fit 3, to 0.01 dB; on the power control's circuit, -1.015 dB at fast_hot (model bench on
-   b2dda66). Read at the model's own 0.25 dB steps, the figures in the table above. Kept. Under the
-   planted fault ifbuf_sink_dropped_zero, the same bench fits VA = 0.23 to 0.28 V in place of 1.3 to
-   1.4 V (CI run's fault copy).
+   b2dda66). Under the planted fault ifbuf_sink_dropped_zero, the same bench fits VA = 0.23 to
+   0.28 V in place of 1.3 to 1.4 V (CI run's fault copy).
 5. As 4, with the ceiling's floor moving with the quad bases: in the macro they hang from VBQ (0.75
    of RC), so they follow the collectors' level; their slope against it over the 16 codes of the
    rest deck is 0.45 to 0.47, and the floor VFL moved by that share of the level's fall. Errors
    +3.73 dB (tt), +3.39 dB (slow_cold), +2.91 dB (fast_hot): the ceiling then stays at the buffers'
    VA past the transistors' 1 dB point, so base tracking alone does not hold the mixer's window up.
    Not kept (the bench at the three corners on a copy of the model, on b2dda66's tree).
+6. As 4, with the ceiling a tent: the floor's line fitted to the levels below the largest ceiling,
+   the headroom's line (KH, VH) to those above it. Kept: the figures of the table above.
 
-Fit 4 meets the row at every corner: the largest error is +0.58 dB at slow_cold, where the model
-compresses later than the transistors. Read at 2 dB steps it had met the row by only 0.01 dB at
-fast_hot, an artefact of the reading across the model's knee (doc/failures.md). A run of the output
-stage alone, with the LO running and an IF current forced into the collectors (a trial deck, not
-committed, tt), showed where the rest of the error lies. That output stage delivers 1.24 V of IF at
-a collector level of 1.25 V, where the mixer stops at 0.8 V. So the mixer's limit is the quad
-saturating while it carries the Gm's current, and a current forced at the collectors bypasses that.
-Measuring it would need a current injected at the quad's emitters, which are internal nets of the
-extracted core. It is not done.
+With fit 6 the largest error is +0.58 dB at slow_cold, where the model compresses later than the
+transistors. A run of the output stage alone, with the LO running and an IF current forced into the
+collectors (a trial deck, not committed, tt), showed where that error lies. That output stage
+delivers 1.24 V of IF at a collector level of 1.25 V, where the mixer stops at 0.8 V. So the mixer's
+limit there is the quad saturating while it carries the Gm's current, and a current forced at the
+collectors bypasses that. Measuring it would need a current injected at the quad's emitters, which
+are internal nets of the extracted core. It is not done.
 
 ## Records (make model-records)
 `make model-records` runs the model bench at the three corners, and at tt at -40 and 85 C (each run

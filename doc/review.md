@@ -41,7 +41,7 @@ and its state now. Figures are from the CI signoff run named in README.md
 | own | make sim stopped on a fresh clone (no build/netlist/core_lvs.spice) | .ci/run runs make sim on its clean clone, then make check; make sim on a fresh clone with an empty HOME | fixed: convert at tt on the extracted core, 5.87 dB |
 | own | the sense devices drew 2 mA in use (architecture, "Sense path off in use") | MS1/MS2 (lv NMOS, 1.07 ohm tt, 1.46 ohm at ss, 85 C) in their emitter returns on TEST, R5/R6 shortened by 1.04 ohm; convert at tt and fast_hot (rows supply_power, conversion_gain, lv_mos_voltage, hv_mos_voltage); trim at every corner (trimmed_current, trimmed_current_mismatch); vce at fast_hot (the open switches' sense devices under RF -3 dBm); test_open; core.toml (LVS, return paths sense_re and sense_switch_source) | met: 52.0 mW at tt (58.6 before), gain 5.872 dB, lv 1.2 V, hv 3.3 V; fast_hot 68.9 mW, lv 1.32 V, hv 3.6 V; trimmed -0.32 to 1.54 %, mismatch -2.50 to 3.59 % (schematic); switch drain at most 0.57 V under drive (extracted core) |
 | R21 | Vce judged only at 85 C; the followers reached 1.52 V (tt) and 1.57 V (ff) at 3.6 V, -40 C | vce at 3.6 V, -40 C at every corner's process with codes 0 and 15 (own rows hbt_vce_cold, hbt_vce_cold_code0, hbt_vce_cold_code15); IREF absent on the standby bench (hbt_vce_cold_iref_absent, hbt_vce_iref_absent); the followers' shift now one hv PMOS | met: every HBT at most 1.48 V at 3.6 V, -40 C (hbt_vce_cold 1.41 / 1.47 / 1.38 V at tt / slow_cold / fast_hot; code 0 up to 1.48 V, the quad at slow_cold), against the 1.45 V aim missed at slow_cold; IREF absent 0.54 to 0.63 V |
-| R22 | the model compresses by the wrong mechanism | belongs to the next step (model on the quad window) | open; make model-records on ac56f81 puts the model 1.18 dB under the transistors at tt, 85 C (doc/records/README.md), outside model_p1db_agreement's +-1 dB, which CI judges at the three corners |
+| R22 | the model compresses by the wrong mechanism | own row model_p1db_agreement_hot (tt, 85 C); the ceiling a tent in the collectors' level (doc/model.md) | met: -0.44 dB at tt, 85 C; corners -0.16 / +0.58 / -0.55 dB (make model-records, 144182c) |
 | R23 | IREF absent was not off (30.9 mW at fast_hot) | one off state for EN = 0 and IREF absent: bias header VCCB and load header VCCG in biasgen; standby bench rows standby_current, standby_current_iref_absent, standby_current_iref_absent_en, standby_vce; planted fault header_gate_pullup_on_vccg | met: VCC current while off 0.011 uA at tt, at most 0.063 uA (EN = 0, IREF driven or absent) and 0.42 uA (EN = 1, IREF absent) at any corner; the planted fault is caught by standby_current (2.6 to 4.9 mA) |
 | R24 | trim-only current in use; supply published at tt alone | the sense devices switched by TEST in the core; own rows supply_current (every corner) and supply_current_tt (convert.icc_ma) | met: 15.65 mA (51.6 mW) at tt, 18.97 mA at fast_hot, 14.03 mA at slow_cold (doc/power.md) |
 | R25 | the weak tag beside the carrier | belongs to the next step (desense bench) | open |
