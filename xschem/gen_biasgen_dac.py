@@ -172,7 +172,8 @@ DEV += [
     # and the presence leg sees a returning reference at once. two rails: VCCB (this block's bias lines)
     # switches at once; VCCG (the core's load, the bleed, the buffers' strings) ramps only once the bias
     # is up, since a load rail up before the core current leaves the quad and Gm with no current
-    # under nearly all of VCC.
+    # under nearly all of VCC. that holds with VCC up or rising in 1 us or slower: OFFG starts at VSS,
+    # so a much faster VCC drags VCCG with it.
     res("rhigh", "REN", "EN", "VSS", "0.5u", "100u", "~300 kohm pull-down: EN left open reads 0 (off); 4 uA at 1.2 V"),
     mos("lvn", "MPR", "NPR", "IREF", "VSS", "VSS", f"{25*UNIT_W}u", f"{UNIT_L}u", 25,
         "presence leg: 25 units mirrored from the IREF diode, up to 50 uA; nothing without IREF"),

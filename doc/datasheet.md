@@ -52,8 +52,8 @@ The pin order of the top level `spice/kaumix.spice`:
 | VSS | supply | 0 V | ground. The core's return paths meet at one substrate tie. |
 | RFP, RFN | analog input | AC coupled on chip into the Gm bases. The DC level is set inside. | 900 MHz RF, differential, from 50 ohm through the off-chip L-match |
 | LOP, LON | analog input | 0 dBm available from 50 ohm differential. Terminated on chip (lo_in: 50 ohm rppd, 2 pF DC blocks). | 1 GHz LO, differential |
-| IFP, IFN | analog output | emitter-follower outputs, DC coupled into the load. Common-mode level 1.17 V at tt (an .op of the p1db deck's circuit at code 8, extracted core, on 6e539bd's tree: before the present bleed). | 100 MHz IF, differential, into 400 ohm with 2 pF a side |
-| IREF | analog input (current) | 20 uA driven into the pin. Pin voltage 0.525 V at tt (the same .op). | the bias reference. With IREF absent (0 A) the macro is in its off state, the same as with EN = 0: both headers open (rows standby_current_iref_absent, standby_current_iref_absent_en, hbt_vce_iref_absent, hbt_vce_cold_iref_absent). The pin is sensed, never switched: a returning reference wakes the macro (row wake_iref_late). |
+| IFP, IFN | analog output | emitter-follower outputs, DC coupled into the load. Common-mode level at rest 1.35 V at tt, 0.94 V at slow_cold, 1.46 V at fast_hot (an .op of the p1db deck's circuit at code 8, extracted core, on 144182c's tree). | 100 MHz IF, differential, into 400 ohm with 2 pF a side |
+| IREF | analog input (current) | 20 uA driven into the pin. Pin voltage 0.525 V at tt, 0.567 V at slow_cold, 0.485 V at fast_hot (the same .op). | the bias reference. With IREF absent (0 A) the macro is in its off state, the same as with EN = 0: both headers open (rows standby_current_iref_absent, standby_current_iref_absent_en, hbt_vce_iref_absent, hbt_vce_cold_iref_absent). The pin is sensed, never switched: a returning reference wakes the macro (row wake_iref_late). |
 | TRIM3..TRIM0 | digital input, static | 0 or the 1.2 V core's logic high. They drive lv MOS gates: drive them, and keep them at or below 1.32 V. | core-current trim code, TRIM3 the MSB. Code 8 is mid-scale. The DAC's units give -16 % at code 0 and +14 % at code 15 by design. |
 | TEST | digital input, static | 0 or the 1.2 V core's logic high. An internal pull-down (rhigh, about 300 kohm by design) reads an open pin as 0. | 1 routes the sense replica's current to SENSE (production trim). 0 in use. |
 | SENSE | analog output (current) | into 25.0 kohm to VSS on the tester: 0.500 V at 4.0 mA of core current | I_core/200 while TEST = 1. Off while TEST = 0 or TEST is open (row test_pin_default); with TEST = 0 the sense devices themselves are switched off in the core. |
@@ -71,6 +71,7 @@ The pin order of the top level `spice/kaumix.spice`:
 | LO source | 0 dBm available, 50 ohm differential, 1 GHz |
 | IF load | 400 ohm differential, with 2 pF from each side to VSS |
 | TRIM code | the code that the production trim finds for the part (section 5) |
+| VCC rise from 0 | 1 us or slower (the ramp of row startup). Much faster rises fail: the load rail follows VCC before the core current flows, and the quad passes 1.5 V collector-emitter. |
 
 The sign-off corners:
 
@@ -219,13 +220,16 @@ Supply current, min / typ / max over the three corners at the trimmed code:
   slow_cold, 3.6 V under the carrier the output is still moving 660 ns after EN (it rises past its
   final level and falls 0.3 dB by 600 ns at -40 C), so that row has no value there (signoff/pending).
   VCCB comes up at once; VCCG ramps once VA is up, and VBQ follows 0.75 V(RC) through the ramp, so
-  the quad never stands under VCC with no current: under the carrier every HBT stays at or under
+  with VCC up, or rising in 1 us or slower, the quad never stands under VCC with no current: under
+  the carrier every HBT stays at or under
   1.498 V at 3.6 V, -40 and 85 C (toggle_vce_carrier), and VCQ's lowest during a wake is 0.70 V.
 - **IREF late.** With VCC and EN up and IREF arriving 10 us later, the output settles 395 ns after
   IREF at tt (wake_iref_late; 455 ns at slow_cold, 346 ns at fast_hot). A returning reference is
   seen at the pin, ahead of every switch, so the off state cannot hold it out.
 - **Start-up.** VCC from 0 to its corner value in 1 us with EN high and IREF and TRIM present: the
-  settled output is within 0.003 dB of a run with VCC on from the start (startup, +-0.2 dB).
+  settled output is within 0.003 dB of a run with VCC on from the start (startup, +-0.2 dB). VCC
+  must rise in 1 us or slower (section 3): on a much faster rise the load rail follows VCC before
+  the core current flows, and the quad passes 1.5 V collector-emitter.
 - **Toggling.** EN 1, 0, 1, 0, 1 while converting gives the same gain within 0.001 dB (toggle_gain)
   and HBT Vce at most 1.40 V at RF -30 dBm (toggle_vce). The largest MOS terminal voltages over that
   run are 1.26 V (lv) and 3.32 V (hv) at tt; at fast_hot, 1.39 V and 3.617 V cross the bars of 1.32

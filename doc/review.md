@@ -58,3 +58,4 @@ and its state now. Figures are from the CI signoff run named in README.md
 | R36 | a wake under the carrier takes the quad over 1.5 V | VBQ's divider compensated (CVBT = CVBQ x RB2/RB1); wake bench at RF -3 dBm, 3.6 V, -40 and 85 C, every process (own row toggle_vce_carrier) | met: every HBT at most 1.498 V under the carrier at 3.6 V, -40 and 85 C, every process (the quad at slow_cold, -40 C; 1.539 V in the review's run) |
 | R37 | the load rail's ramp stalls on VCQ under the carrier | the ramp gated by VA (MGN3); VCQ pulled to VSS with VA while off (MXQ); own rows wake_time_carrier (each corner's own supply) and wake_time_carrier_high_supply (3.6 V, -40 and 85 C); the wake bench prints VCQ's lowest value during each wake | met at each corner's own supply (428 / 458 / 364 ns, VCQ at least 0.70 V, against ~830 ns and 0.95 V in the review's run) and at 3.6 V at tt and fast_hot (424 to 508 ns); open at slow_cold, 3.6 V: the output still moves at the end of the 660 ns wake (signoff/pending) |
 | R38 | the supply judged only at small signal | own rows supply_current_carrier (19.5 mA, every corner) and supply_current_carrier_tt (16.0 mA) at a -8 dBm carrier (p1db's step); the bleed's knee at ~3.35 V; the datasheet's supply at -30, -8 and -3 dBm (doc/records/supply_drive.md) | met: -8 dBm 15.92 mA at tt (16.0), 18.86 mA at fast_hot (19.5); -3 dBm reported, 20.25 mA at fast_hot |
+| own | supply rise time unstated; IF common mode outdated | datasheet section 3: VCC rise 1 us or slower (startup's ramp); .op of p1db's circuit, code 8, three corners | fixed: IF common mode 1.35 / 0.94 / 1.46 V |
