@@ -147,7 +147,7 @@ one run per condition (9 runs in place of 21), start-up ending 200 ns after its 
 figures (doc/timestep.md) took p1db, compare and iip3 to 20 ps and lo_iso to 10 ps; peaks and decays
 kept their steps. The code-8 stretch rows left CI for ``make code8`` (doc/records/code8.md), and the
 supply under the carrier is read off p1db's -8 dBm step, with no run of its own. Each run's CPU time
-is in doc/ci_cost.md from the CI run named in README.md: 2 h 34 min on 2 cores (16,752 s of CPU, none over 900 s), 59 min 47 s on 6. The 60 minutes on 2 cores are not
+is in doc/ci_cost.md from the CI run named in README.md: 2 h 34 min on 2 cores (37ea578; 16,752 s of CPU, none over 900 s), 60 min 24 s on 6 (e94639a). The 60 minutes on 2 cores are not
 met; signoff/pending holds ``ci_budget`` with the figure, and doc/ci_cost.md the levers left.
 
 R33. A time-step study must not see through rings or read peaks low

@@ -47,8 +47,8 @@ core.area_um2 in the CI run below).
 
 ## Results
 
-From the signoff run of CI (`bash .ci/run` on a clean clone of commit dac9b14 with an empty HOME,
-2026-12-25, on 6 of this machine's cores; figures in build/signoff/kaumix/spec/values.csv). Its last
+From the signoff run of CI (`bash .ci/run` on a clean clone of commit e94639a with an empty HOME,
+2026-12-26, on 6 of this machine's cores; figures in build/signoff/kaumix/spec/values.csv). Its last
 lines were **SIGNOFF PASS core** (signoff/core.toml: DRC with no error, LVS match, extraction, the
 core's own rows and its planted fault) and **SIGNOFF OPEN kaumix** (signoff/kaumix.toml: every row
 below is met but the three in signoff/pending, toggle_lv_mos_voltage and toggle_hv_mos_voltage at
@@ -97,7 +97,7 @@ The datasheet, doc/datasheet.md, has the same figures as minimum, typical and ma
 | iip3 | iip3.iip3_dbm [dBm] | >= -5 | 5.87 | - | - | E | stretch, met |
 | hbt_vce | vce.vce_max_v [V] | <= 1.5 | 1.39 | 1.46 | 1.39 | E | met |
 | stability | stability.decay_db [dB] | >= 40 | 46.5 to 61.3 | 46.2 to 50.4 | 54.5 to 62.1 | E | met |
-| model_p1db_agreement | model.op1db_error_db [dB] | -1 to 1 | -0.171 | 0.581 | -0.554 | M - E | met |
+| model_p1db_agreement | model.op1db_error_db [dB] | -1 to 1 | -0.164 | 0.581 | -0.554 | M - E | met |
 | hbt_vce_code0 | vce.vce_max_v [V] | <= 1.5 | 1.4 | 1.46 | 1.39 | E | met |
 | hbt_vce_code15 | vce.vce_max_v [V] | <= 1.5 | 1.39 | 1.45 | 1.39 | E | met |
 | hbt_vce_iref_absent | standby.vce_max_iref_absent_en_v [V] | <= 1.5 | 0.539 | 0.552 | 0.514 | E | met |
@@ -108,7 +108,8 @@ The datasheet, doc/datasheet.md, has the same figures as minimum, typical and ma
 | trimmed_current_mismatch | trim.icore_error_pct [%] | -5 to 5 | -1.39 to 3.25 | - | - | S | met |
 | test_pin_default | test_open.sense_open_na [nA] | <= 100 | 0.000809 | 1.1e-06 | 0.0523 | E | met |
 | gain_flat_under_drive | p1db.gain_rise_db [dB] | <= 0.5 | 0.0468 | 0 | 0.286 | E | met |
-| model_output_p1db | model.model_op1db_dbm [dBm] | >= -3 | -0.907 | -1.36 | -1.64 | M | met |
+| model_output_p1db | model.model_op1db_dbm [dBm] | >= -3 | -0.901 | -1.36 | -1.64 | M | met |
+| model_p1db_agreement_hot | model.op1db_error_db [dB] | -1 to 1 | -0.444 (85 C) | - | - | M - E | met |
 | hbt_vce_cold | vce.vce_max_v [V] | <= 1.5 | 1.4 | 1.45 | 1.39 | E | met |
 | hbt_vce_cold_code0 | vce.vce_max_v [V] | <= 1.5 | 1.41 | 1.46 | 1.39 | E | met |
 | hbt_vce_cold_code15 | vce.vce_max_v [V] | <= 1.5 | 1.4 | 1.45 | 1.39 | E | met |
@@ -191,12 +192,14 @@ Not done:
 CI's time: `.ci/run` on a clean clone of 37ea578 on 2 cores (`taskset -c 0,1`, empty HOME) took 2 h 34
 min (make sim 46 s, make check 9,201 s) against the 60-minute budget, its simulations 16,752 s of CPU,
 the largest single one 756 s (under 900); that run's kaumix verdict was FAIL on the wake at slow_cold,
-3.6 V, which dac9b14 put in signoff/pending without changing a simulation. The CI run of dac9b14 named
-above took 59 min 47 s on 6 cores. Each run's CPU time is in doc/ci_cost.md, taken as "Each run's CPU
-time" under Commands says, with the levers used and those left; the 2-core budget is not met
-(signoff/pending: ci_budget). Other cores of the machine ran a second CI for most of the 2-core run.
-d0b5ca3 changed the wake post after that run for a wake still moving at its end; re-run on the run's 15
-wake and wake_late folders it printed every row's figure unchanged.
+3.6 V, which dac9b14 put in signoff/pending without changing a simulation. The CI run of e94639a named
+above took 60 min 24 s on 6 cores (make check 3,582 s), its simulations 17,193 s of CPU, the largest
+786 s; the model bench's run at tt, 85 C for row model_p1db_agreement_hot is 247 s of that. Each run's
+CPU time is in doc/ci_cost.md, taken as "Each run's CPU time" under Commands says, with the levers
+used and those left; the 2-core budget is not met (signoff/pending: ci_budget). Other cores of the
+machine ran a second CI for most of the 2-core run. d0b5ca3 changed the wake post after that run for a
+wake still moving at its end; re-run on the run's 15 wake and wake_late folders it printed every row's
+figure unchanged.
 
 ## Commands
 

@@ -215,7 +215,9 @@ toggle_vce_carrier) at slow_cold, 3.6 V, where the wake is still moving at the r
 post judge that run's stress and put the row in signoff/pending, with no simulation changed. The CI run of
 dac9b14 on 6 cores (taskset -c 2-7) was green (SIGNOFF PASS core, SIGNOFF OPEN kaumix) in 59 min 47 s, its
 simulations 16,505 s of CPU, 1.5 % under the 2-core run's; the 30 minutes on 8 cores
-were not tried. The largest single simulation, 756 s (the wake at fast_hot, 3.6 V, -40 C, under the
+were not tried. The CI run of e94639a on the same 6 cores was green in 60 min 24 s (make check 3,582 s),
+its simulations 17,193 s of CPU, the largest 786 s; it adds the model bench at tt, 85 C (247 s, row
+model_p1db_agreement_hot), and its wake runs took 7,927 s. The largest single simulation, 756 s (the wake at fast_hot, 3.6 V, -40 C, under the
 carrier, in the 2-core run), is under 900 s.
 
 Wall time of a 2-core run is about the CPU time over two: the budget needs the simulations under about

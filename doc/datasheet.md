@@ -3,8 +3,9 @@
 Kaumix: double-balanced downconversion mixer macro for the receive path of a UHF RFID reader, IHP SG13G2
 
 A reference manual for the macro. `make datasheet` makes its plots and its electrical-characteristics
-table from the sign-off run. Here that run is the CI run of 2026-12-25 (`bash .ci/run` on a clean
-clone of commit dac9b14, empty HOME), whose last lines were SIGNOFF PASS core and SIGNOFF OPEN kaumix: every row is met except
+table from the sign-off run. Here the table's run is the CI run of 2026-12-26 (`bash .ci/run` on a
+clean clone of commit e94639a, empty HOME), and each plot names its own run; that CI run's last lines
+were SIGNOFF PASS core and SIGNOFF OPEN kaumix: every row is met except
 those in signoff/pending, the project's own toggle_lv_mos_voltage and toggle_hv_mos_voltage at
 fast_hot and wake_time_carrier_high_supply at slow_cold, 3.6 V (section 6).
 
@@ -100,7 +101,7 @@ The sign-off corners:
 | Two-tone input third-order intercept point (stretch) | iip3 | 5.87 | 5.87 | 5.87 | dBm | tt only | iip3 | E | >= -5 (stretch) |
 | Largest collector-emitter voltage of any HBT, buffers and bias included, LO 0 dBm and RF -3 dBm, after start-up | hbt_vce | 1.39 | 1.39 | 1.46 | V | temp=85; vdd=3.6 | vce | E | <= 1.5 |
 | After current kicks at the RF, LO and IF pins, LO held at the balanced and fully switched points, every ring falls 40 dB within 20 ns | stability | 46.2 | 46.5 to 61.3 | 62.1 | dB | - | stability | E | >= 40 |
-| Output P1dB of the real-number model, its parameters from this corner's block simulations, minus the transistors' | model_p1db_agreement | -0.554 | -0.171 | 0.581 | dB | - | model | M | -1 to 1 |
+| Output P1dB of the real-number model, its parameters from this corner's block simulations, minus the transistors' | model_p1db_agreement | -0.554 | -0.164 | 0.581 | dB | - | model | M | -1 to 1 |
 | As hbt_vce, at TRIM code 0 (the reader's reset value, -16%) | hbt_vce_code0 | 1.39 | 1.4 | 1.46 | V | code=0; temp=85; vdd=3.6 | vce | E | <= 1.5 |
 | As hbt_vce, at TRIM code 15 (+14%) | hbt_vce_code15 | 1.39 | 1.39 | 1.45 | V | code=15; temp=85; vdd=3.6 | vce | E | <= 1.5 |
 | Largest HBT Vce with IREF absent and EN high (the reference leaves at 20 ns while on), RF -3 dBm and LO 0 dBm present, at 3.6 V, 85 C: the macro off, no overstress (the standby bench's first state, judged settled) | hbt_vce_iref_absent | 0.514 | 0.539 | 0.552 | V | temp=85; vdd=3.6 | standby | E | <= 1.5 |
@@ -111,7 +112,8 @@ The sign-off corners:
 | Trimmed core current against 4.0 mA in each of 20 fixed-seed mismatch samples: the code found on the one sense replica, the current of both halves | trimmed_current_mismatch | -1.39 | -1.39 to 3.25 | 3.25 | % | tt only; 20 mismatch samples | trim | S | -5 to 5 |
 | Current out of SENSE into 25.0 kohm with the TEST pin left open: the pull-down inside biasgen keeps the sense replica off | test_pin_default | 1.1e-06 | 0.000809 | 0.0523 | nA | - | test_open | E | <= 100 |
 | Largest rise of the whole circuit's gain above its small-signal value below the output 1 dB point (the active bias must not expand the gain) | gain_flat_under_drive | 0 | 0.0468 | 0.286 | dB | - | p1db | E | <= 0.5 |
-| Output P1dB of the real-number model at TRIM code 8, its parameters from this corner's block simulations: the model that the records use holds the specification's limit | model_output_p1db | -1.64 | -0.907 | -0.907 | dBm | - | model | M | >= -3 |
+| Output P1dB of the real-number model at TRIM code 8, its parameters from this corner's block simulations: the model that the records use holds the specification's limit | model_output_p1db | -1.64 | -0.901 | -0.901 | dBm | - | model | M | >= -3 |
+| As model_p1db_agreement, at typical transistors and 85 C | model_p1db_agreement_hot | -0.444 | -0.444 | -0.444 | dB | tt only; temp=85 | model | M | -1 to 1 |
 | As hbt_vce at 3.6 V and -40 C, where the HBTs' breakdown is lowest, each corner's process and passives | hbt_vce_cold | 1.39 | 1.4 | 1.45 | V | temp=-40; vdd=3.6 | vce | E | <= 1.5 |
 | As hbt_vce_cold at TRIM code 0 | hbt_vce_cold_code0 | 1.39 | 1.41 | 1.46 | V | code=0; temp=-40; vdd=3.6 | vce | E | <= 1.5 |
 | As hbt_vce_cold at TRIM code 15 | hbt_vce_cold_code15 | 1.39 | 1.4 | 1.45 | V | code=15; temp=-40; vdd=3.6 | vce | E | <= 1.5 |
@@ -138,7 +140,7 @@ The sign-off corners:
 | As supply_current_carrier at typical | supply_current_carrier_tt | 15.9 | 15.9 | 15.9 | mA | tt only | p1db | E | <= 16 |
 
 The table is typed out by `python3 -m kaumix.datasheet --table` from the values.csv that
-`signoff run signoff/kaumix.toml` wrote in the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of commit dac9b14, empty HOME).
+`signoff run signoff/kaumix.toml` wrote in the CI run of 2026-12-26 (`bash .ci/run` on a clean clone of commit e94639a, empty HOME).
 wake_time_carrier_high_supply has no value at slow_cold, 3.6 V (section 6), so signoff wrote no value
 for the row: at tt and fast_hot its runs gave 424 to 508 ns and 364 to 443 ns (the wake bench's post
 logs of the same run). toggle_vce_carrier's maximum is 1.498 V (the quad, slow_cold, -40 C).
