@@ -148,12 +148,13 @@ the 19.5 mA that supply_current_carrier holds at -8 dBm, where it reads 18.9 mA)
 Power modes (doc/power.md, doc/datasheet.md section 6):
 - Off: EN = 0 or IREF absent. IREF is sensed at the pin by a leg of its own mirror whose cascode gate
   is EN, ahead of every switch, and nothing steers or shorts the pin: it keeps flowing in its diode
-  while off. A bias header (VCCB) feeds biasgen's own lines and switches at once; a load header
-  (VCCG) feeds RCM, the bleed's string and the buffers' shifts and cascode drains, and ramps only once
-  VA is up (MGN3's gate), so with VCC up, or rising in 1 us or slower, the quad never stands under VCC
-  with no current and the core cannot stall the ramp (a much faster VCC rise drags VCCG with it). VBQ's divider is compensated (CVBT = CVBQ x RB2/RB1), so VBQ follows 0.75 V(RC)
-  through the ramp, and MXQ pulls VCQ to VSS while off, so every wake starts as the first. The
-  standby bench prints every VCC lead from its own device current and refuses a resistor on VCC.
+  while off. A bias header (VCCB) feeds biasgen's own lines and switches at once; a load header (VCCG)
+  feeds RCM, the bleed's string and the buffers' shifts and cascode drains, and ramps only once VA is
+  up (MGN3's gate), so with VCC up, or rising in 1 us or slower, the quad never stands under VCC with
+  no current and the core cannot stall the ramp (a much faster VCC rise drags VCCG with it). VBQ's
+  divider is compensated (CVBT = CVBQ x RB2/RB1), so VBQ follows 0.75 V(RC) through the ramp, and MXQ
+  pulls VCQ to VSS while off, so every wake starts as the first. The standby bench prints every VCC
+  lead from its own device current and refuses a resistor on VCC.
 - Under the reader's carrier (RF -3 dBm) the wake takes 428, 458 and 364 ns at tt, slow_cold and
   fast_hot at their own supply (wake_time_carrier), 424 to 508 ns at 3.6 V at tt and fast_hot, and
   every HBT stays at or under

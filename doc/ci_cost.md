@@ -209,16 +209,19 @@ Added: the vce bench runs 120 ns in place of 60, as its peak needs (doc/failures
 
 ## Against the budget
 
-`.ci/run` took 154 minutes (9248 s) on 2 cores (make sim 46 s, make check 9201 s), against 60; its simulations took 16752 s of CPU, which 2 cores cannot run in under 140 minutes. Its last lines: SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals; SIGNOFF FAIL kaumix (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals.
-Its kaumix verdict was FAIL only for wake_time_carrier_high_supply (and, in that commit's post,
-toggle_vce_carrier) at slow_cold, 3.6 V, where the wake is still moving at the run's end; dac9b14 made the
-post judge that run's stress and put the row in signoff/pending, with no simulation changed. The CI run of
-dac9b14 on 6 cores (taskset -c 2-7) was green (SIGNOFF PASS core, SIGNOFF OPEN kaumix) in 59 min 47 s, its
-simulations 16,505 s of CPU, 1.5 % under the 2-core run's; the 30 minutes on 8 cores
-were not tried. The CI run of e94639a on the same 6 cores was green in 60 min 24 s (make check 3,582 s),
-its simulations 17,193 s of CPU, the largest 786 s; it adds the model bench at tt, 85 C (247 s, row
-model_p1db_agreement_hot), and its wake runs took 7,927 s. The largest single simulation, 756 s (the wake at fast_hot, 3.6 V, -40 C, under the
-carrier, in the 2-core run), is under 900 s.
+`.ci/run` took 154 minutes (9248 s) on 2 cores (make sim 46 s, make check 9201 s), against 60; its
+simulations took 16752 s of CPU, which 2 cores cannot run in under 140 minutes. Its last lines:
+SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals; SIGNOFF FAIL kaumix (not
+signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt,
+goals. Its kaumix verdict was FAIL only for wake_time_carrier_high_supply (and, in that commit's post,
+toggle_vce_carrier) at slow_cold, 3.6 V, where the wake is still moving at the run's end; dac9b14 made
+the post judge that run's stress and put the row in signoff/pending, with no simulation changed. The
+CI run of dac9b14 on 6 cores (taskset -c 2-7) was green (SIGNOFF PASS core, SIGNOFF OPEN kaumix) in
+59 min 47 s, its simulations 16,505 s of CPU, 1.5 % under the 2-core run's; the 30 minutes on 8 cores
+were not tried. The CI run of e94639a on the same 6 cores was green in 60 min 24 s (make check
+3,582 s), its simulations 17,193 s of CPU, the largest 786 s; it adds the model bench at tt, 85 C
+(247 s, row model_p1db_agreement_hot), and its wake runs took 7,927 s. The largest single simulation,
+756 s (the wake at fast_hot, 3.6 V, -40 C, under the carrier, in the 2-core run), is under 900 s.
 
 Wall time of a 2-core run is about the CPU time over two: the budget needs the simulations under about
 7,000 s of CPU, less than half of what they take now. signoff/pending holds it as ci_budget.

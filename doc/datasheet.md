@@ -139,11 +139,12 @@ The sign-off corners:
 | VCC current with the reader's carrier at RF -8 dBm available (the p1db bench's -8 dBm step), EN = 1, TEST = 0, at the trimmed code: the average core current rises under drive | supply_current_carrier | 14.8 | 15.9 | 18.9 | mA | - | p1db | E | <= 19.5 |
 | As supply_current_carrier at typical | supply_current_carrier_tt | 15.9 | 15.9 | 15.9 | mA | tt only | p1db | E | <= 16 |
 
-The table is typed out by `python3 -m kaumix.datasheet --table` from the values.csv that
-`signoff run signoff/kaumix.toml` wrote in the CI run of 2026-12-26 (`bash .ci/run` on a clean clone of commit e94639a, empty HOME).
-wake_time_carrier_high_supply has no value at slow_cold, 3.6 V (section 6), so signoff wrote no value
-for the row: at tt and fast_hot its runs gave 424 to 508 ns and 364 to 443 ns (the wake bench's post
-logs of the same run). toggle_vce_carrier's maximum is 1.498 V (the quad, slow_cold, -40 C).
+The table is typed out by `python3 -m kaumix.datasheet --table` from the values.csv that `signoff run
+signoff/kaumix.toml` wrote in the CI run of 2026-12-26 (`bash .ci/run` on a clean clone of commit
+e94639a, empty HOME). wake_time_carrier_high_supply has no value at slow_cold, 3.6 V (section 6), so
+signoff wrote no value for the row: at tt and fast_hot its runs gave 424 to 508 ns and 364 to 443 ns
+(the wake bench's post logs of the same run). toggle_vce_carrier's maximum is 1.498 V (the quad,
+slow_cold, -40 C).
 
 How to read the table:
 
@@ -222,9 +223,9 @@ Supply current, min / typ / max over the three corners at the trimmed code:
   slow_cold, 3.6 V under the carrier the output is still moving 660 ns after EN (it rises past its
   final level and falls 0.3 dB by 600 ns at -40 C), so that row has no value there (signoff/pending).
   VCCB comes up at once; VCCG ramps once VA is up, and VBQ follows 0.75 V(RC) through the ramp, so
-  with VCC up, or rising in 1 us or slower, the quad never stands under VCC with no current: under
-  the carrier every HBT stays at or under
-  1.498 V at 3.6 V, -40 and 85 C (toggle_vce_carrier), and VCQ's lowest during a wake is 0.70 V.
+  with VCC up, or rising in 1 us or slower, the quad never stands under VCC with no current: under the
+  carrier every HBT stays at or under 1.498 V at 3.6 V, -40 and 85 C (toggle_vce_carrier), and VCQ's
+  lowest during a wake is 0.70 V.
 - **IREF late.** With VCC and EN up and IREF arriving 10 us later, the output settles 395 ns after
   IREF at tt (wake_iref_late; 455 ns at slow_cold, 346 ns at fast_hot). A returning reference is
   seen at the pin, ahead of every switch, so the off state cannot hold it out.
@@ -292,8 +293,9 @@ schematics. Run: the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of co
 `model/` holds a real-number SystemVerilog model of the macro, run under Verilator. It takes RF and LO
 in and puts the IF into the 400 ohm load. It models the conversion gain, a Rapp compression law whose
 ceiling peaks at one level of the quad collectors and falls on either side of it (the followers'
-headroom above, the sinks' floor below) as the active bias pulls that level down, and the core current against TRIM
-code. Its parameters come from block runs at each corner; doc/model.md gives its equations and fits.
+headroom above, the sinks' floor below) as the active bias pulls that level down, and the core current
+against TRIM code. Its parameters come from block runs at each corner; doc/model.md gives its
+equations and fits.
 
 The model's output P1dB minus the transistors' (extracted core, code 8), from `make model-records`
 on the tree of commit 144182c (2026-12-26, doc/records/README.md):

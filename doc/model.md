@@ -19,10 +19,11 @@ is what makes its ceiling move. As the drive rises, the compensators rectify the
 current, which pulls the quad collectors' level down through RL and RCM. The ceiling is a tent in that
 level, under the buffers' class-A limit VA:
 - above its top (KH, VH), a rising collector's follower saturates: its collector (CFP, CFN) follows
-  the quad collector through a PMOS and an NMOS follower, and stops rising when the node between
-  them (GP, GN, pulled up from VCCG by R1, R2) reaches VCCG. At the level at rest the followers already sit there (at tt,
-  85 C the followers' collector-emitter voltage is 0.41 V at rest, and a collector raised 0.47 V
-  leaves it 0.08 V: an .op of bench/model_held.sp with +-3 mA injected, a trial run not committed).
+  the quad collector through a PMOS and an NMOS follower, and stops rising when the node between them
+  (GP, GN, pulled up from VCCG by R1, R2) reaches VCCG. At the level at rest the followers already sit
+  close to it (at tt, 85 C the followers' collector-emitter voltage is 0.41 V at rest, and a collector
+  raised 0.47 V leaves it 0.08 V: an .op of bench/model_held.sp with +-3 mA injected, a trial run not
+  committed).
 - below its top (KS, VFL), the floor: the buffers' sinks and then the quad bottom out.
 So the first pull of the active bias raises the ceiling, and a stronger one brings it down.
 I0 is the modified Bessel function, which is the mean current of a junction driven by a sine.
